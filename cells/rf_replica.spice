@@ -1,0 +1,127 @@
+* ============================================================================
+* rf_replica.spice    Replica read bitline that times the strobe
+* ============================================================================
+
+.subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
+
+* Enable and margin select
+* Same gate chain as the decoder's enable path (NAND3, NOR2, two inverters),
+* so the replica wordlines rise with the real one at every corner.
+XEP   ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XEN1  ENB    RD_EN  EN1    VSS  sg13_lv_nmos w=1.50u l=0.13u
+XEN2  EN1    VDD    EN2    VSS  sg13_lv_nmos w=1.50u l=0.13u
+XEN3  EN2    VDD    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u
+XMIP  MSB    MS     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMIN  MSB    MS     VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* Normal units' wordline
+XRNP1 RNS    ENB    VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XRNP2 RN     VSS    RNS    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XRNN1 RN     ENB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRNN2 RN     VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRNIP RNB    RN     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+XRNIN RNB    RN     VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRNDP RWLN   RNB    VDD    VDD  sg13_lv_pmos w=2.40u l=0.13u
+XRNDN RWLN   RNB    VSS    VSS  sg13_lv_nmos w=1.20u l=0.13u
+
+* Margin units' wordline
+XRMP1 RMS    ENB    VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XRMP2 RM     MSB    RMS    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XRMN1 RM     ENB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRMN2 RM     MSB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRMIP RMB    RM     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+XRMIN RMB    RM     VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.40u l=0.13u
+XRMDN RWLM   RMB    VSS    VSS  sg13_lv_nmos w=1.20u l=0.13u
+
+* Wordline loads
+* Each replica wordline carries the gate load of sixteen read stacks and the
+* wire, whatever number of units it drives.
+XCWN  RWLN   VSS    cparasitic c=4f
+XCWM  RWLM   VSS    cparasitic c=4f
+XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=11
+
+* Normal units
+* A unit is three read stacks in series and carries a third of one stack.
+* Four of them time a normal read, so the window is about three times the
+* time a healthy cell needs to reach the sense trip.
+XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_A2 UN1_2  RWLN   UN1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_D2 UN1_3  VDD    UN1_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_A3 UN1_4  RWLN   UN1_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_D3 UN1_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_A1 RBLR   RWLN   UN2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_D1 UN2_1  VDD    UN2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_A2 UN2_2  RWLN   UN2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_D2 UN2_3  VDD    UN2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_A3 UN2_4  RWLN   UN2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_D3 UN2_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_A1 RBLR   RWLN   UN3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_D1 UN3_1  VDD    UN3_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_A2 UN3_2  RWLN   UN3_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_D2 UN3_3  VDD    UN3_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_A3 UN3_4  RWLN   UN3_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN3_D3 UN3_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_A1 RBLR   RWLN   UN4_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_D1 UN4_1  VDD    UN4_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_A2 UN4_2  RWLN   UN4_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_D2 UN4_3  VDD    UN4_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+
+* Margin units, enabled by MS
+* Five whole stacks more cut the window to about 1.5 times that time.
+XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM3_A1 RBLR   RWLM   UM3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM3_D1 UM3_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM4_A1 RBLR   RWLM   UM4_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM4_D1 UM4_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM5_A1 RBLR   RWLM   UM5_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM5_D1 UM5_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+
+* Idle read stacks
+* Sixteen leaking stacks, as on a real bitline with every cell storing 0.
+XIDA  RBLR   VSS    IDM    VSS  sg13_lv_nmos w=0.20u l=0.13u m=16
+XIDD  IDM    VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=16
+XCBL  RBLR   VSS    cparasitic c=5f   ; bitline wire of sixteen rows
+
+* Precharge and copy of the sense inverter
+XPC   RBLR   PCH_B  VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+XSP   SOR    RBLR   VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u
+XSN1  SOR    RBLR   SNR    VSS  sg13_lv_nmos w=0.15u l=0.13u
+XSN2  SNR    RBLR   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* Keepers, one per enabled unit
+* Each is sized with its unit, so the keeper slows the replica as much as it
+* slows a real bitline.
+XKN1  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u   ; a third of the bitline keeper
+XKN2  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKN3  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKN4  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bitline keeper
+XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM3  RBLR   SOR    KM3    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKS3  KM3    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM4  RBLR   SOR    KM4    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKS4  KM4    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM5  RBLR   SOR    KM5    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKS5  KM5    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+
+* Low-trip detector
+* The first stage trips near 0.4 VDD, so the replica falls further than a
+* real bitline before the strobe fires.
+XDP   D1     RBLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XDN   D1     RBLR   VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u
+XB1P  D2     D1     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XB1N  D2     D1     VSS    VSS  sg13_lv_nmos w=0.45u l=0.13u   ; favours the falling edge in the strobe path
+XB2P  STROBE_DET D2 VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u
+XB2N  STROBE_DET D2 VSS    VSS  sg13_lv_nmos w=0.45u l=0.13u
+
+.ends rf_replica
