@@ -40,7 +40,7 @@ XRMDN RWLM   RMB    VSS    VSS  sg13_lv_nmos w=1.20u l=0.13u
 XCWN  RWLN   VSS    cparasitic c=4f
 XCWM  RWLM   VSS    cparasitic c=4f
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=11
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=13
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
@@ -72,17 +72,13 @@ XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Margin units, enabled by MS
-* Five whole stacks more cut the window to about 1.5 times that time.
+* Three whole stacks more cut the window to about 1.5 times that time.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM3_A1 RBLR   RWLM   UM3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM3_D1 UM3_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM4_A1 RBLR   RWLM   UM4_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM4_D1 UM4_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM5_A1 RBLR   RWLM   UM5_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM5_D1 UM5_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0.
@@ -109,10 +105,6 @@ XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
 XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 XKM3  RBLR   SOR    KM3    VDD  sg13_lv_pmos w=0.15u l=2.00u
 XKS3  KM3    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM4  RBLR   SOR    KM4    VDD  sg13_lv_pmos w=0.15u l=2.00u
-XKS4  KM4    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM5  RBLR   SOR    KM5    VDD  sg13_lv_pmos w=0.15u l=2.00u
-XKS5  KM5    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
 * The first stage trips near 0.4 VDD, so the replica falls further than a
