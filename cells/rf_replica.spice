@@ -5,42 +5,51 @@
 .subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
 
 * Enable and margin select
-* Same gate chain as the decoder's enable path (NAND3, NOR2, two inverters),
-* so the replica wordlines rise with the real one at every corner.
-XEP   ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+* The wordline path copies the decoder's enable path device for device: the
+* NAND3 predecode with its line load, the row NOR2, the inverter and the
+* driver, so both wordlines rise together at every corner.
 XEN1  ENB    RD_EN  EN1    VSS  sg13_lv_nmos w=1.50u l=0.13u
 XEN2  EN1    VDD    EN2    VSS  sg13_lv_nmos w=1.50u l=0.13u
 XEN3  EN2    VDD    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u
+XEP1  ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XEP2  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
+XEP3  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
+XCEN  ENB    VSS    cparasitic c=5f   ; predecode line along sixteen rows
+XLN1  VSS    ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u   ; two more row gates, as on a predecode line
+XLP1  VDD    ENB    VDD    VDD  sg13_lv_pmos w=1.50u l=0.13u
+XLN2  VSS    ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u
+XLP2  VDD    ENB    VDD    VDD  sg13_lv_pmos w=1.50u l=0.13u
 XMIP  MSB    MS     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMIN  MSB    MS     VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * Normal units' wordline
-XRNP1 RNS    ENB    VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
-XRNP2 RN     VSS    RNS    VDD  sg13_lv_pmos w=0.80u l=0.13u
-XRNN1 RN     ENB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRNN2 RN     VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRNIP RNB    RN     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
-XRNIN RNB    RN     VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRNDP RWLN   RNB    VDD    VDD  sg13_lv_pmos w=2.40u l=0.13u
-XRNDN RWLN   RNB    VSS    VSS  sg13_lv_nmos w=1.20u l=0.13u
+XRNNL RN     ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u
+XRNNH RN     VSS    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRNPL RN     ENB    RNS    VDD  sg13_lv_pmos w=1.50u l=0.13u
+XRNPH RNS    VSS    VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u
+XRNIN RNB    RN     VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u
+XRNIP RNB    RN     VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u
+XRNDN RWLN   RNB    VSS    VSS  sg13_lv_nmos w=1.60u l=0.13u ng=2
+XRNDP RWLN   RNB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 
 * Margin units' wordline
-XRMP1 RMS    ENB    VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
-XRMP2 RM     MSB    RMS    VDD  sg13_lv_pmos w=0.80u l=0.13u
-XRMN1 RM     ENB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRMN2 RM     MSB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRMIP RMB    RM     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
-XRMIN RMB    RM     VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.40u l=0.13u
-XRMDN RWLM   RMB    VSS    VSS  sg13_lv_nmos w=1.20u l=0.13u
+XRMNL RM     ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u
+XRMNH RM     MSB    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XRMPL RM     ENB    RMS    VDD  sg13_lv_pmos w=1.50u l=0.13u
+XRMPH RMS    MSB    VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u
+XRMIN RMB    RM     VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u
+XRMIP RMB    RM     VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u
+XRMDN RWLM   RMB    VSS    VSS  sg13_lv_nmos w=1.60u l=0.13u ng=2
+XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 
 * Wordline loads
-* Each replica wordline carries the gate load of sixteen read stacks and the
-* wire, whatever number of units it drives.
+* Each replica wordline carries the wire and the gate load of sixteen read
+* stacks, whatever number of units it drives. The wire's 48 ohm is left out,
+* because it delays the far end by about 1 ps.
 XCWN  RWLN   VSS    cparasitic c=4f
 XCWM  RWLM   VSS    cparasitic c=4f
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=13
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=14
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
@@ -72,13 +81,11 @@ XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Margin units, enabled by MS
-* Three whole stacks more cut the window to about 1.5 times that time.
+* Two whole stacks more cut the window to about 1.5 times that time.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM3_A1 RBLR   RWLM   UM3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM3_D1 UM3_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0.
@@ -103,8 +110,6 @@ XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bi
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
 XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM3  RBLR   SOR    KM3    VDD  sg13_lv_pmos w=0.15u l=2.00u
-XKS3  KM3    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
 * The first stage trips near 0.4 VDD, so the replica falls further than a

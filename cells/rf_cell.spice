@@ -1,0 +1,21 @@
+* ============================================================================
+* rf_cell.spice    8T register file bit cell, one read port
+* ============================================================================
+
+.subckt rf_cell WWL RWL WBL WBLB RBL VDD VSS
+
+* Storage pair
+XPU1  Q    QB   VDD  VDD  sg13_lv_pmos w=0.15u l=0.50u   ; long L halves the off-current of l=0.30u, and the weak load eases the write
+XPD1  Q    QB   VSS  VSS  sg13_lv_nmos w=0.36u l=0.13u   ; 1.58 times the access current at sf, -40 C, the lowest ratio of any corner
+XPU2  QB   Q    VDD  VDD  sg13_lv_pmos w=0.15u l=0.50u
+XPD2  QB   Q    VSS  VSS  sg13_lv_nmos w=0.36u l=0.13u
+
+* Write access
+XAX1  WBL  WWL  Q    VSS  sg13_lv_nmos w=0.18u l=0.13u   ; narrow-width effect, leaks 18% less than 0.15u at ff and drives the same at ss
+XAX2  WBLB WWL  QB   VSS  sg13_lv_nmos w=0.18u l=0.13u
+
+* Read stack
+XRA   RBL  RWL  RM   VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RDaux, gate on the read wordline
+XRD   RM   QB   VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RD, pulls RBL low when Q stores 0
+
+.ends rf_cell

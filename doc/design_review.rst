@@ -1,0 +1,88 @@
+================================================================================
+Design review of the plan
+================================================================================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and reported only faults that
+they could show. The table below gives each finding, its severity, the fix
+and the bench or run that covers it. A second reading of the plan added the
+four cases of section 2.
+
+1. Findings of the first review
+================================================================================
+
+The first review found eleven faults.
+
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
++====+===========================================+========+=========================================+==========================================+
+| 1  | Replica equal to a real bitline fires the | high   | Low-trip detector and replica units     | access prints rho_n and rho_m at every   |
+|    | strobe before a healthy read-0 reaches    |        | weaker than a read stack. Built as four | corner and both temperatures; checker in |
+|    | the sense trip.                           |        | third-stack units and three whole       | both modes; rfail                        |
+|    |                                           |        | stacks added by MS.                     |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 2  | A self-resetting strobe reopens the latch | high   | Read state cleared by STROBE_DET,       | access and checker sample DOUT 0.2 ns    |
+|    | and passes the restored 1 to DOUT.        |        | strobe state held until the next read,  | before the next rising edge              |
+|    |                                           |        | sense latch and output latch in series. |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 3  | No designed hold on DOUT at the next      | medium | DOUT changes only at the strobe, so it  | access prints t_hold_ns (earliest DOUT   |
+|    | rising edge.                              |        | holds for the minimum access time.      | change after CLK)                        |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 4  | A keeper that only loses to one stack     | medium | Keeper 0.15/2.0 um, about 10 % of one   | access prints rho_n and rho_m at sf and  |
+|    | breaks replica tracking at sf.            |        | stack at sf, -40 C; one keeper unit per | fs; checker in margin mode at sf         |
+|    |                                           |        | replica unit, scaled with it.           |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 5  | Write bitlines restored high while WWL is | medium | Write driver holds the last data, no    | checker prints wwl_margin_ns and         |
+|    | still on disturbs the written cell.       |        | restore. WR_EN is a self-timed pulse    | node0_peak_mv at every corner            |
+|    |                                           |        | that ends long before the next edge.    |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 6  | Margin-mode checkerboard might never read | low    | Each checker run writes the pattern,    | checker prints read0_cell_15_15 and      |
+|    | 0 from cell (15,15).                      |        | reads it while writing the inverse,     | read1_cell_15_15                         |
+|    |                                           |        | then reads the inverse.                 |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 7  | March C misses RD gate opens of 4 to      | medium | An added element writes and reads on    | not built yet: the March C engine and    |
+|    | 30 MOhm; a floating gate settles by gmin. |        | consecutive cycles; defect bench sets   | the defect bench are pending             |
+|    |                                           |        | the floating gate by its coupling.      |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 8  | CI CPU time over budget.                  | medium | Checker split by mode, 48 cycles;       | each bench's CPU time is in the          |
+|    |                                           |        | rfail brackets its search; defect bench | datasheet; CI timed once                 |
+|    |                                           |        | outside CI.                             |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 9  | Access split cannot hold at ss.           | low    | Budgets of 0.40, 0.50, 0.60 and 0.30 ns | access prints its stage crossings at     |
+|    |                                           |        |                                         | every corner and both temperatures       |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 10 | RBL margin budget unreachable at fs with  | low    | Budget 300 mV at ff, 250 mV at fs. The  | rbl prints v_trip_mv, v_rbl_mv and       |
+|    | a 0.7 VDD trip.                           |        | built trip is 0.56 to 0.60 VDD, which   | margin_mv at ff and fs                   |
+|    |                                           |        | leaves more headroom.                   |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 11 | Mismatch of one read stack against the    | medium | rho_m of at least 1.3 on nominal        | rho_mc bench, 30 fixed-seed samples      |
+|    | replica's averaged units.                 |        | devices and a mismatch run of the read  | at tt and sf                             |
+|    |                                           |        | window.                                 |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+
+2. Cases of the second reading
+================================================================================
+
+The second reading gave four cases, found by reading only.
+
++----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
+| No | Failing case                              | Status and fix                                | Covered by                               |
++====+===========================================+===============================================+==========================================+
+| 1  | After power-up the self-test engine can   | Not built yet. The engine's description       | pending: rf_bist                         |
+|    | own the array with BIST_START low and     | requires a BIST_START pulse after power-up    |                                          |
+|    | overwrite user data.                      | and a fixed cycle count after which the pins  |                                          |
+|    |                                           | return to the user and BIST_PASS is valid.    |                                          |
++----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
+| 2  | The old read wordline pulses while the    | Handled. RD_EN trails the registered address  | rbl reads a 1 after a 0 at another       |
+|    | address settles and eats the bitline      | by a buffer and an AND gate, and the rbl      | address through control and decoder and  |
+|    | margin.                                   | bench drives the slice through rf_control and | prints rwl_glitch_mv                     |
+|    |                                           | rf_decoder.                                   |                                          |
++----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
+| 3  | The self-test never runs W0-W0-W0-R0, so  | Not built yet. The engine's description adds  | pending: rf_bist                         |
+|    | a gate open masked by a 1-to-0 write      | an element writing 0, 0, 0 and reading 0 on   |                                          |
+|    | passes.                                   | consecutive cycles, with a port fault that    |                                          |
+|    |                                           | only it detects.                              |                                          |
++----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
+| 4  | Margin mode sized on nominal devices can  | Open until the rho_mc run: rho_n and rho_m    | rho_mc bench, 30 fixed-seed samples      |
+|    | fail good macros under mismatch.          | with mismatch in cell, sense and replica.     | at tt and sf                             |
++----+-------------------------------------------+-----------------------------------------------+------------------------------------------+

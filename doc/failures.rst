@@ -1,0 +1,60 @@
+================================================================================
+Design failures
+================================================================================
+
+Each entry gives the failure as it was met, its cause and the fix. Runs are
+named by bench and corner.
+
+1. Sense trip stuck near 0.55 VDD
+   A skewed inverter with a 1.0 um PMOS over a 0.15 um NMOS tripped at
+   0.54 VDD at tt, well short of the planned 0.7 VDD. The lv PMOS is weak
+   and the trip saturates as the NMOS turns on above its threshold, so even
+   a tenfold ratio reaches only 0.6 VDD. Fix: two stacked 0.15 um NMOS under
+   a 1.0 um PMOS, trip 0.57 VDD at tt and 0.56 to 0.60 VDD over the corners.
+   A higher trip would need a PMOS whose off-current alone exceeds the
+   leakage budget of the column. The larger sense drop is carried by the
+   replica ratios below.
+
+2. Detector too slow to time the strobe
+   The first detector (0.15/1.0 um PMOS over a 1.0 um NMOS, trip near Vtn)
+   took 0.53 ns at tt to rise after the replica bitline crossed 0.3 VDD, so
+   the fixed strobe path was 2.7 times the healthy bitline's fall time and
+   margin mode shortened the window by only 20 %. Fix: a 0.3 um PMOS over a
+   1.0 um NMOS (trip 0.40 to 0.48 VDD) followed by two inverters skewed for
+   the strobe edge.
+
+3. Margin mode too weak with equal replica units
+   With half-stack units (two normal, two more for margin) the replica took
+   4.5 times the healthy bitline time in normal mode and 3.6 times in margin
+   mode (dev bench of the column and replica at tt). The fixed strobe path
+   does not scale with the bitline, so equal steps in units cannot shorten
+   the window enough. Fix: four third-stack units in normal mode and three
+   whole stacks added by MS.
+
+4. First replica gave rho_m of 1.27 at -40 C
+   In the slice (access bench, tt at -40 C) the control's strobe path proved
+   faster than the dev stand-in, and five whole margin stacks left only 27 %
+   above the sense trip. Fix: three whole margin stacks.
+
+5. Transient time step capped by the print step
+   The first benches used a 5 to 10 ps print step, which ngspice also takes
+   as the largest time step, and gear integration at reltol 1e-4. The slice
+   took 84 s for its first 12 ns. Fix: a 50 to 100 ps print step and the
+   default trapezoidal integration at reltol 1e-3, 25 s for the same run.
+
+6. First-cut pull-down too weak
+   The 0.20 um pull-down carried only 1.02 (sf, -40 C) to 1.11 (ff) times
+   the current of the 0.15 um access device, because of the kit's
+   narrow-width effect. Fix: 0.36 um pull-down, 1.58 times at sf, -40 C.
+
+7. Ratio fix raised the cell leakage
+   The wider pull-down pushed the cell's worst-case leakage to 2.44 nA at
+   ff. Fix: 0.18 um access devices (0.43 nA off against 0.52 nA at 0.15 um,
+   same write current at ss) and a 0.50 um long pull-up. Result 2.14 nA for
+   a cell storing 0 against opposite write data.
+
+8. SNM post script missed a crossing at ss, -40 C
+   Three of thirty seeds gave two crossings because the cold stable point
+   lay within 1 uV of the sweep end. Fix: a 0.1 mV zero tolerance, crossings
+   within 5 mV merged, and a 10 mV rule before a single crossing is taken as
+   a cell with one stable state.

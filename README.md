@@ -1,0 +1,95 @@
+# viridian-regfile
+
+viridian-regfile is a 16-word by 16-bit register file macro with one read port
+and one write port, built from 8T cells in IHP SG13G2 with sg13_lv devices at
+1.2 V (1.08 to 1.32 V, -40 to 85 C). It holds the per-port descriptor tables
+of an optical-link switch chip. Every clock cycle reads one word while the
+clock is high and writes another while it is low.
+
+The read port is single ended. A replica read bitline, loaded like a real one
+and discharged by a few replica read stacks, times the strobe that closes the
+sense latch, so the read window tracks process, supply and temperature with
+no trim. A margin-select pin switches in more replica stacks. The strobe then
+fires earlier, and a read port weakened by a resistive open or a floating gate
+fails read-0 on the tester instead of in the field.
+
+## Quick start
+
+```
+make signoff    # builds the generated netlists and benches, runs signoff on signoff/regfile.toml
+make test       # the project's own tests, ending in "N passed, N failed"
+```
+
+Both targets install what they use on a fresh machine (Tcl from Debian's
+packages) and stop if ngspice or signoff is missing. The project needs these
+tools on PATH:
+
+| Tool    | Use                                                              |
+|---------|------------------------------------------------------------------|
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
+| ngspice | transistor-level simulation, with the PDK's PSP models (OSDI)    |
+| tclsh   | netlist and bench generators, measurement scripts and tests      |
+
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in signoff/pending, which lists every
+row, block and fault that is not met or not built yet. `.ci/run` runs the
+tests, rebuilds the generated files, runs `signoff run` on each configuration
+in signoff/ and prints the pending list.
+
+While working, one bench runs at one corner with
+`make sim BENCH=access CORNER=tt` (or `signoff sim signoff/regfile.toml access --corner tt`).
+
+## Block diagram
+
+```
+ CLK RA WA WD WE MS
+  |   |  |  |  |  |
+ +v---v--v--v--v--v----------------------------------------------+
+ | rf_control: input registers, read state, strobe state, WR_EN  |
+ +---+-----------+-------------+---------------+--------+--------+
+     | RAQ,RD_EN | WAQ,WR_EN   | RD_EN,MSQ     | WDQ    | PCH_B,STROBE
+ +---v------+ +--v-------+ +---v-----------+   |        |
+ |rf_decoder| |rf_decoder| | rf_replica    |   |        |
+ |  (read)  | | (write)  | | replica RBL,  |   |        |
+ +---+------+ +--+-------+ | detector      |   |        |
+     | RWL[15:0] | WWL[15:0]+---+-----------+   |        |
+ +---v-----------v------------|---------------v--------v--------+
+ | 16 x rf_bitcol: 16 x rf_cell, rf_precharge, rf_sense           |
+ | 16 x rf_write_driver            STROBE_DET back to rf_control  |
+ +------------------------------------------+---------------------+
+                                            v DOUT[15:0]
+```
+
+## Structure
+
+| Folder     | Contents                                                          |
+|------------|-------------------------------------------------------------------|
+| cells/     | one hand-written SPICE subcircuit per leaf block                  |
+| netlists/  | rf_bitcol, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
+| benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
+| scripts/   | generators and the hold noise margin post script                  |
+| signoff/   | the sign-off configuration, its locked limits and the pending list |
+| tests/     | tests of the project's own measurement code                       |
+| doc/       | datasheet, design review table and design failures                |
+
+The leaf blocks are listed in the table below.
+
+| Block           | Function                                                        |
+|-----------------|-----------------------------------------------------------------|
+| rf_cell         | 8T cell: cross-coupled pair, two write access NMOS, RDaux over RD read stack |
+| rf_precharge    | read bitline precharge PMOS and keeper gated by the sense output |
+| rf_sense        | skewed sense inverter, latch closed by the strobe, output latch opened by it, DOUT driver |
+| rf_write_driver | cross-coupled write driver that holds the last data             |
+| rf_decoder      | static NAND-NOR 4-to-16 decoder with wordline drivers           |
+| rf_replica      | replica bitline, normal and margin units, keepers, low-trip detector |
+| rf_control      | kit standard cells: registers, read and strobe states, write pulse |
+
+## Results
+
+RESULTS_TABLE
+
+## Status
+
+The whole register file runs as transistors. The drawn core, the timed
+SystemVerilog model, the March C engine and the planted faults are not built
+yet, and stand in signoff/pending with every row that is not met.
