@@ -66,5 +66,6 @@ echo "driver_na = $&driver_na"
 let state_errors = cell_flipped + driver_low
 echo "state_errors = $&state_errors"
 echo "per_bit_na = $&per_bit_na"
+rusage all
 .endc
 .end

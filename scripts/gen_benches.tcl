@@ -135,6 +135,14 @@ proc wrap_words {words} {
     return [string trimleft [join $lines "\n"]]
 }
 
+# The read state, its replica and STROBE_DET form a loop that leaves the
+# operating point without a solution at ss, -40 C. A nodeset on the read
+# state opens it.
+proc nodeset {instance} {
+    set path [expr {$instance eq "" ? "xctl.read" : "$instance.xctl.read"}]
+    return ".nodeset v($path)=0\n"
+}
+
 proc loads {} {
     set text "\n* Output loads, one flop input and its wire each\n"
     for {set index 0} {$index < 16} {incr index} {
@@ -223,6 +231,7 @@ set text "rf_slice checkerboard bench\n[banner checker.sp {Checkerboard and inve
 append text ".include ../netlists/rf_slice.spice\n.include ../netlists/rf_bitcol.spice\n.include ../netlists/rf_edgecol.spice\n\n"
 append text ".param margin=0\n\n$sources"
 append text "\n* Slice\n[wrap_words [concat XS [pins] rf_slice]]\n"
+append text [nodeset xs]
 append text [loads]
 append text "\n.tran 100p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
@@ -245,7 +254,7 @@ append text "let node0_peak_mv = node0_peak*1000\n"
 append text "echo \"errors = \$&errors\"\necho \"words_read = \$&words_read\"\n"
 append text "echo \"read0_cell_15_15 = \$&read0_cell\"\necho \"read1_cell_15_15 = \$&read1_cell\"\n"
 append text "echo \"wwl_margin_ns = \$&wwl_margin_ns\"\necho \"node0_peak_mv = \$&node0_peak_mv\"\n"
-append text ".endc\n.end\n"
+append text "rusage all\n.endc\n.end\n"
 write_file $out/checker.sp $text
 
 # ---------------------------------------------------------------- access
@@ -275,6 +284,7 @@ set text "rf_slice access time bench\n[banner access.sp {Access time and read wi
 append text ".include ../netlists/rf_slice.spice\n.include ../netlists/rf_bitcol.spice\n.include ../netlists/rf_edgecol.spice\n\n"
 append text $sources
 append text "\n* Slice\n[wrap_words [concat XS [pins] rf_slice]]\n"
+append text [nodeset xs]
 append text [loads]
 append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
@@ -322,7 +332,7 @@ append text "echo \"t_hold_ns = \$&t_hold_ns\"\necho \"rho_n = \$&rho_n\"\necho 
 foreach name {raq pch_b rd_en rwl strobe_det strobe dout} {
     append text "echo \"stage_${name}_ns = \$&stage_${name}_ns\"\n"
 }
-append text ".endc\n.end\n"
+append text "rusage all\n.endc\n.end\n"
 write_file $out/access.sp $text
 
 # ---------------------------------------------------------------- macro
@@ -358,6 +368,7 @@ set text "rf_macro function and supply current bench\n[banner macro.sp {Whole ar
 append text ".include ../netlists/rf_macro.spice\n.include ../netlists/rf_bitcol.spice\n\n"
 append text $sources
 append text "\n* Macro\n[wrap_words [concat XM [pins] rf_macro]]\n"
+append text [nodeset xm]
 append text [loads]
 append text "\n.tran 100p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
@@ -371,7 +382,7 @@ append text "meas tran iddl_avg avg i(VDDL) from=[edge_time 16]n to=[edge_time 3
 append text "let idd_ma = -idd_avg*1e3\nlet iddl_ma = -iddl_avg*1e3\n"
 append text "echo \"errors = \$&errors\"\necho \"words_read = \$&words_read\"\n"
 append text "echo \"idd_ma = \$&idd_ma\"\necho \"iddl_ma = \$&iddl_ma\"\n"
-append text ".endc\n.end\n"
+append text "rusage all\n.endc\n.end\n"
 write_file $out/macro.sp $text
 
 # ---------------------------------------------------------------- rbl
@@ -392,6 +403,7 @@ set text "rf_slice read bitline margin bench\n[banner rbl.sp {Bitline above the 
 append text ".include ../netlists/rf_slice.spice\n.include ../netlists/rf_bitcol.spice\n.include ../netlists/rf_edgecol.spice\n.include ../cells/rf_sense.spice\n\n"
 append text $sources
 append text "\n* Slice\n[wrap_words [concat XS [pins] rf_slice]]\n"
+append text [nodeset xs]
 append text [loads]
 append text "\n* Cell states of column 15\n"
 for {set row 0} {$row < 16} {incr row} {
@@ -426,7 +438,7 @@ append text "let v_rbl_mv = rbl_normal*1000\n"
 append text "if rbl_margin < rbl_normal\n  let v_rbl_mv = rbl_margin*1000\nend\n"
 append text "let margin_mv = v_rbl_mv - v_trip_mv\n"
 append text "echo \"v_trip_mv = \$&v_trip_mv\"\necho \"v_rbl_mv = \$&v_rbl_mv\"\necho \"margin_mv = \$&margin_mv\"\n"
-append text ".endc\n.end\n"
+append text "rusage all\n.endc\n.end\n"
 write_file $out/rbl.sp $text
 
 # ---------------------------------------------------------------- rfail
@@ -459,6 +471,7 @@ for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
 lappend words vdd 0 rf_decoder
 append text "[wrap_words $words]\n"
 append text "XREP rd_en msq pch_b strobe_det vdd 0 rf_replica\n"
+append text [nodeset ""]
 append text "XWD wdq15 wr_en wbl wblb vdd 0 rf_write_driver\n"
 append text "RWWL wwl 0 100\n"
 append text "\n* Column 15, rows 0-14 with the other columns' wordline load\n"
@@ -497,15 +510,15 @@ foreach {mode name} {0 normal 1 margin} {
     foreach {end want} {r_pass 0 r_fail 1} {
         append text "alterparam rweak = \$$end\nreset\nrun\n"
         append text "meas tran sample find v(dout) at=${sample}n\n"
-        append text "if (sample gt v(vdd)\[0\]/2) ne $want\n  set bracket = 1\nend\n"
+        append text "let half = v(vdd)\[0\]/2\nlet wrong = (sample gt half) ne $want\nif wrong\n  set bracket = 1\nend\n"
     }
     append text "if \$bracket\n  echo \"rfail: the $name-mode bracket of 1 kohm to 4 Mohm does not hold a failure\"\nelse\n"
     append text "  repeat 10\n    let middle = sqrt(\$r_pass*\$r_fail)\n    set r_mid = \"\$&middle\"\n"
     append text "    alterparam rweak = \$r_mid\n    reset\n    run\n"
     append text "    meas tran sample find v(dout) at=${sample}n\n"
-    append text "    if sample gt v(vdd)\[0\]/2\n      set r_fail = \$r_mid\n    else\n      set r_pass = \$r_mid\n    end\n  end\n"
+    append text "    let half = v(vdd)\[0\]/2\n    let failed = sample gt half\n    if failed\n      set r_fail = \$r_mid\n    else\n      set r_pass = \$r_mid\n    end\n  end\n"
     append text "  set r_$name = \$r_fail\n  let r_${name}_kohm = \$r_fail/1000\n  echo \"r_${name}_kohm = \$&r_${name}_kohm\"\nend\n"
 }
 append text "\nlet ratio = \$r_margin/\$r_normal\necho \"ratio = \$&ratio\"\n"
-append text ".endc\n.end\n"
+append text "rusage all\n.endc\n.end\n"
 write_file $out/rfail.sp $text

@@ -1,0 +1,162 @@
+rf_bitcol read window mismatch bench
+* ============================================================================
+* rho_mc.sp    Read window against the replica strobe
+* ============================================================================
+
+.include ../cells/rf_cell.spice
+.include ../cells/rf_precharge.spice
+.include ../cells/rf_sense.spice
+.include ../cells/rf_write_driver.spice
+.include ../cells/rf_decoder.spice
+.include ../cells/rf_replica.spice
+.include ../netlists/rf_bitcol.spice
+
+* Supplies
+VDD  vdd  0 {vdd}
+VDDL vddl 0 {vddl}
+
+* Clock, 100 MHz
+VCLK clk_src 0 PULSE(0 {vddl} 5.0n 0.05n 0.05n 4.95n 10.0n)
+RCLK clk_src clk 100
+
+* Margin select
+* The read at 5 ns only settles the latches and flops. MS is low for the
+* normal read at 15 ns and high for the margin read at 25 ns.
+VMS ms_src 0 PWL(0 0 21.0n 0 21.05n {vddl})
+RMS ms_src ms 500
+
+* Ties
+XTIEH high vddl 0 sg13g2_tiehi
+XTIEL low  vddl 0 sg13g2_tielo
+
+* ----------------------------------------------------------------------------
+* Read and strobe state, as in rf_control
+* ----------------------------------------------------------------------------
+
+XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2
+XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1
+XREADD readd  read               vddl 0 sg13g2_buf_1
+XRDEN  rd_en  readd read         vddl 0 sg13g2_and2_1
+XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2
+XSTB   strobe read detb          vddl 0 sg13g2_nand2_2
+
+* ----------------------------------------------------------------------------
+* Read decoder and replica
+* ----------------------------------------------------------------------------
+
+XRDEC high high high high rd_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
+XREP rd_en ms pch_b strobe_det vdd 0 rf_replica
+
+* Other columns' wordline load
+XCRWL0  rwl0  0 cparasitic c=4f
+XCRWL1  rwl1  0 cparasitic c=4f
+XCRWL2  rwl2  0 cparasitic c=4f
+XCRWL3  rwl3  0 cparasitic c=4f
+XCRWL4  rwl4  0 cparasitic c=4f
+XCRWL5  rwl5  0 cparasitic c=4f
+XCRWL6  rwl6  0 cparasitic c=4f
+XCRWL7  rwl7  0 cparasitic c=4f
+XCRWL8  rwl8  0 cparasitic c=4f
+XCRWL9  rwl9  0 cparasitic c=4f
+XCRWL10 rwl10 0 cparasitic c=4f
+XCRWL11 rwl11 0 cparasitic c=4f
+XCRWL12 rwl12 0 cparasitic c=4f
+XCRWL13 rwl13 0 cparasitic c=4f
+XCRWL14 rwl14 0 cparasitic c=4f
+XCRWL15 rwl15 0 cparasitic c=4f
+XGRWL0  0 rwl0  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL1  0 rwl1  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL2  0 rwl2  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL3  0 rwl3  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL4  0 rwl4  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL5  0 rwl5  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL6  0 rwl6  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL7  0 rwl7  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL8  0 rwl8  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL9  0 rwl9  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL10 0 rwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL11 0 rwl11 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL12 0 rwl12 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL13 0 rwl13 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL14 0 rwl14 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+XGRWL15 0 rwl15 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
+
+* Other columns' precharge and strobe load
+* Gates of fifteen precharge PMOS and fifteen sense latches, so that PCH_B
+* and STROBE switch with the load of a whole word.
+XGPCH  vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15
+XGSTBP vdd strobe vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15
+XGSTBN 0   strobe 0   0   sg13_lv_nmos w=0.45u l=0.13u m=15
+
+* ----------------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------------
+
+XCOL wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
++ rwl14 rwl15 wbl wblb pch_b strobe dout vdd 0 rf_bitcol
+XWD low low wbl wblb vdd 0 rf_write_driver
+RWWL wwl low 100
+XCDOUT dout 0 cparasitic c=10f
+
+* Cell states, row 15 holds 0
+.ic v(xcol.xcell0.q)={vdd}  v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)={vdd}  v(xcol.xcell1.qb)=0
+.ic v(xcol.xcell2.q)={vdd}  v(xcol.xcell2.qb)=0
+.ic v(xcol.xcell3.q)={vdd}  v(xcol.xcell3.qb)=0
+.ic v(xcol.xcell4.q)={vdd}  v(xcol.xcell4.qb)=0
+.ic v(xcol.xcell5.q)={vdd}  v(xcol.xcell5.qb)=0
+.ic v(xcol.xcell6.q)={vdd}  v(xcol.xcell6.qb)=0
+.ic v(xcol.xcell7.q)={vdd}  v(xcol.xcell7.qb)=0
+.ic v(xcol.xcell8.q)={vdd}  v(xcol.xcell8.qb)=0
+.ic v(xcol.xcell9.q)={vdd}  v(xcol.xcell9.qb)=0
+.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0
+.ic v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0
+.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
+.ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
+.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
+.ic v(xcol.xcell15.q)=0     v(xcol.xcell15.qb)={vdd}
+
+* Keep the 10 ps step. The trapezoidal default at 100 ps reads rho_m 8 %
+* high on typical devices, and 5 ps moves it by less than 0.2 %.
+.tran 10p 35.0n
+.save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)
+
+.control
+run
+let half = v(vdd)[0]/2
+let low_limit = 0.2*v(vdd)[0]
+
+* Normal read
+meas tran rwl_n when v(rwl15)=$&half rise=1 from=15.0n
+meas tran so_n when v(xcol.so)=$&half rise=1 from=15.0n
+meas tran strobe_n when v(strobe)=$&half rise=1 from=15.0n
+let rho_n = (strobe_n - rwl_n)/(so_n - rwl_n)
+
+* Margin read
+meas tran rwl_m when v(rwl15)=$&half rise=1 from=25.0n
+meas tran so_m when v(xcol.so)=$&half rise=1 from=25.0n
+meas tran strobe_m when v(strobe)=$&half rise=1 from=25.0n
+let rho_m = (strobe_m - rwl_m)/(so_m - rwl_m)
+
+* Data just before each next edge
+let errors = 0
+meas tran dout_n find v(dout) at=24.8n
+let errors = errors + (dout_n gt low_limit)
+meas tran dout_m find v(dout) at=34.8n
+let errors = errors + (dout_m gt low_limit)
+
+let window_n_ps = (strobe_n - rwl_n)*1e12
+let window_m_ps = (strobe_m - rwl_m)*1e12
+let sense_n_ps = (so_n - rwl_n)*1e12
+let sense_m_ps = (so_m - rwl_m)*1e12
+echo "rho_n = $&rho_n"
+echo "rho_m = $&rho_m"
+echo "dout_errors = $&errors"
+echo "window_n_ps = $&window_n_ps"
+echo "window_m_ps = $&window_m_ps"
+echo "sense_n_ps = $&sense_n_ps"
+echo "sense_m_ps = $&sense_m_ps"
+.endc
+.end

@@ -1,0 +1,91 @@
+* ============================================================================
+* rf_control.spice    Input registers, read, strobe and write timing
+* ============================================================================
+
+.subckt rf_control CLK RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4
++ WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS STROBE_DET
++ RAQ0 RAQ1 RAQ2 RAQ3 WAQ0 WAQ1 WAQ2 WAQ3 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6
++ WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
++ WR_EN VDDL VSS
+
+* Tie-high for resets and the read state input
+XTIE    HIGH  VDDL VSS sg13g2_tiehi                           ; keeps gates off the rail, one for all
+
+* ----------------------------------------------------------------------------
+* Input registers
+* ----------------------------------------------------------------------------
+
+XRA0    RAQ0   CLK RA0   HIGH VDDL VSS sg13g2_dfrbpq_1
+XRA1    RAQ1   CLK RA1   HIGH VDDL VSS sg13g2_dfrbpq_1
+XRA2    RAQ2   CLK RA2   HIGH VDDL VSS sg13g2_dfrbpq_1
+XRA3    RAQ3   CLK RA3   HIGH VDDL VSS sg13g2_dfrbpq_1
+
+XWA0    WAQ0   CLK WA0   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWA1    WAQ1   CLK WA1   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWA2    WAQ2   CLK WA2   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWA3    WAQ3   CLK WA3   HIGH VDDL VSS sg13g2_dfrbpq_1
+
+XWD0    WDQ0   CLK WD0   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD1    WDQ1   CLK WD1   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD2    WDQ2   CLK WD2   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD3    WDQ3   CLK WD3   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD4    WDQ4   CLK WD4   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD5    WDQ5   CLK WD5   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD6    WDQ6   CLK WD6   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD7    WDQ7   CLK WD7   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD8    WDQ8   CLK WD8   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD9    WDQ9   CLK WD9   HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD10   WDQ10  CLK WD10  HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD11   WDQ11  CLK WD11  HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD12   WDQ12  CLK WD12  HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD13   WDQ13  CLK WD13  HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD14   WDQ14  CLK WD14  HIGH VDDL VSS sg13g2_dfrbpq_1
+XWD15   WDQ15  CLK WD15  HIGH VDDL VSS sg13g2_dfrbpq_1
+
+XWE     WEQ    CLK WE    HIGH VDDL VSS sg13g2_dfrbpq_1
+XMS     MSQ    CLK MS    HIGH VDDL VSS sg13g2_dfrbpq_1
+
+* ----------------------------------------------------------------------------
+* Read state
+* ----------------------------------------------------------------------------
+* READ is set by every rising CLK and held clear by the level of STROBE_DET,
+* not by its edge. If READ powers up set, it holds the replica wordline on and
+* the replica precharge off, so the replica bitline falls and STROBE_DET clears
+* READ within one read window. The replica is therefore the only clear needed.
+* A detector that powers up high holds READ clear until precharge restores the
+* replica, where an edge-triggered clear would miss it and lock up. A CLK edge
+* that finds STROBE_DET still high skips that one read.
+
+XDETB   DETB   STROBE_DET         VDDL VSS sg13g2_inv_2       ; x2, first strobe stage and READ clear
+XREAD   READ   CLK HIGH DETB      VDDL VSS sg13g2_dfrbpq_1    ; edge set, level clear
+XREADD  READD  READ               VDDL VSS sg13g2_buf_1       ; with the AND, RD_EN trails RAQ by over two buffer delays
+XRDEN   RD_EN  READD READ         VDDL VSS sg13g2_and2_1      ; rises after READD, falls with READ
+XPCH    PCH_B  READ RD_EN         VDDL VSS sg13g2_or2_2       ; x2, rises with READ and falls two stages after RD_EN
+
+* ----------------------------------------------------------------------------
+* Strobe state
+* ----------------------------------------------------------------------------
+* STROBE is STROBE_DET or not READ. It rises two stages after STROBE_DET and
+* then rests on READ, which clears before precharge can restart and pull
+* STROBE_DET low. The next CLK sets READ and drops STROBE, ahead of RD_EN.
+* DETB drives the lower NMOS, so the stack node that DETB discharges when
+* STROBE_DET falls stays cut off from STROBE by the upper NMOS.
+
+XSTB    STROBE READ DETB          VDDL VSS sg13g2_nand2_2     ; x2 for 16 sense latches
+
+* ----------------------------------------------------------------------------
+* Write pulse
+* ----------------------------------------------------------------------------
+* WR_EN opens at CLK falling when WEQ is set and closes when the falling edge
+* leaves the delay chain. Four cells rather than three keep the pulse above
+* 0.8 ns at ff at -40 C as well as at 85 C.
+* CLK high forces WR_EN low, so WEQ changes at the rising edge cannot reach it.
+
+XWDLY1  CLKD1  CLK                VDDL VSS sg13g2_dlygate4sd3_1   ; longest delay per device in the kit
+XWDLY2  CLKD2  CLKD1              VDDL VSS sg13g2_dlygate4sd3_1
+XWDLY3  CLKD3  CLKD2              VDDL VSS sg13g2_dlygate4sd3_1
+XWDLY4  CLKD   CLKD3              VDDL VSS sg13g2_dlygate4sd3_1
+XWENB   WRENB  CLKD WEQ           VDDL VSS sg13g2_nand2_1
+XWREN   WR_EN  WRENB CLK          VDDL VSS sg13g2_nor2_1      ; CLK on the PMOS next to the output for a prompt start
+
+.ends rf_control
