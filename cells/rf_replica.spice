@@ -8,10 +8,10 @@
 * The wordline path copies the decoder's enable path device for device: the
 * NAND3 predecode with its line load, the row NOR2, the inverter and the
 * driver, so both wordlines rise together at every corner.
-XEN1  ENB    RD_EN  EN1    VSS  sg13_lv_nmos w=1.50u l=0.13u
-XEN2  EN1    VDD    EN2    VSS  sg13_lv_nmos w=1.50u l=0.13u
-XEN3  EN2    VDD    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u
-XEP1  ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=0.80u l=0.13u
+XEN1  ENB    RD_EN  EN1    VSS  sg13_lv_nmos w=1.80u l=0.13u
+XEN2  EN1    VDD    EN2    VSS  sg13_lv_nmos w=1.80u l=0.13u
+XEN3  EN2    VDD    VSS    VSS  sg13_lv_nmos w=1.80u l=0.13u
+XEP1  ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u
 XEP2  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
 XEP3  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
 XCEN  ENB    VSS    cparasitic c=5f   ; predecode line along sixteen rows

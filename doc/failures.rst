@@ -58,3 +58,33 @@ named by bench and corner.
    lay within 1 uV of the sweep end. Fix: a 0.1 mV zero tolerance, crossings
    within 5 mV merged, and a 10 mV rule before a single crossing is taken as
    a cell with one stable state.
+
+9. Operating point fails at ss, -40 C
+   Gmin stepping, source stepping and the transient operating point all
+   failed on the control block with its replica, with NaN on every node. The
+   asynchronous loop from the read state through RD_EN, the replica and
+   STROBE_DET back to the read state's reset has no unique solution there.
+   Fix: every bench that holds rf_control sets a nodeset of 0 on the read
+   state.
+
+10. Write pulse too short at ff, -40 C
+    Three kit delay cells gave a 0.73 ns write pulse at ff, -40 C, because
+    one cell is only 239 ps there against 302 ps at 85 C. Fix: four delay
+    cells, 0.97 ns at ff, -40 C and 2.18 ns at ss.
+
+11. Read enable delay larger than needed
+    The first read-enable delay used a kit delay cell and trailed the
+    registered address by 248 ps at tt against 142 ps for two buffers. Fix:
+    one buffer ANDed with the read state, 1.3 times the two-buffer delay at
+    every corner and 57 ps earlier at tt.
+
+12. Slow STROBE_DET edge in the control bench
+    A single low-trip inverter raised STROBE_DET through its weak PMOS, so
+    STROBE followed 261 ps later at tt. Fix: two inverters after the
+    detector stage, as rf_replica has them, 110 ps.
+
+13. Wire resistance refused inside a cell
+    The sign-off command rejects the kit's Rparasitic inside a listed cell,
+    although it accepts cparasitic there and Rparasitic in the levels. The
+    replica wordline's 48 ohm was left out, since it delays the far end by
+    about 1 ps.

@@ -1,0 +1,61 @@
+* ============================================================================
+* access_fake_slice.spice    Stand-in slice with known read timing
+* ============================================================================
+*
+* Hand-written test input for tests/test_bench_measures.tcl. Sources replace
+* the slice, so each figure of benches/access.sp has a known answer. Read-1
+* and read-0 access are the parameters acc_read1 and acc_read0; the margin
+* reads take 1.20 ns and 1.25 ns. Bit 3 is the parameter bit3 (0 is correct).
+
+.subckt rf_slice CLK RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4
++ WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS DOUT0 DOUT1 DOUT2
++ DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13
++ DOUT14 DOUT15 VDD VDDL VSS
+
+* Word 15 holds 0x5555, word 14 0xAAAA; bits 0-14 only count for word 15
+VD0  DOUT0  VSS {vdd}
+VD1  DOUT1  VSS 0
+VD2  DOUT2  VSS {vdd}
+VD3  DOUT3  VSS {bit3*vdd}
+VD4  DOUT4  VSS {vdd}
+VD5  DOUT5  VSS 0
+VD6  DOUT6  VSS {vdd}
+VD7  DOUT7  VSS 0
+VD8  DOUT8  VSS {vdd}
+VD9  DOUT9  VSS 0
+VD10 DOUT10 VSS {vdd}
+VD11 DOUT11 VSS 0
+VD12 DOUT12 VSS {vdd}
+VD13 DOUT13 VSS 0
+VD14 DOUT14 VSS {vdd}
+
+* Bit 15: 0 after cycle 1, 1 in cycle 2, 0 in 3, 1 in 4, 0 in 5, 1 in 6.
+* Rising edges of CLK cross half supply 25 ps after 5 + 10 k ns.
+VD15 DOUT15 VSS PWL(0 0
++ {25.025n+acc_read1-25p} 0 {25.025n+acc_read1+25p} {vdd}
++ {35.025n+acc_read0-25p} {vdd} {35.025n+acc_read0+25p} 0
++ 46.200n 0 46.250n {vdd}
++ 56.250n {vdd} 56.300n 0
++ 66.000n 0 66.050n {vdd})
+
+* Read window of cycle 3: wordline 0.5 ns, trip 0.8 ns, strobe 1.4 ns after
+* CLK, so rho_n = 0.9 / 0.3 = 3. Cycle 5: 0.5, 0.9 and 1.1 ns, rho_m = 1.5.
+VRWL RWL15_16 VSS PWL(0 0 35.5n 0 35.55n {vdd} 37n {vdd} 37.05n 0
++ 55.5n 0 55.55n {vdd} 57n {vdd} 57.05n 0)
+VSTB STROBE VSS PWL(0 0 36.4n 0 36.45n {vdd} 40n {vdd} 40.05n 0
++ 56.1n 0 56.15n {vdd} 60n {vdd} 60.05n 0)
+XCOL15 VDD VSS rf_fake_column
+
+* Stage nodes of cycle 3, 0.1 ns apart from 0.2 ns after CLK
+VRAQ RAQ0 VSS PWL(0 0 35.2n 0 35.25n {vdd})
+VPCH PCH_B VSS PWL(0 0 35.3n 0 35.35n {vdd} 37n {vdd} 37.05n 0)
+VREN RD_EN VSS PWL(0 0 35.4n 0 35.45n {vdd} 37n {vdd} 37.05n 0)
+VDET STROBE_DET VSS PWL(0 0 36.3n 0 36.35n {vdd} 37n {vdd} 37.05n 0)
+
+.ends rf_slice
+
+.subckt rf_fake_column VDD VSS
+VSO SO VSS PWL(0 0 35.8n 0 35.85n {vdd} 37n {vdd} 37.05n 0
++ 55.9n 0 55.95n {vdd} 57n {vdd} 57.05n 0)
+VRBL RBL VSS {vdd}
+.ends rf_fake_column

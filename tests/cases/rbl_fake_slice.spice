@@ -1,0 +1,48 @@
+* ============================================================================
+* rbl_fake_slice.spice    Stand-in slice and sense stage for the margin
+* ============================================================================
+*
+* Hand-written test input for tests/test_bench_measures.tcl. The sense stage
+* trips at exactly the parameter trip, and the bitline stands at rbl_normal
+* and rbl_margin when the strobes of cycles 1 and 3 rise (16.0 and 35.9 ns).
+
+.subckt rf_slice CLK RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4
++ WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS DOUT0 DOUT1 DOUT2
++ DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13
++ DOUT14 DOUT15 VDD VDDL VSS
+VD15 DOUT15 VSS PWL(0 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0 36n 0 36.05n {vdd})
+VSTB STROBE VSS PWL(0 0 15.975n 0 16.025n {vdd} 20n {vdd} 20.05n 0
++ 35.9n 0 35.95n {vdd} 40n {vdd} 40.05n 0)
+VWL RWL14_16 VSS 0
+XCOL15 VDD VSS rf_fake_bitline
+.ends rf_slice
+
+.subckt rf_fake_bitline VDD VSS
+XCELL0  rf_fake_cell
+XCELL1  rf_fake_cell
+XCELL2  rf_fake_cell
+XCELL3  rf_fake_cell
+XCELL4  rf_fake_cell
+XCELL5  rf_fake_cell
+XCELL6  rf_fake_cell
+XCELL7  rf_fake_cell
+XCELL8  rf_fake_cell
+XCELL9  rf_fake_cell
+XCELL10 rf_fake_cell
+XCELL11 rf_fake_cell
+XCELL12 rf_fake_cell
+XCELL13 rf_fake_cell
+XCELL14 rf_fake_cell
+XCELL15 rf_fake_cell
+VRBL RBL VSS PWL(0 {vdd} 10n {vdd} 10.05n {rbl_normal} 20n {rbl_normal} 20.05n {vdd}
++ 30n {vdd} 30.05n {rbl_margin} 40n {rbl_margin} 40.05n {vdd})
+.ends rf_fake_bitline
+
+.subckt rf_fake_cell
+RQ  Q  0 1meg
+RQB QB 0 1meg
+.ends rf_fake_cell
+
+.subckt rf_sense RBL STROBE DOUT SO VDD VSS
+BSO SO VSS V = V(RBL) < {trip} ? {vdd} : 0
+.ends rf_sense

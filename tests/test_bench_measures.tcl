@@ -1,0 +1,172 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# test_bench_measures.tcl    Known-answer tests of the benches' measurements
+# ============================================================================
+#
+# Run from the project root: tclsh tests/test_bench_measures.tcl
+# Each case takes a committed bench, swaps its circuit for a stand-in from
+# tests/cases with known waveforms, runs ngspice and checks the figures.
+
+set passed 0
+set failed 0
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set models $pdk/ihp-sg13g2/libs.tech/ngspice/models
+set work [file normalize build/tests/measures]
+file mkdir $work
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Bench text with its .include lines replaced by the stand-in and models
+proc build_deck {bench standin params} {
+    global models
+    set lines {}
+    set title 1
+    foreach line [split [read_file $bench] "\n"] {
+        if {$title} {
+            lappend lines $line
+            lappend lines ".lib $models/cornerMOSlv.lib mos_tt"
+            lappend lines ".lib $models/cornerCAP.lib cap_typ"
+            lappend lines ".lib $models/cornerRES.lib res_typ"
+            lappend lines ".param vdd=1.2 vddl=1.2 $params"
+            lappend lines ".include [file normalize $standin]"
+            set title 0
+            continue
+        }
+        if {[string match ".include *" $line]} continue
+        if {[string match ".param margin=*" $line]} continue
+        lappend lines $line
+    }
+    return [join $lines "\n"]
+}
+
+# Runs a deck and returns {status figures}, figures as a dict
+proc run_deck {name text} {
+    global work
+    set folder $work/$name
+    file mkdir $folder
+    set handle [open $folder/run.sp w]
+    puts $handle $text
+    close $handle
+    # The kit's MOS models are compiled Verilog-A, loaded by the run folder's
+    # own .spiceinit so that no home folder is needed
+    global pdk
+    set handle [open $folder/.spiceinit w]
+    puts $handle "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi $pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
+    }
+    close $handle
+    set status [catch {exec sh -c "cd $folder && ngspice -b run.sp" 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc near {figures key expected tolerance} {
+    if {![dict exists $figures $key]} {
+        return [list 0 "$key missing"]
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value]} {
+        return [list 0 "$key = $value is not a number"]
+    }
+    set ok [expr {abs($value - $expected) <= $tolerance}]
+    return [list $ok "$key = $value, expected $expected +- $tolerance"]
+}
+
+proc check {name figures key expected tolerance} {
+    lassign [near $figures $key $expected $tolerance] ok detail
+    report "$name: $key" $ok $detail
+}
+
+if {[catch {exec sh -c "command -v ngspice"}]} {
+    report "ngspice on PATH" 0 "ngspice is missing"
+    puts "$passed passed, $failed failed"
+    exit 1
+}
+
+# ---------------------------------------------------------------- access
+# Later read access counts: read-0 later in the first case, read-1 in the
+# second. Hold is the earliest DOUT change of the four reads.
+
+lassign [run_deck access_a [build_deck benches/access.sp tests/cases/access_fake_slice.spice \
+    "acc_read1=1.4n acc_read0=1.6n bit3=0"]] status figures
+check "access, read-0 later" $figures t_access_ns 1.60 0.01
+check "access, read-0 later" $figures t_hold_ns 1.20 0.01
+check "access, read-0 later" $figures rho_n 3.0 0.03
+check "access, read-0 later" $figures rho_m 1.5 0.02
+check "access, read-0 later" $figures dout_errors 0 0
+check "access, read-0 later" $figures stage_rwl_ns 0.5 0.01
+check "access, read-0 later" $figures stage_strobe_ns 1.4 0.01
+
+lassign [run_deck access_b [build_deck benches/access.sp tests/cases/access_fake_slice.spice \
+    "acc_read1=1.7n acc_read0=1.5n bit3=0"]] status figures
+check "access, read-1 later" $figures t_access_ns 1.70 0.01
+check "access, read-1 later" $figures t_access_read0_ns 1.50 0.01
+
+# A wrong bit in three reads of word 15
+lassign [run_deck access_c [build_deck benches/access.sp tests/cases/access_fake_slice.spice \
+    "acc_read1=1.4n acc_read0=1.6n bit3=1"]] status figures
+check "access, wrong bit 3" $figures dout_errors 3 0
+
+# A stand-in without the sense node must give no read window
+set text [build_deck benches/access.sp tests/cases/access_fake_slice.spice "acc_read1=1.4n acc_read0=1.6n bit3=0"]
+set text [string map {"VSO SO VSS" "VSO SOX VSS"} [string map [list [read_file tests/cases/access_fake_slice.spice] ""] $text]]
+set standin [string map {"VSO SO VSS" "VSO SOX VSS"} [read_file tests/cases/access_fake_slice.spice]]
+set handle [open $work/access_missing.spice w]
+puts $handle $standin
+close $handle
+lassign [run_deck access_d [build_deck benches/access.sp $work/access_missing.spice \
+    "acc_read1=1.4n acc_read0=1.6n bit3=0"]] status figures
+report "access, missing sense node gives no rho_n" [expr {![dict exists $figures rho_n] || ![string is double -strict [dict get $figures rho_n]]}] \
+    "rho_n = [expr {[dict exists $figures rho_n] ? [dict get $figures rho_n] : {}}]"
+
+# ---------------------------------------------------------------- rbl
+# The lower of the two bitlines counts, in either order.
+
+foreach {name normal margin} {"rbl, normal lower" 1.00 1.10 "rbl, margin lower" 1.10 1.00} {
+    lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/rbl.sp tests/cases/rbl_fake_slice.spice \
+        "rbl_normal=$normal rbl_margin=$margin trip=0.7"]] status figures
+    check $name $figures v_trip_mv 700 3
+    check $name $figures v_rbl_mv 1000 1
+    check $name $figures margin_mv 300 3
+}
+
+# ---------------------------------------------------------------- rfail
+# Failing resistances of 20 kohm and 4 kohm give a ratio of 0.2 within the
+# search's 1 % resolution. One that never fails must leave no ratio.
+
+lassign [run_deck rfail_a [build_deck benches/rfail.sp tests/cases/rfail_fake_cells.spice \
+    "margin=0 rweak=1k fail_normal=20e3 fail_margin=4e3"]] status figures
+check "rfail, known resistances" $figures r_normal_kohm 20.1 0.2
+check "rfail, known resistances" $figures r_margin_kohm 4.02 0.04
+check "rfail, known resistances" $figures ratio 0.2 0.003
+
+lassign [run_deck rfail_b [build_deck benches/rfail.sp tests/cases/rfail_fake_cells.spice \
+    "margin=0 rweak=1k fail_normal=1e9 fail_margin=4e3"]] status figures
+report "rfail, no failure in the bracket gives no ratio" \
+    [expr {![dict exists $figures ratio] || ![string is double -strict [dict get $figures ratio]]}] \
+    "ratio = [expr {[dict exists $figures ratio] ? [dict get $figures ratio] : {}}]"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
