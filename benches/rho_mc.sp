@@ -21,7 +21,9 @@ RCLK clk_src clk 100
 
 * Margin select
 * The read at 5 ns only settles the latches and flops. MS is low for the
-* normal read at 15 ns and high for the margin read at 25 ns.
+* normal read at 15 ns and high for the margin read at 25 ns. It drives the
+* replica directly, because the macro's MS flop would only delay a level
+* that is settled long before the read.
 VMS ms_src 0 PWL(0 0 21.0n 0 21.05n {vddl})
 RMS ms_src ms 500
 
@@ -117,6 +119,13 @@ XCDOUT dout 0 cparasitic c=10f
 .ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
 .ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
 .ic v(xcol.xcell15.q)=0     v(xcol.xcell15.qb)={vdd}
+
+* Operating point guess, the idle read state
+* Without the guess the operating point fails for about one sample in ten,
+* because the replica feeds STROBE_DET back to READ's reset.
+.nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}
+.nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0
+.nodeset v(wbl)=0 v(wblb)={vdd}
 
 * Keep the 10 ps step. The trapezoidal default at 100 ps reads rho_m 8 %
 * high on typical devices, and 5 ps moves it by less than 0.2 %.

@@ -88,3 +88,31 @@ named by bench and corner.
     although it accepts cparasitic there and Rparasitic in the levels. The
     replica wordline's 48 ohm was left out, since it delays the far end by
     about 1 ps.
+
+14. Enable to far wordline 381 ps at ss
+    A 0.9 um NAND3 and 0.8 um series NOR PMOS drove the predecode line
+    across four rows and 5 fF of wire. Fix: NAND3 NMOS 1.8 um, NOR PMOS
+    1.5 um over the already-on 2.0 um, first driver 0.8/1.2 um and
+    wordline driver 1.6/2.8 um, 315 ps.
+
+15. Enable fall to wordline fall 512 ps at ss
+    A 0.4 um enable PMOS raised the heavily loaded predecode line. Fix:
+    1.0 um enable PMOS and a 0.5 um NOR NMOS on that line, 395 ps.
+
+16. Old wordline fired when the enable followed an A2 or A3 change closely
+    With less than about 76 ps between address and enable at ss, the old
+    wordline rose fully, because the high predecode deselected slowly
+    through a 0.6 um PMOS. Fix: 1.2 um, so a lag of 30 ps (ss) and 32 ps
+    (ff) suffices. RD_EN trails the registered address by 137 to 302 ps.
+
+17. Far write bitline rose after the far write wordline at ss
+    0.4 um cross-coupled pull-ups fought 1.0 um stacks, and the far WBL rose
+    405 ps after WR_EN against 332 ps for WWL. Fix: 0.8 um pull-ups and
+    1.6 um stacks, WBL at 315 ps ahead of WWL at 355 ps.
+
+18. Sparse factorisation stalled at ss, -40 C
+    The access bench at ss, -40 C spent 1587 s of its 1768 s in matrix
+    factorisation, against 130 s in all at sf, -40 C, because the default
+    sparse solver's pivoting degrades on the cold circuit's tiny
+    conductances. Fix: the KLU solver for every bench, 27 s against 545 s
+    for the first 25 ns.
