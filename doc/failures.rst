@@ -116,3 +116,9 @@ named by bench and corner.
     sparse solver's pivoting degrades on the cold circuit's tiny
     conductances. Fix: the KLU solver for every bench, 27 s against 545 s
     for the first 25 ns.
+
+19. Time step collapse on the clock at fs
+    The checker at fs in normal mode stopped at 126 ns with "timestep too
+    small" on the clock net, with KLU and with the default solver alike,
+    under trapezoidal integration. Fix: gear integration for every bench,
+    which ran the same deck to the end with no error in 594 s.
