@@ -127,8 +127,8 @@ XCDOUT dout 0 cparasitic c=10f
 .nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0
 .nodeset v(wbl)=0 v(wblb)={vdd}
 
-* Keep the 10 ps step. The trapezoidal default at 100 ps reads rho_m 8 %
-* high on typical devices, and 5 ps moves it by less than 0.2 %.
+* Keep the 10 ps step. A 100 ps step reads rho_m up to 8 % high, and 5 ps
+* moves rho by less than 0.5 %, with trapezoidal or gear integration.
 .tran 10p 35.0n
 .save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)
 

@@ -49,11 +49,11 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 XCWN  RWLN   VSS    cparasitic c=4f
 XCWM  RWLM   VSS    cparasitic c=4f
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=14
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=15
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
-* Four of them time a normal read, so the window is about three times the
+* Four of them time a normal read, so the window is about 2.4 times the
 * time a healthy cell needs to reach the sense trip.
 XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
@@ -80,12 +80,12 @@ XUN4_D2 UN4_3  VDD    UN4_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
-* Margin units, enabled by MS
-* Two whole stacks more cut the window to about 1.5 times that time.
+* Margin unit, enabled by MS
+* One whole stack more cuts the window to about 1.7 times that time. A
+* narrower window fails healthy ports at ss and sf under mismatch, because
+* the sense latch needs SO 60 to 110 ps ahead of the strobe.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0.
@@ -108,8 +108,6 @@ XKN3  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKN4  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bitline keeper
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
-XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
 * The first stage trips near 0.4 VDD, so the replica falls further than a

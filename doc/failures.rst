@@ -122,3 +122,12 @@ named by bench and corner.
     small" on the clock net, with KLU and with the default solver alike,
     under trapezoidal integration. Fix: gear integration for every bench,
     which ran the same deck to the end with no error in 594 s.
+
+20. Margin mode failed healthy ports under mismatch at ss and sf
+    With two whole margin stacks, rho_m was 1.36 at ss and sf with a sigma
+    of 0.08 to 0.09 over 30 fixed-seed samples (rho_mc bench), and the
+    sense latch needs SO about 60 to 110 ps ahead of the strobe, which puts
+    the failure edge near rho_m = 1.2. One sample in thirty misread at each
+    corner, so most macros would have failed the margin-mode self-test.
+    Fix: one whole margin stack. The mismatch row margin_window now holds
+    mean minus 3 sigma of rho_m at 1.28 or more at tt, ss and sf.

@@ -286,7 +286,7 @@ append text $sources
 append text "\n* Slice\n[wrap_words [concat XS [pins] rf_slice]]\n"
 append text [nodeset xs]
 append text [loads]
-append text "\n.tran 50p ${stop}n\n"
+append text "\n.tran 20p ${stop}n\n"
 append text ".save v(dout15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14)\n"
 append text ".save v(vdd) v(clk) v(xs.raq0) v(xs.pch_b) v(xs.rd_en) v(xs.rwl15_16) v(xs.strobe_det)\n"
@@ -415,7 +415,7 @@ append text "\n* Sense trip, a copy of the sense stage on a slow ramp\n"
 append text "VTRIP trip_in 0 PWL(0 0 ${stop}n {vdd})\n"
 append text "XTRIP trip_in 0 trip_dout trip_so vdd 0 rf_sense\n"
 append text "XCTRIP trip_dout 0 cparasitic c=10f\n"
-append text "\n.tran 50p ${stop}n\n"
+append text "\n.tran 20p ${stop}n\n"
 append text ".save v(dout15) v(vdd) v(xs.strobe) v(xs.xcol15.rbl) v(trip_in) v(trip_so) v(xs.rwl14_16)\n"
 append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
