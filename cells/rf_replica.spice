@@ -49,7 +49,7 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 XCWN  RWLN   VSS    cparasitic c=4f
 XCWM  RWLM   VSS    cparasitic c=4f
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=15
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=12
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
@@ -80,12 +80,19 @@ XUN4_D2 UN4_3  VDD    UN4_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
-* Margin unit, enabled by MS
-* One whole stack more cuts the window to about 1.7 times that time. A
-* narrower window fails healthy ports at ss and sf under mismatch, because
-* the sense latch needs SO 60 to 110 ps ahead of the strobe.
+* Margin units, enabled by MS
+* One whole stack and one third-stack unit more cut the window to about 1.6
+* times that time. A narrower window fails healthy ports at ss and sf under
+* mismatch, because the sense latch needs SO 60 to 110 ps ahead of the
+* strobe; a wider one lets too large a read-stack resistance pass.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D1 UM2_1  VDD    UM2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A2 UM2_2  RWLM   UM2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D2 UM2_3  VDD    UM2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D3 UM2_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0.
@@ -108,6 +115,8 @@ XKN3  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKN4  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bitline keeper
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
 * The first stage trips near 0.4 VDD, so the replica falls further than a

@@ -18,8 +18,8 @@ The first review found eleven faults.
 +====+===========================================+========+=========================================+==========================================+
 | 1  | Replica equal to a real bitline fires the | high   | Low-trip detector and replica units     | access prints rho_n and rho_m at every   |
 |    | strobe before a healthy read-0 reaches    |        | weaker than a read stack. Built as four | corner and both temperatures; checker in |
-|    | the sense trip.                           |        | third-stack units and three whole       | both modes; rfail                        |
-|    |                                           |        | stacks added by MS.                     |                                          |
+|    | the sense trip.                           |        | third-stack units and one whole stack   | both modes; rfail                        |
+|    |                                           |        | added by MS.                            |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 2  | A self-resetting strobe reopens the latch | high   | Read state cleared by STROBE_DET,       | access and checker sample DOUT 0.2 ns    |
 |    | and passes the restored 1 to DOUT.        |        | strobe state held until the next read,  | before the next rising edge              |
@@ -55,9 +55,9 @@ The first review found eleven faults.
 |    | a 0.7 VDD trip.                           |        | built trip is 0.56 to 0.60 VDD, which   | margin_mv at ff and fs                   |
 |    |                                           |        | leaves more headroom.                   |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 11 | Mismatch of one read stack against the    | medium | rho_m of at least 1.3 on nominal        | rho_mc bench, 30 fixed-seed samples      |
-|    | replica's averaged units.                 |        | devices and a mismatch run of the read  | at tt and sf                             |
-|    |                                           |        | window.                                 |                                          |
+| 11 | Mismatch of one read stack against the    | medium | A mismatch run of the read window, held | rho_mc bench and the project's row       |
+|    | replica's averaged units.                 |        | by a row of the project's own. Margin   | margin_window, 30 fixed-seed samples at  |
+|    |                                           |        | mode adds one whole stack.              | tt, ss and sf                            |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 
 2. Cases of the second reading
@@ -83,6 +83,8 @@ The second reading gave four cases, found by reading only.
 |    | passes.                                   | consecutive cycles, with a port fault that    |                                          |
 |    |                                           | only it detects.                              |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
-| 4  | Margin mode sized on nominal devices can  | Open until the rho_mc run: rho_n and rho_m    | rho_mc bench, 30 fixed-seed samples      |
-|    | fail good macros under mismatch.          | with mismatch in cell, sense and replica.     | at tt and sf                             |
+| 4  | Margin mode sized on nominal devices can  | Fixed. The mismatch run showed rho_m of 1.36, | rho_mc bench and the project's row       |
+|    | fail good macros under mismatch.          | sigma 0.09, at ss and sf against a failure    | margin_window, 30 fixed-seed samples at  |
+|    |                                           | edge near 1.2. Margin mode now adds one whole | tt, ss and sf                            |
+|    |                                           | stack instead of two.                         |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+

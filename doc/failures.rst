@@ -34,7 +34,10 @@ named by bench and corner.
 4. First replica gave rho_m of 1.27 at -40 C
    In the slice (access bench, tt at -40 C) the control's strobe path proved
    faster than the dev stand-in, and five whole margin stacks left only 27 %
-   above the sense trip. Fix: three whole margin stacks.
+   above the sense trip. Fix: three whole margin stacks. The slow corner then
+   gave rho_m of 1.27 (access bench, ss), because the replica wordline rose
+   ahead of the decoder's. Fix: the replica's wordline path copies the
+   decoder's enable path device for device, and two whole margin stacks.
 
 5. Transient time step capped by the print step
    The first benches used a 5 to 10 ps print step, which ngspice also takes
@@ -131,3 +134,10 @@ named by bench and corner.
     corner, so most macros would have failed the margin-mode self-test.
     Fix: one whole margin stack. The mismatch row margin_window now holds
     mean minus 3 sigma of rho_m at 1.28 or more at tt, ss and sf.
+
+21. One whole margin stack let too large a resistance pass
+    With only one whole stack in margin mode, the failing read-stack
+    resistance in margin mode was 0.54 of its normal-mode value at fs
+    (rfail bench, CI run of the one-stack design), above the
+    specification's 0.5. Fix: one whole stack and one third-stack unit,
+    0.40 at fs and tt, with mean minus 3 sigma of rho_m at 1.28 at sf.
