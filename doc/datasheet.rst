@@ -23,9 +23,10 @@ The strobe comes from a replica read bitline loaded like a real one. Four
 replica units of a third of a read stack each discharge it in normal mode,
 and a detector with a trip near 0.4 VDD sets STROBE_DET, which clears the
 read state and sets the strobe state. The read window is therefore about
-2.2 to 2.8 times the time a healthy cell needs to reach the sense trip. In
-margin mode (MS high) one whole read stack more discharges the replica and
-the window shrinks to 1.6 to 1.9 times that time, so a read port weakened by
+2.3 to 2.9 times the time a healthy cell needs to reach the sense trip. In
+margin mode (MS high) one whole read stack and one third-stack unit more
+discharge the replica and
+the window shrinks to 1.5 to 1.8 times that time, so a read port weakened by
 a resistive open fails read-0.
 
 2. Pins
@@ -80,15 +81,28 @@ wordline to the strobe over the time from it to the sense output (a healthy
 bitline at the sense trip). The table gives the access bench on rf_slice
 (schematic, estimated wire loads) in the sign-off run of section 8.
 
-ACCESS_TABLE
+====== ====== =========== ========= ===== ===== ======
+Corner T (C)  Access (ns) Hold (ns) rho_n rho_m Errors
+====== ====== =========== ========= ===== ===== ======
+tt     -40    1.41        1.20      2.43  1.65  0
+tt     85     1.46        1.24      2.50  1.68  0
+ss     -40    2.40        2.00      2.31  1.51  0
+ss     85     2.33        1.96      2.28  1.53  0
+ff     -40    0.95        0.81      2.62  1.75  0
+ff     85     1.07        0.87      2.87  1.82  0
+sf     -40    1.90        1.57      2.42  1.55  0
+sf     85     1.86        1.54      2.47  1.59  0
+fs     -40    1.13        0.98      2.46  1.73  0
+fs     85     1.24        1.05      2.55  1.74  0
+====== ====== =========== ========= ===== ===== ======
 
-The stage crossings of the read-0 at ss, 85 C are 0.27 ns to the registered
-address, 0.47 ns to PCH_B, 0.61 ns to RD_EN, 0.95 ns to the far read
-wordline, 1.82 ns to STROBE_DET, 1.97 ns to STROBE and 2.27 ns to DOUT
-(same run). The plan's 1.8 ns budget is exceeded by the clock-to-wordline
-path (0.95 ns against 0.90 ns) and by the read window, which the low sense
-trip (section 6) lengthens. The 3.0 ns limit holds with 0.65 ns to spare,
-and the 2.0 ns stretch is missed at ss.
+The access bench also prints the stage crossings of the read-0 after CLK,
+from the registered address through PCH_B, RD_EN, the far read wordline,
+STROBE_DET and STROBE to DOUT. At ss the far read wordline rises about
+0.95 ns after CLK, against the plan's 0.90 ns for register and decode, and
+the read window is longer than planned because of the low sense trip
+(section 6). The 3.0 ns limit holds with 0.60 ns to spare (2.40 ns at ss,
+-40 C), and the 2.0 ns stretch is missed at ss.
 
 5. Function, margin and power
 ================================================================================
@@ -102,12 +116,42 @@ time from the far write wordline falling to the next change of the
 registered write address, and the peak of the written cell's 0 node after
 WR_EN falls.
 
-CHECKER_TABLE
+====== ====== ====== ===== ====== ====== ============= ==========
+Corner Margin Errors Words Read 0 Read 1 WWL lead (ns) 0 node (mV)
+====== ====== ====== ===== ====== ====== ============= ==========
+tt     0      0      47    1      1      3.09          1.2
+tt     1      0      47    1      1      3.10          1.0
+ss     0      0      47    1      1      2.02          1.0
+ss     1      0      47    1      1      2.01          1.0
+ff     0      0      47    1      1      3.45          1.6
+ff     1      0      47    1      1      3.45          1.6
+sf     0      0      47    1      1      2.78          1.2
+sf     1      0      47    1      1      2.79          1.0
+fs     0      0      47    1      1      3.23          0.9
+fs     1      0      47    1      1      3.23          0.9
+====== ====== ====== ===== ====== ====== ============= ==========
 
 The other figures are listed below, each from the sign-off run of section 8
 on the schematic.
 
-OTHER_TABLE
+====================================== ========== ================================ =================
+Figure                                 Corner     Value                            Limit            
+====================================== ========== ================================ =================
+Failing resistance, margin over normal tt         0.404 (13.7 / 33.9 kohm)         0.5 max
+Failing resistance, margin over normal ss         0.187 (9.7 / 51.7 kohm)          0.5 max
+Failing resistance, margin over normal ff         0.381 (13.6 / 35.6 kohm)         0.5 max
+Failing resistance, margin over normal sf         0.304 (14.7 / 48.4 kohm)         0.5 max
+Failing resistance, margin over normal fs         0.404 (12.3 / 30.5 kohm)         0.5 max
+RBL above trip at the strobe           ff         538 mV (trip 801 mV)             200 mV min
+RBL above trip at the strobe           fs         594 mV (trip 746 mV)             200 mV min
+Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)              150 mV min
+rho_m, mean minus 3 sigma              tt         1.455 (mean 1.649, sigma 0.064)  1.28 min, own row
+rho_m, mean minus 3 sigma              ss         1.289 (mean 1.522, sigma 0.078)  1.28 min, own row
+rho_m, mean minus 3 sigma              sf         1.283 (mean 1.557, sigma 0.091)  1.28 min, own row
+Standby leakage per bit                ff         2.35 nA (open)                   2.0 nA max
+Whole macro, wrong bits                tt         0 in 32 words                    0 max
+Supply current on VDD                  tt         0.122 mA (VDDL 0.113 mA)         0.6 mA max
+====================================== ========== ================================ =================
 
 6. Read bitline and sense trip
 ================================================================================
@@ -142,11 +186,24 @@ fallen, which is a change of the plan. The write driver's own hold current
 ================================================================================
 
 Every figure above comes from one run of `signoff run signoff/regfile.toml`
-made by .ci/run on a clean clone (RUN_DATE), on the schematic with estimated
+made by .ci/run on a clean clone of the commit that sets margin mode to one
+whole stack and one third-stack unit (spec check 1659 s on 8 cores, verdict
+SIGNOFF OPEN with every miss on the pending list), on the schematic with estimated
 wire loads. No layout is drawn yet, so no figure comes from an extracted
 layout, and no model exists yet. The table gives each bench's device count
 (MOS devices of the flattened netlist, a lumped load counted once), its
 accepted time points and the ngspice analysis time of one run, from
 ngspice's own accounting in the same run.
 
-CPU_TABLE
+======== ======== ===== ============== ========================
+Bench    Devices  Runs  Accepted       Analysis (s, longest)   
+======== ======== ===== ============== ========================
+access   2262     10    4458           174
+checker  2262     10    8906           623
+macro    3972     1     5542           764
+rbl      2285     2     2898           111
+rfail    1367     5     402 per trial  19 per trial, 24 trials
+leakage  163      1     4026           6
+snm      8        150   DC sweep       under 1 s per sample
+rho_mc   502      90    not recorded   21 to 25 s per sample
+======== ======== ===== ============== ========================

@@ -141,3 +141,10 @@ named by bench and corner.
     (rfail bench, CI run of the one-stack design), above the
     specification's 0.5. Fix: one whole stack and one third-stack unit,
     0.40 at fs and tt, with mean minus 3 sigma of rho_m at 1.28 at sf.
+
+22. Time step collapse in one rfail trial at ff
+    In the CI run of the one-stack design, one of the 24 trials of the rfail
+    bench at ff stopped 1.2 ns after its operating point with "timestep too
+    small" on the clock net, which voided the run. The next CI run (two
+    margin units) finished every trial at every corner. The cause is not
+    found yet, so the case stays recorded here.

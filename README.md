@@ -86,7 +86,28 @@ The leaf blocks are listed in the table below.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its worst figure
+over the corners. Every figure comes from the `signoff run` that .ci/run
+made on a clean clone of the commit that sets margin mode to one whole
+stack and one third-stack unit, on the schematic with estimated wire loads.
+No layout is drawn and no model exists yet. doc/datasheet.rst has the
+figures per corner.
+
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| Read access, clock to DOUT | 3.0 ns max | 2.40 ns (ss, -40 C) | met (schematic) |
+| Checkerboard, normal and margin mode | 0 wrong bits | 0 in every run | met (schematic) |
+| Words compared per checker run | 32 min | 47 | met (schematic) |
+| Whole macro, unique pattern, tt | 0 wrong bits | 0 | met (schematic) |
+| Hold SNM, mean minus 3 sigma | 150 mV min | 380 mV (ff) | met (schematic) |
+| RBL above sense trip at strobe | 200 mV min | 538 mV (ff) | met (schematic) |
+| Failing resistance, margin/normal | 0.5 max | 0.404 (tt, fs) | met (schematic) |
+| Standby leakage per bit | 2.0 nA max | 2.35 nA (ff) | open |
+| Supply current, tt, 100 MHz | 0.6 mA max | 0.122 mA | met (schematic) |
+| Model access against transistors | 15 % max |  | not built |
+| March C bench, reset, flow | 0, 0, 0, slack 0 |  | not built |
+| Access, stretch | 2.0 ns max | 2.40 ns (ss) | missed, gates nothing |
+| Leakage, stretch | 0.5 nA max | 2.35 nA | missed, gates nothing |
 
 ## Status
 
