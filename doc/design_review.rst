@@ -57,7 +57,7 @@ The first review found eleven faults.
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 11 | Mismatch of one read stack against the    | medium | A mismatch run of the read window, held | rho_mc bench and the project's row       |
 |    | replica's averaged units.                 |        | by a row of the project's own. Margin   | margin_window, 30 fixed-seed samples at  |
-|    |                                           |        | mode adds one whole stack.              | tt, ss and sf                            |
+|    |                                           |        | mode adds one stack and a third.        | tt, ss and sf                            |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 
 2. Cases of the second reading
@@ -86,5 +86,5 @@ The second reading gave four cases, found by reading only.
 | 4  | Margin mode sized on nominal devices can  | Fixed. The mismatch run showed rho_m of 1.36, | rho_mc bench and the project's row       |
 |    | fail good macros under mismatch.          | sigma 0.09, at ss and sf against a failure    | margin_window, 30 fixed-seed samples at  |
 |    |                                           | edge near 1.2. Margin mode now adds one whole | tt, ss and sf                            |
-|    |                                           | stack instead of two.                         |                                          |
+|    |                                           | stack and a third-stack unit, not two.        |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
