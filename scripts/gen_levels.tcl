@@ -5,6 +5,8 @@
 #
 # Usage: tclsh scripts/gen_levels.tcl [output folder]   (default netlists)
 
+source [file join [file dirname [info script]] netlist_text.tcl]
+
 set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
@@ -26,20 +28,6 @@ proc range {prefix n} {
     return $names
 }
 
-proc wrap {words} {
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {[string length "$line $word"] > 76} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $word"
-    }
-    lappend lines $line
-    return [string trimleft [join $lines "\n"]]
-}
-
 # Segmented wire from node base_0 to base_n, with the driver at base_0
 proc wire {base n r c} {
     set text ""
@@ -49,12 +37,6 @@ proc wire {base n r c} {
         append text "XC${base}_$i ${base}_$i VSS cparasitic c=$c\n"
     }
     return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # ---------------------------------------------------------------- rf_bitcol

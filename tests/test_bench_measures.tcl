@@ -7,23 +7,11 @@
 # Each case takes a committed bench, swaps its circuit for a stand-in from
 # tests/cases with known waveforms, runs ngspice and checks the figures.
 
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] support.tcl]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set models $pdk/ihp-sg13g2/libs.tech/ngspice/models
 set work [file normalize build/tests/measures]
 file mkdir $work
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
 
 proc read_file {path} {
     set handle [open $path]

@@ -7,8 +7,7 @@
 
 unset -nocomplain env(SIGNOFF_DIR)
 set cases tests/cases
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] support.tcl]
 
 # Returns {exit_code output}, stderr merged into the output
 proc run_snm {args} {
@@ -26,17 +25,6 @@ proc figure {output name} {
         return $value
     }
     return ""
-}
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
 }
 
 # Expected figures in mV, to within 0.5 mV

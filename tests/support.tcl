@@ -1,0 +1,17 @@
+# ============================================================================
+# support.tcl    Result counting shared by the test scripts
+# ============================================================================
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
