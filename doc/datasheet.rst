@@ -156,8 +156,10 @@ Supply current on VDD                  tt         0.122 mA (VDDL 0.113 mA)      
 6. Read bitline and sense trip
 ================================================================================
 
-The skewed sense inverter trips at 0.56 to 0.61 VDD over the corners, not at
-the 0.7 VDD the plan assumed. A higher trip needs a wider PMOS, whose
+The skewed sense inverter trips at 0.56 to 0.60 VDD over the five corners
+(a DC sweep of the inverter alone on the schematic, outside sign-off), and
+at 801 mV (ff) and 746 mV (fs) in the rbl bench, not at the 0.7 VDD the
+plan assumed. A higher trip needs a wider PMOS, whose
 off-current alone would exceed the column's leakage budget. The lower trip
 leaves more margin above it for a read-1 with fifteen leaking cells. The rbl
 bench drives rf_slice through rf_control and rf_decoder, reads a 0 from row
@@ -172,28 +174,33 @@ The leakage bench holds every cell of one column at 0 while the write driver
 holds the write bitlines at 1, so both access devices and the read stack of
 every cell leak. The figure is the column's ground current over sixteen, so
 it includes the access leakage that the held write bitlines feed into the
-cells. At ff, 85 C, 1.32 V the cell alone draws 2.14 nA in this state (0.12
-nA pull-up, 0.62 nA pull-down, 0.43 nA for each access device, 0.42 nA read
+cells. Operating-point runs of one rf_cell at ff, 85 C, 1.32 V (schematic,
+outside sign-off) give 2.14 nA for the cell alone in this state (0.12 nA
+pull-up, 0.62 nA pull-down, 0.43 nA for each access device, 0.42 nA read
 stack), which exceeds the specification's 2 nA per bit before any periphery
-is added. Cells that store the same data as the held write bitlines draw
-0.95 to 1.28 nA. The row stays open. Write bitlines held both high in
+is added, and 0.95 to 1.28 nA for cells that store the same data as the
+held write bitlines. The row stays open. Write bitlines held both high in
 standby would take one access leakage out of every cell, about 0.4 nA per
 bit, but need a restore that starts only after the write wordline has
 fallen, which is a change of the plan. The write driver's own hold current
-(8 to 13 nA per column at ff) is outside the column and is not counted.
+is outside the column and is not counted. The leakage bench prints it as
+driver_na, 13.4 nA at ff in the run of section 8.
 
 8. Runs and CPU time
 ================================================================================
 
-Every figure above comes from one run of `signoff run signoff/regfile.toml`
-made by .ci/run on a clean clone of the commit that sets margin mode to one
+Every figure above, except those of the two schematic runs outside
+sign-off that sections 6 and 7 name, comes from one run of
+`signoff run signoff/regfile.toml` made by .ci/run on a clean clone of the commit that sets margin mode to one
 whole stack and one third-stack unit (spec check 1659 s on 8 cores, verdict
 SIGNOFF OPEN with every miss on the pending list), on the schematic with estimated
 wire loads. No layout is drawn yet, so no figure comes from an extracted
 layout, and no model exists yet. The table gives each bench's device count
 (MOS devices of the flattened netlist, a lumped load counted once), its
 accepted time points and the ngspice analysis time of one run, from
-ngspice's own accounting in the same run.
+ngspice's own accounting in the same run. The snm and rho_mc decks print no
+accounting, so their times per sample come from runs of the same decks by
+hand outside sign-off.
 
 ======== ======== ===== ============== ========================
 Bench    Devices  Runs  Accepted       Analysis (s, longest)   
