@@ -20,11 +20,10 @@ VCLK clk_src 0 PULSE(0 {vddl} 5.0n 0.05n 0.05n 4.95n 10.0n)
 RCLK clk_src clk 100
 
 * Margin select
-* The read at 5 ns only settles the latches and flops. MS is low for the
-* normal read at 15 ns and high for the margin read at 25 ns. It drives the
-* replica directly, because the macro's MS flop would only delay a level
-* that is settled long before the read.
-VMS ms_src 0 PWL(0 0 21.0n 0 21.05n {vddl})
+* The read at 5 ns only settles the latches and flops, the read at 15 ns is
+* timed in margin mode. MS drives the replica directly, because the macro's
+* MS flop would only delay a level that is settled long before the read.
+VMS ms_src 0 {vddl}
 RMS ms_src ms 500
 
 * Ties
@@ -37,8 +36,7 @@ XTIEL low  vddl 0 sg13g2_tielo
 
 XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2
 XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1
-XREADD readd  read               vddl 0 sg13g2_buf_1
-XRDEN  rd_en  readd read         vddl 0 sg13g2_and2_1
+XRDEN  rd_en  read               vddl 0 sg13g2_buf_2
 XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2
 XSTB   strobe read detb          vddl 0 sg13g2_nand2_2
 
@@ -129,7 +127,7 @@ XCDOUT dout 0 cparasitic c=10f
 
 * Keep the 10 ps step. A 100 ps step reads rho_m up to 8 % high, and 5 ps
 * moves rho by less than 0.5 %, with trapezoidal or gear integration.
-.tran 10p 35.0n
+.tran 10p 25.0n
 .save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)
 
 .control
@@ -137,35 +135,22 @@ run
 let half = v(vdd)[0]/2
 let low_limit = 0.2*v(vdd)[0]
 
-* Normal read
-meas tran rwl_n when v(rwl15)=$&half rise=1 from=15.0n
-meas tran so_n when v(xcol.so)=$&half rise=1 from=15.0n
-meas tran strobe_n when v(strobe)=$&half rise=1 from=15.0n
-let rho_n = (strobe_n - rwl_n)/(so_n - rwl_n)
-
 * Margin read
-meas tran rwl_m when v(rwl15)=$&half rise=1 from=25.0n
-meas tran so_m when v(xcol.so)=$&half rise=1 from=25.0n
-meas tran strobe_m when v(strobe)=$&half rise=1 from=25.0n
+meas tran rwl_m when v(rwl15)=$&half rise=1 from=15.0n
+meas tran so_m when v(xcol.so)=$&half rise=1 from=15.0n
+meas tran strobe_m when v(strobe)=$&half rise=1 from=15.0n
 let rho_m = (strobe_m - rwl_m)/(so_m - rwl_m)
 
-* Data just before each next edge
-let errors = 0
-meas tran dout_n find v(dout) at=24.8n
-let errors = errors + (dout_n gt low_limit)
-meas tran dout_m find v(dout) at=34.8n
-let errors = errors + (dout_m gt low_limit)
+* Data just before the next edge
+meas tran dout_m find v(dout) at=24.8n
+let errors = dout_m gt low_limit
 
-let window_n_ps = (strobe_n - rwl_n)*1e12
 let window_m_ps = (strobe_m - rwl_m)*1e12
-let sense_n_ps = (so_n - rwl_n)*1e12
 let sense_m_ps = (so_m - rwl_m)*1e12
-echo "rho_n = $&rho_n"
 echo "rho_m = $&rho_m"
 echo "dout_errors = $&errors"
-echo "window_n_ps = $&window_n_ps"
 echo "window_m_ps = $&window_m_ps"
-echo "sense_n_ps = $&sense_n_ps"
 echo "sense_m_ps = $&sense_m_ps"
+rusage all
 .endc
 .end

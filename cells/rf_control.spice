@@ -58,8 +58,7 @@ XMS     MSQ    CLK MS    HIGH VDDL VSS sg13g2_dfrbpq_1
 
 XDETB   DETB   STROBE_DET         VDDL VSS sg13g2_inv_2       ; x2, first strobe stage and READ clear
 XREAD   READ   CLK HIGH DETB      VDDL VSS sg13g2_dfrbpq_1    ; edge set, level clear
-XREADD  READD  READ               VDDL VSS sg13g2_buf_1       ; with the AND, RD_EN trails RAQ by over two buffer delays
-XRDEN   RD_EN  READD READ         VDDL VSS sg13g2_and2_1      ; rises after READD, falls with READ
+XRDEN   RD_EN  READ               VDDL VSS sg13g2_buf_2       ; one stage behind RAQ, three times the decoder's 30 ps need at ss
 XPCH    PCH_B  READ RD_EN         VDDL VSS sg13g2_or2_2       ; x2, rises with READ and falls two stages after RD_EN
 
 * ----------------------------------------------------------------------------

@@ -122,27 +122,48 @@ proc loads {} {
 }
 
 # Control lines that compare DOUT with the expected word at each sample.
-# checks: list of {cycle word bits} where bits lists the real bits compared.
+# checks: list of {cycle word bits counted}, bits being the real bits
+# compared. The words go into vectors and one loop reads them back.
 proc compare {checks} {
     global sample_lead
-    set text "let errors = 0\nlet words_read = 0\nlet read0_cell = 0\nlet read1_cell = 0\n"
+    set times {}
+    set words {}
+    set masks {}
+    set counts {}
     foreach check $checks {
         lassign $check cycle word bits counted
-        set time [expr {[edge_time [expr {$cycle + 1}]] - $sample_lead}]
-        foreach index $bits {
-            set expected [bit $word $index]
-            append text "meas tran sample find v(dout$index) at=${time}n\n"
-            if {$expected} {
-                append text "let errors = errors + (sample lt 0.8*supply)\n"
-            } else {
-                append text "let errors = errors + (sample gt 0.2*supply)\n"
-            }
-            if {$index == 15 && $counted} {
-                append text "let read${expected}_cell = read${expected}_cell + 1\n"
-            }
-        }
-        append text "let words_read = words_read + 1\n"
+        lappend times [expr {[edge_time [expr {$cycle + 1}]] - $sample_lead}]
+        lappend words [expr {$word}]
+        set mask 0
+        foreach index $bits { set mask [expr {$mask | (1 << $index)}] }
+        lappend masks $mask
+        lappend counts $counted
     }
+    set text "\n* Expected words and the bits compared, one entry a read\n"
+    append text "compose sample_ns values $times\n"
+    append text "compose expected values $words\n"
+    append text "compose compared values $masks\n"
+    append text "compose counted values $counts\n"
+    append text "let errors = 0\nlet words_read = 0\nlet read0_cell = 0\nlet read1_cell = 0\n"
+    append text "let entry = 0\n"
+    append text "while entry < length(sample_ns)\n"
+    append text "  let at_time = sample_ns\[entry\]*1e-9\n"
+    append text "  let word = expected\[entry\]\n"
+    append text "  let mask = compared\[entry\]\n"
+    append text "  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n"
+    append text "    let weight = 2^\$index\n"
+    append text "    let used = floor(mask/weight) - 2*floor(mask/(2*weight))\n"
+    append text "    if used\n"
+    append text "      let want = floor(word/weight) - 2*floor(word/(2*weight))\n"
+    append text "      meas tran sample find v(dout\$index) at=\$&at_time\n"
+    append text "      if want\n        let errors = errors + (sample lt 0.8*supply)\n"
+    append text "      else\n        let errors = errors + (sample gt 0.2*supply)\n      end\n"
+    append text "    end\n  end\n"
+    append text "  if counted\[entry\]\n"
+    append text "    if floor(word/32768)\n      let read1_cell = read1_cell + 1\n"
+    append text "    else\n      let read0_cell = read0_cell + 1\n    end\n  end\n"
+    append text "  let words_read = words_read + 1\n"
+    append text "  let entry = entry + 1\nend\n"
     return $text
 }
 
@@ -171,30 +192,38 @@ proc inverse {value} {
 }
 
 # ---------------------------------------------------------------- checker
-# Write the checkerboard, read it back while writing the inverse over it,
-# then read the inverse. Every read uses the mode that the parameter margin
-# selects. Cell (15,15) stores 0 in the checkerboard.
+# A standby cycle, then sixteen cycles that write the checkerboard and read
+# back the word written the cycle before, sixteen that write the inverse
+# and read the word that still holds the checkerboard or already the
+# inverse, and one that writes the checkerboard back over word 15, the same
+# row as the cycle before. Every cycle after the first reads and writes,
+# and each word is read once in each pattern. Every read uses the mode that
+# the parameter margin selects.
 
-set cycles {}
+set cycles [list [dict create we 0 wa 0 ra 15 ms margin]]
 set checks {}
 for {set word 0} {$word < 16} {incr word} {
-    lappend cycles [dict create wa $word wd [checkerboard $word] we 1 ra [expr {($word + 15) % 16}] ms margin]
+    lappend cycles [dict create wa $word wd [checkerboard $word] we 1 ra [expr {($word + 15) % 16}]]
     if {$word > 0} {
         set previous [expr {$word - 1}]
         lappend checks [list [expr {[llength $cycles] - 1}] [checkerboard $previous] [slice_bits $previous] [expr {$previous == 15}]]
     }
 }
-for {set word 0} {$word < 16} {incr word} {
-    lappend cycles [dict create wa $word wd [inverse [checkerboard $word]] we 1 ra $word]
-    lappend checks [list [expr {[llength $cycles] - 1}] [checkerboard $word] [slice_bits $word] [expr {$word == 15}]]
+lappend cycles [dict create wa 0 wd [inverse [checkerboard 0]] we 1 ra 15]
+lappend checks [list [expr {[llength $cycles] - 1}] [checkerboard 15] [slice_bits 15] 1]
+for {set word 1} {$word < 16} {incr word} {
+    set previous [expr {$word - 1}]
+    lappend cycles [dict create wa $word wd [inverse [checkerboard $word]] we 1 ra $previous]
+    lappend checks [list [expr {[llength $cycles] - 1}] [inverse [checkerboard $previous]] [slice_bits $previous] [expr {$previous == 15}]]
 }
-for {set word 0} {$word < 16} {incr word} {
-    lappend cycles [dict create wa $word wd [inverse [checkerboard $word]] we 1 ra $word]
-    lappend checks [list [expr {[llength $cycles] - 1}] [inverse [checkerboard $word]] [slice_bits $word] [expr {$word == 15}]]
-}
-lappend cycles [dict create we 0 ra 0]
+lappend cycles [dict create wa 15 wd [checkerboard 15] we 1 ra 15]
+lappend checks [list [expr {[llength $cycles] - 1}] [inverse [checkerboard 15]] [slice_bits 15] 1]
+set last_write [expr {[llength $cycles] - 1}]
+lappend cycles [dict create we 0 wa 0 ra 0]
 
 lassign [stimulus $cycles] sources stop
+# The restore after the last write starts at the next rising edge
+set stop [expr {[edge_time [expr {$last_write + 1}]] + 1.5}]
 # margin is a parameter, so MS is a plain level
 regsub -all {\{margin\*vdd\}} $sources {{margin*vdd}} sources
 set text "rf_slice checkerboard bench\n[banner checker.sp {Checkerboard and inverse through the slice}]\n"
@@ -206,48 +235,59 @@ append text [loads]
 append text "\n.tran 100p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)\n"
-append text ".save v(vdd) v(xs.wr_en) v(xs.waq0) v(xs.wwl15_16) v(xs.xcol15.xcell15.q) v(xs.xcol15.xcell15.qb)\n"
+append text ".save v(vdd) v(xs.wr_en) v(xs.waq0) v(xs.wwl15_16) v(xs.wbl_rst_b)\n"
+append text ".save v(xs.xcol15.xcell15.q) v(xs.xcol15.xcell15.qb)\n"
 append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
-# Write end of cell (15,15) flipping from 1 to 0 (cycle 31 writes the inverse
-# over word 15), so its Q node is the 0 node that a late restore would lift.
-set write_cycle 31
-set fall_edge [expr {[edge_time $write_cycle] + 5.0}]
-set next_edge [edge_time [expr {$write_cycle + 1}]]
-append text "\n* Write end of word 15\n"
+# The last write turns cell (15,15) from 0 to 1 right after the write
+# before it, so QB is the 0 node that an early restore would lift.
+set fall_edge [expr {[edge_time $last_write] + 5.0}]
+set next_edge [edge_time [expr {$last_write + 1}]]
+append text "\n* Write end of word 15 and the restore after it\n"
 append text "meas tran wwl_fall when v(xs.wwl15_16)=half fall=1 from=${fall_edge}n\n"
 append text "meas tran waq_change when v(xs.waq0)=half cross=1 from=${next_edge}n\n"
+append text "meas tran restore_start when v(xs.wbl_rst_b)=half fall=1 from=${fall_edge}n\n"
 append text "let wwl_margin_ns = (waq_change - wwl_fall)*1e9\n"
+append text "let restore_margin_ns = (restore_start - wwl_fall)*1e9\n"
 append text "meas tran wr_en_fall when v(xs.wr_en)=half fall=1 from=${fall_edge}n\n"
-append text "meas tran node0_peak max v(xs.xcol15.xcell15.q) from=\$&wr_en_fall to=${next_edge}n\n"
+append text "meas tran node0_peak max v(xs.xcol15.xcell15.qb) from=\$&wr_en_fall to=${stop}n\n"
+append text "meas tran q_final find v(xs.xcol15.xcell15.q) at=${stop}n\n"
 append text "let node0_peak_mv = node0_peak*1000\n"
+append text "let errors = errors + (q_final lt 0.8*supply)\n"
 append text "echo \"errors = \$&errors\"\necho \"words_read = \$&words_read\"\n"
 append text "echo \"read0_cell_15_15 = \$&read0_cell\"\necho \"read1_cell_15_15 = \$&read1_cell\"\n"
-append text "echo \"wwl_margin_ns = \$&wwl_margin_ns\"\necho \"node0_peak_mv = \$&node0_peak_mv\"\n"
+append text "echo \"wwl_margin_ns = \$&wwl_margin_ns\"\necho \"restore_margin_ns = \$&restore_margin_ns\"\n"
+append text "echo \"node0_peak_mv = \$&node0_peak_mv\"\n"
 append text "rusage all\n.endc\n.end\n"
 write_file $out/checker.sp $text
 
 # ---------------------------------------------------------------- access
-# Word 15 holds 0x5555 and word 14 0xAAAA, so bit 15 reads 0 and 1 in turn.
-# Cycles 2 and 3 time read-1 after read-0 and read-0 after read-1 in normal
-# mode, cycles 4 and 5 repeat them in margin mode.
+# Word 15 holds 0x5555 and word 14 0xAAAA from initial conditions, so bit 15
+# reads 0 and 1 in turn. Cycle 0 only settles the read path. Cycles 1 and 2
+# time read-0 after read-1 and read-1 after read-0 in normal mode, cycles 3
+# and 4 repeat them in margin mode.
 
 set cycles [list \
-    [dict create wa 15 wd 0x5555 we 1 ra 0 ms 0] \
-    [dict create wa 14 wd 0xAAAA we 1 ra 15] \
-    [dict create we 0 ra 14] \
+    [dict create we 0 wa 0 wd 0 ra 14 ms 0] \
     [dict create ra 15] \
-    [dict create ra 14 ms 1] \
-    [dict create ra 15] \
-    [dict create ra 14 ms 0] \
+    [dict create ra 14] \
+    [dict create ra 15 ms 1] \
     [dict create ra 14]]
 set checks [list \
     [list 1 0x5555 [slice_bits 15] 1] \
     [list 2 0xAAAA [slice_bits 14] 1] \
     [list 3 0x5555 [slice_bits 15] 1] \
-    [list 4 0xAAAA [slice_bits 14] 1] \
-    [list 5 0x5555 [slice_bits 15] 1] \
-    [list 6 0xAAAA [slice_bits 14] 1]]
+    [list 4 0xAAAA [slice_bits 14] 1]]
+
+proc initial_words {} {
+    set text "\n* Word 15 holds 0x5555 in row 15, word 14 a 1 in bit 15\n"
+    for {set col 0} {$col < 16} {incr col} {
+        set one [bit 0x5555 $col]
+        append text ".ic v(xs.xcol$col.xcell15.q)=[expr {$one ? "{vdd}" : 0}] v(xs.xcol$col.xcell15.qb)=[expr {$one ? 0 : "{vdd}"}]\n"
+    }
+    append text ".ic v(xs.xcol15.xcell14.q)={vdd} v(xs.xcol15.xcell14.qb)=0\n"
+    return $text
+}
 
 lassign [stimulus $cycles] sources stop
 set text "rf_slice access time bench\n[banner access.sp {Access time and read window of the slice}]\n"
@@ -255,8 +295,11 @@ append text ".include ../netlists/rf_slice.spice\n.include ../netlists/rf_bitcol
 append text $sources
 append text "\n* Slice\n[wrap [concat XS [pins] rf_slice]]\n"
 append text [nodeset xs]
+append text [initial_words]
 append text [loads]
-append text "\n.tran 20p ${stop}n\n"
+# A 50 ps step reads access 2 % later than 20 ps, in little over half the
+# time, and moves rho by under 1 %.
+append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14)\n"
 append text ".save v(vdd) v(clk) v(xs.raq0) v(xs.pch_b) v(xs.rd_en) v(xs.rwl15_16) v(xs.strobe_det)\n"
@@ -265,8 +308,8 @@ append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
 append text "echo \"dout_errors = \$&errors\"\n"
 
-# Access of bit 15, read-1 after read-0 (cycle 2) and read-0 after read-1 (cycle 3)
-foreach {cycle direction name} {2 rise read1 3 fall read0 4 rise margin1 5 fall margin0} {
+# Access of bit 15, read-0 after read-1 (cycle 1) and read-1 after read-0 (cycle 2)
+foreach {cycle direction name} {1 fall read0 2 rise read1 3 fall margin0 4 rise margin1} {
     set edge [edge_time $cycle]
     append text "\n* Cycle $cycle, $name\n"
     append text "meas tran clk_$name when v(clk)=half rise=1 from=[expr {$edge - 0.5}]n\n"
@@ -275,7 +318,7 @@ foreach {cycle direction name} {2 rise read1 3 fall read0 4 rise margin1 5 fall 
 }
 # Read window of cell (15,15) in each mode: from its wordline to the strobe,
 # over the time its bitline takes to reach the sense trip (SO at half supply).
-foreach {cycle mode} {3 n 5 m} {
+foreach {cycle mode} {1 n 3 m} {
     set edge [edge_time $cycle]
     append text "\n* Read window, cycle $cycle\n"
     append text "meas tran rwl_$mode when v(xs.rwl15_16)=half rise=1 from=${edge}n\n"
@@ -283,9 +326,9 @@ foreach {cycle mode} {3 n 5 m} {
     append text "meas tran strobe_$mode when v(xs.strobe)=half rise=1 from=${edge}n\n"
     append text "let rho_$mode = (strobe_$mode - rwl_$mode)/(so_$mode - rwl_$mode)\n"
 }
-# Stage crossings of the read-0 in cycle 3
-set edge [edge_time 3]
-append text "\n* Stage crossings, cycle 3\n"
+# Stage crossings of the read-0 in cycle 1
+set edge [edge_time 1]
+append text "\n* Stage crossings, cycle 1\n"
 foreach {node direction name} {xs.raq0 rise raq xs.pch_b rise pch_b xs.rd_en rise rd_en xs.rwl15_16 rise rwl \
         xs.strobe_det rise strobe_det xs.strobe rise strobe dout15 fall dout} {
     append text "meas tran at_$name when v($node)=half $direction=1 from=${edge}n\n"
@@ -463,31 +506,67 @@ for {set row 0} {$row < 16} {incr row} {
 append text "\n* Row 15 behind the series resistance under test\n"
 append text "RWEAK rbl_15 weak_drain {rweak}\n"
 append text "XCELL15 wwl rwl15 wb_15 wn_15 weak_drain vdd 0 rf_cell\n"
-append text "\n* Sense path\nXPCH rbl pch_b so vdd rf_precharge\nXSEN rbl strobe dout so vdd 0 rf_sense\nXCD dout 0 cparasitic c=10f\n"
+append text "\n* Sense path, the precharge on its own source for the bitline charge\nVPCH vdd vdd_pch 0\nXPCH rbl pch_b so vdd_pch rf_precharge\nXSEN rbl strobe dout so vdd 0 rf_sense\nXCD dout 0 cparasitic c=10f\n"
 append text "\n* Cell states\n"
 for {set row 0} {$row < 16} {incr row} {
     set q [expr {$row == 15 ? "0" : "{vdd}"}]
     set qb [expr {$row == 15 ? "{vdd}" : "0"}]
     append text ".ic v(xcell$row.q)=$q v(xcell$row.qb)=$qb\n"
 }
-append text "\n.tran 100p ${stop}n\n.save v(dout) v(vdd)\n"
+append text "\n.tran 100p ${stop}n\n.save v(dout) v(vdd) v(rbl) v(so) v(rwl15) v(strobe) v(pch_b) i(VPCH)\n"
 append text "\n.control\n"
 append text "* Search state lives in shell variables, which outlast each run's plot\n"
+
+# One read of row 15 at the resistance held in shell variable name; sets
+# failed to 1 when DOUT still shows the precharged 1.
+proc trial {name indent} {
+    global sample
+    set lines [list "alterparam rweak = \$$name" "reset" "run" \
+        "meas tran sample find v(dout) at=${sample}n" \
+        "let wrong = sample gt v(vdd)\[0\]/2" "set failed = \"\$&wrong\""]
+    set text ""
+    foreach line $lines { append text "$indent$line\n" }
+    return $text
+}
+
+set read_edge [edge_time 1]
 foreach {mode name} {0 normal 1 margin} {
     append text "\n* ------------------------------------------------ $name mode\n"
     append text "alterparam margin = $mode\n"
-    append text "set r_pass = 1e3\nset r_fail = 4e6\nset bracket = 0\n"
-    foreach {end want} {r_pass 0 r_fail 1} {
-        append text "alterparam rweak = \$$end\nreset\nrun\n"
-        append text "meas tran sample find v(dout) at=${sample}n\n"
-        append text "let half = v(vdd)\[0\]/2\nlet wrong = (sample gt half) ne $want\nif wrong\n  set bracket = 1\nend\n"
+    append text "\n* Healthy read, whose window and bitline give the first bracket\n"
+    append text "set r_healthy = 1e3\n[trial r_healthy {}]"
+    append text "if \$failed\n  echo \"rfail: a healthy $name-mode read fails\"\n  quit 1\nend\n"
+    append text "let half = v(vdd)\[0\]/2\n"
+    foreach {var node} {rwl_at rwl15 so_at so strobe_at strobe} {
+        append text "meas tran $var when v($node)=half rise=1 from=${read_edge}n\n"
     }
-    append text "if \$bracket\n  echo \"rfail: the $name-mode bracket of 1 kohm to 4 Mohm does not hold a failure\"\nelse\n"
-    append text "  repeat 10\n    let middle = sqrt(\$r_pass*\$r_fail)\n    set r_mid = \"\$&middle\"\n"
-    append text "    alterparam rweak = \$r_mid\n    reset\n    run\n"
-    append text "    meas tran sample find v(dout) at=${sample}n\n"
-    append text "    let half = v(vdd)\[0\]/2\n    let failed = sample gt half\n    if failed\n      set r_fail = \$r_mid\n    else\n      set r_pass = \$r_mid\n    end\n  end\n"
-    append text "  set r_$name = \$r_fail\n  let r_${name}_kohm = \$r_fail/1000\n  echo \"r_${name}_kohm = \$&r_${name}_kohm\"\nend\n"
+    append text "meas tran v_sense find v(rbl) at=\$&so_at\n"
+    append text "meas tran pch_on when v(pch_b)=half fall=1 from=\$&strobe_at\n"
+    append text "let pch_done = pch_on + 2n\n"
+    append text "meas tran v_low find v(rbl) at=\$&pch_on\n"
+    append text "meas tran v_high find v(rbl) at=\$&pch_done\n"
+    append text "meas tran q_restore integ i(VPCH) from=\$&pch_on to=\$&pch_done\n"
+    append text "let c_rbl = q_restore/(v_high - v_low)\n"
+    # The bitline of a port with a large series resistance decays as an RC
+    # and must reach the sense trip within the window. The stack's own
+    # resistance is left out, so the estimate errs high.
+    append text "let estimate = (strobe_at - rwl_at)/(c_rbl*ln(v(vdd)\[0\]/v_sense))\n"
+    if {$mode == 0} {
+        append text "let c_rbl_ff = c_rbl*1e15\necho \"c_rbl_ff = \$&c_rbl_ff\"\n"
+    }
+    append text "let first_low = estimate/2\nlet first_high = estimate*2\n"
+    append text "set r_pass = \"\$&first_low\"\nset r_fail = \"\$&first_high\"\n"
+    append text "\n* Move the bracket until its ends pass and fail\n"
+    foreach {end want other step} {r_pass 0 r_fail /4 r_fail 1 r_pass *4} {
+        append text "set held = 0\nrepeat 4\n  if \$held = 0\n[trial $end {    }]"
+        append text "    if \$failed = $want\n      set held = 1\n    else\n"
+        append text "      set $other = \$$end\n      let moved = \$$end$step\n      set $end = \"\$&moved\"\n    end\n  end\nend\n"
+        append text "if \$held = 0\n  echo \"rfail: no $name-mode bracket near the estimate\"\n  quit 1\nend\n"
+    }
+    append text "\n* Bisection\nrepeat 5\n"
+    append text "  let middle = sqrt(\$r_pass*\$r_fail)\n  set r_mid = \"\$&middle\"\n[trial r_mid {  }]"
+    append text "  if \$failed\n    set r_fail = \$r_mid\n  else\n    set r_pass = \$r_mid\n  end\nend\n"
+    append text "set r_$name = \$r_fail\nlet r_${name}_kohm = \$r_fail/1000\necho \"r_${name}_kohm = \$&r_${name}_kohm\"\n"
 }
 append text "\nlet ratio = \$r_margin/\$r_normal\necho \"ratio = \$&ratio\"\n"
 append text "rusage all\n.endc\n.end\n"

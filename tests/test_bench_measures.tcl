@@ -112,10 +112,10 @@ lassign [run_deck access_b [build_deck benches/access.sp tests/cases/access_fake
 check "access, read-1 later" $figures t_access_ns 1.70 0.01
 check "access, read-1 later" $figures t_access_read0_ns 1.50 0.01
 
-# A wrong bit in three reads of word 15
+# A wrong bit in both reads of word 15
 lassign [run_deck access_c [build_deck benches/access.sp tests/cases/access_fake_slice.spice \
     "acc_read1=1.4n acc_read0=1.6n bit3=1"]] status figures
-check "access, wrong bit 3" $figures dout_errors 3 0
+check "access, wrong bit 3" $figures dout_errors 2 0
 
 # A stand-in without the sense node must give no read window
 set text [build_deck benches/access.sp tests/cases/access_fake_slice.spice "acc_read1=1.4n acc_read0=1.6n bit3=0"]
@@ -141,20 +141,32 @@ foreach {name normal margin} {"rbl, normal lower" 1.00 1.10 "rbl, margin lower" 
 }
 
 # ---------------------------------------------------------------- rfail
-# Failing resistances of 20 kohm and 4 kohm give a ratio of 0.2 within the
-# search's 1 % resolution. One that never fails must leave no ratio.
+# The healthy read gives a 24.5 fF bitline at 0.79 V when SO crosses, so
+# the first brackets lie around 98 kohm in normal mode and 59 kohm in margin
+# mode. Failing resistances of 40 kohm and 8 kohm then give a ratio of 0.2
+# within the search's 4.4 % resolution. A port that never fails, or one
+# that fails even when healthy, leaves no ratio.
+
+proc no_ratio {name figures} {
+    report $name [expr {![dict exists $figures ratio] || ![string is double -strict [dict get $figures ratio]]}] \
+        "ratio = [expr {[dict exists $figures ratio] ? [dict get $figures ratio] : {}}]"
+}
 
 lassign [run_deck rfail_a [build_deck benches/rfail.sp tests/cases/rfail_fake_cells.spice \
-    "margin=0 rweak=1k fail_normal=20e3 fail_margin=4e3"]] status figures
-check "rfail, known resistances" $figures r_normal_kohm 20.1 0.2
-check "rfail, known resistances" $figures r_margin_kohm 4.02 0.04
-check "rfail, known resistances" $figures ratio 0.2 0.003
+    "margin=0 rweak=1k fail_normal=40e3 fail_margin=8e3"]] status figures
+check "rfail, known resistances" $figures c_rbl_ff 24.5 0.5
+check "rfail, known resistances" $figures r_normal_kohm 40.9 0.9
+check "rfail, known resistances" $figures r_margin_kohm 8.18 0.18
+check "rfail, known resistances" $figures ratio 0.2 0.009
 
 lassign [run_deck rfail_b [build_deck benches/rfail.sp tests/cases/rfail_fake_cells.spice \
     "margin=0 rweak=1k fail_normal=1e9 fail_margin=4e3"]] status figures
-report "rfail, no failure in the bracket gives no ratio" \
-    [expr {![dict exists $figures ratio] || ![string is double -strict [dict get $figures ratio]]}] \
-    "ratio = [expr {[dict exists $figures ratio] ? [dict get $figures ratio] : {}}]"
+no_ratio "rfail, no failure near the estimate gives no ratio" $figures
+report "rfail, no failure near the estimate stops ngspice" [expr {$status != 0}] "exit status 0"
+
+lassign [run_deck rfail_c [build_deck benches/rfail.sp tests/cases/rfail_fake_cells.spice \
+    "margin=0 rweak=1k fail_normal=500 fail_margin=4e3"]] status figures
+no_ratio "rfail, a failing healthy read gives no ratio" $figures
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -29,33 +29,60 @@ VD12 DOUT12 VSS {vdd}
 VD13 DOUT13 VSS 0
 VD14 DOUT14 VSS {vdd}
 
-* Bit 15: 0 after cycle 1, 1 in cycle 2, 0 in 3, 1 in 4, 0 in 5, 1 in 6.
+* Bit 15: 0 after the access of cycle 1, 1 in cycle 2, 0 in 3, 1 in 4.
 * Rising edges of CLK cross half supply 25 ps after 5 + 10 k ns.
-VD15 DOUT15 VSS PWL(0 0
+VD15 DOUT15 VSS PWL(0 {vdd}
++ {15.025n+acc_read0-25p} {vdd} {15.025n+acc_read0+25p} 0
 + {25.025n+acc_read1-25p} 0 {25.025n+acc_read1+25p} {vdd}
-+ {35.025n+acc_read0-25p} {vdd} {35.025n+acc_read0+25p} 0
-+ 46.200n 0 46.250n {vdd}
-+ 56.250n {vdd} 56.300n 0
-+ 66.000n 0 66.050n {vdd})
++ 36.250n {vdd} 36.300n 0
++ 46.200n 0 46.250n {vdd})
 
-* Read window of cycle 3: wordline 0.5 ns, trip 0.8 ns, strobe 1.4 ns after
-* CLK, so rho_n = 0.9 / 0.3 = 3. Cycle 5: 0.5, 0.9 and 1.1 ns, rho_m = 1.5.
-VRWL RWL15_16 VSS PWL(0 0 35.5n 0 35.55n {vdd} 37n {vdd} 37.05n 0
-+ 55.5n 0 55.55n {vdd} 57n {vdd} 57.05n 0)
-VSTB STROBE VSS PWL(0 0 36.4n 0 36.45n {vdd} 40n {vdd} 40.05n 0
-+ 56.1n 0 56.15n {vdd} 60n {vdd} 60.05n 0)
+* Read window of cycle 1: wordline 0.5 ns, trip 0.8 ns, strobe 1.4 ns after
+* CLK, so rho_n = 0.9 / 0.3 = 3. Cycle 3: 0.5, 0.9 and 1.1 ns, rho_m = 1.5.
+VRWL RWL15_16 VSS PWL(0 0 15.5n 0 15.55n {vdd} 17n {vdd} 17.05n 0
++ 35.5n 0 35.55n {vdd} 37n {vdd} 37.05n 0)
+VSTB STROBE VSS PWL(0 0 16.4n 0 16.45n {vdd} 20n {vdd} 20.05n 0
++ 36.1n 0 36.15n {vdd} 40n {vdd} 40.05n 0)
 XCOL15 VDD VSS rf_fake_column
 
-* Stage nodes of cycle 3, 0.1 ns apart from 0.2 ns after CLK
-VRAQ RAQ0 VSS PWL(0 0 35.2n 0 35.25n {vdd})
-VPCH PCH_B VSS PWL(0 0 35.3n 0 35.35n {vdd} 37n {vdd} 37.05n 0)
-VREN RD_EN VSS PWL(0 0 35.4n 0 35.45n {vdd} 37n {vdd} 37.05n 0)
-VDET STROBE_DET VSS PWL(0 0 36.3n 0 36.35n {vdd} 37n {vdd} 37.05n 0)
+* Row 15 of the other columns, for the deck's initial conditions
+XCOL0  rf_fake_row15
+XCOL1  rf_fake_row15
+XCOL2  rf_fake_row15
+XCOL3  rf_fake_row15
+XCOL4  rf_fake_row15
+XCOL5  rf_fake_row15
+XCOL6  rf_fake_row15
+XCOL7  rf_fake_row15
+XCOL8  rf_fake_row15
+XCOL9  rf_fake_row15
+XCOL10 rf_fake_row15
+XCOL11 rf_fake_row15
+XCOL12 rf_fake_row15
+XCOL13 rf_fake_row15
+XCOL14 rf_fake_row15
+
+* Stage nodes of cycle 1, 0.1 ns apart from 0.2 ns after CLK
+VRAQ RAQ0 VSS PWL(0 0 15.2n 0 15.25n {vdd})
+VPCH PCH_B VSS PWL(0 0 15.3n 0 15.35n {vdd} 17n {vdd} 17.05n 0)
+VREN RD_EN VSS PWL(0 0 15.4n 0 15.45n {vdd} 17n {vdd} 17.05n 0)
+VDET STROBE_DET VSS PWL(0 0 16.3n 0 16.35n {vdd} 17n {vdd} 17.05n 0)
 
 .ends rf_slice
 
 .subckt rf_fake_column VDD VSS
-VSO SO VSS PWL(0 0 35.8n 0 35.85n {vdd} 37n {vdd} 37.05n 0
-+ 55.9n 0 55.95n {vdd} 57n {vdd} 57.05n 0)
+VSO SO VSS PWL(0 0 15.8n 0 15.85n {vdd} 17n {vdd} 17.05n 0
++ 35.9n 0 35.95n {vdd} 37n {vdd} 37.05n 0)
 VRBL RBL VSS {vdd}
+XCELL14 rf_fake_cell
+XCELL15 rf_fake_cell
 .ends rf_fake_column
+
+.subckt rf_fake_row15
+XCELL15 rf_fake_cell
+.ends rf_fake_row15
+
+.subckt rf_fake_cell
+RQ  Q  0 1meg
+RQB QB 0 1meg
+.ends rf_fake_cell

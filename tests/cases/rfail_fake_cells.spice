@@ -3,9 +3,13 @@
 * ============================================================================
 *
 * Hand-written test input for tests/test_bench_measures.tcl. The cells of
-* benches/rfail.sp are replaced by empty stand-ins, and the sense stage
-* reads 1 (a failed read-0) once the parameter rweak exceeds fail_normal in
-* normal mode or fail_margin in margin mode.
+* benches/rfail.sp are replaced by stand-ins. The sense stage reads 1 (a
+* failed read-0) once the parameter rweak exceeds fail_normal in normal mode
+* or fail_margin in margin mode. The precharge stand-in holds 20 fF, so with
+* the deck's fifteen 0.30 fF wire loads the bitline has 24.5 fF. A 20 uA
+* read current discharges it from 15.5 to 17 ns, and the precharge restores
+* it from 17 ns. Wordline, sense and strobe cross half supply at 15.5 ns,
+* 16.0 ns and 16.5 ns (16.1 ns in margin mode).
 
 .subckt rf_cell WWL RWL WBL WBLB RBL VDD VSS
 RQ  Q  VSS 1meg
@@ -13,10 +17,14 @@ RQB QB VSS 1meg
 .ends rf_cell
 
 .subckt rf_precharge RBL PCH_B SO VDD
+CBL  RBL 0 20f
+BRD  RBL 0 I = (time > 15.5n && time < 17n) ? 20u : 0
+BPC  VDD RBL I = v(PCH_B) < 0.6 ? (v(VDD) - v(RBL))/10k : 0
 .ends rf_precharge
 
 .subckt rf_sense RBL STROBE DOUT SO VDD VSS
 BOUT DOUT VSS V = ({rweak} > {fail_normal + (fail_margin - fail_normal)*margin}) ? {vdd} : 0
+VSO  SO   VSS PWL(0 0 15.975n 0 16.025n {vdd} 19n {vdd} 19.05n 0)
 .ends rf_sense
 
 .subckt rf_write_driver WD WR_EN WBL WBLB VDD VSS
@@ -24,6 +32,7 @@ BOUT DOUT VSS V = ({rweak} > {fail_normal + (fail_margin - fail_normal)*margin})
 
 .subckt rf_decoder A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+VWL WL15 VSS PWL(0 0 15.475n 0 15.525n {vdd} 17n {vdd} 17.05n 0)
 .ends rf_decoder
 
 .subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
@@ -35,4 +44,6 @@ BOUT DOUT VSS V = ({rweak} > {fail_normal + (fail_margin - fail_normal)*margin})
 + WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
 + WR_EN VDDL VSS
 RREAD READ VSS 1k
+VPCH  PCH_B  VSS PWL(0 0 15.3n 0 15.35n {vdd} 17n {vdd} 17.05n 0)
+VSTB  STROBE VSS PWL(0 0 {16.475n - 0.4n*margin} 0 {16.525n - 0.4n*margin} {vdd} 19n {vdd} 19.05n 0)
 .ends rf_control
