@@ -2,16 +2,20 @@
 # Makefile    Build, test and sign-off targets of viridian-regfile
 # ============================================================================
 
-TCLSH   ?= tclsh
-SIGNOFF ?= signoff
-CONFIG  := signoff/regfile.toml
+TCLSH      ?= tclsh
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     := signoff/regfile.toml
+
+export PYTHON_EXE
 
 LEVELS  := netlists/rf_bitcol.spice netlists/rf_edgecol.spice \
            netlists/rf_macro.spice netlists/rf_slice.spice
 BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
+LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate test signoff check sim clean
+.PHONY: all deps generate test rules signoff check sim clean
 
 all: generate
 
@@ -21,6 +25,8 @@ deps:
 	@command -v $(TCLSH) >/dev/null || (apt-get update -qq && apt-get install -y -qq tcl)
 	@command -v ngspice >/dev/null || (echo "ngspice is missing from PATH" >&2; exit 1)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is missing from PATH" >&2; exit 1)
+	@$(PYTHON_EXE) -c "import klayout.db, numpy" 2>/dev/null || \
+		(echo "$(PYTHON_EXE) lacks the klayout or numpy module" >&2; exit 1)
 
 # ---------------------------------------------------------------- generated files
 
@@ -32,6 +38,12 @@ generate: deps
 
 test: deps
 	$(TCLSH) tests/run_all.tcl
+
+# ---------------------------------------------------------------- layout rules
+
+# LU.b tie distance and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
 # ---------------------------------------------------------------- sign-off
 

@@ -21,14 +21,15 @@ make test       # the project's own tests, ending in "N passed, N failed"
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
-packages) and stop if ngspice or signoff is missing. The project needs these
-tools on PATH:
+packages) and stop if ngspice, signoff or Python's klayout module is missing.
+The project needs these tools:
 
 | Tool    | Use                                                              |
 |---------|------------------------------------------------------------------|
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice | transistor-level simulation, with the PDK's PSP models (OSDI)    |
 | tclsh   | netlist and bench generators, measurement scripts and tests      |
+| python3 | the layout rule script (layout/rules.py), with the klayout and numpy modules; `PYTHON_EXE` names it, /opt/eda/bin/python3 by default |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending, which lists every
