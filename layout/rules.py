@@ -39,8 +39,8 @@ LAYERS = {
 # LU.b, in um
 TIE_DISTANCE_MAX = 20.0
 
-# Wide-metal spacing: a line wider than wide_um beside another over a
-# parallel run above run_um needs space_um
+# Wide-metal spacing. A line wider than wide_um needs space_um to another
+# line beside it over a parallel run above run_um.
 #   rule      layer        wide_um  run_um  space_um
 SPACING_RULES = [
     ("M1.e",   "Metal1",      0.30,    1.0,     0.22),
@@ -481,7 +481,7 @@ def main(arguments):
         print("%s: %d wide-metal spacing violations" % (name, len(found)))
         violations += len(found)
 
-    # No tie at all: the distance to nothing, which fails LU.b whatever its limit
+    # With no tie at all the distance is infinite, so LU.b fails at any limit
     print("tie_distance_um = %s" % ("inf" if no_tie else "%.3f" % worst))
     print("spacing_violations = %d" % violations)
     return 0

@@ -44,7 +44,7 @@ proc gds {name} {
 # ----------------------------------------------------------------------------
 
 # The figure may sit above the exact distance by the search tolerance, never
-# below it
+# below it.
 proc expect_tie {name wanted args} {
     lassign [run_rules {*}$args] code output
     set value [figure $output tie_distance_um]

@@ -53,14 +53,14 @@ class Case:
 # ----------------------------------------------------------------------------
 
 def tie_cases(folder):
-    # Straight across: the far end of the N+ strip sets the distance
+    # The far end of the N+ strip sets the distance
     for name, far_end in (("tie_19p5", 20.5), ("tie_20p5", 21.5)):
         case = Case()
         case.tie(0.0, 0.0, 1.0, 2.0)
         case.n_active(5.0, 0.5, far_end, 1.5)
         case.write(folder, name)
 
-    # Diagonal: 3-4-5 triangles from the tie's corner at (1, 1)
+    # Diagonal 3-4-5 triangles from the tie's corner at (1, 1)
     for name, scale in (("tie_diagonal_19p5", 3.9), ("tie_diagonal_20p5", 4.1)):
         case = Case()
         case.tie(0.0, 0.0, 1.0, 1.0)
@@ -166,7 +166,7 @@ def spacing_cases(folder):
     spacing_case(folder, "tm2_5p1",        TOPMETAL2, 5.1, 2.0, 5.1, 51.0)
     spacing_case(folder, "tm2_run_49",     TOPMETAL2, 5.1, 2.0, 4.9, 49.0, wide_length=51.0)
 
-    # Two wide lines: one gap, one violation
+    # Two wide lines, one gap and one violation
     spacing_case(folder, "m1_both_wide_0p21", METAL1, 0.31, 0.31, 0.21, 2.0)
 
 
@@ -189,7 +189,7 @@ def broken_cases(folder):
     with open(os.path.join(folder, "truncated.gds"), "wb") as handle:
         handle.write(data[:len(data) // 2])
 
-    # Two top cells: the name picks one
+    # Two top cells, picked by name
     case = Case("near")
     case.tie(0.0, 0.0, 1.0, 1.0)
     case.n_active(2.0, 8.0, 8.0, 11.0)
