@@ -41,12 +41,29 @@ proc wire {base n r c} {
 
 # ---------------------------------------------------------------- rf_bitcol
 # Row 0 sits next to the precharge, sense stage and write driver, row 15 at
-# the far end of every bitline.
+# the far end of every bitline. The drawn column has no wire estimates, since
+# its wires come from the extraction. The wired copy serves the benches that
+# still run on schematics.
+
+proc bitcol_ports {name rows} {
+    return [wrap [concat .subckt $name [range WWL $rows] [range RWL $rows] \
+        WBL WBLB PCH_B STROBE DOUT VDD VSS]]
+}
 
 set text [banner rf_bitcol.spice "One column of sixteen cells with its sense path"]
-append text "\n"
-append text [wrap [concat .subckt rf_bitcol [range WWL $rows] [range RWL $rows] \
-    WBL WBLB PCH_B STROBE DOUT VDD VSS]]\n\n
+append text "\n[bitcol_ports rf_bitcol $rows]\n\n"
+append text "* Cells\n"
+for {set row 0} {$row < $rows} {incr row} {
+    append text "XCELL$row WWL$row RWL$row WBL WBLB RBL VDD VSS rf_cell\n"
+}
+append text "\n* Sense path\n"
+append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
+append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
+append text "\n.ends rf_bitcol\n"
+write_file $out/rf_bitcol.spice $text
+
+set text [banner rf_bitcol_wired.spice "Bit column with estimated bitline wires"]
+append text "\n[bitcol_ports rf_bitcol_wired $rows]\n\n"
 append text "* Bitline wires\n"
 append text "XRBL_in RBL RBL_0 Rparasitic r=$bitline_r\n"
 append text "XRWB_in WBL WB_0 Rparasitic r=$bitline_r\n"
@@ -61,8 +78,8 @@ for {set row 0} {$row < $rows} {incr row} {
 append text "\n* Sense path\n"
 append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
 append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
-append text "\n.ends rf_bitcol\n"
-write_file $out/rf_bitcol.spice $text
+append text "\n.ends rf_bitcol_wired\n"
+write_file $out/rf_bitcol_wired.spice $text
 
 # ---------------------------------------------------------------- rf_edgecol
 # A column of the slice: the real cell of row 15 and fifteen lumped cells.
