@@ -7,14 +7,14 @@
 * Enable and margin select
 * The wordline path copies the decoder's enable path device for device: the
 * NAND3 predecode with its line load, the row NOR2, the inverter and the
-* driver, so both wordlines rise together at every corner.
+* driver, so both wordlines rise together at every corner. The predecode line
+* (ENB) is drawn sixteen row pitches long.
 XEN1  ENB    RD_EN  EN1    VSS  sg13_lv_nmos w=1.80u l=0.13u
 XEN2  EN1    VDD    EN2    VSS  sg13_lv_nmos w=1.80u l=0.13u
 XEN3  EN2    VDD    VSS    VSS  sg13_lv_nmos w=1.80u l=0.13u
 XEP1  ENB    RD_EN  VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u
 XEP2  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
 XEP3  ENB    VDD    VDD    VDD  sg13_lv_pmos w=0.40u l=0.13u
-XCEN  ENB    VSS    cparasitic c=5f   ; predecode line along sixteen rows
 XLN1  VSS    ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u   ; two more row gates, as on a predecode line
 XLP1  VDD    ENB    VDD    VDD  sg13_lv_pmos w=1.50u l=0.13u
 XLN2  VSS    ENB    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u
@@ -43,11 +43,9 @@ XRMDN RWLM   RMB    VSS    VSS  sg13_lv_nmos w=1.60u l=0.13u ng=2
 XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 
 * Wordline loads
-* Each replica wordline carries the wire and the gate load of sixteen read
-* stacks, whatever number of units it drives. The wire's 48 ohm is left out,
-* because it delays the far end by about 1 ps.
-XCWN  RWLN   VSS    cparasitic c=4f
-XCWM  RWLM   VSS    cparasitic c=4f
+* Each replica wordline carries the gate load of sixteen read stacks,
+* whatever number of units it drives, and is drawn as long as sixteen column
+* pitches between its driver and its gates.
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
 XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=12
 
@@ -95,10 +93,40 @@ XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_D3 UM2_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
-* Sixteen leaking stacks, as on a real bitline with every cell storing 0.
-XIDA  RBLR   VSS    IDM    VSS  sg13_lv_nmos w=0.20u l=0.13u m=16
-XIDD  IDM    VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=16
-XCBL  RBLR   VSS    cparasitic c=5f   ; bitline wire of sixteen rows
+* Sixteen leaking stacks, as on a real bitline with every cell storing 0,
+* one in each row.
+XIDA0   RBLR   VSS    IDM0   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD0   IDM0   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA1   RBLR   VSS    IDM1   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD1   IDM1   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA2   RBLR   VSS    IDM2   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD2   IDM2   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA3   RBLR   VSS    IDM3   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD3   IDM3   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA4   RBLR   VSS    IDM4   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD4   IDM4   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA5   RBLR   VSS    IDM5   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD5   IDM5   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA6   RBLR   VSS    IDM6   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD6   IDM6   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA7   RBLR   VSS    IDM7   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD7   IDM7   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA8   RBLR   VSS    IDM8   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD8   IDM8   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA9   RBLR   VSS    IDM9   VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD9   IDM9   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA10  RBLR   VSS    IDM10  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD10  IDM10  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA11  RBLR   VSS    IDM11  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD11  IDM11  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA12  RBLR   VSS    IDM12  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD12  IDM12  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA13  RBLR   VSS    IDM13  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD13  IDM13  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA14  RBLR   VSS    IDM14  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD14  IDM14  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA15  RBLR   VSS    IDM15  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDD15  IDM15  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Precharge and copy of the sense inverter
 XPC   RBLR   PCH_B  VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u

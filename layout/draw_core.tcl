@@ -88,11 +88,17 @@ proc place_row {prefix x y devices} {
     global device_gap well_gap
     set pins {}
     set wells {}
+    set boxes {}
     set top $y
     set bottom $y
     set previous ""
+    set start $x
     foreach device $devices {
         lassign $device name model
+        if {$model eq "skip"} {
+            set x [expr {max($x, $start + [lindex $device 2])}]
+            continue
+        }
         set kind [expr {$model in {ptap ntap} ? $model : ($model eq "pmos" ? "p" : "n")}]
         set well [expr {$kind in {p ntap}}]
         if {$previous ne "" && $previous != $well} {
@@ -131,12 +137,14 @@ proc place_row {prefix x y devices} {
             }
         }
         lassign $extent e0 e1 e2 e3
+        lappend boxes [lindex $device 0] $extent
         if {$well} { lappend wells $extent }
         set top [expr {max($top, $e3)}]
         set bottom [expr {min($bottom, $e1)}]
         set x [expr {$e2 + $device_gap}]
     }
-    return [list pins $pins right [expr {$x - $device_gap}] top $top bottom $bottom wells $wells]
+    return [list pins $pins right [expr {$x - $device_gap}] top $top bottom $bottom \
+        wells $wells boxes $boxes]
 }
 
 # ---------------------------------------------------------------- wiring of one row
@@ -397,7 +405,14 @@ proc stack_row {prefix y devices below above columns full span} {
     set base [expr {$y - [dict get $row floor]}]
     set placed [place_row $prefix [lindex $span 0] $base $devices]
     set wired [wire_row $placed $span $below $above $columns $full]
-    return [dict merge $placed $wired]
+    return [dict merge $placed $wired [dict create base $base]]
+}
+
+# The same, hanging from y downwards
+proc hang_row {prefix y devices below above columns full span} {
+    set row [dry_row $devices $below $above $columns $full]
+    set height [expr {[dict get $row ceiling] - [dict get $row floor]}]
+    return [stack_row $prefix [expr {$y - $height}] $devices $below $above $columns $full $span]
 }
 
 # ---------------------------------------------------------------- rf_bitcol
@@ -446,6 +461,7 @@ for {set r 0} {$r < $rows} {incr r} {
         [string map $map $cell_below] [string map $map $cell_above] \
         $columns [list WWL$r RWL$r] $span]
     set y [dict get $row ceiling]
+    set cell_base($r) [dict get $row base]
     foreach {key ty} [dict get $row tracks] { set cell_track($key) $ty }
 }
 set array_top $y
@@ -473,5 +489,289 @@ port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below)
 port_label VDD    metal3 [dict get $globals VDD]  0.2 [incr index]
 port_label VSS    metal3 [dict get $globals VSS]  0.2 [incr index]
 
+writeall force
+gds write $top_cell
+
+# ---------------------------------------------------------------- rf_replica
+# Every replica row sits at the height of its cell row, with the idle stack
+# where the cell has its read stack and RBLR where the cell has RBL. The rows
+# that carry a unit hold it to the right of the idle stack.
+
+set column_pitch_x $column_width
+set row_pitch [expr {($array_top - $array_bottom) / $rows}]
+set rd_x [expr {[lindex [dict get [dict get $probe boxes] RD] 0] - [lindex [dict get [dict get $probe boxes] tap] 0]}]
+
+proc unit_devices {name wordline stacks} {
+    set devices {}
+    set node RBLR
+    for {set k 1} {$k <= $stacks} {incr k} {
+        set inner ${name}_[expr {2 * $k - 1}]
+        set lower [expr {$k == $stacks ? "VSS" : "${name}_[expr {2 * $k}]"}]
+        lappend devices [list ${name}_A$k nmos 0.20 0.13 $wordline $node $inner]
+        lappend devices [list ${name}_D$k nmos 0.20 0.13 VDD $inner $lower]
+        set node $lower
+    }
+    return $devices
+}
+
+proc replica_devices {row} {
+    global rd_x read_stack
+    set devices [list \
+        [list tap  ptap VSS] \
+        [list gap  skip $rd_x] \
+        [list XIDD nmos {*}$read_stack VDD VSS IDM$row] \
+        [list XIDA nmos {*}$read_stack VSS IDM$row RBLR]]
+    switch $row {
+        0 - 1 - 2 - 3 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
+        4 { lappend devices {*}[unit_devices UM1 RWLM 1] }
+        5 { lappend devices {*}[unit_devices UM2 RWLM 3] }
+    }
+    return $devices
+}
+
+proc replica_tracks {row} {
+    set odd {}
+    set even {}
+    set wordline {}
+    switch $row {
+        0 - 1 - 2 - 3 { set unit UN[expr {$row + 1}]; set count 5; set wordline RWLN }
+        4 { set unit UM1; set count 1; set wordline RWLM }
+        5 { set unit UM2; set count 5; set wordline RWLM }
+        default { set count 0 }
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$k % 2} { lappend odd ${unit}_$k } else { lappend even ${unit}_$k }
+    }
+    set below [list VSS]
+    if {[llength $odd]} { lappend below $odd }
+    if {[llength $even]} { lappend below $even }
+    lappend below IDM$row RBLR
+    set above [list VDD VSS]
+    if {$wordline ne ""} { lappend above $wordline }
+    return [list $below $above]
+}
+
+# Periphery rows, from the array downwards: keepers, precharge with the
+# sense copy and the detector, then the wordline path
+set replica_rows {
+    {
+        {XKN1  pmos 0.15 6.00 SOR    RBLR VDD}
+        {XKN2  pmos 0.15 6.00 SOR    VDD  RBLR}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKN3  pmos 0.15 6.00 SOR    RBLR VDD}
+        {XKN4  pmos 0.15 6.00 SOR    VDD  RBLR}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKM2  pmos 0.15 6.00 SOR    RBLR KM2}
+        {XKS2  pmos 0.30 0.13 MSB    KM2  VDD}
+        {XKS1  pmos 0.30 0.13 MSB    VDD  KM1}
+        {XKM1  pmos 0.15 2.00 SOR    KM1  RBLR}
+        {ntap  ntap VDD}
+    }
+    {
+        {XPC   pmos 0.60 0.13 PCH_B  VDD  RBLR}
+        {XSP   pmos 1.00 0.13 RBLR   SOR  VDD}
+        {XDP   pmos 0.30 0.13 RBLR   VDD  D1}
+        {XB1P  pmos 0.30 0.13 D1     D2   VDD}
+        {XB2P  pmos 1.20 0.13 D2     VDD  STROBE_DET}
+        {XMIP  pmos 0.30 0.13 MS     VDD  MSB}
+        {ntap  ntap VDD}
+    }
+    {
+        {tap   ptap VSS}
+        {XSN2  nmos 0.15 0.13 RBLR   VSS  SNR}
+        {XSN1  nmos 0.15 0.13 RBLR   SNR  SOR}
+        {XDN   nmos 1.00 0.13 RBLR   D1   VSS}
+        {XB1N  nmos 0.45 0.13 D1     VSS  D2}
+        {XB2N  nmos 0.45 0.13 D2     STROBE_DET VSS}
+        {XMIN  nmos 0.15 0.13 MS     VSS  MSB}
+    }
+    {
+        {XRNIP  pmos 1.20 0.13 RN    VDD  RNB}
+        {XRNDPa pmos 1.40 0.13 RNB   RWLN_DRIVER VDD}
+        {XRNDPb pmos 1.40 0.13 RNB   VDD  RWLN_DRIVER}
+        {XRMIP  pmos 1.20 0.13 RM    VDD  RMB}
+        {XRMDPa pmos 1.40 0.13 RMB   RWLM_DRIVER VDD}
+        {XRMDPb pmos 1.40 0.13 RMB   VDD  RWLM_DRIVER}
+        {ntap   ntap VDD}
+    }
+    {
+        {tap    ptap VSS}
+        {XRNIN  nmos 0.80 0.13 RN    VSS  RNB}
+        {XRNDNa nmos 0.80 0.13 RNB   RWLN_DRIVER VSS}
+        {XRNDNb nmos 0.80 0.13 RNB   VSS  RWLN_DRIVER}
+        {XRMIN  nmos 0.80 0.13 RM    VSS  RMB}
+        {XRMDNa nmos 0.80 0.13 RMB   RWLM_DRIVER VSS}
+        {XRMDNb nmos 0.80 0.13 RMB   VSS  RWLM_DRIVER}
+    }
+    {
+        {XEP1  pmos 1.00 0.13 RD_EN  ENB  VDD}
+        {XEP2  pmos 0.40 0.13 VDD    VDD  ENB}
+        {XEP3  pmos 0.40 0.13 VDD    ENB  VDD}
+        {XRNPL pmos 1.50 0.13 ENB    RNS  RN}
+        {XRNPH pmos 2.00 0.13 VSS    VDD  RNS}
+        {XRMPH pmos 2.00 0.13 MSB    RMS  VDD}
+        {XRMPL pmos 1.50 0.13 ENB    RM   RMS}
+        {ntap  ntap VDD}
+    }
+    {
+        {tap   ptap VSS}
+        {XEN1  nmos 1.80 0.13 RD_EN  ENB  EN1}
+        {XEN2  nmos 1.80 0.13 VDD    EN1  EN2}
+        {XEN3  nmos 1.80 0.13 VDD    EN2  VSS}
+        {XRNNL nmos 0.50 0.13 ENB    VSS  RN}
+        {XRNNH nmos 0.30 0.13 VSS    RN   VSS}
+        {XRMNL nmos 0.50 0.13 ENB    VSS  RM}
+        {XRMNH nmos 0.30 0.13 MSB    RM   VSS}
+    }
+    {
+        {XLP1  pmos 1.50 0.13 ENB    VDD  VDD}
+        {XLP2  pmos 1.50 0.13 ENB    VDD  VDD}
+        {ntap  ntap VDD}
+    }
+    {
+        {tap   ptap VSS}
+        {XLN1  nmos 0.50 0.13 ENB    VSS  VSS}
+        {XLN2  nmos 0.50 0.13 ENB    VSS  VSS}
+        {XGLN1 nmos 0.20 0.13 RWLN   VSS  VSS}
+        {XGLN2 nmos 0.20 0.13 RWLN   VSS  VSS}
+        {XGLN3 nmos 0.20 0.13 RWLN   VSS  VSS}
+        {XGLN4 nmos 0.20 0.13 RWLN   VSS  VSS}
+    }
+    {
+        {tap   ptap VSS}
+        {XGLM1 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM2 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM3 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM4 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM5 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM6 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM7 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM8 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM9 nmos 0.20 0.13 RWLM   VSS  VSS}
+        {XGLM10 nmos 0.20 0.13 RWLM  VSS  VSS}
+        {XGLM11 nmos 0.20 0.13 RWLM  VSS  VSS}
+        {XGLM12 nmos 0.20 0.13 RWLM  VSS  VSS}
+    }
+}
+
+set replica_tracks {
+    {{RBLR} {VDD}}             {{SOR}}
+    {{RBLR} {VDD}}             {{SOR}}
+    {{RBLR} {KM2 KM1} {VDD}}   {{SOR} {MSB}}
+    {{RBLR} {SOR} {VDD} {D1} {D2} {STROBE_DET} {MSB}} {{PCH_B} {RBLR} {D1} {D2} {MS}}
+    {{VSS} {SNR} {SOR} {D1} {D2} {STROBE_DET} {MSB}}  {{RBLR} {D1} {D2} {MS}}
+    {{RNB} {VDD} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
+    {{RNB} {VSS} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
+    {{ENB} {VDD} {RNS RMS} {RN} {RM}} {{RD_EN} {VDD} {ENB} {VSS} {MSB}}
+    {{ENB} {EN1} {EN2} {VSS} {RN} {RM}} {{RD_EN} {VDD} {ENB} {VSS} {MSB}}
+    {{VDD}}                    {{ENB}}
+    {{VSS}}                    {{ENB} {RWLN}}
+    {{VSS}}                    {{RWLM}}
+}
+
+# Metal2 meander of a given length from (left, y), downwards; ends at x_end
+proc meander {left right y x_end length} {
+    global track_pitch track_width
+    set half [expr {$track_width / 2.0}]
+    set segment [expr {$right - $left}]
+    set best 0
+    set best_error 1e9
+    for {set k 1} {$k < 100} {incr k} {
+        set end [expr {$k % 2 ? $right : $left}]
+        set total [expr {$k * $segment + $k * $track_pitch + abs($end - $x_end)}]
+        if {abs($total - $length) < $best_error} {
+            set best $k
+            set best_error [expr {abs($total - $length)}]
+        }
+    }
+    for {set k 0} {$k < $best} {incr k} {
+        set ty [expr {$y - $k * $track_pitch}]
+        rect metal2 [expr {$left - $half}] [expr {$ty - $half}] [expr {$right + $half}] [expr {$ty + $half}]
+        set turn [expr {$k % 2 ? $left : $right}]
+        rect metal2 [expr {$turn - $half}] [expr {$ty - $track_pitch - $half}] [expr {$turn + $half}] $ty
+    }
+    set ty [expr {$y - $best * $track_pitch}]
+    set end [expr {$best % 2 ? $right : $left}]
+    rect metal2 [expr {min($end, $x_end) - $half}] [expr {$ty - $half}] [expr {max($end, $x_end) + $half}] [expr {$ty + $half}]
+    set total [expr {$best * ($segment + $track_pitch) + abs($end - $x_end)}]
+    puts "meander of [format %.1f $total] um for [format %.1f $length] um"
+    return $ty
+}
+
+set top_cell rf_replica
+load $top_cell
+
+# Width of the widest row
+set replica_width $column_width
+foreach devices $replica_rows {
+    set replica_width [expr {max($replica_width, [dict get [dry_row $devices] right] + 0.45)}]
+}
+for {set r 0} {$r < $rows} {incr r} {
+    set replica_width [expr {max($replica_width, [dict get [dry_row [replica_devices $r]] right] + 0.45)}]
+}
+set span [list 0 $replica_width]
+
+set replica_columns [dict create \
+    VSS  [dict get $globals VSS] \
+    RBLR [dict get $globals RBL]]
+set nets {RWLN_DRIVER RWLM_DRIVER VDD SOR MSB D1 D2 STROBE_DET MS RN RM RNB RMB ENB RD_EN RWLN RWLM}
+foreach net $nets x [free_columns [dict values $replica_columns] [llength $nets] 0 $replica_width] {
+    dict set replica_columns $net $x
+}
+
+# Idle stacks and units
+for {set r 0} {$r < $rows} {incr r} {
+    lassign [replica_tracks $r] below above
+    set row [place_row row${r}_ 0 $cell_base($r) [replica_devices $r]]
+    wire_row $row $span $below $above $replica_columns {VDD VSS RWLN RWLM}
+}
+
+# Periphery and wordline path
+set y $array_bottom
+set count 0
+foreach devices $replica_rows {below above} $replica_tracks {
+    set row [hang_row periphery[incr count]_ $y $devices $below $above $replica_columns {} $span]
+    set replica_row($count) $row
+    set y [dict get $row floor]
+    foreach {key ty} [dict get $row tracks] { set replica_track($key) $ty }
+}
+
+# Replica wordlines, each as long as sixteen column pitches
+set length [expr {$rows * $column_pitch_x}]
+set left [dict get $replica_columns RWLN_DRIVER]
+set right [expr {$replica_width - 0.3}]
+set normal_start [expr {$y - 0.6}]
+set normal_end [meander $left $right $normal_start [dict get $replica_columns RWLN] $length]
+set margin_start [expr {$normal_end - 2 * $track_pitch}]
+set margin_end [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start [dict get $replica_columns RWLM] $length]
+foreach {net ty} [list RWLN_DRIVER $normal_start RWLN $normal_end RWLM_DRIVER $margin_start RWLM $margin_end] {
+    square via2 [dict get $replica_columns $net] $ty 0.1
+    lappend risers($net) [dict get $replica_columns $net] $ty
+}
+set replica_bottom [expr {$margin_end - 0.6}]
+
+# The predecode line runs up sixteen row pitches from its gates
+set enb_top -1e9
+foreach {x ty} $risers(ENB) { set enb_top [expr {max($enb_top, $ty)}] }
+draw_risers [dict create \
+    ENB  [list 1e9 [expr {$enb_top + $rows * $row_pitch}]] \
+    VDD  [list $replica_bottom $array_top] \
+    VSS  [list $replica_bottom $array_top] \
+    RBLR [list 1e9 $array_top]]
+
+# Ports
+set index 0
+port_label RD_EN      metal3 [dict get $replica_columns RD_EN] $replica_track(RD_EN,above) [incr index]
+port_label MS         metal3 [dict get $replica_columns MS] $replica_track(MS,above) [incr index]
+port_label PCH_B      metal2 [pin_x $replica_row(4) PCH_B] $replica_track(PCH_B,above) [incr index]
+port_label STROBE_DET metal3 [dict get $replica_columns STROBE_DET] $replica_track(STROBE_DET,below) [incr index]
+port_label VDD        metal3 [dict get $replica_columns VDD] [expr {$array_top - 0.2}] [incr index]
+port_label VSS        metal3 [dict get $replica_columns VSS] [expr {$array_top - 0.2}] [incr index]
+
+cellname delete scratch
 writeall force
 gds write $top_cell
