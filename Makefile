@@ -4,6 +4,9 @@
 
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/regfile.toml
 
 LEVELS  := netlists/rf_bitcol.spice netlists/rf_edgecol.spice \
@@ -11,7 +14,7 @@ LEVELS  := netlists/rf_bitcol.spice netlists/rf_edgecol.spice \
 BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 
-.PHONY: all deps generate test signoff check sim clean
+.PHONY: all deps generate layout picture test signoff check sim clean
 
 all: generate
 
@@ -21,12 +24,23 @@ deps:
 	@command -v $(TCLSH) >/dev/null || (apt-get update -qq && apt-get install -y -qq tcl)
 	@command -v ngspice >/dev/null || (echo "ngspice is missing from PATH" >&2; exit 1)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is missing from PATH" >&2; exit 1)
+	@command -v $(MAGIC) >/dev/null || (echo "magic is missing from PATH" >&2; exit 1)
 
 # ---------------------------------------------------------------- generated files
 
-generate: deps
+generate: deps layout
 	$(TCLSH) scripts/gen_levels.tcl netlists
 	$(TCLSH) scripts/gen_benches.tcl benches
+
+# ---------------------------------------------------------------- layout
+
+# Magic writes the column, the replica and their device cells in build/layout
+layout: deps
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/draw_core.tcl < /dev/null
+
+picture: layout
+	$(PYTHON) scripts/core_png.py build/layout doc/core_layout.png
 
 # ---------------------------------------------------------------- tests
 
@@ -37,6 +51,7 @@ test: deps
 
 signoff: generate
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

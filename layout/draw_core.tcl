@@ -11,9 +11,10 @@ set access     {0.18 0.13}
 set read_stack {0.20 0.13}
 
 # Wiring grid, um
-set track_pitch  0.56
-set track_width  0.30
-set column_pitch 0.60
+set track_pitch  0.42
+set track_width  0.20
+set column_pitch 0.42
+set via_reach    0.15
 set device_gap   0.30
 set well_gap     0.40
 set out_dir      [expr {[info exists out_dir] ? $out_dir : "build/layout"}]
@@ -117,7 +118,7 @@ proc place_row {prefix x y devices} {
             rect $diffusion [expr {$cx - 0.15}] [expr {$y - 0.33}] [expr {$cx + 0.15}] [expr {$y + 0.33}]
             rect $contact [expr {$cx - 0.08}] [expr {$y - 0.26}] [expr {$cx + 0.08}] [expr {$y + 0.26}]
             rect metal1 [expr {$cx - 0.13}] [expr {$y - 0.31}] [expr {$cx + 0.13}] [expr {$y + 0.31}]
-            lappend pins [list $net below [expr {$cx - 0.13}] [expr {$cx + 0.13}] [expr {$y + 0.26}]]
+            lappend pins [list $net below [expr {$cx - 0.13}] [expr {$cx + 0.13}] [expr {$y + 0.26}] [expr {$y - 0.26}]]
             set extent [list $x [expr {$y - 0.33 - $margin}] [expr {$cx + 0.15 + $margin}] [expr {$y + 0.33 + $margin}]]
         } else {
             lassign $device name model w l gate left right
@@ -133,7 +134,8 @@ proc place_row {prefix x y devices} {
             foreach {net shape side} [list $left $lbox below $right $rbox below $gate $gbox above] {
                 lassign [shift $shape $dx $dy] c0 c1 c2 c3
                 set reach [expr {$side eq "below" ? $c3 : $c1}]
-                lappend pins [list $net $side [expr {$c0 - 0.05}] [expr {$c2 + 0.05}] $reach]
+                set far [expr {$side eq "below" ? $c1 : $c3}]
+                lappend pins [list $net $side [expr {$c0 - 0.05}] [expr {$c2 + 0.05}] $reach $far]
             }
         }
         lassign $extent e0 e1 e2 e3
@@ -154,7 +156,7 @@ proc place_row {prefix x y devices} {
 # whole block. Every track of a net with a riser gets a Via2 there.
 
 proc wire_row {row span below above columns full} {
-    global track_pitch track_width risers
+    global track_pitch track_width via_reach risers
     lassign $span left right
     array set placed $row
     set half [expr {$track_width / 2.0}]
@@ -163,26 +165,26 @@ proc wire_row {row span below above columns full} {
     set lowest 1e9
     set highest -1e9
     foreach pin $placed(pins) {
-        lassign $pin net side x0 x1 reach
-        if {$side eq "below"} { set lowest [expr {min($lowest, $reach)}] }
-        if {$side eq "above"} { set highest [expr {max($highest, $reach)}] }
+        lassign $pin net side x0 x1 reach far
+        if {$side eq "below"} { set lowest [expr {min($lowest, $far)}] }
+        if {$side eq "above"} { set highest [expr {max($highest, $far)}] }
     }
     array unset track_y
     set k 0
     foreach track $below {
-        set ty [expr {$lowest - 0.75 - $k * $track_pitch}]
+        set ty [expr {$lowest - 0.3 - $k * $track_pitch}]
         foreach net $track { set track_y($net,below) $ty }
         incr k
     }
-    set floor [expr {min($placed(bottom), $ty - $half - 0.13)}]
+    set floor [expr {min($placed(bottom), $ty - $via_reach - 0.11)}]
     set k 0
     set ty $highest
     foreach track $above {
-        set ty [expr {$highest + 0.75 + $k * $track_pitch}]
+        set ty [expr {$highest + 0.3 + $k * $track_pitch}]
         foreach net $track { set track_y($net,above) $ty }
         incr k
     }
-    set ceiling [expr {max($placed(top), $ty + $half + 0.13)}]
+    set ceiling [expr {max($placed(top), $ty + $via_reach + 0.11)}]
 
     # Stubs and vias
     foreach pin $placed(pins) {
@@ -193,9 +195,9 @@ proc wire_row {row span below above columns full} {
         set ty $track_y($net,$side)
         set xc [expr {($x0 + $x1) / 2.0}]
         if {$side eq "below"} {
-            rect metal1 $x0 [expr {$ty - $half}] $x1 $reach
+            rect metal1 $x0 [expr {$ty - $via_reach}] $x1 $reach
         } else {
-            rect metal1 $x0 $reach $x1 [expr {$ty + $half}]
+            rect metal1 $x0 $reach $x1 [expr {$ty + $via_reach}]
         }
         lappend ends($net,$side) $xc
     }
@@ -208,12 +210,13 @@ proc wire_row {row span below above columns full} {
                 set x0 $left
                 set x1 $right
             } else {
-                set x0 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
-                set x1 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
-                if {$x1 - $x0 < 0.5} {
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
+                # short pads grow to the Metal2 minimum area
+                if {$x1 - $x0 < 0.75} {
                     set middle [expr {($x0 + $x1) / 2.0}]
-                    set x0 [expr {$middle - 0.25}]
-                    set x1 [expr {$middle + 0.25}]
+                    set x0 [expr {$middle - 0.375}]
+                    set x1 [expr {$middle + 0.375}]
                 }
             }
             lappend spans($track_y($name)) [list $x0 $x1 $net]
@@ -260,14 +263,14 @@ proc wire_row {row span below above columns full} {
 
 # Metal3 risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
-    global risers track_width
+    global risers track_width via_reach
     set half [expr {$track_width / 2.0}]
     foreach net [array names risers] {
         set x [lindex $risers($net) 0]
         set ys {}
         foreach {rx ry} $risers($net) { lappend ys $ry }
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]
         if {[dict exists $reach $net]} {
             lassign [dict get $reach $net] r0 r1
             set y0 [expr {min($y0, $r0)}]
@@ -361,7 +364,7 @@ proc free_columns {taken count left right} {
             {set x [expr {$x + $column_pitch}]} {
         set clear 1
         foreach used $taken {
-            if {abs($x - $used) < 0.55} { set clear 0 }
+            if {abs($x - $used) < $column_pitch - 0.01} { set clear 0 }
         }
         if {$clear} { lappend free $x }
     }
@@ -675,7 +678,7 @@ set replica_tracks {
 
 # Metal2 meander of a given length from (left, y), downwards; ends at x_end
 proc meander {left right y x_end length} {
-    global track_pitch track_width
+    global track_pitch track_width via_reach
     set half [expr {$track_width / 2.0}]
     set segment [expr {$right - $left}]
     set best 0
@@ -690,13 +693,14 @@ proc meander {left right y x_end length} {
     }
     for {set k 0} {$k < $best} {incr k} {
         set ty [expr {$y - $k * $track_pitch}]
-        rect metal2 [expr {$left - $half}] [expr {$ty - $half}] [expr {$right + $half}] [expr {$ty + $half}]
+        set start [expr {$k ? $left - $half : $left - $via_reach}]
+        rect metal2 $start [expr {$ty - $half}] [expr {$right + $half}] [expr {$ty + $half}]
         set turn [expr {$k % 2 ? $left : $right}]
         rect metal2 [expr {$turn - $half}] [expr {$ty - $track_pitch - $half}] [expr {$turn + $half}] $ty
     }
     set ty [expr {$y - $best * $track_pitch}]
     set end [expr {$best % 2 ? $right : $left}]
-    rect metal2 [expr {min($end, $x_end) - $half}] [expr {$ty - $half}] [expr {max($end, $x_end) + $half}] [expr {$ty + $half}]
+    rect metal2 [expr {min($end, $x_end) - $via_reach}] [expr {$ty - $half}] [expr {max($end, $x_end) + $via_reach}] [expr {$ty + $half}]
     set total [expr {$best * ($segment + $track_pitch) + abs($end - $x_end)}]
     puts "meander of [format %.1f $total] um for [format %.1f $length] um"
     return $ty
