@@ -15,12 +15,16 @@ set track_pitch  0.42
 set track_width  0.20
 set column_pitch 0.42
 set via_reach    0.15
-set device_gap   0.30
-set well_gap     0.40
+set device_gap   0.22
+set well_gap     0.32
+# Read bitlines rise on Metal4, clear of the Metal2 tracks they cross
+set upper_risers {RBL RBLR}
 set out_dir      [expr {[info exists out_dir] ? $out_dir : "build/layout"}]
 
+# Start from empty cells, since Magic would load an old copy and draw on it
 file mkdir $out_dir
 cd $out_dir
+file delete {*}[glob -nocomplain *.mag *.gds]
 
 # ---------------------------------------------------------------- geometry helpers
 
@@ -156,7 +160,7 @@ proc place_row {prefix x y devices} {
 # whole block. Every track of a net with a riser gets a Via2 there.
 
 proc wire_row {row span below above columns full} {
-    global track_pitch track_width via_reach risers
+    global track_pitch track_width via_reach risers upper_risers
     lassign $span left right
     array set placed $row
     set half [expr {$track_width / 2.0}]
@@ -245,6 +249,10 @@ proc wire_row {row span below above columns full} {
         }
         set x [dict get $columns $net]
         square via2 $x $track_y($name) 0.1
+        if {$net in $upper_risers} {
+            square metal3 $x $track_y($name) 0.2
+            square via3 $x $track_y($name) 0.1
+        }
         lappend risers($net) $x $track_y($name)
     }
 
@@ -263,7 +271,7 @@ proc wire_row {row span below above columns full} {
 
 # Metal3 risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
-    global risers track_width via_reach
+    global risers track_width via_reach upper_risers
     set half [expr {$track_width / 2.0}]
     foreach net [array names risers] {
         set x [lindex $risers($net) 0]
@@ -271,12 +279,18 @@ proc draw_risers {{reach {}}} {
         foreach {rx ry} $risers($net) { lappend ys $ry }
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]
+        if {$y1 - $y0 < 0.75} {
+            set middle [expr {($y0 + $y1) / 2.0}]
+            set y0 [expr {$middle - 0.375}]
+            set y1 [expr {$middle + 0.375}]
+        }
         if {[dict exists $reach $net]} {
             lassign [dict get $reach $net] r0 r1
             set y0 [expr {min($y0, $r0)}]
             set y1 [expr {max($y1, $r1)}]
         }
-        rect metal3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        set layer [expr {$net in $upper_risers ? "metal4" : "metal3"}]
+        rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
     }
     array unset risers
 }
@@ -289,16 +303,16 @@ proc cell_devices {row} {
     set QB QB$row
     set RM RM$row
     return [list \
-        [list tap   ptap VSS] \
-        [list AX1   nmos {*}$access     WWL$row WBL  $Q] \
-        [list PD1   nmos {*}$pull_down  $QB     $Q   VSS] \
-        [list PD2   nmos {*}$pull_down  $Q      VSS  $QB] \
-        [list AX2   nmos {*}$access     WWL$row $QB  WBLB] \
-        [list RD    nmos {*}$read_stack $QB     VSS  $RM] \
-        [list RA    nmos {*}$read_stack RWL$row $RM  RBL] \
+        [list RA    nmos {*}$read_stack RWL$row RBL  $RM] \
+        [list RD    nmos {*}$read_stack $QB     $RM  VSS] \
+        [list PD1   nmos {*}$pull_down  $QB     VSS  $Q] \
+        [list AX1   nmos {*}$access     WWL$row $Q   WBL] \
         [list PU1   pmos {*}$pull_up    $QB     $Q   VDD] \
         [list PU2   pmos {*}$pull_up    $Q      VDD  $QB] \
-        [list ntap  ntap VDD]]
+        [list ntap  ntap VDD] \
+        [list PD2   nmos {*}$pull_down  $Q      $QB  VSS] \
+        [list AX2   nmos {*}$access     WWL$row $QB  WBLB] \
+        [list tap   ptap VSS]]
 }
 
 # ---------------------------------------------------------------- sense path rows
@@ -316,8 +330,6 @@ set sense_rows {
     }
     {
         {tap   ptap VSS}
-        {XSN2  nmos 0.15 0.13 RBL    VSS  SN}
-        {XSN1  nmos 0.15 0.13 RBL    SN   SO}
         {XT1N  nmos 0.15 0.13 STB    SO   M}
         {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
         {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
@@ -334,26 +346,34 @@ set sense_rows {
         {ntap  ntap VDD}
     }
     {
-        {XKP   pmos 0.15 2.00 SO     RBL  VDD}
-        {XPC   pmos 0.60 0.13 PCH_B  VDD  RBL}
-        {XSP   pmos 1.00 0.13 RBL    SO   VDD}
         {XT1P  pmos 0.15 0.13 STROBE SO   M}
         {XF1P2 pmos 0.15 0.13 STB    M    F1}
         {XF1P1 pmos 0.15 0.13 MB     F1   VDD}
         {XM1P  pmos 0.30 0.13 M      VDD  MB}
         {ntap  ntap VDD}
     }
+    {
+        {ntap  ntap VDD}
+        {XKP   pmos 0.15 2.00 SO     VDD  RBL}
+        {XPC   pmos 0.60 0.13 PCH_B  RBL  VDD}
+        {XSP   pmos 1.00 0.13 RBL    VDD  SO}
+        {XSN1  nmos 0.15 0.13 RBL    SO   SN}
+        {XSN2  nmos 0.15 0.13 RBL    SN   VSS}
+        {tap   ptap VSS}
+    }
 }
 
 set sense_tracks {
     {{DOUT} {F2N} {VSS} {SB} {S} {MB}}
     {{STB} {SB} {S} {STROBE}}
-    {{VSS} {SN} {SO} {STB} {M} {F1N} {MB}}
-    {{RBL} {STB} {STROBE} {MB} {M}}
+    {{VSS} {SO} {STB} {M} {F1N} {MB}}
+    {{STB} {STROBE} {MB} {M}}
     {{MB} {S} {F2} {SB} {VDD} {DOUT} {STB}}
     {{STB} {STROBE} {SB} {S}}
-    {{RBL} {VDD} {SO} {M} {F1} {MB}}
-    {{SO} {PCH_B} {RBL} {STROBE} {STB} {MB} {M}}
+    {{SO} {M} {F1} {VDD} {MB}}
+    {{STROBE} {STB} {MB} {M}}
+    {{RBL VSS} {VDD} {SN} {SO}}
+    {{RBL} {SO} {PCH_B}}
 }
 
 # Columns for Metal3 risers that avoid the given ones
@@ -424,22 +444,23 @@ set top_cell rf_bitcol
 load $top_cell
 set rows 16
 
-set cell_below {{VSS} {Q0} {QB0} {WBL RM0 VDD} {WBLB RBL}}
-set cell_above {{Q0} {QB0} {WWL0} {RWL0}}
+set cell_below {{RBL Q0 QB0} {RM0 WBL VDD WBLB} {VSS}}
+set cell_above {{QB0} {Q0} {WWL0} {RWL0}}
 
 # Risers at the cell's own pins
 set probe [dry_row [cell_devices 0]]
 set column_width [expr {[dict get $probe right] + 0.45}]
 set span [list 0 $column_width]
 set globals [dict create \
-    VSS  [pin_x $probe VSS 0] \
+    VSS  [pin_x $probe VSS 3] \
     WBL  [pin_x $probe WBL] \
     WBLB [pin_x $probe WBLB] \
     RBL  [pin_x $probe RBL] \
     VDD  [pin_x $probe VDD 2]]
-set q_column  [pin_x $probe Q0 0]
-set qb_column [pin_x $probe QB0 0]
-set locals [free_columns [dict values $globals] 8 0 $column_width]
+set q_column  [pin_x $probe Q0 2]
+set qb_column [pin_x $probe QB0 3]
+set rbl_x     [dict get $globals RBL]
+set locals [free_columns [concat [dict values $globals] [expr {$rbl_x + 0.1}]] 8 0 $column_width]
 set sense_columns $globals
 foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
     dict set sense_columns $net $x
@@ -502,6 +523,8 @@ gds write $top_cell
 
 set column_pitch_x $column_width
 set row_pitch [expr {($array_top - $array_bottom) / $rows}]
+puts [format "cell pitch %.3f x %.3f um, array from %.3f to %.3f um" \
+    $column_width $row_pitch $array_bottom $array_top]
 set rd_x [expr {[lindex [dict get [dict get $probe boxes] RD] 0] - [lindex [dict get [dict get $probe boxes] tap] 0]}]
 
 proc unit_devices {name wordline stacks} {
@@ -518,17 +541,16 @@ proc unit_devices {name wordline stacks} {
 }
 
 proc replica_devices {row} {
-    global rd_x read_stack
+    global read_stack
     set devices [list \
-        [list tap  ptap VSS] \
-        [list gap  skip $rd_x] \
-        [list XIDD nmos {*}$read_stack VDD VSS IDM$row] \
-        [list XIDA nmos {*}$read_stack VSS IDM$row RBLR]]
+        [list XIDA nmos {*}$read_stack VSS RBLR IDM$row] \
+        [list XIDD nmos {*}$read_stack VDD IDM$row VSS]]
     switch $row {
         0 - 1 - 2 - 3 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
         4 { lappend devices {*}[unit_devices UM1 RWLM 1] }
         5 { lappend devices {*}[unit_devices UM2 RWLM 3] }
     }
+    lappend devices [list tap ptap VSS]
     return $devices
 }
 
@@ -542,13 +564,13 @@ proc replica_tracks {row} {
         5 { set unit UM2; set count 5; set wordline RWLM }
         default { set count 0 }
     }
+    set odd IDM$row
     for {set k 1} {$k <= $count} {incr k} {
         if {$k % 2} { lappend odd ${unit}_$k } else { lappend even ${unit}_$k }
     }
-    set below [list VSS]
-    if {[llength $odd]} { lappend below $odd }
+    set below [list RBLR $odd]
     if {[llength $even]} { lappend below $even }
-    lappend below IDM$row RBLR
+    lappend below VSS
     set above [list VDD VSS]
     if {$wordline ne ""} { lappend above $wordline }
     return [list $below $above]
@@ -558,39 +580,50 @@ proc replica_tracks {row} {
 # sense copy and the detector, then the wordline path
 set replica_rows {
     {
+        {ntap  ntap VDD}
+        {XPC   pmos 0.60 0.13 PCH_B  RBLR VDD}
+        {XSP   pmos 1.00 0.13 RBLR   VDD  SOR}
+        {XDP   pmos 0.30 0.13 RBLR   D1   VDD}
+        {XSN1  nmos 0.15 0.13 RBLR   SOR  SNR}
+        {XSN2  nmos 0.15 0.13 RBLR   SNR  VSS}
+        {XDN   nmos 1.00 0.13 RBLR   VSS  D1}
+        {tap   ptap VSS}
+    }
+    {
         {XKN1  pmos 0.15 6.00 SOR    RBLR VDD}
-        {XKN2  pmos 0.15 6.00 SOR    VDD  RBLR}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKN2  pmos 0.15 6.00 SOR    RBLR VDD}
         {ntap  ntap VDD}
     }
     {
         {XKN3  pmos 0.15 6.00 SOR    RBLR VDD}
-        {XKN4  pmos 0.15 6.00 SOR    VDD  RBLR}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKN4  pmos 0.15 6.00 SOR    RBLR VDD}
         {ntap  ntap VDD}
     }
     {
         {XKM2  pmos 0.15 6.00 SOR    RBLR KM2}
         {XKS2  pmos 0.30 0.13 MSB    KM2  VDD}
-        {XKS1  pmos 0.30 0.13 MSB    VDD  KM1}
-        {XKM1  pmos 0.15 2.00 SOR    KM1  RBLR}
         {ntap  ntap VDD}
     }
     {
-        {XPC   pmos 0.60 0.13 PCH_B  VDD  RBLR}
-        {XSP   pmos 1.00 0.13 RBLR   SOR  VDD}
-        {XDP   pmos 0.30 0.13 RBLR   VDD  D1}
+        {XKM1  pmos 0.15 2.00 SOR    RBLR KM1}
+        {XKS1  pmos 0.30 0.13 MSB    KM1  VDD}
+        {ntap  ntap VDD}
+    }
+    {
         {XB1P  pmos 0.30 0.13 D1     D2   VDD}
         {XB2P  pmos 1.20 0.13 D2     VDD  STROBE_DET}
         {XMIP  pmos 0.30 0.13 MS     VDD  MSB}
         {ntap  ntap VDD}
-    }
-    {
-        {tap   ptap VSS}
-        {XSN2  nmos 0.15 0.13 RBLR   VSS  SNR}
-        {XSN1  nmos 0.15 0.13 RBLR   SNR  SOR}
-        {XDN   nmos 1.00 0.13 RBLR   D1   VSS}
-        {XB1N  nmos 0.45 0.13 D1     VSS  D2}
-        {XB2N  nmos 0.45 0.13 D2     STROBE_DET VSS}
+        {XB1N  nmos 0.45 0.13 D1     D2   VSS}
+        {XB2N  nmos 0.45 0.13 D2     VSS  STROBE_DET}
         {XMIN  nmos 0.15 0.13 MS     VSS  MSB}
+        {tap   ptap VSS}
     }
     {
         {XRNIP  pmos 1.20 0.13 RN    VDD  RNB}
@@ -662,11 +695,14 @@ set replica_rows {
 }
 
 set replica_tracks {
-    {{RBLR} {VDD}}             {{SOR}}
-    {{RBLR} {VDD}}             {{SOR}}
-    {{RBLR} {KM2 KM1} {VDD}}   {{SOR} {MSB}}
-    {{RBLR} {SOR} {VDD} {D1} {D2} {STROBE_DET} {MSB}} {{PCH_B} {RBLR} {D1} {D2} {MS}}
-    {{VSS} {SNR} {SOR} {D1} {D2} {STROBE_DET} {MSB}}  {{RBLR} {D1} {D2} {MS}}
+    {{RBLR} {VDD} {SOR} {SNR} {D1} {VSS}}           {{RBLR} {PCH_B}}
+    {{RBLR} {VDD}}                                  {{SOR}}
+    {{RBLR} {VDD}}                                  {{SOR}}
+    {{RBLR} {VDD}}                                  {{SOR}}
+    {{RBLR} {VDD}}                                  {{SOR}}
+    {{RBLR} {KM2} {VDD}}                            {{SOR} {MSB}}
+    {{RBLR} {KM1} {VDD}}                            {{SOR} {MSB}}
+    {{D2} {VDD} {STROBE_DET} {MSB} {VSS}}           {{D1} {D2} {MS}}
     {{RNB} {VDD} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
     {{RNB} {VSS} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
     {{ENB} {VDD} {RNS RMS} {RN} {RM}} {{RD_EN} {VDD} {ENB} {VSS} {MSB}}
@@ -676,34 +712,65 @@ set replica_tracks {
     {{VSS}}                    {{RWLM}}
 }
 
-# Metal2 meander of a given length from (left, y), downwards; ends at x_end
-proc meander {left right y x_end length} {
+# Metal2 meander of a given length from (left, y) downwards, ending at
+# x_end. Grounded lines run between its turns and on both sides, so that it
+# sees the neighbours of a wordline in the array. Returns the heights of its
+# end and of its lowest line.
+proc meander {left right y x_end length vss_x} {
     global track_pitch track_width via_reach
     set half [expr {$track_width / 2.0}]
-    set segment [expr {$right - $left}]
-    set best 0
-    set best_error 1e9
-    for {set k 1} {$k < 100} {incr k} {
-        set end [expr {$k % 2 ? $right : $left}]
-        set total [expr {$k * $segment + $k * $track_pitch + abs($end - $x_end)}]
-        if {abs($total - $length) < $best_error} {
-            set best $k
-            set best_error [expr {abs($total - $length)}]
+    set step [expr {2 * $track_pitch}]
+
+    # Fewest turns that fit, with the turn column moved in to match the length
+    for {set best 1} {$best < 100} {incr best} {
+        if {$best % 2} {
+            set edge [expr {($length + $best * $left - $best * $step + $x_end) / ($best + 1)}]
+        } else {
+            set edge [expr {$left + ($length - $best * $step - abs($left - $x_end)) / $best}]
         }
+        if {$edge <= $right && $edge >= $x_end} break
     }
+    set right [grid $edge]
+    set segment [expr {$right - $left}]
+    set left_tie [expr {$left - 0.5}]
+    set right_tie [expr {$right + 0.5}]
+
+    # Wordline
     for {set k 0} {$k < $best} {incr k} {
-        set ty [expr {$y - $k * $track_pitch}]
+        set ty [expr {$y - $k * $step}]
         set start [expr {$k ? $left - $half : $left - $via_reach}]
         rect metal2 $start [expr {$ty - $half}] [expr {$right + $half}] [expr {$ty + $half}]
         set turn [expr {$k % 2 ? $left : $right}]
-        rect metal2 [expr {$turn - $half}] [expr {$ty - $track_pitch - $half}] [expr {$turn + $half}] $ty
+        rect metal2 [expr {$turn - $half}] [expr {$ty - $step - $half}] [expr {$turn + $half}] $ty
     }
-    set ty [expr {$y - $best * $track_pitch}]
+    set end_y [expr {$y - $best * $step}]
     set end [expr {$best % 2 ? $right : $left}]
-    rect metal2 [expr {min($end, $x_end) - $via_reach}] [expr {$ty - $half}] [expr {max($end, $x_end) + $via_reach}] [expr {$ty + $half}]
-    set total [expr {$best * ($segment + $track_pitch) + abs($end - $x_end)}]
+    rect metal2 [expr {min($end, $x_end) - $via_reach}] [expr {$end_y - $half}] \
+        [expr {max($end, $x_end) + $via_reach}] [expr {$end_y + $half}]
+
+    # Grounded neighbours, tied on Metal3 at both ends
+    set top [expr {$y + $track_pitch}]
+    set bottom [expr {$end_y - $track_pitch}]
+    rect metal2 [expr {$left_tie - $via_reach}] [expr {$top - $half}] \
+        [expr {$right_tie + $via_reach}] [expr {$top + $half}]
+    rect metal2 [expr {$left_tie - $via_reach}] [expr {$bottom - $half}] \
+        [expr {max($right_tie, $vss_x) + $via_reach}] [expr {$bottom + $half}]
+    foreach x [list $left_tie $right_tie] {
+        square via2 $x $top 0.1
+        square via2 $x $bottom 0.1
+        rect metal3 [expr {$x - $half}] [expr {$bottom - $via_reach}] [expr {$x + $half}] [expr {$top + $via_reach}]
+    }
+    square via2 $vss_x $bottom 0.1
+    # Every other gap only, since a wordline in the array has a quiet
+    # neighbour on one side and mostly open space on the other
+    for {set k 0} {$k < $best} {incr k 2} {
+        set ty [expr {$y - $k * $step - $track_pitch}]
+        rect metal2 [expr {$left_tie - $via_reach}] [expr {$ty - $half}] [expr {$right - 0.35}] [expr {$ty + $half}]
+        square via2 $left_tie $ty 0.1
+    }
+    set total [expr {$best * ($segment + $step) + abs($end - $x_end)}]
     puts "meander of [format %.1f $total] um for [format %.1f $length] um"
-    return $ty
+    return [list $end_y $bottom]
 }
 
 set top_cell rf_replica
@@ -722,20 +789,23 @@ set span [list 0 $replica_width]
 set replica_columns [dict create \
     VSS  [dict get $globals VSS] \
     RBLR [dict get $globals RBL]]
-set nets {RWLN_DRIVER RWLM_DRIVER VDD SOR MSB D1 D2 STROBE_DET MS RN RM RNB RMB ENB RD_EN RWLN RWLM}
-foreach net $nets x [free_columns [dict values $replica_columns] [llength $nets] 0 $replica_width] {
-    dict set replica_columns $net $x
+# The long risers keep two free columns between them, to avoid coupling
+set nets {RWLN_DRIVER RWLM_DRIVER RN RM RNB RMB RD_EN D2 D1 MSB SOR - - RWLN - - VDD - - RWLM - - ENB}
+set taken [concat [dict values $replica_columns] [expr {[dict get $globals RBL] + 0.1}]]
+foreach net $nets x [free_columns $taken [llength $nets] 0 $replica_width] {
+    if {$net ne "-"} { dict set replica_columns $net $x }
 }
 
 # Idle stacks and units
 for {set r 0} {$r < $rows} {incr r} {
     lassign [replica_tracks $r] below above
     set row [place_row row${r}_ 0 $cell_base($r) [replica_devices $r]]
-    wire_row $row $span $below $above $replica_columns {VDD VSS RWLN RWLM}
+    set wired [wire_row $row $span $below $above $replica_columns {VDD VSS}]
+    if {$r == 0} { set replica_floor [dict get $wired floor] }
 }
 
-# Periphery and wordline path
-set y $array_bottom
+# Periphery and wordline path, under the lowest track of row 0
+set y [expr {min($array_bottom, $replica_floor)}]
 set count 0
 foreach devices $replica_rows {below above} $replica_tracks {
     set row [hang_row periphery[incr count]_ $y $devices $below $above $replica_columns {} $span]
@@ -747,16 +817,18 @@ foreach devices $replica_rows {below above} $replica_tracks {
 # Replica wordlines, each as long as sixteen column pitches
 set length [expr {$rows * $column_pitch_x}]
 set left [dict get $replica_columns RWLN_DRIVER]
-set right [expr {$replica_width - 0.3}]
-set normal_start [expr {$y - 0.6}]
-set normal_end [meander $left $right $normal_start [dict get $replica_columns RWLN] $length]
-set margin_start [expr {$normal_end - 2 * $track_pitch}]
-set margin_end [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start [dict get $replica_columns RWLM] $length]
+set vss_x [dict get $globals VSS]
+set right [expr {$vss_x - 1.0}]
+set normal_start [expr {$y - 0.6 - $track_pitch}]
+lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x] normal_end lowest
+set margin_start [expr {$lowest - 3 * $track_pitch}]
+lassign [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start \
+    [dict get $replica_columns RWLM] $length $vss_x] margin_end lowest
 foreach {net ty} [list RWLN_DRIVER $normal_start RWLN $normal_end RWLM_DRIVER $margin_start RWLM $margin_end] {
     square via2 [dict get $replica_columns $net] $ty 0.1
     lappend risers($net) [dict get $replica_columns $net] $ty
 }
-set replica_bottom [expr {$margin_end - 0.6}]
+set replica_bottom [expr {$lowest - 0.6}]
 
 # The predecode line runs up sixteen row pitches from its gates
 set enb_top -1e9
@@ -770,9 +842,9 @@ draw_risers [dict create \
 # Ports
 set index 0
 port_label RD_EN      metal3 [dict get $replica_columns RD_EN] $replica_track(RD_EN,above) [incr index]
-port_label MS         metal3 [dict get $replica_columns MS] $replica_track(MS,above) [incr index]
-port_label PCH_B      metal2 [pin_x $replica_row(4) PCH_B] $replica_track(PCH_B,above) [incr index]
-port_label STROBE_DET metal3 [dict get $replica_columns STROBE_DET] $replica_track(STROBE_DET,below) [incr index]
+port_label MS         metal2 [pin_x $replica_row(8) MS] $replica_track(MS,above) [incr index]
+port_label PCH_B      metal2 [pin_x $replica_row(1) PCH_B] $replica_track(PCH_B,above) [incr index]
+port_label STROBE_DET metal2 [pin_x $replica_row(8) STROBE_DET] $replica_track(STROBE_DET,below) [incr index]
 port_label VDD        metal3 [dict get $replica_columns VDD] [expr {$array_top - 0.2}] [incr index]
 port_label VSS        metal3 [dict get $replica_columns VSS] [expr {$array_top - 0.2}] [incr index]
 
