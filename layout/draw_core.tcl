@@ -98,7 +98,13 @@ proc place_row {prefix x y devices} {
     set bottom $y
     set previous ""
     set start $x
+    set share 0
+    set right_contact ""
     foreach device $devices {
+        if {$device eq "+"} {
+            set share 1
+            continue
+        }
         lassign $device name model
         if {$model eq "skip"} {
             set x [expr {max($x, $start + [lindex $device 2])}]
@@ -106,7 +112,8 @@ proc place_row {prefix x y devices} {
         }
         set kind [expr {$model in {ptap ntap} ? $model : ($model eq "pmos" ? "p" : "n")}]
         set well [expr {$kind in {p ntap}}]
-        if {$previous ne "" && $previous != $well} {
+        if {$share} {
+        } elseif {$previous ne "" && $previous != $well} {
             set x [expr {$x + $well_gap}]
         } elseif {$previous ne "" && $kind eq "p"} {
             # neighbouring PMOS share their NWell margins
@@ -128,6 +135,11 @@ proc place_row {prefix x y devices} {
             lassign $device name model w l gate left right
             lassign [device_shape $model $w $l] def bbox lbox rbox gbox
             set dx [expr {$x - [lindex $bbox 0]}]
+            if {$share} {
+                # the left contact lands on the previous right contact,
+                # so both devices share that diffusion
+                set dx [expr {$right_contact - ([lindex $lbox 0] + [lindex $lbox 2]) / 2.0}]
+            }
             set dy [expr {$y - ([lindex $lbox 1] + [lindex $lbox 3]) / 2.0}]
             box 0 0 0 0
             magic::gencell sg13g2::sg13_lv_$model $prefix$name w $w l $l nf 1 \
@@ -135,6 +147,7 @@ proc place_row {prefix x y devices} {
             select cell $prefix$name
             move to [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
             set extent [shift $bbox $dx $dy]
+            set right_contact [expr {([lindex $rbox 0] + [lindex $rbox 2]) / 2.0 + $dx}]
             foreach {net shape side} [list $left $lbox below $right $rbox below $gate $gbox above] {
                 lassign [shift $shape $dx $dy] c0 c1 c2 c3
                 set reach [expr {$side eq "below" ? $c3 : $c1}]
@@ -142,6 +155,7 @@ proc place_row {prefix x y devices} {
                 lappend pins [list $net $side [expr {$c0 - 0.05}] [expr {$c2 + 0.05}] $reach $far]
             }
         }
+        set share 0
         lassign $extent e0 e1 e2 e3
         lappend boxes [lindex $device 0] $extent
         if {$well} { lappend wells $extent }
@@ -176,7 +190,7 @@ proc wire_row {row span below above columns full} {
     array unset track_y
     set k 0
     foreach track $below {
-        set ty [expr {$lowest - 0.3 - $k * $track_pitch}]
+        set ty [expr {$lowest - 0.15 - $k * $track_pitch}]
         foreach net $track { set track_y($net,below) $ty }
         incr k
     }
@@ -184,13 +198,39 @@ proc wire_row {row span below above columns full} {
     set k 0
     set ty $highest
     foreach track $above {
-        set ty [expr {$highest + 0.3 + $k * $track_pitch}]
+        set ty [expr {$highest + 0.15 + $k * $track_pitch}]
         foreach net $track { set track_y($net,above) $ty }
         incr k
     }
     set ceiling [expr {max($placed(top), $ty + $via_reach + 0.11)}]
 
+    # Nets that only join two devices through a shared diffusion need no wire
+    array unset spots
+    foreach pin $placed(pins) {
+        lassign $pin net side x0 x1
+        lappend spots($net) "$side [grid $x0]"
+    }
+    set internal {}
+    foreach net [array names spots] {
+        if {[llength $spots($net)] > 1 && [llength [lsort -unique $spots($net)]] == 1
+                && [lindex $spots($net) 0 0] eq "below"
+                && ![info exists track_y($net,below)] && ![dict exists $columns $net]} {
+            lappend internal $net
+        }
+    }
+
     # Stubs and vias
+    set pins {}
+    foreach pin $placed(pins) {
+        lassign $pin net side x0 x1 reach
+        if {$net ni $internal} {
+            lappend pins $pin
+        } else {
+            # Metal1 minimum area, grown away from the gate contacts
+            rect metal1 $x0 [expr {$reach - 0.36}] $x1 $reach
+        }
+    }
+    set placed(pins) $pins
     foreach pin $placed(pins) {
         lassign $pin net side x0 x1 reach
         if {![info exists track_y($net,$side)]} {
@@ -303,14 +343,14 @@ proc cell_devices {row} {
     set QB QB$row
     set RM RM$row
     return [list \
-        [list RA    nmos {*}$read_stack RWL$row RBL  $RM] \
+        [list RA    nmos {*}$read_stack RWL$row RBL  $RM] + \
         [list RD    nmos {*}$read_stack $QB     $RM  VSS] \
         [list PD1   nmos {*}$pull_down  $QB     VSS  $Q] \
         [list AX1   nmos {*}$access     WWL$row $Q   WBL] \
-        [list PU1   pmos {*}$pull_up    $QB     $Q   VDD] \
+        [list PU1   pmos {*}$pull_up    $QB     $Q   VDD] + \
         [list PU2   pmos {*}$pull_up    $Q      VDD  $QB] \
         [list ntap  ntap VDD] \
-        [list PD2   nmos {*}$pull_down  $Q      $QB  VSS] \
+        [list PD2   nmos {*}$pull_down  $Q      VSS  $QB] \
         [list AX2   nmos {*}$access     WWL$row $QB  WBLB] \
         [list tap   ptap VSS]]
 }
@@ -444,7 +484,7 @@ set top_cell rf_bitcol
 load $top_cell
 set rows 16
 
-set cell_below {{RBL Q0 QB0} {RM0 WBL VDD WBLB} {VSS}}
+set cell_below {{RBL Q0 QB0} {WBL VDD WBLB} {VSS}}
 set cell_above {{QB0} {Q0} {WWL0} {RWL0}}
 
 # Risers at the cell's own pins
@@ -533,7 +573,8 @@ proc unit_devices {name wordline stacks} {
     for {set k 1} {$k <= $stacks} {incr k} {
         set inner ${name}_[expr {2 * $k - 1}]
         set lower [expr {$k == $stacks ? "VSS" : "${name}_[expr {2 * $k}]"}]
-        lappend devices [list ${name}_A$k nmos 0.20 0.13 $wordline $node $inner]
+        if {$k > 1} { lappend devices + }
+        lappend devices [list ${name}_A$k nmos 0.20 0.13 $wordline $node $inner] +
         lappend devices [list ${name}_D$k nmos 0.20 0.13 VDD $inner $lower]
         set node $lower
     }
@@ -543,7 +584,7 @@ proc unit_devices {name wordline stacks} {
 proc replica_devices {row} {
     global read_stack
     set devices [list \
-        [list XIDA nmos {*}$read_stack VSS RBLR IDM$row] \
+        [list XIDA nmos {*}$read_stack VSS RBLR IDM$row] + \
         [list XIDD nmos {*}$read_stack VDD IDM$row VSS]]
     switch $row {
         0 - 1 - 2 - 3 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
@@ -555,25 +596,9 @@ proc replica_devices {row} {
 }
 
 proc replica_tracks {row} {
-    set odd {}
-    set even {}
-    set wordline {}
-    switch $row {
-        0 - 1 - 2 - 3 { set unit UN[expr {$row + 1}]; set count 5; set wordline RWLN }
-        4 { set unit UM1; set count 1; set wordline RWLM }
-        5 { set unit UM2; set count 5; set wordline RWLM }
-        default { set count 0 }
-    }
-    set odd IDM$row
-    for {set k 1} {$k <= $count} {incr k} {
-        if {$k % 2} { lappend odd ${unit}_$k } else { lappend even ${unit}_$k }
-    }
-    set below [list RBLR $odd]
-    if {[llength $even]} { lappend below $even }
-    lappend below VSS
     set above [list VDD VSS]
-    if {$wordline ne ""} { lappend above $wordline }
-    return [list $below $above]
+    if {$row < 4} { lappend above RWLN } elseif {$row < 6} { lappend above RWLM }
+    return [list {RBLR VSS} $above]
 }
 
 # Periphery rows, from the array downwards: keepers, precharge with the
@@ -818,7 +843,7 @@ foreach devices $replica_rows {below above} $replica_tracks {
 set length [expr {$rows * $column_pitch_x}]
 set left [dict get $replica_columns RWLN_DRIVER]
 set vss_x [dict get $globals VSS]
-set right [expr {$vss_x - 1.0}]
+set right [expr {$replica_width - 0.9}]
 set normal_start [expr {$y - 0.6 - $track_pitch}]
 lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x] normal_end lowest
 set margin_start [expr {$lowest - 3 * $track_pitch}]

@@ -156,5 +156,31 @@ report "rfail, no failure in the bracket gives no ratio" \
     [expr {![dict exists $figures ratio] || ![string is double -strict [dict get $figures ratio]]}] \
     "ratio = [expr {[dict exists $figures ratio] ? [dict get $figures ratio] : {}}]"
 
+# ---------------------------------------------------------------- core
+# Delays from a 50 % crossing to a 50 % crossing, in ps. A sense node or a
+# detector that never switches must leave no figure.
+
+foreach {name at expected} {"core column, 300 ps" 2.825n 300 "core column, 600 ps" 3.125n 600} {
+    lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/core_column.sp \
+        tests/cases/core_column_fake.spice "so_at=$at"]] status figures
+    check $name $figures rwl_to_so_ps $expected 2
+}
+lassign [run_deck core_column_missing [build_deck benches/core_column.sp \
+    tests/cases/core_column_fake.spice "so_at=10n"]] status figures
+report "core column, no sense edge gives no delay" \
+    [expr {![dict exists $figures rwl_to_so_ps] || ![string is double -strict [dict get $figures rwl_to_so_ps]]}] \
+    "rwl_to_so_ps = [expr {[dict exists $figures rwl_to_so_ps] ? [dict get $figures rwl_to_so_ps] : {}}]"
+
+foreach {name at expected} {"core replica, 1000 ps" 3.525n 1000 "core replica, 1500 ps" 4.025n 1500} {
+    lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/core_replica.sp \
+        tests/cases/core_replica_fake.spice "det_at=$at"]] status figures
+    check $name $figures en_to_strobe_ps $expected 2
+}
+lassign [run_deck core_replica_missing [build_deck benches/core_replica.sp \
+    tests/cases/core_replica_fake.spice "det_at=10n"]] status figures
+report "core replica, no detector edge gives no delay" \
+    [expr {![dict exists $figures en_to_strobe_ps] || ![string is double -strict [dict get $figures en_to_strobe_ps]]}] \
+    "en_to_strobe_ps = [expr {[dict exists $figures en_to_strobe_ps] ? [dict get $figures en_to_strobe_ps] : {}}]"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
