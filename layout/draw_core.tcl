@@ -19,7 +19,8 @@ set device_gap   0.22
 set well_gap     0.32
 # Read bitlines rise on Metal4, clear of the Metal2 tracks they cross
 set upper_risers {RBL RBLR}
-set out_dir      [expr {[info exists out_dir] ? $out_dir : "build/layout"}]
+set row_start    0.25
+set out_dir      build/layout
 
 # Start from empty cells, since Magic would load an old copy and draw on it
 file mkdir $out_dir
@@ -83,11 +84,12 @@ proc shift {bbox dx dy} {
 }
 
 # ---------------------------------------------------------------- one row of devices
-# A device is {name model w l gate left right}, a tap {name ptap|ntap net}.
-# Devices sit left to right with their diffusion contacts centred on y.
-# Returns the pins: {net side x0 x1 reach} with side "below" (diffusion,
-# reach = contact top) or "above" (gate, reach = contact bottom), and the
-# extents of the devices and of the NWell.
+# A device is {name model w l gate left right} and a tap {name ptap|ntap net};
+# a "+" between two devices makes them share the diffusion contact between
+# them. Devices sit left to right with their diffusion contacts centred on y.
+# Returns the pins, {net side x0 x1 reach far} with side "below" for a
+# diffusion contact and "above" for a gate contact, where reach is the
+# contact edge that faces its tracks, and the extents of devices and NWell.
 
 proc place_row {prefix x y devices} {
     global device_gap well_gap
@@ -97,7 +99,6 @@ proc place_row {prefix x y devices} {
     set top $y
     set bottom $y
     set previous ""
-    set start $x
     set share 0
     set right_contact ""
     foreach device $devices {
@@ -106,13 +107,10 @@ proc place_row {prefix x y devices} {
             continue
         }
         lassign $device name model
-        if {$model eq "skip"} {
-            set x [expr {max($x, $start + [lindex $device 2])}]
-            continue
-        }
         set kind [expr {$model in {ptap ntap} ? $model : ($model eq "pmos" ? "p" : "n")}]
         set well [expr {$kind in {p ntap}}]
         if {$share} {
+            # placed from the previous contact below
         } elseif {$previous ne "" && $previous != $well} {
             set x [expr {$x + $well_gap}]
         } elseif {$previous ne "" && $kind eq "p"} {
@@ -309,7 +307,7 @@ proc wire_row {row span below above columns full} {
     return [list floor $floor ceiling $ceiling tracks [array get track_y]]
 }
 
-# Metal3 risers, each from its lowest to its highest track, or further
+# Risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
     global risers track_width via_reach upper_risers
     set half [expr {$track_width / 2.0}]
@@ -356,8 +354,9 @@ proc cell_devices {row} {
 }
 
 # ---------------------------------------------------------------- sense path rows
-# Read from the bottom edge up: output latch NMOS, sense and input latch
-# NMOS, output latch PMOS, precharge and input latch PMOS.
+# From the bottom edge up: output latch NMOS, input latch NMOS, output latch
+# PMOS, input latch PMOS, then keeper, precharge and sense inverter next to
+# the array, so that RBL reaches a single row.
 
 set sense_rows {
     {
@@ -447,9 +446,10 @@ proc dry_row {devices {below {}} {above {}} {columns {}} {full {}}} {
     global top_cell risers
     set keep $top_cell
     set kept_risers [array get risers]
+    global row_start
     set top_cell scratch
     load scratch
-    set row [place_row dry_ 0 0 $devices]
+    set row [place_row dry_ $row_start 0 $devices]
     if {[llength $below]} {
         set row [dict merge $row [wire_row $row {0 1} $below $above $columns $full]]
     }
@@ -464,9 +464,10 @@ proc dry_row {devices {below {}} {above {}} {columns {}} {full {}}} {
 }
 
 proc stack_row {prefix y devices below above columns full span} {
+    global row_start
     set row [dry_row $devices $below $above $columns $full]
     set base [expr {$y - [dict get $row floor]}]
-    set placed [place_row $prefix [lindex $span 0] $base $devices]
+    set placed [place_row $prefix $row_start $base $devices]
     set wired [wire_row $placed $span $below $above $columns $full]
     return [dict merge $placed $wired [dict create base $base]]
 }
@@ -487,9 +488,13 @@ set rows 16
 set cell_below {{RBL Q0 QB0} {WBL VDD WBLB} {VSS}}
 set cell_above {{QB0} {Q0} {WWL0} {RWL0}}
 
-# Risers at the cell's own pins
+# Risers at the cell's own pins; the widest row sets the column pitch
 set probe [dry_row [cell_devices 0]]
-set column_width [expr {[dict get $probe right] + 0.45}]
+set column_width [dict get $probe right]
+foreach devices $sense_rows {
+    set column_width [expr {max($column_width, [dict get [dry_row $devices] right])}]
+}
+set column_width [expr {$column_width + 0.2}]
 set span [list 0 $column_width]
 set globals [dict create \
     VSS  [pin_x $probe VSS 3] \
@@ -553,6 +558,7 @@ port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below)
 port_label VDD    metal3 [dict get $globals VDD]  0.2 [incr index]
 port_label VSS    metal3 [dict get $globals VSS]  0.2 [incr index]
 
+cellname delete scratch
 writeall force
 gds write $top_cell
 
@@ -561,11 +567,9 @@ gds write $top_cell
 # where the cell has its read stack and RBLR where the cell has RBL. The rows
 # that carry a unit hold it to the right of the idle stack.
 
-set column_pitch_x $column_width
 set row_pitch [expr {($array_top - $array_bottom) / $rows}]
 puts [format "cell pitch %.3f x %.3f um, array from %.3f to %.3f um" \
     $column_width $row_pitch $array_bottom $array_top]
-set rd_x [expr {[lindex [dict get [dict get $probe boxes] RD] 0] - [lindex [dict get [dict get $probe boxes] tap] 0]}]
 
 proc unit_devices {name wordline stacks} {
     set devices {}
@@ -601,8 +605,9 @@ proc replica_tracks {row} {
     return [list {RBLR VSS} $above]
 }
 
-# Periphery rows, from the array downwards: keepers, precharge with the
-# sense copy and the detector, then the wordline path
+# Periphery rows, from the array downwards: precharge, sense copy and the
+# detector's first stage, one keeper a row so that each keeps RBLR short,
+# the detector's last stages, then the wordline path
 set replica_rows {
     {
         {ntap  ntap VDD}
@@ -806,7 +811,7 @@ set replica_width $column_width
 foreach devices $replica_rows {
     set replica_width [expr {max($replica_width, [dict get [dry_row $devices] right] + 0.45)}]
 }
-for {set r 0} {$r < $rows} {incr r} {
+for {set r 0} {$r < 6} {incr r} {
     set replica_width [expr {max($replica_width, [dict get [dry_row [replica_devices $r]] right] + 0.45)}]
 }
 set span [list 0 $replica_width]
@@ -824,7 +829,7 @@ foreach net $nets x [free_columns $taken [llength $nets] 0 $replica_width] {
 # Idle stacks and units
 for {set r 0} {$r < $rows} {incr r} {
     lassign [replica_tracks $r] below above
-    set row [place_row row${r}_ 0 $cell_base($r) [replica_devices $r]]
+    set row [place_row row${r}_ $row_start $cell_base($r) [replica_devices $r]]
     set wired [wire_row $row $span $below $above $replica_columns {VDD VSS}]
     if {$r == 0} { set replica_floor [dict get $wired floor] }
 }
@@ -840,7 +845,7 @@ foreach devices $replica_rows {below above} $replica_tracks {
 }
 
 # Replica wordlines, each as long as sixteen column pitches
-set length [expr {$rows * $column_pitch_x}]
+set length [expr {$rows * $column_width}]
 set left [dict get $replica_columns RWLN_DRIVER]
 set vss_x [dict get $globals VSS]
 set right [expr {$replica_width - 0.9}]

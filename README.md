@@ -18,10 +18,12 @@ fails read-0 on the tester instead of in the field.
 ```
 make signoff    # builds the generated netlists and benches, runs signoff on signoff/regfile.toml
 make test       # the project's own tests, ending in "N passed, N failed"
+make layout     # draws the column and the replica with Magic into build/layout
+make picture    # redraws doc/core_layout.png from that layout
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
-packages) and stop if ngspice or signoff is missing. The project needs these
+packages) and stop if ngspice, signoff or magic is missing. The project needs these
 tools on PATH:
 
 | Tool    | Use                                                              |
@@ -29,6 +31,7 @@ tools on PATH:
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | ngspice | transistor-level simulation, with the PDK's PSP models (OSDI)    |
 | tclsh   | netlist and bench generators, measurement scripts and tests      |
+| magic   | draws the bit column and the replica with the PDK's device generators |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending, which lists every
