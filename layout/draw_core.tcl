@@ -486,7 +486,7 @@ load $top_cell
 set rows 16
 
 set cell_below {{RBL Q0 QB0} {WBL VDD WBLB} {VSS}}
-set cell_above {{QB0} {Q0} {WWL0} {RWL0}}
+set cell_above {{RWL0} {QB0} {Q0} {WWL0}}
 
 # Risers at the cell's own pins; the widest row sets the column pitch
 set probe [dry_row [cell_devices 0]]
@@ -606,17 +606,27 @@ proc replica_tracks {row} {
 }
 
 # Periphery rows, from the array downwards: precharge, sense copy and the
-# detector's first stage, one keeper a row so that each keeps RBLR short,
-# the detector's last stages, then the wordline path
+# detector, then one keeper a row, which keeps each RBLR branch short, then
+# the wordline path
 set replica_rows {
     {
         {ntap  ntap VDD}
         {XPC   pmos 0.60 0.13 PCH_B  RBLR VDD}
         {XSP   pmos 1.00 0.13 RBLR   VDD  SOR}
-        {XDP   pmos 0.30 0.13 RBLR   D1   VDD}
-        {XSN1  nmos 0.15 0.13 RBLR   SOR  SNR}
-        {XSN2  nmos 0.15 0.13 RBLR   SNR  VSS}
-        {XDN   nmos 1.00 0.13 RBLR   VSS  D1}
+        {XDP   pmos 0.30 0.13 RBLR   VDD  D1}
+        {XDN   nmos 1.00 0.13 RBLR   D1   VSS}
+        {XSN2  nmos 0.15 0.13 RBLR   VSS  SNR} +
+        {XSN1  nmos 0.15 0.13 RBLR   SNR  SOR}
+        {tap   ptap VSS}
+    }
+    {
+        {ntap  ntap VDD}
+        {XMIP  pmos 0.30 0.13 MS     VDD  MSB}
+        {XB2P  pmos 1.20 0.13 D2     STROBE_DET VDD}
+        {XB1P  pmos 0.30 0.13 D1     VDD  D2}
+        {XB1N  nmos 0.45 0.13 D1     D2   VSS}
+        {XB2N  nmos 0.45 0.13 D2     VSS  STROBE_DET}
+        {XMIN  nmos 0.15 0.13 MS     VSS  MSB}
         {tap   ptap VSS}
     }
     {
@@ -646,107 +656,88 @@ set replica_rows {
         {ntap  ntap VDD}
     }
     {
-        {XB1P  pmos 0.30 0.13 D1     D2   VDD}
-        {XB2P  pmos 1.20 0.13 D2     VDD  STROBE_DET}
-        {XMIP  pmos 0.30 0.13 MS     VDD  MSB}
-        {ntap  ntap VDD}
-        {XB1N  nmos 0.45 0.13 D1     D2   VSS}
-        {XB2N  nmos 0.45 0.13 D2     VSS  STROBE_DET}
-        {XMIN  nmos 0.15 0.13 MS     VSS  MSB}
-        {tap   ptap VSS}
+        {ntap   ntap VDD}
+        {XRNPH  pmos 2.00 0.13 VSS    VDD  RNS}
+        {XRNPL  pmos 1.50 0.13 ENB    RNS  RN}
+        {XRNIP  pmos 1.20 0.13 RN     VDD  RNB}
+        {XRNDPa pmos 1.40 0.13 RNB    RWLN_DRIVER VDD} +
+        {XRNDPb pmos 1.40 0.13 RNB    VDD  RWLN_DRIVER}
+        {XRNDNa nmos 0.80 0.13 RNB    RWLN_DRIVER VSS} +
+        {XRNDNb nmos 0.80 0.13 RNB    VSS  RWLN_DRIVER}
+        {XRNIN  nmos 0.80 0.13 RN     RNB  VSS}
+        {XRNNH  nmos 0.30 0.13 VSS    VSS  RN}
+        {XRNNL  nmos 0.50 0.13 ENB    RN   VSS}
+        {tap    ptap VSS}
     }
     {
-        {XRNIP  pmos 1.20 0.13 RN    VDD  RNB}
-        {XRNDPa pmos 1.40 0.13 RNB   RWLN_DRIVER VDD}
-        {XRNDPb pmos 1.40 0.13 RNB   VDD  RWLN_DRIVER}
-        {XRMIP  pmos 1.20 0.13 RM    VDD  RMB}
-        {XRMDPa pmos 1.40 0.13 RMB   RWLM_DRIVER VDD}
-        {XRMDPb pmos 1.40 0.13 RMB   VDD  RWLM_DRIVER}
         {ntap   ntap VDD}
+        {XRMPH  pmos 2.00 0.13 MSB    VDD  RMS}
+        {XRMPL  pmos 1.50 0.13 ENB    RMS  RM}
+        {XRMIP  pmos 1.20 0.13 RM     VDD  RMB}
+        {XRMDPa pmos 1.40 0.13 RMB    RWLM_DRIVER VDD} +
+        {XRMDPb pmos 1.40 0.13 RMB    VDD  RWLM_DRIVER}
+        {XRMDNa nmos 0.80 0.13 RMB    RWLM_DRIVER VSS} +
+        {XRMDNb nmos 0.80 0.13 RMB    VSS  RWLM_DRIVER}
+        {XRMIN  nmos 0.80 0.13 RM     RMB  VSS}
+        {XRMNH  nmos 0.30 0.13 MSB    VSS  RM}
+        {XRMNL  nmos 0.50 0.13 ENB    RM   VSS}
+        {tap    ptap VSS}
+    }
+    {
+        {ntap  ntap VDD}
+        {XEP1  pmos 1.00 0.13 RD_EN  VDD  ENB}
+        {XEP2  pmos 0.40 0.13 VDD    VDD  ENB} +
+        {XEP3  pmos 0.40 0.13 VDD    ENB  VDD}
+        {XLP1  pmos 1.50 0.13 ENB    VDD  VDD} +
+        {XLP2  pmos 1.50 0.13 ENB    VDD  VDD}
+        {XEN1  nmos 1.80 0.13 RD_EN  ENB  EN1} +
+        {XEN2  nmos 1.80 0.13 VDD    EN1  EN2} +
+        {XEN3  nmos 1.80 0.13 VDD    EN2  VSS}
+        {XLN1  nmos 0.50 0.13 ENB    VSS  VSS} +
+        {XLN2  nmos 0.50 0.13 ENB    VSS  VSS}
+        {tap   ptap VSS}
     }
     {
         {tap    ptap VSS}
-        {XRNIN  nmos 0.80 0.13 RN    VSS  RNB}
-        {XRNDNa nmos 0.80 0.13 RNB   RWLN_DRIVER VSS}
-        {XRNDNb nmos 0.80 0.13 RNB   VSS  RWLN_DRIVER}
-        {XRMIN  nmos 0.80 0.13 RM    VSS  RMB}
-        {XRMDNa nmos 0.80 0.13 RMB   RWLM_DRIVER VSS}
-        {XRMDNb nmos 0.80 0.13 RMB   VSS  RWLM_DRIVER}
-    }
-    {
-        {XEP1  pmos 1.00 0.13 RD_EN  ENB  VDD}
-        {XEP2  pmos 0.40 0.13 VDD    VDD  ENB}
-        {XEP3  pmos 0.40 0.13 VDD    ENB  VDD}
-        {XRNPL pmos 1.50 0.13 ENB    RNS  RN}
-        {XRNPH pmos 2.00 0.13 VSS    VDD  RNS}
-        {XRMPH pmos 2.00 0.13 MSB    RMS  VDD}
-        {XRMPL pmos 1.50 0.13 ENB    RM   RMS}
-        {ntap  ntap VDD}
-    }
-    {
-        {tap   ptap VSS}
-        {XEN1  nmos 1.80 0.13 RD_EN  ENB  EN1}
-        {XEN2  nmos 1.80 0.13 VDD    EN1  EN2}
-        {XEN3  nmos 1.80 0.13 VDD    EN2  VSS}
-        {XRNNL nmos 0.50 0.13 ENB    VSS  RN}
-        {XRNNH nmos 0.30 0.13 VSS    RN   VSS}
-        {XRMNL nmos 0.50 0.13 ENB    VSS  RM}
-        {XRMNH nmos 0.30 0.13 MSB    RM   VSS}
-    }
-    {
-        {XLP1  pmos 1.50 0.13 ENB    VDD  VDD}
-        {XLP2  pmos 1.50 0.13 ENB    VDD  VDD}
-        {ntap  ntap VDD}
-    }
-    {
-        {tap   ptap VSS}
-        {XLN1  nmos 0.50 0.13 ENB    VSS  VSS}
-        {XLN2  nmos 0.50 0.13 ENB    VSS  VSS}
-        {XGLN1 nmos 0.20 0.13 RWLN   VSS  VSS}
-        {XGLN2 nmos 0.20 0.13 RWLN   VSS  VSS}
-        {XGLN3 nmos 0.20 0.13 RWLN   VSS  VSS}
-        {XGLN4 nmos 0.20 0.13 RWLN   VSS  VSS}
-    }
-    {
-        {tap   ptap VSS}
-        {XGLM1 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM2 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM3 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM4 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM5 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM6 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM7 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM8 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM9 nmos 0.20 0.13 RWLM   VSS  VSS}
-        {XGLM10 nmos 0.20 0.13 RWLM  VSS  VSS}
-        {XGLM11 nmos 0.20 0.13 RWLM  VSS  VSS}
+        {XGLN1  nmos 0.20 0.13 RWLN  VSS  VSS} +
+        {XGLN2  nmos 0.20 0.13 RWLN  VSS  VSS} +
+        {XGLN3  nmos 0.20 0.13 RWLN  VSS  VSS} +
+        {XGLN4  nmos 0.20 0.13 RWLN  VSS  VSS} +
+        {XGLM1  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM2  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM3  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM4  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM5  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM6  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM7  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM8  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM9  nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM10 nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM11 nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM12 nmos 0.20 0.13 RWLM  VSS  VSS}
     }
 }
 
 set replica_tracks {
-    {{RBLR} {VDD} {SOR} {SNR} {D1} {VSS}}           {{RBLR} {PCH_B}}
+    {{RBLR} {VDD} {SOR} {D1} {VSS}}                 {{RBLR} {PCH_B}}
+    {{STROBE_DET} {MSB} {VDD} {D2} {VSS}}           {{D1} {D2} {MS}}
     {{RBLR} {VDD}}                                  {{SOR}}
     {{RBLR} {VDD}}                                  {{SOR}}
     {{RBLR} {VDD}}                                  {{SOR}}
     {{RBLR} {VDD}}                                  {{SOR}}
     {{RBLR} {KM2} {VDD}}                            {{SOR} {MSB}}
     {{RBLR} {KM1} {VDD}}                            {{SOR} {MSB}}
-    {{D2} {VDD} {STROBE_DET} {MSB} {VSS}}           {{D1} {D2} {MS}}
-    {{RNB} {VDD} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
-    {{RNB} {VSS} {RWLN_DRIVER} {RMB} {RWLM_DRIVER}}   {{RN} {RNB} {RM} {RMB}}
-    {{ENB} {VDD} {RNS RMS} {RN} {RM}} {{RD_EN} {VDD} {ENB} {VSS} {MSB}}
-    {{ENB} {EN1} {EN2} {VSS} {RN} {RM}} {{RD_EN} {VDD} {ENB} {VSS} {MSB}}
-    {{VDD}}                    {{ENB}}
-    {{VSS}}                    {{ENB} {RWLN}}
-    {{VSS}}                    {{RWLM}}
+    {{RNS} {RN} {RNB} {RWLN_DRIVER} {VDD} {VSS}}    {{RNB} {RN} {ENB} {VSS}}
+    {{RMS} {RM} {RMB} {RWLM_DRIVER} {VDD} {VSS}}    {{RMB} {RM} {ENB} {MSB}}
+    {{ENB} {VDD} {VSS}}                             {{RD_EN} {VDD} {ENB}}
+    {{VSS}}                                         {{RWLN} {RWLM}}
 }
 
 # Metal2 meander of a given length from (left, y) downwards, ending at
-# x_end. Grounded lines run between its turns and on both sides, so that it
-# sees the neighbours of a wordline in the array. Returns the heights of its
-# end and of its lowest line.
-proc meander {left right y x_end length vss_x} {
+# x_end. Its turns sit two tracks apart, with grounded lines above and
+# below it and in the given number of gaps. Returns the heights of its end
+# and of its lowest line.
+proc meander {left right y x_end length vss_x gaps} {
     global track_pitch track_width via_reach
     set half [expr {$track_width / 2.0}]
     set step [expr {2 * $track_pitch}]
@@ -778,7 +769,7 @@ proc meander {left right y x_end length vss_x} {
     rect metal2 [expr {min($end, $x_end) - $via_reach}] [expr {$end_y - $half}] \
         [expr {max($end, $x_end) + $via_reach}] [expr {$end_y + $half}]
 
-    # Grounded neighbours, tied on Metal3 at both ends
+    # Grounded lines, tied on Metal3 at both ends
     set top [expr {$y + $track_pitch}]
     set bottom [expr {$end_y - $track_pitch}]
     rect metal2 [expr {$left_tie - $via_reach}] [expr {$top - $half}] \
@@ -791,13 +782,19 @@ proc meander {left right y x_end length vss_x} {
         rect metal3 [expr {$x - $half}] [expr {$bottom - $via_reach}] [expr {$x + $half}] [expr {$top + $via_reach}]
     }
     square via2 $vss_x $bottom 0.1
-    # Every other gap only, since a wordline in the array has a quiet
-    # neighbour on one side and mostly open space on the other
-    for {set k 0} {$k < $best} {incr k 2} {
+    # A few more in the gaps bring it to the load of a wordline in the array
+    for {set i 1} {$i <= $gaps} {incr i} {
+        set k [expr {$i * $best / ($gaps + 1)}]
         set ty [expr {$y - $k * $step - $track_pitch}]
-        rect metal2 [expr {$left_tie - $via_reach}] [expr {$ty - $half}] [expr {$right - 0.35}] [expr {$ty + $half}]
-        square via2 $left_tie $ty 0.1
+        if {$k % 2} {
+            rect metal2 [expr {$left + 0.35}] [expr {$ty - $half}] [expr {$right_tie + $via_reach}] [expr {$ty + $half}]
+            square via2 $right_tie $ty 0.1
+        } else {
+            rect metal2 [expr {$left_tie - $via_reach}] [expr {$ty - $half}] [expr {$right - 0.35}] [expr {$ty + $half}]
+            square via2 $left_tie $ty 0.1
+        }
     }
+
     set total [expr {$best * ($segment + $step) + abs($end - $x_end)}]
     puts "meander of [format %.1f $total] um for [format %.1f $length] um"
     return [list $end_y $bottom]
@@ -850,10 +847,10 @@ set left [dict get $replica_columns RWLN_DRIVER]
 set vss_x [dict get $globals VSS]
 set right [expr {$replica_width - 0.9}]
 set normal_start [expr {$y - 0.6 - $track_pitch}]
-lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x] normal_end lowest
+lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 3] normal_end lowest
 set margin_start [expr {$lowest - 3 * $track_pitch}]
 lassign [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start \
-    [dict get $replica_columns RWLM] $length $vss_x] margin_end lowest
+    [dict get $replica_columns RWLM] $length $vss_x 3] margin_end lowest
 foreach {net ty} [list RWLN_DRIVER $normal_start RWLN $normal_end RWLM_DRIVER $margin_start RWLM $margin_end] {
     square via2 [dict get $replica_columns $net] $ty 0.1
     lappend risers($net) [dict get $replica_columns $net] $ty
@@ -872,9 +869,9 @@ draw_risers [dict create \
 # Ports
 set index 0
 port_label RD_EN      metal3 [dict get $replica_columns RD_EN] $replica_track(RD_EN,above) [incr index]
-port_label MS         metal2 [pin_x $replica_row(8) MS] $replica_track(MS,above) [incr index]
+port_label MS         metal2 [pin_x $replica_row(2) MS] $replica_track(MS,above) [incr index]
 port_label PCH_B      metal2 [pin_x $replica_row(1) PCH_B] $replica_track(PCH_B,above) [incr index]
-port_label STROBE_DET metal2 [pin_x $replica_row(8) STROBE_DET] $replica_track(STROBE_DET,below) [incr index]
+port_label STROBE_DET metal2 [pin_x $replica_row(2) STROBE_DET] $replica_track(STROBE_DET,below) [incr index]
 port_label VDD        metal3 [dict get $replica_columns VDD] [expr {$array_top - 0.2}] [incr index]
 port_label VSS        metal3 [dict get $replica_columns VSS] [expr {$array_top - 0.2}] [incr index]
 
