@@ -17,8 +17,8 @@ set column_pitch 0.42
 set via_reach    0.15
 set device_gap   0.22
 set well_gap     0.32
-# Read bitlines rise on Metal4, clear of the Metal2 tracks they cross
-set upper_risers {RBL RBLR}
+# Bitlines rise on Metal4, clear of the Metal2 tracks they cross
+set upper_risers {RBL RBLR WBL WBLB}
 set row_start    0.25
 set out_dir      build/layout
 
@@ -550,8 +550,8 @@ for {set r 0} {$r < $rows} {incr r} {
 for {set r 0} {$r < $rows} {incr r} {
     port_label RWL$r metal2 0.2 $cell_track(RWL$r,above) [incr index]
 }
-port_label WBL    metal3 [dict get $globals WBL]  0.2 [incr index]
-port_label WBLB   metal3 [dict get $globals WBLB] 0.2 [incr index]
+port_label WBL    metal4 [dict get $globals WBL]  0.2 [incr index]
+port_label WBLB   metal4 [dict get $globals WBLB] 0.2 [incr index]
 port_label PCH_B  metal2 [pin_x $precharge PCH_B] $sense_track(PCH_B,above) [incr index]
 port_label STROBE metal3 [dict get $sense_columns STROBE] $sense_track(STROBE,above) [incr index]
 port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below) [incr index]
