@@ -95,7 +95,6 @@ proc place_row {prefix x y devices} {
     global device_gap well_gap
     set pins {}
     set wells {}
-    set boxes {}
     set top $y
     set bottom $y
     set previous ""
@@ -155,14 +154,13 @@ proc place_row {prefix x y devices} {
         }
         set share 0
         lassign $extent e0 e1 e2 e3
-        lappend boxes [lindex $device 0] $extent
         if {$well} { lappend wells $extent }
         set top [expr {max($top, $e3)}]
         set bottom [expr {min($bottom, $e1)}]
         set x [expr {$e2 + $device_gap}]
     }
     return [list pins $pins right [expr {$x - $device_gap}] top $top bottom $bottom \
-        wells $wells boxes $boxes]
+        wells $wells]
 }
 
 # ---------------------------------------------------------------- wiring of one row
@@ -504,8 +502,11 @@ set globals [dict create \
     VDD  [pin_x $probe VDD 2]]
 set q_column  [pin_x $probe Q0 2]
 set qb_column [pin_x $probe QB0 3]
+# RBL's via stacks carry Metal3 pads wider than a riser, so risers keep
+# clear of them by more than a pitch
 set rbl_x     [dict get $globals RBL]
-set locals [free_columns [concat [dict values $globals] [expr {$rbl_x + 0.1}]] 8 0 $column_width]
+set taken     [concat [dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
+set locals    [free_columns $taken 8 0 $column_width]
 set sense_columns $globals
 foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
     dict set sense_columns $net $x
@@ -818,7 +819,7 @@ set replica_columns [dict create \
     RBLR [dict get $globals RBL]]
 # The long risers keep two free columns between them, to avoid coupling
 set nets {RWLN_DRIVER RWLM_DRIVER RN RM RNB RMB RD_EN D2 D1 MSB SOR - - RWLN - - VDD - - RWLM - - ENB}
-set taken [concat [dict values $replica_columns] [expr {[dict get $globals RBL] + 0.1}]]
+set taken [concat [dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
 foreach net $nets x [free_columns $taken [llength $nets] 0 $replica_width] {
     if {$net ne "-"} { dict set replica_columns $net $x }
 }
