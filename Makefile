@@ -4,7 +4,9 @@
 
 TCLSH      ?= tclsh
 SIGNOFF    ?= signoff
+MAGIC      ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/regfile.toml
 
 export PYTHON_EXE
@@ -15,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate test rules signoff check sim clean
+.PHONY: all deps generate layout picture test rules signoff check sim clean
 
 all: generate
 
@@ -25,14 +27,25 @@ deps:
 	@command -v $(TCLSH) >/dev/null || (apt-get update -qq && apt-get install -y -qq tcl)
 	@command -v ngspice >/dev/null || (echo "ngspice is missing from PATH" >&2; exit 1)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is missing from PATH" >&2; exit 1)
+	@command -v $(MAGIC) >/dev/null || (echo "magic is missing from PATH" >&2; exit 1)
 	@$(PYTHON_EXE) -c "import klayout.db, numpy" 2>/dev/null || \
 		(echo "$(PYTHON_EXE) lacks the klayout or numpy module" >&2; exit 1)
 
 # ---------------------------------------------------------------- generated files
 
-generate: deps
+generate: deps layout
 	$(TCLSH) scripts/gen_levels.tcl netlists
 	$(TCLSH) scripts/gen_benches.tcl benches
+
+# ---------------------------------------------------------------- layout
+
+# Magic writes the column, the replica and their device cells in build/layout
+layout: deps
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/draw_core.tcl < /dev/null
+
+picture: layout
+	$(PYTHON_EXE) scripts/core_png.py build/layout doc/core_layout.png
 
 # ---------------------------------------------------------------- tests
 
@@ -42,13 +55,14 @@ test: deps
 # ---------------------------------------------------------------- layout rules
 
 # LU.b tie distance and wide-metal spacing on the drawn core
-rules:
+rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
 # ---------------------------------------------------------------- sign-off
 
 signoff: generate
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
