@@ -101,22 +101,22 @@ RWWL wwl low 100
 XCDOUT dout 0 cparasitic c=10f
 
 * Cell states, row 15 holds 0
-.ic v(xcol.xcell0.q)={vdd}  v(xcol.xcell0.qb)=0
-.ic v(xcol.xcell1.q)={vdd}  v(xcol.xcell1.qb)=0
-.ic v(xcol.xcell2.q)={vdd}  v(xcol.xcell2.qb)=0
-.ic v(xcol.xcell3.q)={vdd}  v(xcol.xcell3.qb)=0
-.ic v(xcol.xcell4.q)={vdd}  v(xcol.xcell4.qb)=0
-.ic v(xcol.xcell5.q)={vdd}  v(xcol.xcell5.qb)=0
-.ic v(xcol.xcell6.q)={vdd}  v(xcol.xcell6.qb)=0
-.ic v(xcol.xcell7.q)={vdd}  v(xcol.xcell7.qb)=0
-.ic v(xcol.xcell8.q)={vdd}  v(xcol.xcell8.qb)=0
-.ic v(xcol.xcell9.q)={vdd}  v(xcol.xcell9.qb)=0
-.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0
-.ic v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0
-.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0
-.ic v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
-.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
-.ic v(xcol.xcell15.q)=0     v(xcol.xcell15.qb)={vdd}
+.ic v(xcol.xcell0_q)={vdd}  v(xcol.xcell0_qb)=0
+.ic v(xcol.xcell1_q)={vdd}  v(xcol.xcell1_qb)=0
+.ic v(xcol.xcell2_q)={vdd}  v(xcol.xcell2_qb)=0
+.ic v(xcol.xcell3_q)={vdd}  v(xcol.xcell3_qb)=0
+.ic v(xcol.xcell4_q)={vdd}  v(xcol.xcell4_qb)=0
+.ic v(xcol.xcell5_q)={vdd}  v(xcol.xcell5_qb)=0
+.ic v(xcol.xcell6_q)={vdd}  v(xcol.xcell6_qb)=0
+.ic v(xcol.xcell7_q)={vdd}  v(xcol.xcell7_qb)=0
+.ic v(xcol.xcell8_q)={vdd}  v(xcol.xcell8_qb)=0
+.ic v(xcol.xcell9_q)={vdd}  v(xcol.xcell9_qb)=0
+.ic v(xcol.xcell10_q)={vdd} v(xcol.xcell10_qb)=0
+.ic v(xcol.xcell11_q)={vdd} v(xcol.xcell11_qb)=0
+.ic v(xcol.xcell12_q)={vdd} v(xcol.xcell12_qb)=0
+.ic v(xcol.xcell13_q)={vdd} v(xcol.xcell13_qb)=0
+.ic v(xcol.xcell14_q)={vdd} v(xcol.xcell14_qb)=0
+.ic v(xcol.xcell15_q)=0     v(xcol.xcell15_qb)={vdd}
 
 * Operating point guess, the idle read state
 * Without the guess the operating point fails for about one sample in ten,

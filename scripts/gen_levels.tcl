@@ -11,11 +11,14 @@ set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
 
-# Wire estimates per cell pitch
-set bitline_r  2       ;# ohm, Metal2 along one row pitch
-set bitline_c  0.30f
-set wordline_r 3       ;# ohm, Metal3 along one column pitch
-set wordline_c 0.25f
+# Wire estimates per cell pitch, from the extraction of the drawn column
+# (11.45 um by 3.66 um cell)
+set bitline_r  2       ;# ohm, Metal4 along one row pitch
+set rbl_c      0.65f
+set wbl_c      0.96f
+set wordline_r 8       ;# ohm, Metal1 along one column pitch
+set rwl_c      2.7f
+set wwl_c      3.7f
 
 proc banner {name text} {
     set rule "* [string repeat = 76]"
@@ -28,13 +31,17 @@ proc range {prefix n} {
     return $names
 }
 
-# Segmented wire from node base_0 to base_n, with the driver at base_0
-proc wire {base n r c} {
+# Segmented wire from node base_0 to base_n, with the driver at base_0. The
+# last `bare` segments get no capacitance, because a drawn column that they
+# reach carries its own.
+proc wire {base n r c {bare 0}} {
     set text ""
     for {set i 1} {$i <= $n} {incr i} {
         set from ${base}_[expr {$i - 1}]
         append text "XR${base}_$i $from ${base}_$i Rparasitic r=$r\n"
-        append text "XC${base}_$i ${base}_$i VSS cparasitic c=$c\n"
+        if {$i <= $n - $bare} {
+            append text "XC${base}_$i ${base}_$i VSS cparasitic c=$c\n"
+        }
     }
     return $text
 }
@@ -62,21 +69,28 @@ append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
 append text "\n.ends rf_bitcol\n"
 write_file $out/rf_bitcol.spice $text
 
-set text [banner rf_bitcol_wired.spice "Bit column with estimated bitline wires"]
-append text "\n[bitcol_ports rf_bitcol_wired $rows]\n\n"
+# The wired copy is the critical column of the benches that put a
+# resistance inside a read port. Row 15's port sits behind the parameter
+# rweak, and the precharge has its own supply pin so that a bench can take
+# the bitline's charge from it.
+set text [banner rf_bitcol_wired.spice "Bit column with estimated wires and a weak far port"]
+append text "\n[wrap [concat .subckt rf_bitcol_wired [range WWL $rows] [range RWL $rows] \
+    WBL WBLB PCH_B STROBE DOUT VDDP VDD VSS rweak=1]]\n\n"
 append text "* Bitline wires\n"
 append text "XRBL_in RBL RBL_0 Rparasitic r=$bitline_r\n"
 append text "XRWB_in WBL WB_0 Rparasitic r=$bitline_r\n"
 append text "XRWN_in WBLB WN_0 Rparasitic r=$bitline_r\n"
-append text [wire RBL [expr {$rows - 1}] $bitline_r $bitline_c]
-append text [wire WB [expr {$rows - 1}] $bitline_r $bitline_c]
-append text [wire WN [expr {$rows - 1}] $bitline_r $bitline_c]
-append text "\n* Cells\n"
-for {set row 0} {$row < $rows} {incr row} {
+append text [wire RBL [expr {$rows - 1}] $bitline_r $rbl_c]
+append text [wire WB [expr {$rows - 1}] $bitline_r $wbl_c]
+append text [wire WN [expr {$rows - 1}] $bitline_r $wbl_c]
+append text "\n* Cells, row 15 behind the series resistance under test\n"
+for {set row 0} {$row < $rows - 1} {incr row} {
     append text "XCELL$row WWL$row RWL$row WB_$row WN_$row RBL_$row VDD VSS rf_cell\n"
 }
+append text "RWEAK RBL_15 WEAK {rweak}\n"
+append text "XCELL15 WWL15 RWL15 WB_15 WN_15 WEAK VDD VSS rf_cell\n"
 append text "\n* Sense path\n"
-append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
+append text "XPCH RBL PCH_B SO VDDP rf_precharge\n"
 append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
 append text "\n.ends rf_bitcol_wired\n"
 write_file $out/rf_bitcol_wired.spice $text
@@ -93,13 +107,14 @@ set half [expr {($rows - 1) / 2}]
 foreach {line node} {RBL RBL WBL WB WBLB WN} {
     append text "XR${node}_a $line ${node}_mid Rparasitic r=[expr {$bitline_r * $half}]\n"
     append text "XR${node}_b ${node}_mid ${node}_far Rparasitic r=[expr {$bitline_r * ($rows - $half)}]\n"
-    append text "XC${node}_mid ${node}_mid VSS cparasitic c=[expr {0.30 * ($rows - 1)}]f\n"
+    set per_row [expr {$line eq "RBL" ? $rbl_c : $wbl_c}]
+    append text "XC${node}_mid ${node}_mid VSS cparasitic c=[format %.2f [expr {[string trimright $per_row f] * ($rows - 1)}]]f\n"
 }
 append text "\n* Lumped cells of rows 0 to 14\n"
 append text "XLRA RBL_mid VSS LRM VSS sg13_lv_nmos w=0.20u l=0.13u m=[expr {$rows - 1}]\n"
 append text "XLRD LRM VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u m=[expr {$rows - 1}]\n"
-append text "XLWB WB_mid VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=[expr {$rows - 1}]\n"
-append text "XLWN WN_mid VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=[expr {$rows - 1}]\n"
+append text "XLWB WB_mid VSS VSS VSS sg13_lv_nmos w=0.18u l=0.13u m=[expr {$rows - 1}]\n"
+append text "XLWN WN_mid VSS VSS VSS sg13_lv_nmos w=0.18u l=0.13u m=[expr {$rows - 1}]\n"
 append text "\n* Row 15\n"
 append text "XCELL15 WWL15 RWL15 WB_far WN_far RBL_far VDD VSS rf_cell\n"
 append text "\n* Sense path\n"
@@ -143,10 +158,10 @@ proc periphery {cols} {
 set text [banner rf_macro.spice "Whole 16 by 16 register file core"]
 append text "\n[wrap [concat .subckt rf_macro $pins]]\n\n"
 append text [periphery $cols]
-append text "\n* Wordline wires, column 0 next to the decoders\n"
+append text "\n* Wordline resistance, column 0 next to the decoders\n"
 for {set row 0} {$row < $rows} {incr row} {
-    append text [wire RWL$row $cols $wordline_r $wordline_c]
-    append text [wire WWL$row $cols $wordline_r $wordline_c]
+    append text [wire RWL$row $cols $wordline_r $rwl_c $cols]
+    append text [wire WWL$row $cols $wordline_r $wwl_c $cols]
 }
 append text "\n* Columns\n"
 for {set col 0} {$col < $cols} {incr col} {
@@ -170,17 +185,16 @@ write_file $out/rf_macro.spice $text
 set text [banner rf_slice.spice "Critical row 15 and column 15, the rest lumped"]
 append text "\n[wrap [concat .subckt rf_slice $pins]]\n\n"
 append text [periphery $cols]
-append text "\n* Row 15 wordline wires\n"
-append text [wire RWL15 $cols $wordline_r $wordline_c]
-append text [wire WWL15 $cols $wordline_r $wordline_c]
+append text "\n* Row 15 wordline wires, column 15's own in its extraction\n"
+append text [wire RWL15 $cols $wordline_r $rwl_c 1]
+append text [wire WWL15 $cols $wordline_r $wwl_c 1]
 append text "\n* Rows 0 to 14, lumped up to column 15\n"
 set lumped [expr {$cols - 1}]
 for {set row 0} {$row < $rows - 1} {incr row} {
-    foreach {line gates w} [list RWL$row $lumped 0.20u WWL$row [expr {2 * $lumped}] 0.15u] {
+    foreach {line gates w c} [list RWL$row $lumped 0.20u $rwl_c WWL$row [expr {2 * $lumped}] 0.18u $wwl_c] {
         append text "XR${line}_a ${line}_0 ${line}_mid Rparasitic r=[expr {$wordline_r * $lumped / 2.0}]\n"
         append text "XR${line}_b ${line}_mid ${line}_$cols Rparasitic r=[expr {$wordline_r * ($cols - $lumped / 2.0)}]\n"
-        append text "XC${line}_mid ${line}_mid VSS cparasitic c=[expr {0.25 * $lumped}]f\n"
-        append text "XC${line}_far ${line}_$cols VSS cparasitic c=0.25f\n"
+        append text "XC${line}_mid ${line}_mid VSS cparasitic c=[format %.1f [expr {[string trimright $c f] * $lumped}]]f\n"
         append text "XG${line} VSS ${line}_mid VSS VSS sg13_lv_nmos w=$w l=0.13u m=$gates\n"
     }
 }

@@ -74,8 +74,11 @@ VDET STROBE_DET VSS PWL(0 0 16.3n 0 16.35n {vdd} 17n {vdd} 17.05n 0)
 VSO SO VSS PWL(0 0 15.8n 0 15.85n {vdd} 17n {vdd} 17.05n 0
 + 35.9n 0 35.95n {vdd} 37n {vdd} 37.05n 0)
 VRBL RBL VSS {vdd}
-XCELL14 rf_fake_cell
-XCELL15 rf_fake_cell
+* Cell nets as the drawn column's flat extraction names them
+RQ14  XCELL14_Q  VSS 1meg
+RQB14 XCELL14_QB VSS 1meg
+RQ15  XCELL15_Q  VSS 1meg
+RQB15 XCELL15_QB VSS 1meg
 .ends rf_fake_column
 
 .subckt rf_fake_row15

@@ -18,30 +18,42 @@ XCOL15 VDD VSS rf_fake_bitline
 .ends rf_slice
 
 .subckt rf_fake_bitline VDD VSS
-XCELL0  rf_fake_cell
-XCELL1  rf_fake_cell
-XCELL2  rf_fake_cell
-XCELL3  rf_fake_cell
-XCELL4  rf_fake_cell
-XCELL5  rf_fake_cell
-XCELL6  rf_fake_cell
-XCELL7  rf_fake_cell
-XCELL8  rf_fake_cell
-XCELL9  rf_fake_cell
-XCELL10 rf_fake_cell
-XCELL11 rf_fake_cell
-XCELL12 rf_fake_cell
-XCELL13 rf_fake_cell
-XCELL14 rf_fake_cell
-XCELL15 rf_fake_cell
+* Cell nets as the drawn column's flat extraction names them
+RQ0   XCELL0_Q  VSS 1meg
+RQB0  XCELL0_QB VSS 1meg
+RQ1   XCELL1_Q  VSS 1meg
+RQB1  XCELL1_QB VSS 1meg
+RQ2   XCELL2_Q  VSS 1meg
+RQB2  XCELL2_QB VSS 1meg
+RQ3   XCELL3_Q  VSS 1meg
+RQB3  XCELL3_QB VSS 1meg
+RQ4   XCELL4_Q  VSS 1meg
+RQB4  XCELL4_QB VSS 1meg
+RQ5   XCELL5_Q  VSS 1meg
+RQB5  XCELL5_QB VSS 1meg
+RQ6   XCELL6_Q  VSS 1meg
+RQB6  XCELL6_QB VSS 1meg
+RQ7   XCELL7_Q  VSS 1meg
+RQB7  XCELL7_QB VSS 1meg
+RQ8   XCELL8_Q  VSS 1meg
+RQB8  XCELL8_QB VSS 1meg
+RQ9   XCELL9_Q  VSS 1meg
+RQB9  XCELL9_QB VSS 1meg
+RQ10  XCELL10_Q  VSS 1meg
+RQB10 XCELL10_QB VSS 1meg
+RQ11  XCELL11_Q  VSS 1meg
+RQB11 XCELL11_QB VSS 1meg
+RQ12  XCELL12_Q  VSS 1meg
+RQB12 XCELL12_QB VSS 1meg
+RQ13  XCELL13_Q  VSS 1meg
+RQB13 XCELL13_QB VSS 1meg
+RQ14  XCELL14_Q  VSS 1meg
+RQB14 XCELL14_QB VSS 1meg
+RQ15  XCELL15_Q  VSS 1meg
+RQB15 XCELL15_QB VSS 1meg
 VRBL RBL VSS PWL(0 {vdd} 10n {vdd} 10.05n {rbl_normal} 20n {rbl_normal} 20.05n {vdd}
 + 30n {vdd} 30.05n {rbl_margin} 40n {rbl_margin} 40.05n {vdd})
 .ends rf_fake_bitline
-
-.subckt rf_fake_cell
-RQ  Q  0 1meg
-RQB QB 0 1meg
-.ends rf_fake_cell
 
 .subckt rf_sense RBL STROBE DOUT SO VDD VSS
 BSO SO VSS V = V(RBL) < {trip} ? {vdd} : 0

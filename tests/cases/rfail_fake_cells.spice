@@ -3,29 +3,43 @@
 * ============================================================================
 *
 * Hand-written test input for tests/test_bench_measures.tcl. The cells of
-* benches/rfail.sp are replaced by stand-ins. The sense stage reads 1 (a
-* failed read-0) once the parameter rweak exceeds fail_normal in normal mode
-* or fail_margin in margin mode. The precharge stand-in holds 20 fF, so with
-* the deck's fifteen 0.30 fF wire loads the bitline has 24.5 fF. A 20 uA
+* benches/rfail.sp are replaced by stand-ins. The column reads 1 (a failed
+* read-0) once the parameter rweak exceeds fail_normal in normal mode or
+* fail_margin in margin mode. Its bitline holds 24.5 fF. A 20 uA
 * read current discharges it from 15.5 to 17 ns, and the precharge restores
 * it from 17 ns. Wordline, sense and strobe cross half supply at 15.5 ns,
 * 16.0 ns and 16.5 ns (16.1 ns in margin mode).
 
-.subckt rf_cell WWL RWL WBL WBLB RBL VDD VSS
-RQ  Q  VSS 1meg
-RQB QB VSS 1meg
-.ends rf_cell
-
-.subckt rf_precharge RBL PCH_B SO VDD
-CBL  RBL 0 20f
+.subckt rf_bitcol_wired WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WBL WBLB PCH_B STROBE DOUT VDDP VDD VSS rweak=1
+CBL  RBL 0 24.5f
 BRD  RBL 0 I = (time > 15.5n && time < 17n) ? 20u : 0
-BPC  VDD RBL I = v(PCH_B) < 0.6 ? (v(VDD) - v(RBL))/10k : 0
-.ends rf_precharge
-
-.subckt rf_sense RBL STROBE DOUT SO VDD VSS
+BPC  VDDP RBL I = v(PCH_B) < 0.6 ? (v(VDDP) - v(RBL))/10k : 0
 BOUT DOUT VSS V = ({rweak} > {fail_normal + (fail_margin - fail_normal)*margin}) ? {vdd} : 0
 VSO  SO   VSS PWL(0 0 15.975n 0 16.025n {vdd} 19n {vdd} 19.05n 0)
-.ends rf_sense
+XCELL0 rf_fake_cell
+XCELL1 rf_fake_cell
+XCELL2 rf_fake_cell
+XCELL3 rf_fake_cell
+XCELL4 rf_fake_cell
+XCELL5 rf_fake_cell
+XCELL6 rf_fake_cell
+XCELL7 rf_fake_cell
+XCELL8 rf_fake_cell
+XCELL9 rf_fake_cell
+XCELL10 rf_fake_cell
+XCELL11 rf_fake_cell
+XCELL12 rf_fake_cell
+XCELL13 rf_fake_cell
+XCELL14 rf_fake_cell
+XCELL15 rf_fake_cell
+.ends rf_bitcol_wired
+
+.subckt rf_fake_cell
+RQ  Q  0 1meg
+RQB QB 0 1meg
+.ends rf_fake_cell
 
 .subckt rf_write_driver WD WR_EN WBL WBLB VDD VSS
 .ends rf_write_driver
