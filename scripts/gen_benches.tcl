@@ -122,10 +122,27 @@ proc pins {} {
 
 # The read state, its replica and STROBE_DET form a loop that leaves the
 # operating point without a solution at ss, -40 C. A nodeset on the read
-# state opens it.
+# state opens it. The slave latch of every other register gets a nodeset
+# too, so that the operating point needs no gmin stepping, which can leave
+# a latch near its balance point to resolve later in a sharp edge.
 proc nodeset {instance} {
-    set path [expr {$instance eq "" ? "xctl.read" : "$instance.xctl.read"}]
-    return ".nodeset v($path)=0\n"
+    set control [expr {$instance eq "" ? "xctl" : "$instance.xctl"}]
+    set text ".nodeset v($control.read)=0\n"
+    set flops {}
+    foreach {prefix width} {xra 4 xwa 4 xwd 16} {
+        for {set index 0} {$index < $width} {incr index} { lappend flops $prefix$index }
+    }
+    lappend flops xwe xms
+    set line ".nodeset"
+    foreach flop $flops {
+        append line " v($control.$flop.net5)=0"
+        if {[string length $line] > 60} {
+            append text "$line\n"
+            set line ".nodeset"
+        }
+    }
+    if {$line ne ".nodeset"} { append text "$line\n" }
+    return $text
 }
 
 proc loads {} {
