@@ -5,6 +5,9 @@
 .subckt rf_cell WWL RWL WBL WBLB RBL VDD VSS
 
 * Storage pair
+* The NMOS pull-downs and access devices stay at minimum length. At ff, 85 C
+* a w=0.36u lv NMOS leaks 0.62 nA off at l=0.13u and 6.0 nA at l=0.50u,
+* because the halo's reverse short-channel effect outweighs the longer channel.
 XPU1  Q    QB   VDD  VDD  sg13_lv_pmos w=0.15u l=0.50u   ; long L halves the off-current of l=0.30u, and the weak load eases the write
 XPD1  Q    QB   VSS  VSS  sg13_lv_nmos w=0.36u l=0.13u   ; 1.58 times the access current at sf, -40 C, the lowest ratio of any corner
 XPU2  QB   Q    VDD  VDD  sg13_lv_pmos w=0.15u l=0.50u
