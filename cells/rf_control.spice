@@ -6,7 +6,7 @@
 + WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS STROBE_DET
 + RAQ0 RAQ1 RAQ2 RAQ3 WAQ0 WAQ1 WAQ2 WAQ3 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6
 + WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
-+ WR_EN VDDL VSS
++ WR_EN WBL_RST_B VDDL VSS
 
 * Tie-high for resets and the read state input
 XTIE    HIGH  VDDL VSS sg13g2_tiehi                           ; keeps gates off the rail, one for all
@@ -87,5 +87,11 @@ XWDLY3  CLKD3  CLKD2              VDDL VSS sg13g2_dlygate4sd3_1
 XWDLY4  CLKD   CLKD3              VDDL VSS sg13g2_dlygate4sd3_1
 XWENB   WRENB  CLKD WEQ           VDDL VSS sg13g2_nand2_1
 XWREN   WR_EN  WRENB CLK          VDDL VSS sg13g2_nor2_1      ; CLK on the PMOS next to the output for a prompt start
+
+* Write bitline restore
+* The restore is off while WEQ is set, from the rising edge of a write cycle
+* to the next rising edge without a write. It therefore starts about 3 ns
+* after the last WR_EN has fallen, and a standby with WE low keeps it on.
+XRST    WBL_RST_B WEQ             VDDL VSS sg13g2_buf_2       ; 32 restore gates and the wire
 
 .ends rf_control
