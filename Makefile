@@ -11,7 +11,7 @@ LEVELS  := netlists/rf_bitcol.spice netlists/rf_edgecol.spice \
 BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 
-.PHONY: all deps generate test signoff check sim clean
+.PHONY: all deps generate test signoff check sim crossings clean
 
 all: generate
 
@@ -47,6 +47,11 @@ BENCH  ?= access
 CORNER ?= tt
 sim: generate
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Short benches at the crossings of scripts/crossings.toml, outside CI.
+# make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
+crossings: generate
+	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_SKIP)
 
 clean:
 	rm -rf build

@@ -11,12 +11,13 @@ rf_control write pulse and bitline restore timing bench
 VDD  vdd  0 {vdd}
 VDDL vddl 0 {vddl}
 
-* Clock, 100 MHz, and write enable for cycles 0 and 1
-* Cycle 0 is the first write after standby, cycle 1 a back-to-back write
-* and cycle 2 the first cycle without one, where the restore starts.
-VCLK clk_src 0 PULSE(0 {vddl} 5n 50p 50p 4.95n 10n)
+* Clock, 100 MHz, and write enable for cycles 1 and 2
+* Cycle 0 sets the registers with WE low, as in standby. Cycle 1 is the
+* first write after it, cycle 2 a back-to-back write and cycle 3 the first
+* cycle without one, where the restore starts.
+VCLK clk_src 0 PULSE(0 {vddl} 2n 50p 50p 4.95n 10n)
 RCLK clk_src clk 100
-VWE  we_src 0 PWL(0 {vddl} 20.9n {vddl} 21n 0)
+VWE  we_src 0 PWL(0 0 9n 0 9.1n {vddl} 29.9n {vddl} 30n 0)
 RWE  we_src we 500
 
 * Address 15, data 0, no read
@@ -60,25 +61,25 @@ XWD15 wdq15 wr_en wbl_rst_b b15 n15 vdd 0 rf_write_driver
 XCB15 b15 0 cparasitic c=40f
 XCN15 n15 0 cparasitic c=40f
 
-.tran 10p 27n
+.tran 10p 34n
 .save v(vdd) v(clk) v(wr_en) v(wbl_rst_b) v(wl_far) v(b15) v(n15)
 
 .control
 run
 let half = v(vdd)[0]/2
 
-* Write pulse of cycle 0
-meas tran wr_rise when v(wr_en)=half rise=1
-meas tran wr_fall when v(wr_en)=half fall=1
+* Write pulse of cycle 1
+meas tran wr_rise when v(wr_en)=half rise=1 from=16n
+meas tran wr_fall when v(wr_en)=half fall=1 from=16n
 let wr_en_width_ps = (wr_fall - wr_rise)*1e12
 
 * Restore ends ahead of the first WR_EN
-meas tran rst_end when v(wbl_rst_b)=half rise=1
+meas tran rst_end when v(wbl_rst_b)=half rise=1 from=11n
 let restore_lead_ps = (wr_rise - rst_end)*1e12
 
 * Restore starts after the last far wordline has fallen
-meas tran wl_fall when v(wl_far)=half fall=2
-meas tran rst_start when v(wbl_rst_b)=half fall=1 from=21n
+meas tran wl_fall when v(wl_far)=half fall=1 from=27n
+meas tran rst_start when v(wbl_rst_b)=half fall=1 from=31n
 let restore_gap_ps = (rst_start - wl_fall)*1e12
 
 echo "wr_en_width_ps = $&wr_en_width_ps"
