@@ -86,7 +86,8 @@ XWDLY2  CLKD2  CLKD1              VDDL VSS sg13g2_dlygate4sd3_1
 XWDLY3  CLKD3  CLKD2              VDDL VSS sg13g2_dlygate4sd3_1
 XWDLY4  CLKD   CLKD3              VDDL VSS sg13g2_dlygate4sd3_1
 XWENB   WRENB  CLKD WEQ           VDDL VSS sg13g2_nand2_1
-XWREN   WR_EN  WRENB CLK          VDDL VSS sg13g2_nor2_1      ; CLK on the PMOS next to the output for a prompt start
+XWREN   WRENN  WRENB CLK          VDDL VSS sg13g2_nor2_1      ; CLK on the PMOS next to the output for a prompt start
+XWRBUF  WR_EN  WRENN              VDDL VSS sg13g2_buf_8       ; 60 um of driver gates, the NOR alone took 1.3 ns to rise at fs
 
 * Write bitline restore
 * The restore is off while WEQ is set, from the rising edge of a write cycle

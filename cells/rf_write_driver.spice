@@ -8,7 +8,7 @@
 XNI   WDB   WD     VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u   ; least off-current of any width
 XPI   WDB   WD     VDD  VDD  sg13_lv_pmos w=0.30u l=0.18u   ; l=0.18u leaks a third of l=0.13u at ff
 XNEI  ENB   WR_EN  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XPEI  ENB   WR_EN  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u   ; ENB falls fast, so the data gates track WR_EN
+XPEI  ENB   WR_EN  VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Gated data, high only while WR_EN is high
 * Each NOR gate drives its stack's lower device. An idle stack then has
