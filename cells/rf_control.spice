@@ -91,8 +91,8 @@ XWRBUF  WR_EN  WRENN              VDDL VSS sg13g2_buf_8       ; 60 um of driver 
 
 * Write bitline restore
 * The restore is off while WEQ is set, from the rising edge of a write cycle
-* to the next rising edge without a write. It therefore starts about 3 ns
-* after the last WR_EN has fallen, and a standby with WE low keeps it on.
+* to the next rising edge without a write. It starts at least 2.5 ns after
+* the far wordline has fallen (ss, 85 C), and a standby with WE low keeps it on.
 XRST    WBL_RST_B WEQ             VDDL VSS sg13g2_buf_2       ; 32 restore gates and the wire
 
 .ends rf_control
