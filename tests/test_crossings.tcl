@@ -17,9 +17,22 @@ proc read_case {name} {
     return $text
 }
 
+# Value of one figure, or "" when it is missing
+proc value_of {parsed name {where ""}} {
+    foreach figure [dict get $parsed figures] {
+        if {[lindex $figure 0] eq $where && [lindex $figure 1] eq $name} {
+            return [lindex $figure 2]
+        }
+    }
+    return ""
+}
+
 # Figures in order, with signs and exponents kept
 set parsed [parse_run [read_case crossings_leakage_run.txt] leakage ss_cold]
-set figures [dict get $parsed figures]
+set figures {}
+foreach figure [dict get $parsed figures] {
+    lappend figures [lindex $figure 1] [lindex $figure 2]
+}
 report "leakage figures read" [expr {[dict get $parsed error] eq ""
     && [llength $figures] == 8}] "got '$figures', error '[dict get $parsed error]'"
 report "per_bit_na value" [expr {[dict get $figures per_bit_na] == 2.3405}] \
@@ -51,12 +64,28 @@ report "empty output is an error" [expr {[dict get $parsed error] ne ""}] "no er
 set parsed [parse_run "snm ff_wcs: " snm ff_wcs]
 report "empty figure line is an error" [expr {[dict get $parsed error] ne ""}] "no error"
 
+# Two temperatures, a range value and figures that signoff left out
+set parsed [parse_run [read_case crossings_access_run.txt] access ss_cold]
+report "both temperatures read" [expr {[value_of $parsed t_access_ns temp=-40] == 1.9013
+    && [value_of $parsed t_access_ns temp=85] == 1.8577}] "figures '[dict get $parsed figures]'"
+report "range value kept" [expr {[value_of $parsed sample temp=85] eq "2.7137e-06..1.08"}] \
+    "sample = '[value_of $parsed sample temp=85]'"
+report "left-out figures counted" [expr {[dict get $parsed more] == 12}] "more = [dict get $parsed more]"
+report "no error on a clean access run" [expr {[dict get $parsed error] eq ""}] [dict get $parsed error]
+
+# One temperature failed, the other still read
+set parsed [parse_run [read_case crossings_access_half_run.txt] access ss_cold]
+report "failed temperature is an error" [string match "temp=-40 the measure*" \
+    [dict get $parsed error]] "error '[dict get $parsed error]'"
+report "other temperature still read" [expr {[value_of $parsed t_access_ns temp=85] == 1.8577}] \
+    "figures '[dict get $parsed figures]'"
+
 # Summary lists figures, rows and failures
 set results [list \
     [list ss_cold leakage [parse_run [read_case crossings_leakage_run.txt] leakage ss_cold]] \
     [list fs_cold_high restore [parse_run [read_case crossings_failed_run.txt] restore fs_cold_high]]]
 set text [summary_text $results "title"]
-report "summary holds a figure" [regexp -line {^ss_cold +leakage +per_bit_na +2.3405$} $text] $text
+report "summary holds a figure" [regexp -line {^ss_cold +leakage +- +per_bit_na +2.3405$} $text] $text
 report "summary holds a failure" [regexp -line {^fs_cold_high +restore +the measure rst_end} $text] $text
 report "summary holds a row" [regexp -line {^ss_cold +leakage +row leakage, missed} $text] $text
 report "failures counted" [expr {[failure_count $results] == 1}] "[failure_count $results]"
