@@ -17,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture test rules signoff check sim clean
+.PHONY: all deps generate layout picture test rules signoff check sim crossings clean
 
 all: generate
 
@@ -73,6 +73,11 @@ BENCH  ?= access
 CORNER ?= tt
 sim: generate
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Short benches at the crossings of scripts/crossings.toml, outside CI.
+# make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
+crossings: generate
+	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_SKIP)
 
 clean:
 	rm -rf build
