@@ -44,7 +44,7 @@ XCD  dout 0 cparasitic c=10f
 
 .tran 20p 100n
 .save v(vdd) i(VSSC) i(VSSW) i(VSSR) v(wbl) v(wblb) v(dout)
-.save v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
+.save v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell15_q) v(xcol.xcell15_qb)
 .save v(xref.q) v(xref.qb)
 
 .control
@@ -61,10 +61,10 @@ let driver_na  = i_driver*1e9
 let cell_na    = i_cell*1e9
 
 * State at the end of the window
-meas tran q0    find v(xcol.xcell0.q)   at=100n
-meas tran qb0   find v(xcol.xcell0.qb)  at=100n
-meas tran q15   find v(xcol.xcell15.q)  at=100n
-meas tran qb15  find v(xcol.xcell15.qb) at=100n
+meas tran q0    find v(xcol.xcell0_q)   at=100n
+meas tran qb0   find v(xcol.xcell0_qb)  at=100n
+meas tran q15   find v(xcol.xcell15_q)  at=100n
+meas tran qb15  find v(xcol.xcell15_qb) at=100n
 meas tran qref  find v(xref.q)          at=100n
 meas tran dout1 find v(dout)            at=100n
 meas tran wbl1  find v(wbl)             at=100n

@@ -96,7 +96,7 @@ XGSTBN 0   strobe 0   0   sg13_lv_nmos w=0.45u l=0.13u m=15
 XCOL wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 + rwl14 rwl15 wbl wblb pch_b strobe dout vdd 0 rf_bitcol
-XWD low low wbl wblb vdd 0 rf_write_driver
+XWD low low low wbl wblb vdd 0 rf_write_driver
 RWWL wwl low 100
 XCDOUT dout 0 cparasitic c=10f
 
@@ -123,7 +123,7 @@ XCDOUT dout 0 cparasitic c=10f
 * because the replica feeds STROBE_DET back to READ's reset.
 .nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}
 .nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0
-.nodeset v(wbl)=0 v(wblb)={vdd}
+.nodeset v(wbl)={vdd} v(wblb)={vdd}
 
 * Keep the 10 ps step. A 100 ps step reads rho_m up to 8 % high, and 5 ps
 * moves rho by less than 0.5 %, with trapezoidal or gear integration.

@@ -32,9 +32,10 @@ The first review found eleven faults.
 |    | breaks replica tracking at sf.            |        | stack at sf, -40 C; one keeper unit per | fs; checker in margin mode at sf         |
 |    |                                           |        | replica unit, scaled with it.           |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 5  | Write bitlines restored high while WWL is | medium | Write driver holds the last data, no    | checker prints wwl_margin_ns and         |
-|    | still on disturbs the written cell.       |        | restore. WR_EN is a self-timed pulse    | node0_peak_mv at every corner            |
-|    |                                           |        | that ends long before the next edge.    |                                          |
+| 5  | Write bitlines restored high while WWL is | medium | Write driver holds the last data. The   | checker prints wwl_margin_ns,            |
+|    | still on disturbs the written cell.       |        | restore starts at the first rising edge | restore_margin_ns and node0_peak_mv at   |
+|    |                                           |        | without a write, about 3 ns after the   | every corner, after back-to-back writes  |
+|    |                                           |        | far WWL falls.                          | to one row                               |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 6  | Margin-mode checkerboard might never read | low    | Each checker run writes the pattern,    | checker prints read0_cell_15_15 and      |
 |    | 0 from cell (15,15).                      |        | reads it while writing the inverse,     | read1_cell_15_15                         |
@@ -88,3 +89,41 @@ The second reading gave four cases, found by reading only.
 |    |                                           | edge near 1.2. Margin mode now adds one whole | tt, ss and sf                            |
 |    |                                           | stack and a third-stack unit, not two.        |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
+
+3. Review of the changes after the first circuit
+================================================================================
+
+The plan was changed after the first circuit: write bitlines restored to VDD
+in standby, a stage budget toward the 2.0 ns stretch, the drawn core and its
+extraction, and a CPU budget. A further review of those changes found the
+five faults below.
+
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
++====+===========================================+========+=========================================+==========================================+
+| 12 | Cutting the replica window to 0.85 ns at  | high   | The replica window is held where rho_n  | access prints the stage crossings and    |
+|    | ss breaks rho_n, the resistance ratio and |        | and rho_m need it. The cut comes from   | rho_n and rho_m at every corner and both |
+|    | the mismatch row together.                |        | the logic: RD_EN is one buffer behind   | temperatures; rfail; rho_mc with the     |
+|    |                                           |        | the read state instead of a buffer and  | row margin_window                        |
+|    |                                           |        | an AND gate.                            |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 13 | A drawn block is simulated flat, so a     | high   | rfail builds its column from the leaf   | rfail prints c_rbl_ff of its own column; |
+|    | resistance inside the critical read port  |        | cells with estimated wires taken from   | the cell fault on hold_snm and the       |
+|    | and a patch to a drawn leaf reach no      |        | the drawn pitch (rf_bitcol_wired, row   | layout fault on drc in CI                |
+|    | bench.                                    |        | 15 behind rweak). The circuit fault is  |                                          |
+|    |                                           |        | aimed at rf_cell's own bench (snm).     |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 14 | The restore alone leaves a cell storing 0 | medium | Lengthening the cell's NMOS was tried   | leakage at ff on the extracted column,   |
+|    | at about 1.71 nA, close to the limit with |        | and raised their leakage (failure 23),  | every cell written to 0 first, prints    |
+|    | the periphery.                            |        | so the NMOS stay at minimum length and  | per_bit_na and cell_na                   |
+|    |                                           |        | the cut is taken in the periphery.      |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 15 | The restore puts VDD across the write     | medium | The data devices are driven by NOR      | leakage prints driver_na beside the      |
+|    | driver's pull-down stack behind one off   |        | gates of the data and WR_EN, so an idle | column's current                         |
+|    | device.                                   |        | stack has both devices off.             |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 16 | The CPU budget has no room for the model, | medium | A 35-cycle checker, access from initial | CPU time per bench from ngspice's        |
+|    | the faults and the extraction.            |        | words, an rfail bracket from its own    | accounting in the CI run, in the         |
+|    |                                           |        | healthy read, a margin-only rho_mc and  | datasheet                                |
+|    |                                           |        | faults on short benches only.           |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+

@@ -145,6 +145,61 @@ named by bench and corner.
 22. Time step collapse in one rfail trial at ff
     In the CI run of the one-stack design, one of the 24 trials of the rfail
     bench at ff stopped 1.2 ns after its operating point with "timestep too
-    small" on the clock net, which voided the run. The next CI run (two
-    margin units) finished every trial at every corner. The cause is not
-    found yet, so the case stays recorded here.
+    small" on the clock net, which voided the run. Cause: the idle write
+    driver's cross-coupled bitline latch had no drive, and the operating
+    point, reached by gmin stepping, left both write bitlines at its balance
+    point (0.708 V at ff, printed by an operating point of the rfail deck
+    run outside sign-off). The latch then resolves at a time set by
+    numerical noise, in a fast edge on the whole write bitline. Fix: the
+    write bitline restore holds both bitlines at VDD whenever no write is in
+    progress, so the operating point has one solution, and every register's
+    slave latch has a nodeset in the cycle benches.
+
+23. Longer cell NMOS leaked more
+    Lengthening the pull-down and access devices to cut the cell's leakage,
+    as the plan proposed, raised it instead. At ff, 85 C a 0.36 um lv NMOS
+    leaks 0.62 nA at l=0.13 um and 6.0 nA at l=0.50 um, because the halo
+    implant's reverse short-channel effect lowers the threshold of a longer
+    device more than the length cuts the current. Fix: the cell's NMOS stay
+    at minimum length, and the write bitline restore with gated write data
+    meets the leakage row.
+
+24. rfail's first bracket missed by a factor of two
+    The first bracket estimated the failing resistance from the window less
+    the healthy sense time over the bitline's RC constant. The healthy read
+    stack discharges faster than a resistor of the same time constant, so
+    the estimate came out 1.9 times low in both modes and every search
+    needed an extra trial (rfail at tt, 18 trials). Fix: the estimate takes
+    the whole window, as the plan's formula does, and the bracket spans a
+    factor of two each way, 16 trials a corner.
+
+25. Initial conditions missed the drawn column
+    Once rf_bitcol was simulated from its extraction, every .ic on a cell
+    node of the column stopped ngspice with a syntax error, because the flat
+    extraction names the net xcell15_q where the schematic has
+    xcell15.q. Fix: the generated benches name the drawn column's cell nets
+    as the extraction does.
+
+26. Layout script drew over an old cell
+    Magic loaded the .mag left by an earlier run and drew the new layout
+    over it, which shorted every write wordline to the substrate in LVS.
+    Fix: the script deletes the old .mag and .gds files first.
+
+27. Replica row 0 shorted PCH_B to VSS
+    The replica's first row had one more track than the cell row, and its
+    top track overlapped the periphery's top track. Fix: the periphery hangs
+    from the lower of the two floors.
+
+28. Long risers coupled the replica's wordlines
+    Adjacent risers of RWLM, ENB and RWLN coupled 16 to 23 fF into each
+    other. Fix: two free columns between long risers.
+
+29. Sparse first layout slowed the read path
+    The first drawn cell measured 11.45 um by 3.66 um. Its read bitline
+    carried 10.4 fF of wire against the 4.8 fF estimate, each sense latch
+    node 9 to 12 fF and each read wordline 2.7 fF per column, so access at
+    tt rose from 1.36 ns on the schematic to 2.42 ns extracted (access
+    bench, tt, 85 C). The replica bitline carried 17.2 fF against the real
+    bitline's 10.4 fF, which widened the window until the failing
+    resistance ratio reached 0.56 at ff (rfail bench). Fix: a compacted
+    cell and periphery, section 30.

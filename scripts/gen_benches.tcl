@@ -516,7 +516,7 @@ lappend words we ms strobe_det
 foreach {prefix width} {raq 4 waq 4 wdq 16} {
     for {set index 0} {$index < $width} {incr index} { lappend words $prefix$index }
 }
-lappend words msq rd_en pch_b strobe wr_en vddl 0 rf_control
+lappend words msq rd_en pch_b strobe wr_en wbl_rst_b vddl 0 rf_control
 append text "\n* Control, read decoder, replica and write driver\n[wrap $words]\n"
 set words {XRDEC raq0 raq1 raq2 raq3 rd_en}
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
@@ -524,7 +524,7 @@ lappend words vdd 0 rf_decoder
 append text "[wrap $words]\n"
 append text "XREP rd_en msq pch_b strobe_det vdd 0 rf_replica\n"
 append text [nodeset ""]
-append text "XWD wdq15 wr_en wbl wblb vdd 0 rf_write_driver\n"
+append text "XWD wdq15 wr_en wbl_rst_b wbl wblb vdd 0 rf_write_driver\n"
 append text "RWWL wwl 0 100\n"
 append text "\n* Sixteen columns' wordline wire and fifteen more read stacks on each row\n"
 for {set row 0} {$row < 16} {incr row} {

@@ -41,7 +41,7 @@ RQ  Q  0 1meg
 RQB QB 0 1meg
 .ends rf_fake_cell
 
-.subckt rf_write_driver WD WR_EN WBL WBLB VDD VSS
+.subckt rf_write_driver WD WR_EN WBL_RST_B WBL WBLB VDD VSS
 .ends rf_write_driver
 
 .subckt rf_decoder A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
@@ -56,7 +56,7 @@ VWL WL15 VSS PWL(0 0 15.475n 0 15.525n {vdd} 17n {vdd} 17.05n 0)
 + WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS STROBE_DET
 + RAQ0 RAQ1 RAQ2 RAQ3 WAQ0 WAQ1 WAQ2 WAQ3 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6
 + WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
-+ WR_EN VDDL VSS
++ WR_EN WBL_RST_B VDDL VSS
 RREAD READ VSS 1k
 VPCH  PCH_B  VSS PWL(0 0 15.3n 0 15.35n {vdd} 17n {vdd} 17.05n 0)
 VSTB  STROBE VSS PWL(0 0 {16.475n - 0.4n*margin} 0 {16.525n - 0.4n*margin} {vdd} 19n {vdd} 19.05n 0)
