@@ -16,7 +16,7 @@ set track_width  0.20
 set column_pitch 0.42
 set via_reach    0.15
 set device_gap   0.22
-set well_gap     0.32
+set well_gap     0.10
 # Bitlines rise on Metal4, clear of the Metal2 tracks they cross
 set upper_risers {RBL RBLR WBL WBLB}
 set row_start    0.25
@@ -112,7 +112,7 @@ proc place_row {prefix x y devices} {
             # placed from the previous contact below
         } elseif {$previous ne "" && $previous != $well} {
             set x [expr {$x + $well_gap}]
-        } elseif {$previous ne "" && $kind eq "p"} {
+        } elseif {$previous ne "" && $kind in {p ntap}} {
             # neighbouring PMOS share their NWell margins
             set x [expr {$x - 0.62}]
         }
@@ -536,10 +536,10 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set array_top $y
 
-# Risers, the bitlines and rails down to the bottom edge
+# Risers, the rails down to the bottom edge
+# The write drivers sit above the array, so the write bitlines end at its
+# top row and stay clear of the sense rows.
 draw_risers [dict create \
-    WBL  [list 0 $array_top] \
-    WBLB [list 0 $array_top] \
     VDD  [list 0 $array_top] \
     VSS  [list 0 $array_top]]
 
@@ -551,8 +551,8 @@ for {set r 0} {$r < $rows} {incr r} {
 for {set r 0} {$r < $rows} {incr r} {
     port_label RWL$r metal2 0.2 $cell_track(RWL$r,above) [incr index]
 }
-port_label WBL    metal4 [dict get $globals WBL]  0.2 [incr index]
-port_label WBLB   metal4 [dict get $globals WBLB] 0.2 [incr index]
+port_label WBL    metal4 [dict get $globals WBL]  $cell_track(WBL,below) [incr index]
+port_label WBLB   metal4 [dict get $globals WBLB] $cell_track(WBLB,below) [incr index]
 port_label PCH_B  metal2 [pin_x $precharge PCH_B] $sense_track(PCH_B,above) [incr index]
 port_label STROBE metal3 [dict get $sense_columns STROBE] $sense_track(STROBE,above) [incr index]
 port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below) [incr index]
@@ -820,7 +820,12 @@ set replica_columns [dict create \
 # The long risers keep two free columns between them, to avoid coupling
 set nets {RWLN_DRIVER RWLM_DRIVER RN RM RNB RMB RD_EN D2 D1 MSB SOR - - RWLN - - VDD - - RWLM - - ENB}
 set taken [concat [dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
-foreach net $nets x [free_columns $taken [llength $nets] 0 $replica_width] {
+# The replica grows until its risers fit
+while {[catch {free_columns $taken [llength $nets] 0 $replica_width} free]} {
+    set replica_width [expr {$replica_width + $column_pitch}]
+}
+set span [list 0 $replica_width]
+foreach net $nets x $free {
     if {$net ne "-"} { dict set replica_columns $net $x }
 }
 
