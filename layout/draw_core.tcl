@@ -352,9 +352,9 @@ proc cell_devices {row} {
 }
 
 # ---------------------------------------------------------------- sense path rows
-# From the bottom edge up: output latch NMOS, input latch NMOS, output latch
-# PMOS, input latch PMOS, then keeper, precharge and sense inverter next to
-# the array, so that RBL reaches a single row.
+# From the bottom edge up: output latch NMOS and PMOS, input latch NMOS and
+# PMOS, then keeper, precharge and sense inverter next to the array, so that
+# RBL reaches a single row and each latch keeps its nodes in two rows.
 
 set sense_rows {
     {
@@ -366,14 +366,6 @@ set sense_rows {
         {XT2N  nmos 0.15 0.13 STROBE S    MB}
     }
     {
-        {tap   ptap VSS}
-        {XT1N  nmos 0.15 0.13 STB    SO   M}
-        {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
-        {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
-        {XM1N  nmos 0.15 0.13 M      VSS  MB}
-        {XIN   nmos 0.15 0.13 STROBE VSS  STB}
-    }
-    {
         {XT2P  pmos 0.15 0.13 STB    MB   S}
         {XF2P2 pmos 0.15 0.13 STROBE S    F2}
         {XF2P1 pmos 0.15 0.13 SB     F2   VDD}
@@ -381,6 +373,14 @@ set sense_rows {
         {XDP   pmos 1.20 0.13 SB     VDD  DOUT}
         {XIP   pmos 0.30 0.13 STROBE VDD  STB}
         {ntap  ntap VDD}
+    }
+    {
+        {tap   ptap VSS}
+        {XT1N  nmos 0.15 0.13 STB    SO   M}
+        {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
+        {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
+        {XM1N  nmos 0.15 0.13 M      VSS  MB}
+        {XIN   nmos 0.15 0.13 STROBE VSS  STB}
     }
     {
         {XT1P  pmos 0.15 0.13 STROBE SO   M}
@@ -403,10 +403,10 @@ set sense_rows {
 set sense_tracks {
     {{DOUT} {F2N} {VSS} {SB} {S} {MB}}
     {{STB} {SB} {S} {STROBE}}
-    {{VSS} {SO} {STB} {M} {F1N} {MB}}
-    {{STB} {STROBE} {MB} {M}}
     {{MB} {S} {F2} {SB} {VDD} {DOUT} {STB}}
     {{STB} {STROBE} {SB} {S}}
+    {{VSS} {SO} {STB} {M} {F1N} {MB}}
+    {{STB} {STROBE} {MB} {M}}
     {{SO} {M} {F1} {VDD} {MB}}
     {{STROBE} {STB} {MB} {M}}
     {{RBL VSS} {VDD} {SN} {SO}}
@@ -506,7 +506,13 @@ set qb_column [pin_x $probe QB0 3]
 # clear of them by more than a pitch
 set rbl_x     [dict get $globals RBL]
 set taken     [concat [dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
-set locals    [free_columns $taken 8 0 $column_width]
+# The sense risers run the height of the sense rows side by side, so they
+# spread over every free column to keep their coupling down
+for {set count 24} {[catch {free_columns $taken $count 0 $column_width} free]} {incr count -1} {}
+set locals {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend locals [lindex $free [expr {round($k * ($count - 1) / 7.0)}]]
+}
 set sense_columns $globals
 foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
     dict set sense_columns $net $x
