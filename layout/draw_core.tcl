@@ -728,12 +728,12 @@ set replica_rows {
 set replica_tracks {
     {{RBLR} {VDD} {SOR} {D1} {VSS}}                 {{RBLR} {PCH_B}}
     {{STROBE_DET} {MSB} {VDD} {D2} {VSS}}           {{D1} {D2} {MS}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {KM2} {VDD}}                            {{SOR} {MSB}}
-    {{RBLR} {KM1} {VDD}}                            {{SOR} {MSB}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR KM2} {VDD}}                              {{SOR} {MSB}}
+    {{RBLR KM1} {VDD}}                              {{SOR} {MSB}}
     {{RNS} {RN} {RNB} {RWLN_DRIVER} {VDD} {VSS}}    {{RNB} {RN} {ENB} {VSS}}
     {{RMS} {RM} {RMB} {RWLM_DRIVER} {VDD} {VSS}}    {{RMB} {RM} {ENB} {MSB}}
     {{ENB} {VDD} {VSS}}                             {{RD_EN} {VDD} {ENB}}
@@ -859,24 +859,23 @@ set left [dict get $replica_columns RWLN_DRIVER]
 set vss_x [dict get $globals VSS]
 set right [expr {$replica_width - 0.9}]
 set normal_start [expr {$y - 0.6 - $track_pitch}]
-lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 3] normal_end lowest
+lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 2] normal_end lowest
 set margin_start [expr {$lowest - 3 * $track_pitch}]
 lassign [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start \
-    [dict get $replica_columns RWLM] $length $vss_x 3] margin_end lowest
+    [dict get $replica_columns RWLM] $length $vss_x 2] margin_end lowest
 foreach {net ty} [list RWLN_DRIVER $normal_start RWLN $normal_end RWLM_DRIVER $margin_start RWLM $margin_end] {
     square via2 [dict get $replica_columns $net] $ty 0.1
     lappend risers($net) [dict get $replica_columns $net] $ty
 }
 set replica_bottom [expr {$lowest - 0.6}]
 
-# The predecode line runs up sixteen row pitches from its gates
-set enb_top -1e9
-foreach {x ty} $risers(ENB) { set enb_top [expr {max($enb_top, $ty)}] }
+# The predecode line runs sixteen row pitches up from its lowest gate
+set enb_bottom 1e9
+foreach {x ty} $risers(ENB) { set enb_bottom [expr {min($enb_bottom, $ty)}] }
 draw_risers [dict create \
-    ENB  [list 1e9 [expr {$enb_top + $rows * $row_pitch}]] \
+    ENB  [list 1e9 [expr {$enb_bottom + $rows * $row_pitch}]] \
     VDD  [list $replica_bottom $array_top] \
-    VSS  [list $replica_bottom $array_top] \
-    RBLR [list 1e9 $array_top]]
+    VSS  [list $replica_bottom $array_top]]
 
 # Ports
 set index 0
