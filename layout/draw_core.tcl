@@ -174,6 +174,9 @@ proc wire_row {row span below above columns full} {
     lassign $span left right
     array set placed $row
     set half [expr {$track_width / 2.0}]
+    if {$below eq "auto"} {
+        lassign [pack_tracks $placed(pins) $columns $full] below above
+    }
 
     # Track heights
     set lowest 1e9
@@ -305,6 +308,63 @@ proc wire_row {row span below above columns full} {
     return [list floor $floor ceiling $ceiling tracks [array get track_y]]
 }
 
+# Fewest tracks on each side of a row: every net's span goes on the
+# innermost track where it clears the spans already there. A net whose
+# track crosses the block gets a track of its own, so that a dry run with a
+# short block packs the same way.
+proc pack_tracks {pins columns full} {
+    global via_reach
+    array unset spots
+    array unset xs
+    foreach pin $pins {
+        lassign $pin net side x0 x1
+        lappend spots($net) "$side [grid $x0]"
+        lappend xs($net,$side) [expr {($x0 + $x1) / 2.0}]
+    }
+    set sides {}
+    foreach side {below above} {
+        set spans {}
+        foreach key [lsort [array names xs *,$side]] {
+            set net [lindex [split $key ,] 0]
+            set points $xs($key)
+            if {[dict exists $columns $net]} {
+                lappend points [dict get $columns $net]
+            } elseif {[llength $spots($net)] > 1 && [llength [lsort -unique $spots($net)]] == 1
+                    && $side eq "below"} {
+                continue
+            }
+            if {$net in $full} {
+                lappend spans [list -1e9 1e9 $net]
+                continue
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$points] - $via_reach}]
+            set x1 [expr {[tcl::mathfunc::max {*}$points] + $via_reach}]
+            if {$x1 - $x0 < 0.75} {
+                set middle [expr {($x0 + $x1) / 2.0}]
+                set x0 [expr {$middle - 0.375}]
+                set x1 [expr {$middle + 0.375}]
+            }
+            lappend spans [list $x0 $x1 $net]
+        }
+        set tracks {}
+        set ends {}
+        foreach item [lsort -real -index 0 $spans] {
+            lassign $item x0 x1 net
+            set k 0
+            while {$k < [llength $tracks] && $x0 < [lindex $ends $k] + 0.25} { incr k }
+            if {$k == [llength $tracks]} {
+                lappend tracks $net
+                lappend ends $x1
+            } else {
+                lset tracks $k [concat [lindex $tracks $k] $net]
+                lset ends $k $x1
+            }
+        }
+        lappend sides [lmap track $tracks { list {*}$track }]
+    }
+    return $sides
+}
+
 # Risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
     global risers track_width via_reach upper_risers
@@ -401,14 +461,10 @@ set sense_rows {
 }
 
 set sense_tracks {
-    {{DOUT} {F2N} {VSS} {SB} {S} {MB}}
-    {{STB} {SB} {S} {STROBE}}
-    {{MB} {S} {F2} {SB} {VDD} {DOUT} {STB}}
-    {{STB} {STROBE} {SB} {S}}
-    {{VSS} {SO} {STB} {M} {F1N} {MB}}
-    {{STB} {STROBE} {MB} {M}}
-    {{SO} {M} {F1} {VDD} {MB}}
-    {{STROBE} {STB} {MB} {M}}
+    auto auto
+    auto auto
+    auto auto
+    auto auto
     {{RBL VSS} {VDD} {SN} {SO}}
     {{RBL} {SO} {PCH_B}}
 }
