@@ -113,7 +113,7 @@ proc place_row {prefix x y devices} {
         } elseif {$previous ne "" && $previous != $well} {
             set x [expr {$x + $well_gap}]
         } elseif {$previous ne "" && $kind in {p ntap}} {
-            # neighbouring PMOS share their NWell margins
+            # neighbouring PMOS and NWell ties share their NWell margins
             set x [expr {$x - 0.62}]
         }
         set previous $well
@@ -167,7 +167,8 @@ proc place_row {prefix x y devices} {
 # below and above list the Metal2 tracks outward from the devices; a track
 # holds one net or several whose spans must not overlap. columns maps a net
 # to the x of its Metal3 riser. full lists the nets whose track crosses the
-# whole block. Every track of a net with a riser gets a Via2 there.
+# whole block. Every track of a net with a riser gets a Via2 there. A row
+# whose below is auto gets its tracks on both sides from pack_tracks.
 
 proc wire_row {row span below above columns full} {
     global track_pitch track_width via_reach risers upper_risers
