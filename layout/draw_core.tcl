@@ -249,22 +249,20 @@ proc wire_row {row span below above columns full} {
         foreach name [array names track_y *,$side] {
             set net [lindex [split $name ,] 0]
             set xs [expr {[info exists ends($net,$side)] ? $ends($net,$side) : {}}]
-            if {[dict exists $columns $net]} { lappend xs [dict get $columns $net] }
+            set net_risers [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
             if {$net in $full} {
-                set x0 $left
-                set x1 $right
+                set pieces [list [list $left $right {}]]
+                set vias($name) $net_risers
             } else {
-                set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
-                set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
-                # short pads grow to the Metal2 minimum area
-                if {$x1 - $x0 < 0.75} {
-                    set middle [expr {($x0 + $x1) / 2.0}]
-                    set x0 [expr {$middle - 0.375}]
-                    set x1 [expr {$middle + 0.375}]
-                }
+                set pieces [net_spans $xs $net_risers]
+                set vias($name) {}
             }
-            lappend spans($track_y($name)) [list $x0 $x1 $net]
-            rect metal2 $x0 [expr {$track_y($name) - $half}] $x1 [expr {$track_y($name) + $half}]
+            foreach piece $pieces {
+                lassign $piece x0 x1 riser
+                if {$riser ne ""} { lappend vias($name) $riser }
+                lappend spans($track_y($name)) [list $x0 $x1 $net]
+                rect metal2 $x0 [expr {$track_y($name) - $half}] $x1 [expr {$track_y($name) + $half}]
+            }
         }
     }
     foreach ty [array names spans] {
@@ -287,13 +285,14 @@ proc wire_row {row span below above columns full} {
             }
             continue
         }
-        set x [dict get $columns $net]
-        square via2 $x $track_y($name) 0.1
-        if {$net in $upper_risers} {
-            square metal3 $x $track_y($name) 0.2
-            square via3 $x $track_y($name) 0.1
+        foreach x $vias($name) {
+            square via2 $x $track_y($name) 0.1
+            if {$net in $upper_risers} {
+                square metal3 $x $track_y($name) 0.2
+                square via3 $x $track_y($name) 0.1
+            }
+            lappend risers($net) $x $track_y($name)
         }
-        lappend risers($net) $x $track_y($name)
     }
 
     # NWell over the PMOS, the full row height so that rows abut
@@ -309,12 +308,47 @@ proc wire_row {row span below above columns full} {
     return [list floor $floor ceiling $ceiling tracks [array get track_y]]
 }
 
-# Fewest tracks on each side of a row: every net's span goes on the
-# innermost track where it clears the spans already there. A net whose
+# Spans of one net on one track. A net may have several risers, and each
+# pin then joins the nearest one. Short pads grow to the Metal2 minimum area.
+proc net_spans {points net_risers} {
+    global via_reach
+    set groups {}
+    if {![llength $net_risers]} {
+        lappend groups [list {} $points]
+    }
+    foreach riser $net_risers {
+        set near {}
+        foreach x $points {
+            set best [lindex $net_risers 0]
+            foreach other $net_risers {
+                if {abs($x - $other) < abs($x - $best)} { set best $other }
+            }
+            if {$best == $riser} { lappend near $x }
+        }
+        if {[llength $near] || ![llength $points]} {
+            lappend groups [list $riser [concat $near $riser]]
+        }
+    }
+    set pieces {}
+    foreach group $groups {
+        lassign $group riser xs
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
+        if {$x1 - $x0 < 0.75} {
+            set middle [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$middle - 0.375}]
+            set x1 [expr {$middle + 0.375}]
+        }
+        lappend pieces [list $x0 $x1 $riser]
+    }
+    return $pieces
+}
+
+# Fewest tracks on each side of a row: every net goes on the innermost
+# track where all its spans clear the spans already there. A net whose
 # track crosses the block gets a track of its own, so that a dry run with a
 # short block packs the same way.
 proc pack_tracks {pins columns full} {
-    global via_reach
     array unset spots
     array unset xs
     foreach pin $pins {
@@ -324,56 +358,72 @@ proc pack_tracks {pins columns full} {
     }
     set sides {}
     foreach side {below above} {
-        set spans {}
+        set nets {}
         foreach key [lsort [array names xs *,$side]] {
             set net [lindex [split $key ,] 0]
-            set points $xs($key)
-            if {[dict exists $columns $net]} {
-                lappend points [dict get $columns $net]
-            } elseif {[llength $spots($net)] > 1 && [llength [lsort -unique $spots($net)]] == 1
-                    && $side eq "below"} {
+            set net_risers [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
+            if {![llength $net_risers] && [llength $spots($net)] > 1
+                    && [llength [lsort -unique $spots($net)]] == 1 && $side eq "below"} {
                 continue
             }
             if {$net in $full} {
-                lappend spans [list -1e9 1e9 $net]
-                continue
+                set pieces [list [list -1e9 1e9]]
+            } else {
+                set pieces [net_spans $xs($key) $net_risers]
             }
-            set x0 [expr {[tcl::mathfunc::min {*}$points] - $via_reach}]
-            set x1 [expr {[tcl::mathfunc::max {*}$points] + $via_reach}]
-            if {$x1 - $x0 < 0.75} {
-                set middle [expr {($x0 + $x1) / 2.0}]
-                set x0 [expr {$middle - 0.375}]
-                set x1 [expr {$middle + 0.375}]
-            }
-            lappend spans [list $x0 $x1 $net]
+            set start [tcl::mathfunc::min {*}[lmap piece $pieces { lindex $piece 0 }]]
+            lappend nets [list $start $net $pieces]
         }
         set tracks {}
-        set ends {}
-        foreach item [lsort -real -index 0 $spans] {
-            lassign $item x0 x1 net
+        set taken {}
+        foreach item [lsort -real -index 0 $nets] {
+            lassign $item start net pieces
             set k 0
-            while {$k < [llength $tracks] && $x0 < [lindex $ends $k] + 0.25} { incr k }
-            if {$k == [llength $tracks]} {
-                lappend tracks $net
-                lappend ends $x1
-            } else {
-                lset tracks $k [concat [lindex $tracks $k] $net]
-                lset ends $k $x1
+            while {$k < [llength $tracks]} {
+                set clear 1
+                foreach piece $pieces {
+                    lassign $piece x0 x1
+                    foreach used [lindex $taken $k] {
+                        lassign $used u0 u1
+                        if {$x0 < $u1 + 0.25 && $u0 < $x1 + 0.25} { set clear 0 }
+                    }
+                }
+                if {$clear} break
+                incr k
             }
+            if {$k == [llength $tracks]} {
+                lappend tracks {}
+                lappend taken {}
+            }
+            lset tracks $k [concat [lindex $tracks $k] [list $net]]
+            lset taken $k [concat [lindex $taken $k] $pieces]
         }
         lappend sides [lmap track $tracks { list {*}$track }]
     }
     return $sides
 }
 
+# Every net and x that has a riser
+proc riser_columns {} {
+    global risers
+    set found {}
+    foreach net [array names risers] {
+        foreach x [lsort -unique -real [dict keys $risers($net)]] {
+            lappend found $net $x
+        }
+    }
+    return $found
+}
+
 # Risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
     global risers track_width via_reach upper_risers
     set half [expr {$track_width / 2.0}]
-    foreach net [array names risers] {
-        set x [lindex $risers($net) 0]
+    foreach {net x} [riser_columns] {
         set ys {}
-        foreach {rx ry} $risers($net) { lappend ys $ry }
+        foreach {rx ry} $risers($net) {
+            if {$rx == $x} { lappend ys $ry }
+        }
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]
         if {$y1 - $y0 < 0.75} {
@@ -407,8 +457,8 @@ proc cell_devices {row} {
         [list PU1   pmos {*}$pull_up    $QB     $Q   VDD] + \
         [list PU2   pmos {*}$pull_up    $Q      VDD  $QB] \
         [list ntap  ntap VDD] \
-        [list PD2   nmos {*}$pull_down  $Q      VSS  $QB] \
-        [list AX2   nmos {*}$access     WWL$row $QB  WBLB] \
+        [list AX2   nmos {*}$access     WWL$row WBLB $QB] \
+        [list PD2   nmos {*}$pull_down  $Q      $QB  VSS] \
         [list tap   ptap VSS]]
 }
 
@@ -451,23 +501,14 @@ set sense_rows {
         {ntap  ntap VDD}
     }
     {
+        {XSN2  nmos 0.15 0.13 RBL    VSS  SN} +
+        {XSN1  nmos 0.15 0.13 RBL    SN   SO}
+        {XSP   pmos 1.00 0.13 RBL    SO   VDD}
+        {XPC   pmos 0.60 0.13 PCH_B  VDD  RBL}
+        {XKP   pmos 0.15 2.00 SO     RBL  VDD}
         {ntap  ntap VDD}
-        {XKP   pmos 0.15 2.00 SO     VDD  RBL}
-        {XPC   pmos 0.60 0.13 PCH_B  RBL  VDD}
-        {XSP   pmos 1.00 0.13 RBL    VDD  SO}
-        {XSN1  nmos 0.15 0.13 RBL    SO   SN}
-        {XSN2  nmos 0.15 0.13 RBL    SN   VSS}
         {tap   ptap VSS}
     }
-}
-
-set sense_tracks {
-    auto auto
-    auto auto
-    auto auto
-    auto auto
-    {{RBL VSS} {VDD} {SN} {SO}}
-    {{RBL} {SO} {PCH_B}}
 }
 
 # Columns for Metal3 risers that avoid the given ones
@@ -540,7 +581,7 @@ set top_cell rf_bitcol
 load $top_cell
 set rows 16
 
-set cell_below {{RBL Q0 QB0} {WBL VDD WBLB} {VSS}}
+set cell_below {{RBL Q0 QB0} {VSS WBL VDD WBLB}}
 set cell_above {{RWL0} {QB0} {Q0} {WWL0}}
 
 # Risers at the cell's own pins; the widest row sets the column pitch
@@ -552,7 +593,7 @@ foreach devices $sense_rows {
 set column_width [expr {$column_width + 0.2}]
 set span [list 0 $column_width]
 set globals [dict create \
-    VSS  [pin_x $probe VSS 3] \
+    VSS  [list [expr {([pin_x $probe VSS 0] + [pin_x $probe VSS 1]) / 2.0}] [pin_x $probe VSS 3]] \
     WBL  [pin_x $probe WBL] \
     WBLB [pin_x $probe WBLB] \
     RBL  [pin_x $probe RBL] \
@@ -562,10 +603,12 @@ set qb_column [pin_x $probe QB0 3]
 # RBL's via stacks carry Metal3 pads wider than a riser, so risers keep
 # clear of them by more than a pitch
 set rbl_x     [dict get $globals RBL]
-set taken     [concat [dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
+set taken     [concat {*}[dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
 # The sense risers run the height of the sense rows side by side, so they
 # spread over every free column to keep their coupling down
-for {set count 24} {[catch {free_columns $taken $count 0 $column_width} free]} {incr count -1} {}
+for {set count 24} {[catch {free_columns $taken $count 0 $column_width} free]} {incr count -1} {
+    if {$count <= 8} { error $free }
+}
 set locals {}
 for {set k 0} {$k < 8} {incr k} {
     lappend locals [lindex $free [expr {round($k * ($count - 1) / 7.0)}]]
@@ -578,8 +621,8 @@ foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
 # Sense path
 set y 0
 set count 0
-foreach devices $sense_rows {below above} $sense_tracks {
-    set row [stack_row sense[incr count]_ $y $devices $below $above $sense_columns {} $span]
+foreach devices $sense_rows {
+    set row [stack_row sense[incr count]_ $y $devices auto auto $sense_columns {} $span]
     set y [dict get $row ceiling]
     foreach {key ty} [dict get $row tracks] { set sense_track($key) $ty }
 }
@@ -602,9 +645,16 @@ set array_top $y
 # Risers, the rails down to the bottom edge
 # The write drivers sit above the array, so the write bitlines end at its
 # top row and stay clear of the sense rows.
+# The cell's two VSS risers meet in a strap under the sense rows
+lassign [dict get $globals VSS] vss_left vss_right
+set strap_y -0.35
+rect metal2 [expr {$vss_left - $via_reach}] [expr {$strap_y - $track_width / 2.0}] \
+    [expr {$vss_right + $via_reach}] [expr {$strap_y + $track_width / 2.0}]
+square via2 $vss_left $strap_y 0.1
+square via2 $vss_right $strap_y 0.1
 draw_risers [dict create \
     VDD  [list 0 $array_top] \
-    VSS  [list 0 $array_top]]
+    VSS  [list [expr {$strap_y - $via_reach}] $array_top]]
 
 # Ports
 set index 0
@@ -620,7 +670,7 @@ port_label PCH_B  metal2 [pin_x $precharge PCH_B] $sense_track(PCH_B,above) [inc
 port_label STROBE metal3 [dict get $sense_columns STROBE] $sense_track(STROBE,above) [incr index]
 port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below) [incr index]
 port_label VDD    metal3 [dict get $globals VDD]  0.2 [incr index]
-port_label VSS    metal3 [dict get $globals VSS]  0.2 [incr index]
+port_label VSS    metal3 [lindex [dict get $globals VSS] end] 0.2 [incr index]
 
 cellname delete scratch
 writeall force
@@ -878,11 +928,11 @@ for {set r 0} {$r < 6} {incr r} {
 set span [list 0 $replica_width]
 
 set replica_columns [dict create \
-    VSS  [dict get $globals VSS] \
+    VSS  [lindex [dict get $globals VSS] end] \
     RBLR [dict get $globals RBL]]
 # The long risers keep two free columns between them, to avoid coupling
 set nets {RWLN_DRIVER RWLM_DRIVER RN RM RNB RMB RD_EN D2 D1 MSB SOR - - RWLN - - VDD - - RWLM - - ENB}
-set taken [concat [dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
+set taken [concat {*}[dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
 # The replica grows until its risers fit
 while {[catch {free_columns $taken [llength $nets] 0 $replica_width} free]} {
     set replica_width [expr {$replica_width + $column_pitch}]
@@ -913,7 +963,7 @@ foreach devices $replica_rows {below above} $replica_tracks {
 # Replica wordlines, each as long as sixteen column pitches
 set length [expr {$rows * $column_width}]
 set left [dict get $replica_columns RWLN_DRIVER]
-set vss_x [dict get $globals VSS]
+set vss_x [lindex [dict get $globals VSS] end]
 set right [expr {$replica_width - 0.9}]
 set normal_start [expr {$y - 0.6 - $track_pitch}]
 lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 2] normal_end lowest
