@@ -16,7 +16,7 @@ set track_width  0.20
 set column_pitch 0.42
 set via_reach    0.15
 set device_gap   0.22
-set well_gap     0.32
+set well_gap     0.10
 # Bitlines rise on Metal4, clear of the Metal2 tracks they cross
 set upper_risers {RBL RBLR WBL WBLB}
 set row_start    0.25
@@ -112,8 +112,8 @@ proc place_row {prefix x y devices} {
             # placed from the previous contact below
         } elseif {$previous ne "" && $previous != $well} {
             set x [expr {$x + $well_gap}]
-        } elseif {$previous ne "" && $kind eq "p"} {
-            # neighbouring PMOS share their NWell margins
+        } elseif {$previous ne "" && $kind in {p ntap}} {
+            # neighbouring PMOS and NWell ties share their NWell margins
             set x [expr {$x - 0.62}]
         }
         set previous $well
@@ -167,13 +167,17 @@ proc place_row {prefix x y devices} {
 # below and above list the Metal2 tracks outward from the devices; a track
 # holds one net or several whose spans must not overlap. columns maps a net
 # to the x of its Metal3 riser. full lists the nets whose track crosses the
-# whole block. Every track of a net with a riser gets a Via2 there.
+# whole block. Every track of a net with a riser gets a Via2 there. A row
+# whose below is auto gets its tracks on both sides from pack_tracks.
 
 proc wire_row {row span below above columns full} {
     global track_pitch track_width via_reach risers upper_risers
     lassign $span left right
     array set placed $row
     set half [expr {$track_width / 2.0}]
+    if {$below eq "auto"} {
+        lassign [pack_tracks $placed(pins) $columns $full] below above
+    }
 
     # Track heights
     set lowest 1e9
@@ -245,22 +249,20 @@ proc wire_row {row span below above columns full} {
         foreach name [array names track_y *,$side] {
             set net [lindex [split $name ,] 0]
             set xs [expr {[info exists ends($net,$side)] ? $ends($net,$side) : {}}]
-            if {[dict exists $columns $net]} { lappend xs [dict get $columns $net] }
+            set net_risers [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
             if {$net in $full} {
-                set x0 $left
-                set x1 $right
+                set pieces [list [list $left $right {}]]
+                set vias($name) $net_risers
             } else {
-                set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
-                set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
-                # short pads grow to the Metal2 minimum area
-                if {$x1 - $x0 < 0.75} {
-                    set middle [expr {($x0 + $x1) / 2.0}]
-                    set x0 [expr {$middle - 0.375}]
-                    set x1 [expr {$middle + 0.375}]
-                }
+                set pieces [net_spans $xs $net_risers]
+                set vias($name) {}
             }
-            lappend spans($track_y($name)) [list $x0 $x1 $net]
-            rect metal2 $x0 [expr {$track_y($name) - $half}] $x1 [expr {$track_y($name) + $half}]
+            foreach piece $pieces {
+                lassign $piece x0 x1 riser
+                if {$riser ne ""} { lappend vias($name) $riser }
+                lappend spans($track_y($name)) [list $x0 $x1 $net]
+                rect metal2 $x0 [expr {$track_y($name) - $half}] $x1 [expr {$track_y($name) + $half}]
+            }
         }
     }
     foreach ty [array names spans] {
@@ -283,13 +285,14 @@ proc wire_row {row span below above columns full} {
             }
             continue
         }
-        set x [dict get $columns $net]
-        square via2 $x $track_y($name) 0.1
-        if {$net in $upper_risers} {
-            square metal3 $x $track_y($name) 0.2
-            square via3 $x $track_y($name) 0.1
+        foreach x $vias($name) {
+            square via2 $x $track_y($name) 0.1
+            if {$net in $upper_risers} {
+                square metal3 $x $track_y($name) 0.2
+                square via3 $x $track_y($name) 0.1
+            }
+            lappend risers($net) $x $track_y($name)
         }
-        lappend risers($net) $x $track_y($name)
     }
 
     # NWell over the PMOS, the full row height so that rows abut
@@ -305,14 +308,122 @@ proc wire_row {row span below above columns full} {
     return [list floor $floor ceiling $ceiling tracks [array get track_y]]
 }
 
+# Spans of one net on one track. A net may have several risers, and each
+# pin then joins the nearest one. Short pads grow to the Metal2 minimum area.
+proc net_spans {points net_risers} {
+    global via_reach
+    set groups {}
+    if {![llength $net_risers]} {
+        lappend groups [list {} $points]
+    }
+    foreach riser $net_risers {
+        set near {}
+        foreach x $points {
+            set best [lindex $net_risers 0]
+            foreach other $net_risers {
+                if {abs($x - $other) < abs($x - $best)} { set best $other }
+            }
+            if {$best == $riser} { lappend near $x }
+        }
+        if {[llength $near] || ![llength $points]} {
+            lappend groups [list $riser [concat $near $riser]]
+        }
+    }
+    set pieces {}
+    foreach group $groups {
+        lassign $group riser xs
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}]
+        if {$x1 - $x0 < 0.75} {
+            set middle [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$middle - 0.375}]
+            set x1 [expr {$middle + 0.375}]
+        }
+        lappend pieces [list $x0 $x1 $riser]
+    }
+    return $pieces
+}
+
+# Fewest tracks on each side of a row: every net goes on the innermost
+# track where all its spans clear the spans already there. A net whose
+# track crosses the block gets a track of its own, so that a dry run with a
+# short block packs the same way.
+proc pack_tracks {pins columns full} {
+    array unset spots
+    array unset xs
+    foreach pin $pins {
+        lassign $pin net side x0 x1
+        lappend spots($net) "$side [grid $x0]"
+        lappend xs($net,$side) [expr {($x0 + $x1) / 2.0}]
+    }
+    set sides {}
+    foreach side {below above} {
+        set nets {}
+        foreach key [lsort [array names xs *,$side]] {
+            set net [lindex [split $key ,] 0]
+            set net_risers [expr {[dict exists $columns $net] ? [dict get $columns $net] : {}}]
+            if {![llength $net_risers] && [llength $spots($net)] > 1
+                    && [llength [lsort -unique $spots($net)]] == 1 && $side eq "below"} {
+                continue
+            }
+            if {$net in $full} {
+                set pieces [list [list -1e9 1e9]]
+            } else {
+                set pieces [net_spans $xs($key) $net_risers]
+            }
+            set start [tcl::mathfunc::min {*}[lmap piece $pieces { lindex $piece 0 }]]
+            lappend nets [list $start $net $pieces]
+        }
+        set tracks {}
+        set taken {}
+        foreach item [lsort -real -index 0 $nets] {
+            lassign $item start net pieces
+            set k 0
+            while {$k < [llength $tracks]} {
+                set clear 1
+                foreach piece $pieces {
+                    lassign $piece x0 x1
+                    foreach used [lindex $taken $k] {
+                        lassign $used u0 u1
+                        if {$x0 < $u1 + 0.25 && $u0 < $x1 + 0.25} { set clear 0 }
+                    }
+                }
+                if {$clear} break
+                incr k
+            }
+            if {$k == [llength $tracks]} {
+                lappend tracks {}
+                lappend taken {}
+            }
+            lset tracks $k [concat [lindex $tracks $k] [list $net]]
+            lset taken $k [concat [lindex $taken $k] $pieces]
+        }
+        lappend sides [lmap track $tracks { list {*}$track }]
+    }
+    return $sides
+}
+
+# Every net and x that has a riser
+proc riser_columns {} {
+    global risers
+    set found {}
+    foreach net [array names risers] {
+        foreach x [lsort -unique -real [dict keys $risers($net)]] {
+            lappend found $net $x
+        }
+    }
+    return $found
+}
+
 # Risers, each from its lowest to its highest track, or further
 proc draw_risers {{reach {}}} {
     global risers track_width via_reach upper_risers
     set half [expr {$track_width / 2.0}]
-    foreach net [array names risers] {
-        set x [lindex $risers($net) 0]
+    foreach {net x} [riser_columns] {
         set ys {}
-        foreach {rx ry} $risers($net) { lappend ys $ry }
+        foreach {rx ry} $risers($net) {
+            if {$rx == $x} { lappend ys $ry }
+        }
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]
         if {$y1 - $y0 < 0.75} {
@@ -346,15 +457,15 @@ proc cell_devices {row} {
         [list PU1   pmos {*}$pull_up    $QB     $Q   VDD] + \
         [list PU2   pmos {*}$pull_up    $Q      VDD  $QB] \
         [list ntap  ntap VDD] \
-        [list PD2   nmos {*}$pull_down  $Q      VSS  $QB] \
-        [list AX2   nmos {*}$access     WWL$row $QB  WBLB] \
+        [list AX2   nmos {*}$access     WWL$row WBLB $QB] \
+        [list PD2   nmos {*}$pull_down  $Q      $QB  VSS] \
         [list tap   ptap VSS]]
 }
 
 # ---------------------------------------------------------------- sense path rows
-# From the bottom edge up: output latch NMOS, input latch NMOS, output latch
-# PMOS, input latch PMOS, then keeper, precharge and sense inverter next to
-# the array, so that RBL reaches a single row.
+# From the bottom edge up: output latch NMOS and PMOS, input latch NMOS and
+# PMOS, then keeper, precharge and sense inverter next to the array, so that
+# RBL reaches a single row and each latch keeps its nodes in two rows.
 
 set sense_rows {
     {
@@ -366,14 +477,6 @@ set sense_rows {
         {XT2N  nmos 0.15 0.13 STROBE S    MB}
     }
     {
-        {tap   ptap VSS}
-        {XT1N  nmos 0.15 0.13 STB    SO   M}
-        {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
-        {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
-        {XM1N  nmos 0.15 0.13 M      VSS  MB}
-        {XIN   nmos 0.15 0.13 STROBE VSS  STB}
-    }
-    {
         {XT2P  pmos 0.15 0.13 STB    MB   S}
         {XF2P2 pmos 0.15 0.13 STROBE S    F2}
         {XF2P1 pmos 0.15 0.13 SB     F2   VDD}
@@ -383,6 +486,14 @@ set sense_rows {
         {ntap  ntap VDD}
     }
     {
+        {tap   ptap VSS}
+        {XT1N  nmos 0.15 0.13 STB    SO   M}
+        {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
+        {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
+        {XM1N  nmos 0.15 0.13 M      VSS  MB}
+        {XIN   nmos 0.15 0.13 STROBE VSS  STB}
+    }
+    {
         {XT1P  pmos 0.15 0.13 STROBE SO   M}
         {XF1P2 pmos 0.15 0.13 STB    M    F1}
         {XF1P1 pmos 0.15 0.13 MB     F1   VDD}
@@ -390,27 +501,14 @@ set sense_rows {
         {ntap  ntap VDD}
     }
     {
+        {XSN2  nmos 0.15 0.13 RBL    VSS  SN} +
+        {XSN1  nmos 0.15 0.13 RBL    SN   SO}
+        {XSP   pmos 1.00 0.13 RBL    SO   VDD}
+        {XPC   pmos 0.60 0.13 PCH_B  VDD  RBL}
+        {XKP   pmos 0.15 2.00 SO     RBL  VDD}
         {ntap  ntap VDD}
-        {XKP   pmos 0.15 2.00 SO     VDD  RBL}
-        {XPC   pmos 0.60 0.13 PCH_B  RBL  VDD}
-        {XSP   pmos 1.00 0.13 RBL    VDD  SO}
-        {XSN1  nmos 0.15 0.13 RBL    SO   SN}
-        {XSN2  nmos 0.15 0.13 RBL    SN   VSS}
         {tap   ptap VSS}
     }
-}
-
-set sense_tracks {
-    {{DOUT} {F2N} {VSS} {SB} {S} {MB}}
-    {{STB} {SB} {S} {STROBE}}
-    {{VSS} {SO} {STB} {M} {F1N} {MB}}
-    {{STB} {STROBE} {MB} {M}}
-    {{MB} {S} {F2} {SB} {VDD} {DOUT} {STB}}
-    {{STB} {STROBE} {SB} {S}}
-    {{SO} {M} {F1} {VDD} {MB}}
-    {{STROBE} {STB} {MB} {M}}
-    {{RBL VSS} {VDD} {SN} {SO}}
-    {{RBL} {SO} {PCH_B}}
 }
 
 # Columns for Metal3 risers that avoid the given ones
@@ -483,7 +581,7 @@ set top_cell rf_bitcol
 load $top_cell
 set rows 16
 
-set cell_below {{RBL Q0 QB0} {WBL VDD WBLB} {VSS}}
+set cell_below {{RBL Q0 QB0} {VSS WBL VDD WBLB}}
 set cell_above {{RWL0} {QB0} {Q0} {WWL0}}
 
 # Risers at the cell's own pins; the widest row sets the column pitch
@@ -495,7 +593,7 @@ foreach devices $sense_rows {
 set column_width [expr {$column_width + 0.2}]
 set span [list 0 $column_width]
 set globals [dict create \
-    VSS  [pin_x $probe VSS 3] \
+    VSS  [list [expr {([pin_x $probe VSS 0] + [pin_x $probe VSS 1]) / 2.0}] [pin_x $probe VSS 3]] \
     WBL  [pin_x $probe WBL] \
     WBLB [pin_x $probe WBLB] \
     RBL  [pin_x $probe RBL] \
@@ -505,8 +603,16 @@ set qb_column [pin_x $probe QB0 3]
 # RBL's via stacks carry Metal3 pads wider than a riser, so risers keep
 # clear of them by more than a pitch
 set rbl_x     [dict get $globals RBL]
-set taken     [concat [dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
-set locals    [free_columns $taken 8 0 $column_width]
+set taken     [concat {*}[dict values $globals] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
+# The sense risers run the height of the sense rows side by side, so they
+# spread over every free column to keep their coupling down
+for {set count 24} {[catch {free_columns $taken $count 0 $column_width} free]} {incr count -1} {
+    if {$count <= 8} { error $free }
+}
+set locals {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend locals [lindex $free [expr {round($k * ($count - 1) / 7.0)}]]
+}
 set sense_columns $globals
 foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
     dict set sense_columns $net $x
@@ -515,8 +621,8 @@ foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
 # Sense path
 set y 0
 set count 0
-foreach devices $sense_rows {below above} $sense_tracks {
-    set row [stack_row sense[incr count]_ $y $devices $below $above $sense_columns {} $span]
+foreach devices $sense_rows {
+    set row [stack_row sense[incr count]_ $y $devices auto auto $sense_columns {} $span]
     set y [dict get $row ceiling]
     foreach {key ty} [dict get $row tracks] { set sense_track($key) $ty }
 }
@@ -536,12 +642,19 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set array_top $y
 
-# Risers, the bitlines and rails down to the bottom edge
+# Risers, the rails down to the bottom edge
+# The write drivers sit above the array, so the write bitlines end at its
+# top row and stay clear of the sense rows.
+# The cell's two VSS risers meet in a strap under the sense rows
+lassign [dict get $globals VSS] vss_left vss_right
+set strap_y -0.35
+rect metal2 [expr {$vss_left - $via_reach}] [expr {$strap_y - $track_width / 2.0}] \
+    [expr {$vss_right + $via_reach}] [expr {$strap_y + $track_width / 2.0}]
+square via2 $vss_left $strap_y 0.1
+square via2 $vss_right $strap_y 0.1
 draw_risers [dict create \
-    WBL  [list 0 $array_top] \
-    WBLB [list 0 $array_top] \
     VDD  [list 0 $array_top] \
-    VSS  [list 0 $array_top]]
+    VSS  [list [expr {$strap_y - $via_reach}] $array_top]]
 
 # Ports
 set index 0
@@ -551,13 +664,13 @@ for {set r 0} {$r < $rows} {incr r} {
 for {set r 0} {$r < $rows} {incr r} {
     port_label RWL$r metal2 0.2 $cell_track(RWL$r,above) [incr index]
 }
-port_label WBL    metal4 [dict get $globals WBL]  0.2 [incr index]
-port_label WBLB   metal4 [dict get $globals WBLB] 0.2 [incr index]
+port_label WBL    metal4 [dict get $globals WBL]  $cell_track(WBL,below) [incr index]
+port_label WBLB   metal4 [dict get $globals WBLB] $cell_track(WBLB,below) [incr index]
 port_label PCH_B  metal2 [pin_x $precharge PCH_B] $sense_track(PCH_B,above) [incr index]
 port_label STROBE metal3 [dict get $sense_columns STROBE] $sense_track(STROBE,above) [incr index]
 port_label DOUT   metal3 [dict get $sense_columns DOUT] $sense_track(DOUT,below) [incr index]
 port_label VDD    metal3 [dict get $globals VDD]  0.2 [incr index]
-port_label VSS    metal3 [dict get $globals VSS]  0.2 [incr index]
+port_label VSS    metal3 [lindex [dict get $globals VSS] end] 0.2 [incr index]
 
 cellname delete scratch
 writeall force
@@ -722,12 +835,12 @@ set replica_rows {
 set replica_tracks {
     {{RBLR} {VDD} {SOR} {D1} {VSS}}                 {{RBLR} {PCH_B}}
     {{STROBE_DET} {MSB} {VDD} {D2} {VSS}}           {{D1} {D2} {MS}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {VDD}}                                  {{SOR}}
-    {{RBLR} {KM2} {VDD}}                            {{SOR} {MSB}}
-    {{RBLR} {KM1} {VDD}}                            {{SOR} {MSB}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR KM2} {VDD}}                              {{SOR} {MSB}}
+    {{RBLR KM1} {VDD}}                              {{SOR} {MSB}}
     {{RNS} {RN} {RNB} {RWLN_DRIVER} {VDD} {VSS}}    {{RNB} {RN} {ENB} {VSS}}
     {{RMS} {RM} {RMB} {RWLM_DRIVER} {VDD} {VSS}}    {{RMB} {RM} {ENB} {MSB}}
     {{ENB} {VDD} {VSS}}                             {{RD_EN} {VDD} {ENB}}
@@ -815,12 +928,17 @@ for {set r 0} {$r < 6} {incr r} {
 set span [list 0 $replica_width]
 
 set replica_columns [dict create \
-    VSS  [dict get $globals VSS] \
+    VSS  [lindex [dict get $globals VSS] end] \
     RBLR [dict get $globals RBL]]
 # The long risers keep two free columns between them, to avoid coupling
 set nets {RWLN_DRIVER RWLM_DRIVER RN RM RNB RMB RD_EN D2 D1 MSB SOR - - RWLN - - VDD - - RWLM - - ENB}
-set taken [concat [dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
-foreach net $nets x [free_columns $taken [llength $nets] 0 $replica_width] {
+set taken [concat {*}[dict values $replica_columns] [expr {$rbl_x - 0.1}] [expr {$rbl_x + 0.1}]]
+# The replica grows until its risers fit
+while {[catch {free_columns $taken [llength $nets] 0 $replica_width} free]} {
+    set replica_width [expr {$replica_width + $column_pitch}]
+}
+set span [list 0 $replica_width]
+foreach net $nets x $free {
     if {$net ne "-"} { dict set replica_columns $net $x }
 }
 
@@ -845,27 +963,26 @@ foreach devices $replica_rows {below above} $replica_tracks {
 # Replica wordlines, each as long as sixteen column pitches
 set length [expr {$rows * $column_width}]
 set left [dict get $replica_columns RWLN_DRIVER]
-set vss_x [dict get $globals VSS]
+set vss_x [lindex [dict get $globals VSS] end]
 set right [expr {$replica_width - 0.9}]
 set normal_start [expr {$y - 0.6 - $track_pitch}]
-lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 3] normal_end lowest
+lassign [meander $left $right $normal_start [dict get $replica_columns RWLN] $length $vss_x 2] normal_end lowest
 set margin_start [expr {$lowest - 3 * $track_pitch}]
 lassign [meander [dict get $replica_columns RWLM_DRIVER] $right $margin_start \
-    [dict get $replica_columns RWLM] $length $vss_x 3] margin_end lowest
+    [dict get $replica_columns RWLM] $length $vss_x 2] margin_end lowest
 foreach {net ty} [list RWLN_DRIVER $normal_start RWLN $normal_end RWLM_DRIVER $margin_start RWLM $margin_end] {
     square via2 [dict get $replica_columns $net] $ty 0.1
     lappend risers($net) [dict get $replica_columns $net] $ty
 }
 set replica_bottom [expr {$lowest - 0.6}]
 
-# The predecode line runs up sixteen row pitches from its gates
-set enb_top -1e9
-foreach {x ty} $risers(ENB) { set enb_top [expr {max($enb_top, $ty)}] }
+# The predecode line runs sixteen row pitches up from its lowest gate
+set enb_bottom 1e9
+foreach {x ty} $risers(ENB) { set enb_bottom [expr {min($enb_bottom, $ty)}] }
 draw_risers [dict create \
-    ENB  [list 1e9 [expr {$enb_top + $rows * $row_pitch}]] \
+    ENB  [list 1e9 [expr {$enb_bottom + $rows * $row_pitch}]] \
     VDD  [list $replica_bottom $array_top] \
-    VSS  [list $replica_bottom $array_top] \
-    RBLR [list 1e9 $array_top]]
+    VSS  [list $replica_bottom $array_top]]
 
 # Ports
 set index 0
