@@ -471,18 +471,18 @@ set sense_rows {
     {
         {tap   ptap VSS}
         {XDN   nmos 0.60 0.13 SB     DOUT VSS}
-        {XS1N  nmos 0.15 0.13 S      VSS  SB}
+        {XS1N  nmos 0.45 0.13 S      VSS  SB}
         {XF2N1 nmos 0.15 0.13 SB     VSS  F2N}
         {XF2N2 nmos 0.15 0.13 STB    F2N  S}
-        {XT2N  nmos 0.15 0.13 STROBE S    MB}
+        {XT2N  nmos 0.45 0.13 STROBE S    MB}
     }
     {
-        {XT2P  pmos 0.15 0.13 STB    MB   S}
-        {XF2P2 pmos 0.15 0.13 STROBE S    F2}
-        {XF2P1 pmos 0.15 0.13 SB     F2   VDD}
-        {XS1P  pmos 0.30 0.13 S      VDD  SB}
+        {XT2P  pmos 0.45 0.13 STB    MB   S}
+        {XF2P2 pmos 0.15 0.18 STROBE S    F2}
+        {XF2P1 pmos 0.15 0.18 SB     F2   VDD}
+        {XS1P  pmos 0.90 0.18 S      VDD  SB}
         {XDP   pmos 1.20 0.13 SB     VDD  DOUT}
-        {XIP   pmos 0.30 0.13 STROBE VDD  STB}
+        {XIP   pmos 0.60 0.18 STROBE VDD  STB}
         {ntap  ntap VDD}
     }
     {
@@ -490,20 +490,21 @@ set sense_rows {
         {XT1N  nmos 0.15 0.13 STB    SO   M}
         {XF1N2 nmos 0.15 0.13 STROBE M    F1N}
         {XF1N1 nmos 0.15 0.13 MB     F1N  VSS}
-        {XM1N  nmos 0.15 0.13 M      VSS  MB}
-        {XIN   nmos 0.15 0.13 STROBE VSS  STB}
+        {XM1N  nmos 0.45 0.13 M      VSS  MB}
+        {XIN   nmos 0.30 0.13 STROBE VSS  STB}
     }
     {
-        {XT1P  pmos 0.15 0.13 STROBE SO   M}
-        {XF1P2 pmos 0.15 0.13 STB    M    F1}
-        {XF1P1 pmos 0.15 0.13 MB     F1   VDD}
-        {XM1P  pmos 0.30 0.13 M      VDD  MB}
         {ntap  ntap VDD}
+        {XT1P  pmos 0.15 0.13 STROBE SO   M}
+        {XF1P2 pmos 0.15 0.18 STB    M    F1}
+        {XF1P1 pmos 0.15 0.18 MB     F1   VDD}
+        {XM1P  pmos 0.90 0.18 M      VDD  MB}
     }
     {
         {XSN2  nmos 0.15 0.13 RBL    VSS  SN} +
         {XSN1  nmos 0.15 0.13 RBL    SN   SO}
-        {XSP   pmos 1.00 0.13 RBL    SO   VDD}
+        {XSP   pmos 2.00 0.13 RBL    SO   SH} +
+        {XSH   pmos 2.00 0.13 STROBE SH   VDD}
         {XPC   pmos 0.60 0.13 PCH_B  VDD  RBL}
         {XKP   pmos 0.15 2.00 SO     RBL  VDD}
         {ntap  ntap VDD}
@@ -614,7 +615,7 @@ for {set k 0} {$k < 8} {incr k} {
     lappend locals [lindex $free [expr {round($k * ($count - 1) / 7.0)}]]
 }
 set sense_columns $globals
-foreach net {SO STB STROBE M MB S SB DOUT} x $locals {
+foreach net {SO STB M STROBE MB S SB DOUT} x $locals {
     dict set sense_columns $net $x
 }
 
