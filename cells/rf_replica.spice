@@ -46,13 +46,13 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 * Each replica wordline carries the gate load of sixteen read stacks,
 * whatever number of units it drives, and is drawn as long as sixteen column
 * pitches between its driver and its gates.
-XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=4
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=12
+XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=1
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=14
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
-* Four of them time a normal read, so the window is about 2.4 times the
-* time a healthy cell needs to reach the sense trip.
+* Five of them time a normal read, so the window is about 2.3 times the
+* time a healthy cell needs to reach the sense trip on the drawn column.
 XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN1_A2 UN1_2  RWLN   UN1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
@@ -77,20 +77,22 @@ XUN4_A2 UN4_2  RWLN   UN4_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D2 UN4_3  VDD    UN4_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_A1 RBLR   RWLN   UN5_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_D1 UN5_1  VDD    UN5_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_A2 UN5_2  RWLN   UN5_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_D2 UN5_3  VDD    UN5_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_A3 UN5_4  RWLN   UN5_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN5_D3 UN5_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Margin units, enabled by MS
-* One whole stack and one third-stack unit more cut the window to about 1.6
-* times that time. A narrower window fails healthy ports at ss and sf under
-* mismatch, because the sense latch needs SO 60 to 110 ps ahead of the
-* strobe; a wider one lets too large a read-stack resistance pass.
+* Two whole stacks more cut the window to about 1.6 times that time. A
+* narrower window fails healthy ports at ss and sf under mismatch, because
+* the sense latch needs SO ahead of the strobe; a wider one lets too large a
+* read-stack resistance pass.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D1 UM2_1  VDD    UM2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A2 UM2_2  RWLM   UM2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D2 UM2_3  VDD    UM2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D3 UM2_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0,
@@ -130,7 +132,7 @@ XIDD15  IDM15  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Precharge and copy of the sense inverter
 XPC   RBLR   PCH_B  VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
-XSP   SOR    RBLR   VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u
+XSP   SOR    RBLR   VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u   ; the sense PMOS's gate load, with no header
 XSN1  SOR    RBLR   SNR    VSS  sg13_lv_nmos w=0.15u l=0.13u
 XSN2  SNR    RBLR   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 
@@ -141,9 +143,10 @@ XKN1  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u   ; a third of the 
 XKN2  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKN3  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKN4  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKN5  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
 XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bitline keeper
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=6.00u
+XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
 XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector

@@ -706,9 +706,9 @@ proc replica_devices {row} {
         [list XIDA nmos {*}$read_stack VSS RBLR IDM$row] + \
         [list XIDD nmos {*}$read_stack VDD IDM$row VSS]]
     switch $row {
-        0 - 1 - 2 - 3 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
-        4 { lappend devices {*}[unit_devices UM1 RWLM 1] }
-        5 { lappend devices {*}[unit_devices UM2 RWLM 3] }
+        0 - 1 - 2 - 3 - 4 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
+        5 { lappend devices {*}[unit_devices UM1 RWLM 1] }
+        6 { lappend devices {*}[unit_devices UM2 RWLM 1] }
     }
     lappend devices [list tap ptap VSS]
     return $devices
@@ -716,7 +716,7 @@ proc replica_devices {row} {
 
 proc replica_tracks {row} {
     set above [list VDD VSS]
-    if {$row < 4} { lappend above RWLN } elseif {$row < 6} { lappend above RWLM }
+    if {$row < 5} { lappend above RWLN } elseif {$row < 7} { lappend above RWLM }
     return [list {RBLR VSS} $above]
 }
 
@@ -727,7 +727,7 @@ set replica_rows {
     {
         {ntap  ntap VDD}
         {XPC   pmos 0.60 0.13 PCH_B  RBLR VDD}
-        {XSP   pmos 1.00 0.13 RBLR   VDD  SOR}
+        {XSP   pmos 2.00 0.13 RBLR   VDD  SOR}
         {XDP   pmos 0.30 0.13 RBLR   VDD  D1}
         {XDN   nmos 1.00 0.13 RBLR   D1   VSS}
         {XSN2  nmos 0.15 0.13 RBLR   VSS  SNR} +
@@ -761,7 +761,11 @@ set replica_rows {
         {ntap  ntap VDD}
     }
     {
-        {XKM2  pmos 0.15 6.00 SOR    RBLR KM2}
+        {XKN5  pmos 0.15 6.00 SOR    RBLR VDD}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKM2  pmos 0.15 2.00 SOR    RBLR KM2}
         {XKS2  pmos 0.30 0.13 MSB    KM2  VDD}
         {ntap  ntap VDD}
     }
@@ -815,9 +819,6 @@ set replica_rows {
     {
         {tap    ptap VSS}
         {XGLN1  nmos 0.20 0.13 RWLN  VSS  VSS} +
-        {XGLN2  nmos 0.20 0.13 RWLN  VSS  VSS} +
-        {XGLN3  nmos 0.20 0.13 RWLN  VSS  VSS} +
-        {XGLN4  nmos 0.20 0.13 RWLN  VSS  VSS} +
         {XGLM1  nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM2  nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM3  nmos 0.20 0.13 RWLM  VSS  VSS} +
@@ -829,13 +830,16 @@ set replica_rows {
         {XGLM9  nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM10 nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM11 nmos 0.20 0.13 RWLM  VSS  VSS} +
-        {XGLM12 nmos 0.20 0.13 RWLM  VSS  VSS}
+        {XGLM12 nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM13 nmos 0.20 0.13 RWLM  VSS  VSS} +
+        {XGLM14 nmos 0.20 0.13 RWLM  VSS  VSS}
     }
 }
 
 set replica_tracks {
     {{RBLR} {VDD} {SOR} {D1} {VSS}}                 {{RBLR} {PCH_B}}
     {{STROBE_DET} {MSB} {VDD} {D2} {VSS}}           {{D1} {D2} {MS}}
+    {{RBLR VDD}}                                    {{SOR}}
     {{RBLR VDD}}                                    {{SOR}}
     {{RBLR VDD}}                                    {{SOR}}
     {{RBLR VDD}}                                    {{SOR}}
