@@ -47,7 +47,7 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 * whatever number of units it drives, and is drawn as long as sixteen column
 * pitches between its driver and its gates.
 XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=1
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=14
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=13
 
 * Normal units
 * A unit is three read stacks in series and carries a third of one stack.
@@ -85,7 +85,7 @@ XUN5_A3 UN5_4  RWLN   UN5_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN5_D3 UN5_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Margin units, enabled by MS
-* Two whole stacks more cut the window to about 1.6 times that time. A
+* Three whole stacks more cut the window to about 1.7 times that time. A
 * narrower window fails healthy ports at ss and sf under mismatch, because
 * the sense latch needs SO ahead of the strobe; a wider one lets too large a
 * read-stack resistance pass.
@@ -93,6 +93,8 @@ XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM3_A1 RBLR   RWLM   UM3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM3_D1 UM3_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0,
@@ -148,6 +150,8 @@ XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bi
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
 XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+XKM3  RBLR   SOR    KM3    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKS3  KM3    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
 * The first stage trips near 0.4 VDD, so the replica falls further than a

@@ -709,6 +709,7 @@ proc replica_devices {row} {
         0 - 1 - 2 - 3 - 4 { lappend devices {*}[unit_devices UN[expr {$row + 1}] RWLN 3] }
         5 { lappend devices {*}[unit_devices UM1 RWLM 1] }
         6 { lappend devices {*}[unit_devices UM2 RWLM 1] }
+        7 { lappend devices {*}[unit_devices UM3 RWLM 1] }
     }
     lappend devices [list tap ptap VSS]
     return $devices
@@ -716,7 +717,7 @@ proc replica_devices {row} {
 
 proc replica_tracks {row} {
     set above [list VDD VSS]
-    if {$row < 5} { lappend above RWLN } elseif {$row < 7} { lappend above RWLM }
+    if {$row < 5} { lappend above RWLN } elseif {$row < 8} { lappend above RWLM }
     return [list {RBLR VSS} $above]
 }
 
@@ -762,6 +763,11 @@ set replica_rows {
     }
     {
         {XKN5  pmos 0.15 6.00 SOR    RBLR VDD}
+        {ntap  ntap VDD}
+    }
+    {
+        {XKM3  pmos 0.15 2.00 SOR    RBLR KM3}
+        {XKS3  pmos 0.30 0.13 MSB    KM3  VDD}
         {ntap  ntap VDD}
     }
     {
@@ -831,8 +837,7 @@ set replica_rows {
         {XGLM10 nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM11 nmos 0.20 0.13 RWLM  VSS  VSS} +
         {XGLM12 nmos 0.20 0.13 RWLM  VSS  VSS} +
-        {XGLM13 nmos 0.20 0.13 RWLM  VSS  VSS} +
-        {XGLM14 nmos 0.20 0.13 RWLM  VSS  VSS}
+        {XGLM13 nmos 0.20 0.13 RWLM  VSS  VSS}
     }
 }
 
@@ -844,6 +849,7 @@ set replica_tracks {
     {{RBLR VDD}}                                    {{SOR}}
     {{RBLR VDD}}                                    {{SOR}}
     {{RBLR VDD}}                                    {{SOR}}
+    {{RBLR KM3} {VDD}}                              {{SOR} {MSB}}
     {{RBLR KM2} {VDD}}                              {{SOR} {MSB}}
     {{RBLR KM1} {VDD}}                              {{SOR} {MSB}}
     {{RNS} {RN} {RNB} {RWLN_DRIVER} {VDD} {VSS}}    {{RNB} {RN} {ENB} {VSS}}
