@@ -202,4 +202,37 @@ named by bench and corner.
     bench, tt, 85 C). The replica bitline carried 17.2 fF against the real
     bitline's 10.4 fF, which widened the window until the failing
     resistance ratio reached 0.56 at ff (rfail bench). Fix: a compacted
-    cell and periphery, section 30.
+    cell and periphery (entry 30), wider latches (entry 31) and a retimed
+    replica (entry 32). The access row stays open (entry 33).
+
+30. The compaction stopped at 10.4 um by 3.2 um
+    The layout script places the kit's generated devices in one line a row
+    with Metal2 tracks above and below, and the cross-coupling of Q and QB
+    takes four of those tracks, so the cell shrank only from 11.45 um by
+    3.66 um to 10.39 um by 3.24 um. The widest sense row needs 9.2 um,
+    which also sets a floor on the pitch. Diffusion can only be shared
+    between devices of equal width, because the generator ends the contact
+    region at the narrow device's gate (Gat.d, Cnt.e). Access at tt fell from
+    2.42 ns to 2.29 ns. A smaller cell needs its cross-coupling drawn on
+    Metal1 by the script instead of on tracks.
+
+31. Strobe to DOUT took 0.9 to 1.1 ns at ss
+    The sense and output latches were sized for short wires (0.15 um
+    devices), and on the drawn column each of their nodes carries 6 to 9 fF
+    of wire (access bench, ss). Fix: the latch inverters and the output
+    pass gate three times wider, and the latch feedback PMOS at l=0.18 um
+    so that the widening costs no leakage. Strobe to DOUT fell to 0.71 to
+    0.87 ns at ss. At the same time the sense pull-up moved under a header
+    that the strobe turns off, which took the wide sense PMOS's 4.3 nA out
+    of the standby current (leakage bench, ff: 2.33 to 2.17 nA per bit).
+
+32. More replica current barely moved the window
+    Five third-stack units in place of four, with two whole margin stacks,
+    moved STROBE_DET by under 50 ps at ss (access bench). On the drawn
+    replica the window is set mostly by the replica wordline path, whose
+    drawn predecode line and meander are slower than the real decoder by
+    0.13 ns at tt, and by the detector chain, 0.31 ns at tt from the replica
+    bitline at 0.4 VDD to STROBE_DET (a run of the access deck at tt
+    outside sign-off with the replica's nets probed). Neither scales with
+    the unit current. Margin mode now adds three whole stacks, to bring the
+    failing resistance ratio back under 0.5.

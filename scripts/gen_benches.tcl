@@ -507,7 +507,9 @@ foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replic
     append text ".include ../cells/$cell.spice\n"
 }
 append text ".include ../netlists/rf_bitcol_wired.spice\n"
-append text "\n.param margin=0 rweak=1k\n\n$sources"
+# KLU finds no operating point for this deck at sf, -40 C, where the sparse
+# solver finds one at once.
+append text "\n.options sparse\n.param margin=0 rweak=1k\n\n$sources"
 set words {XCTL clk}
 foreach {prefix width} {ra 4 wa 4 wd 16} {
     for {set index 0} {$index < $width} {incr index} { lappend words $prefix$index }

@@ -16,10 +16,12 @@ fails read-0 on the tester instead of in the field.
 ## Quick start
 
 ```
-make signoff    # builds the generated netlists and benches, runs signoff on signoff/regfile.toml
+make signoff    # builds the layout, netlists and benches, runs signoff on both configurations
 make test       # the project's own tests, ending in "N passed, N failed"
 make layout     # draws the column and the replica with Magic into build/layout
 make picture    # redraws doc/core_layout.png from that layout
+make rules      # the project's own LU.b and wide-metal spacing check on the drawn core
+make crossings  # short benches at the crossings of the supply and temperature ranges, outside CI
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
@@ -69,10 +71,11 @@ While working, one bench runs at one corner with
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
 | cells/     | one hand-written SPICE subcircuit per leaf block                  |
-| netlists/  | rf_bitcol, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
+| netlists/  | rf_bitcol, rf_bitcol_wired, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
+| layout/    | draw_core.tcl, which draws rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
 | benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
-| scripts/   | generators and the hold noise margin post script                  |
-| signoff/   | the sign-off configuration, its locked limits and the pending list |
+| scripts/   | generators, the hold noise margin post script, the crossings driver and the layout picture |
+| signoff/   | regfile.toml (every transistor row), core.toml (the drawn blocks), the locked limits and the pending list |
 | tests/     | tests of the project's own measurement code                       |
 | doc/       | datasheet, design review table and design failures                |
 
@@ -82,11 +85,11 @@ The leaf blocks are listed in the table below.
 |-----------------|-----------------------------------------------------------------|
 | rf_cell         | 8T cell: cross-coupled pair, two write access NMOS, RDaux over RD read stack |
 | rf_precharge    | read bitline precharge PMOS and keeper gated by the sense output |
-| rf_sense        | skewed sense inverter, latch closed by the strobe, output latch opened by it, DOUT driver |
-| rf_write_driver | cross-coupled write driver that holds the last data             |
+| rf_sense        | skewed sense inverter under a strobe-gated header, latch closed by the strobe, output latch opened by it, DOUT driver |
+| rf_write_driver | cross-coupled write driver with write-gated data and a restore of both bitlines to VDD |
 | rf_decoder      | static NAND-NOR 4-to-16 decoder with wordline drivers           |
 | rf_replica      | replica bitline, normal and margin units, keepers, low-trip detector |
-| rf_control      | kit standard cells: registers, read and strobe states, write pulse |
+| rf_control      | kit standard cells: registers, read and strobe states, write pulse, write bitline restore |
 
 ## Results
 
