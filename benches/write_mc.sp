@@ -6,7 +6,7 @@ rf_write_driver far-cell write mismatch bench
 .include ../netlists/rf_bitcol.spice
 
 * Shortest WR_EN of rf_control (restore bench, ff, -40 C)
-.param wr_width=0.96n
+.param wr_width=1.20n
 
 * Supplies
 VDD  vdd  0 {vdd}

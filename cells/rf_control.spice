@@ -76,14 +76,15 @@ XSTB    STROBE READ DETB          VDDL VSS sg13g2_nand2_2     ; x2 for 16 sense 
 * Write pulse
 * ----------------------------------------------------------------------------
 * WR_EN opens at CLK falling when WEQ is set and closes when the falling edge
-* leaves the delay chain. Four cells rather than three keep the pulse above
-* 0.8 ns at ff at -40 C as well as at 85 C.
+* leaves the delay chain. Five cells keep the shortest pulse (ff, -40 C) long
+* enough for the far cell of the drawn column to flip at ss under mismatch.
 * CLK high forces WR_EN low, so WEQ changes at the rising edge cannot reach it.
 
 XWDLY1  CLKD1  CLK                VDDL VSS sg13g2_dlygate4sd3_1   ; longest delay per device in the kit
 XWDLY2  CLKD2  CLKD1              VDDL VSS sg13g2_dlygate4sd3_1
 XWDLY3  CLKD3  CLKD2              VDDL VSS sg13g2_dlygate4sd3_1
-XWDLY4  CLKD   CLKD3              VDDL VSS sg13g2_dlygate4sd3_1
+XWDLY4  CLKD4  CLKD3              VDDL VSS sg13g2_dlygate4sd3_1
+XWDLY5  CLKD   CLKD4              VDDL VSS sg13g2_dlygate4sd3_1
 XWENB   WRENB  CLKD WEQ           VDDL VSS sg13g2_nand2_1
 XWREN   WRENN  WRENB CLK          VDDL VSS sg13g2_nor2_1      ; CLK on the PMOS next to the output for a prompt start
 XWRBUF  WR_EN  WRENN              VDDL VSS sg13g2_buf_8       ; 60 um of driver gates, the NOR alone took 1.3 ns to rise at fs
