@@ -3,10 +3,10 @@ Design review of the plan
 ================================================================================
 
 The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it by hand and reported only faults that
-they could show. The table below gives each finding, its severity, the fix
-and the bench or run that covers it. A second reading of the plan added the
-four cases of section 2.
+They worked concrete cases through it by reading and calculation and
+reported only faults that they could show. The table below gives each
+finding, its severity, the fix and the bench or run that covers it. A second
+reading of the plan added the four cases of section 2.
 
 1. Findings of the first review
 ================================================================================

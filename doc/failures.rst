@@ -236,3 +236,31 @@ named by bench and corner.
     outside sign-off with the replica's nets probed). Neither scales with
     the unit current. Margin mode now adds three whole stacks, to bring the
     failing resistance ratio back under 0.5.
+
+33. Access missed at ss on the extracted core
+    With the drawn column and replica, access at ss reads 3.67 ns at 85 C
+    and 3.78 ns at -40 C against the specification's 3.0 ns (access bench).
+    Three attempts are recorded: the RD_EN guard cut to one buffer (1.41 to
+    1.34 ns at tt on the schematic), the compaction of the layout (entry 30,
+    2.42 to 2.29 ns at tt extracted), and the wider latches with the
+    retimed replica (entries 31 and 32, 3.85 to 3.67 ns at ss). The rest of
+    the gap is wire that the sparse cell puts on every net of the read
+    path, and the row stays in signoff/pending until a compact cell is
+    drawn.
+
+34. No operating point for rfail at sf
+    With the drawn replica and the restored write driver, the rfail deck at
+    sf, -40 C found no operating point with KLU: dynamic and true gmin
+    stepping and source stepping failed, and the transient operating point
+    stopped with "timestep too small". Operating points of the deck run
+    outside sign-off failed the same way with the replica, the write driver
+    or the initial conditions taken out, and converged at once with the
+    sparse solver. Fix: the rfail deck sets the sparse solver for itself.
+
+35. Far-cell write too slow at ss on the drawn column
+    The write mismatch bench gave 75 ps of margin (mean minus 3 sigma) at
+    ss with the shortest write pulse of 0.96 ns, against the own row's
+    100 ps, because the drawn write bitlines carry 12 fF each and the write
+    wordline 3.3 fF per column. Fix: a fifth delay cell in the write pulse,
+    1.20 ns at ff, -40 C, the shortest corner; the margin at ss is now
+    315 ps.

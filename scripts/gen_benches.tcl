@@ -42,6 +42,40 @@ proc drawn_node {column row node} {
     return "$column.xcell${row}_$node"
 }
 
+# Initial conditions of every real cell of the slice (row 15 of the lumped
+# columns, all of column 15), 0 unless its col,row is listed. A cell left to
+# the operating point can settle at its balance point and resolve later in
+# an edge that collapses the time step.
+proc cell_states {slice ones} {
+    set text ""
+    for {set col 0} {$col < 16} {incr col} {
+        set rows [expr {$col == 15 ? [lsort -integer [list 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15]] : 15}]
+        foreach row $rows {
+            if {$col == 15} {
+                set q [drawn_node $slice.xcol15 $row q]
+                set qb [drawn_node $slice.xcol15 $row qb]
+            } else {
+                set q $slice.xcol$col.xcell$row.q
+                set qb $slice.xcol$col.xcell$row.qb
+            }
+            set one [expr {"$col,$row" in $ones}]
+            append text ".ic v($q)=[expr {$one ? "{vdd}" : 0}] v($qb)=[expr {$one ? 0 : "{vdd}"}]\n"
+        }
+    }
+    return $text
+}
+
+# Initial conditions of every cell of the macro, all storing 0
+proc macro_states {macro} {
+    set text ""
+    for {set col 0} {$col < 16} {incr col} {
+        for {set row 0} {$row < 16} {incr row} {
+            append text ".ic v([drawn_node $macro.xcol$col $row q])=0 v([drawn_node $macro.xcol$col $row qb])={vdd}\n"
+        }
+    }
+    return $text
+}
+
 proc bit {value index} {
     return [expr {($value >> $index) & 1}]
 }
@@ -263,6 +297,7 @@ append text "[slice_includes]\n"
 append text ".param margin=0\n\n$sources"
 append text "\n* Slice\n[wrap [concat XS [pins] rf_slice]]\n"
 append text [nodeset xs]
+append text "\n* Cell states before the first write\n[cell_states xs {}]"
 append text [loads]
 append text "\n.tran 100p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
@@ -312,19 +347,12 @@ set checks [list \
     [list 4 0xAAAA [slice_bits 14] 1]]
 
 proc initial_words {} {
-    set text "\n* Word 15 holds 0x5555 in row 15, word 14 a 1 in bit 15\n"
+    set ones {}
     for {set col 0} {$col < 16} {incr col} {
-        set one [bit 0x5555 $col]
-        set q xs.xcol$col.xcell15.q
-        set qb xs.xcol$col.xcell15.qb
-        if {$col == 15} {
-            set q [drawn_node xs.xcol15 15 q]
-            set qb [drawn_node xs.xcol15 15 qb]
-        }
-        append text ".ic v($q)=[expr {$one ? "{vdd}" : 0}] v($qb)=[expr {$one ? 0 : "{vdd}"}]\n"
+        if {[bit 0x5555 $col]} { lappend ones $col,15 }
     }
-    append text ".ic v([drawn_node xs.xcol15 14 q])={vdd} v([drawn_node xs.xcol15 14 qb])=0\n"
-    return $text
+    lappend ones 15,14
+    return "\n* Word 15 holds 0x5555 in row 15, word 14 a 1 in bit 15\n[cell_states xs $ones]"
 }
 
 lassign [stimulus $cycles] sources stop
@@ -420,6 +448,7 @@ append text ".include ../netlists/rf_macro.spice\n.include ../netlists/rf_bitcol
 append text $sources
 append text "\n* Macro\n[wrap [concat XM [pins] rf_macro]]\n"
 append text [nodeset xm]
+append text "\n* Cell states before the first write\n[macro_states xm]"
 append text [loads]
 append text "\n.tran 100p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
@@ -456,12 +485,7 @@ append text $sources
 append text "\n* Slice\n[wrap [concat XS [pins] rf_slice]]\n"
 append text [nodeset xs]
 append text [loads]
-append text "\n* Cell states of column 15\n"
-for {set row 0} {$row < 16} {incr row} {
-    set q [expr {$row == 15 ? "{vdd}" : "0"}]
-    set qb [expr {$row == 15 ? "0" : "{vdd}"}]
-    append text ".ic v([drawn_node xs.xcol15 $row q])=$q v([drawn_node xs.xcol15 $row qb])=$qb\n"
-}
+append text "\n* Cell states, 1 in row 15 of column 15\n[cell_states xs {15,15}]"
 append text "\n* Sense trip, a copy of the sense stage on a slow ramp\n"
 append text "VTRIP trip_in 0 PWL(0 0 ${stop}n {vdd})\n"
 append text "XTRIP trip_in 0 trip_dout trip_so vdd 0 rf_sense\n"

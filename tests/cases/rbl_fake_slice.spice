@@ -15,6 +15,23 @@ VSTB STROBE VSS PWL(0 0 15.975n 0 16.025n {vdd} 20n {vdd} 20.05n 0
 + 35.9n 0 35.95n {vdd} 40n {vdd} 40.05n 0)
 VWL RWL14_16 VSS 0
 XCOL15 VDD VSS rf_fake_bitline
+
+* Row 15 of the other columns, for the deck's initial conditions
+XCOL0  rf_fake_row15
+XCOL1  rf_fake_row15
+XCOL2  rf_fake_row15
+XCOL3  rf_fake_row15
+XCOL4  rf_fake_row15
+XCOL5  rf_fake_row15
+XCOL6  rf_fake_row15
+XCOL7  rf_fake_row15
+XCOL8  rf_fake_row15
+XCOL9  rf_fake_row15
+XCOL10 rf_fake_row15
+XCOL11 rf_fake_row15
+XCOL12 rf_fake_row15
+XCOL13 rf_fake_row15
+XCOL14 rf_fake_row15
 .ends rf_slice
 
 .subckt rf_fake_bitline VDD VSS
@@ -58,3 +75,12 @@ VRBL RBL VSS PWL(0 {vdd} 10n {vdd} 10.05n {rbl_normal} 20n {rbl_normal} 20.05n {
 .subckt rf_sense RBL STROBE DOUT SO VDD VSS
 BSO SO VSS V = V(RBL) < {trip} ? {vdd} : 0
 .ends rf_sense
+
+.subckt rf_fake_row15
+XCELL15 rf_fake_cell
+.ends rf_fake_row15
+
+.subckt rf_fake_cell
+RQ  Q  0 1meg
+RQB QB 0 1meg
+.ends rf_fake_cell
