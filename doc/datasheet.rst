@@ -17,17 +17,21 @@ buffer later, enables the read decoder. A cell storing 0 discharges its read
 bitline through its two stacked read devices, and a skewed inverter flips
 once the bitline falls below its trip. The strobe closes the sense latch and
 opens the output latch, so DOUT changes once per read and holds until the
-next read's strobe.
+next read's strobe. The sense inverter's pull-up sits under a header that
+the strobe turns off, so it draws no standby current of its own.
 
-The strobe comes from a replica read bitline loaded like a real one. Four
-replica units of a third of a read stack each discharge it in normal mode,
-and a detector with a trip near 0.4 VDD sets STROBE_DET, which clears the
-read state and sets the strobe state. The read window is therefore about
-2.3 to 2.9 times the time a healthy cell needs to reach the sense trip. In
-margin mode (MS high) one whole read stack and one third-stack unit more
-discharge the replica and
-the window shrinks to 1.5 to 1.8 times that time, so a read port weakened by
-a resistive open fails read-0.
+The strobe comes from a replica read bitline drawn in the column's pitch and
+loaded like a real one. Five replica units of a third of a read stack each
+discharge it in normal mode, and a detector with a trip near 0.4 VDD sets
+STROBE_DET, which clears the read state and sets the strobe state. In margin
+mode (MS high) three whole read stacks more discharge the replica, so the
+window shrinks and a read port weakened by a resistive open fails read-0.
+
+A write starts at the falling edge of CLK. The write driver pulls one write
+bitline low through a stack whose data device is gated by the write pulse,
+and its cross-coupled pull-ups hold the other high. Both write bitlines are
+restored to VDD from the first rising edge without a write, so in standby no
+cell sees opposite data on its bitlines.
 
 2. Pins
 ================================================================================
@@ -35,20 +39,20 @@ a resistive open fails read-0.
 The core rf_macro has the pins below. Inputs are sampled at the rising edge
 of CLK.
 
-========== ===== ====== ==================================================
-Pin        Dir   Width  Function
-========== ===== ====== ==================================================
-CLK        in    1      clock, rising edge, 100 MHz nominal
-RA0-RA3    in    4      read address
-WA0-WA3    in    4      write address
-WD0-WD15   in    16     write data
-WE         in    1      write enable, active high
-MS         in    1      margin select, high shortens the read window
-DOUT0-15   out   16     read data, valid from one read's access time to the next
-VDD        supply       array and periphery, 1.08 to 1.32 V
-VDDL       supply       control logic, same voltage as VDD
-VSS        supply       ground
-========== ===== ====== ==================================================
+========== ====== ====== ==================================================
+Pin        Dir    Width  Function
+========== ====== ====== ==================================================
+CLK        in     1      clock, rising edge, 100 MHz nominal
+RA0-RA3    in     4      read address
+WA0-WA3    in     4      write address
+WD0-WD15   in     16     write data
+WE         in     1      write enable, active high
+MS         in     1      margin select, high shortens the read window
+DOUT0-15   out    16     read data, valid from one read's access time to the next
+VDD        supply 1      array and periphery, 1.08 to 1.32 V
+VDDL       supply 1      control logic, same voltage as VDD
+VSS        supply 1      ground
+========== ====== ====== ==================================================
 
 BIST_START and BIST_PASS belong to the March C engine, which is not built
 yet.
@@ -73,144 +77,247 @@ fs     fs      1.32     85    typical
 ================================================================================
 
 Access time runs from CLK crossing VDD/2 to DOUT15 crossing VDD/2, for
-read-1 after read-0 and read-0 after read-1 of cell (15,15), and the later
+read-0 after read-1 and read-1 after read-0 of cell (15,15), and the later
 of the two is quoted. Hold is the earliest DOUT change after CLK of the four
-reads, so DOUT keeps its value at least this long after the next rising
-edge. The window ratios rho_n and rho_m are the time from the far-end read
+reads. The window ratios rho_n and rho_m are the time from the far-end read
 wordline to the strobe over the time from it to the sense output (a healthy
-bitline at the sense trip). The table gives the access bench on rf_slice
-(schematic, estimated wire loads) in the sign-off run of section 8.
+bitline at the sense trip). The table gives the access bench on rf_slice,
+whose column 15 and replica are the extraction of the drawn blocks, in the
+run of section 10. The last three columns are stage crossings of the read-0
+after CLK.
 
-====== ====== =========== ========= ===== ===== ======
-Corner T (C)  Access (ns) Hold (ns) rho_n rho_m Errors
-====== ====== =========== ========= ===== ===== ======
-tt     -40    1.41        1.20      2.43  1.65  0
-tt     85     1.46        1.24      2.50  1.68  0
-ss     -40    2.40        2.00      2.31  1.51  0
-ss     85     2.33        1.96      2.28  1.53  0
-ff     -40    0.95        0.81      2.62  1.75  0
-ff     85     1.07        0.87      2.87  1.82  0
-sf     -40    1.90        1.57      2.42  1.55  0
-sf     85     1.86        1.54      2.47  1.59  0
-fs     -40    1.13        0.98      2.46  1.73  0
-fs     85     1.24        1.05      2.55  1.74  0
-====== ====== =========== ========= ===== ===== ======
+====== ====== ====== ===== ===== ===== ======= ========== =======
+Corner T (C)  Access Hold  rho_n rho_m RWL     STROBE_DET STROBE
+              (ns)   (ns)              (ns)    (ns)       (ns)
+====== ====== ====== ===== ===== ===== ======= ========== =======
+tt     -40    2.20   1.72  2.78  1.83  0.54    1.48       1.70
+tt     85     2.28   1.79  2.85  1.89  0.55    1.54       1.77
+ss     -40    3.78   2.88  2.63  1.68  0.87    2.57       2.90
+ss     85     3.67   2.85  2.65  1.74  0.86    2.48       2.82
+ff     -40    1.45   1.14  2.92  1.92  0.36    0.98       1.13
+ff     85     1.61   1.23  3.13  1.94  0.38    1.12       1.28
+sf     -40    2.98   2.24  2.76  1.71  0.68    2.06       2.31
+sf     85     2.92   2.22  2.84  1.78  0.67    2.00       2.26
+fs     -40    1.74   1.39  2.75  1.91  0.45    1.16       1.35
+fs     85     1.90   1.51  2.84  1.93  0.48    1.28       1.49
+====== ====== ====== ===== ===== ===== ======= ========== =======
 
-The access bench also prints the stage crossings of the read-0 after CLK,
-from the registered address through PCH_B, RD_EN, the far read wordline,
-STROBE_DET and STROBE to DOUT. At ss the far read wordline rises about
-0.95 ns after CLK, against the plan's 0.90 ns for register and decode, and
-the read window is longer than planned because of the low sense trip
-(section 6). The 3.0 ns limit holds with 0.60 ns to spare (2.40 ns at ss,
--40 C), and the 2.0 ns stretch is missed at ss.
+Every read returned the right data. The specification's 3.0 ns is met at
+every corner but ss, where the extracted core reads in 3.67 to 3.78 ns, and
+the row stays open in signoff/pending. On the schematic with the first wire
+estimates the same bench gave 2.40 ns at ss. The drawn cell is 10.39 um by
+3.24 um, so its read bitline carries 9.9 fF of wire against the 4.8 fF
+estimated, each node of the sense and output latches 6 to 9 fF, and the
+replica wordlines and predecode line the wire of a 166 um by 52 um array
+(section 8). At ss the window from the far read wordline to STROBE_DET is
+1.60 to 1.71 ns, STROBE_DET to STROBE 0.33 ns and STROBE to DOUT 0.64 to
+0.87 ns. The 2.0 ns stretch is missed at ss, sf, tt and fs.
 
 5. Function, margin and power
 ================================================================================
 
-Each checker run writes the checkerboard through rf_slice, reads it while
-writing its inverse, then reads the inverse, 48 cycles at 100 MHz with both
-ports busy in every cycle. It compares 47 words (every bit of row 15 and bit
-15 of the other words, which are the real cells of the slice). Cell (15,15)
-is read once as 0 and once as 1 in each run. The write-end figures are the
-time from the far write wordline falling to the next change of the
-registered write address, and the peak of the written cell's 0 node after
-WR_EN falls.
+Each checker run begins with a standby cycle and then writes the
+checkerboard through rf_slice, reads it while writing its inverse, and
+writes the checkerboard back over word 15 right after its inverse, 35 cycles
+at 100 MHz with both ports busy in every cycle after the first. It compares
+32 words (every bit of row 15 and bit 15 of the other words, which are the
+real cells of the slice). Cell (15,15) is read once as 0 and once as 1 in
+each run. The restore gap is the time from the far write wordline falling
+after the last write to the write bitline restore starting, and the 0 node
+is the peak of the written cell's low node from WR_EN falling to the end.
 
-====== ====== ====== ===== ====== ====== ============= ==========
-Corner Margin Errors Words Read 0 Read 1 WWL lead (ns) 0 node (mV)
-====== ====== ====== ===== ====== ====== ============= ==========
-tt     0      0      47    1      1      3.09          1.2
-tt     1      0      47    1      1      3.10          1.0
-ss     0      0      47    1      1      2.02          1.0
-ss     1      0      47    1      1      2.01          1.0
-ff     0      0      47    1      1      3.45          1.6
-ff     1      0      47    1      1      3.45          1.6
-sf     0      0      47    1      1      2.78          1.2
-sf     1      0      47    1      1      2.79          1.0
-fs     0      0      47    1      1      3.23          0.9
-fs     1      0      47    1      1      3.23          0.9
-====== ====== ====== ===== ====== ====== ============= ==========
+====== ====== ====== ===== ====== ====== ================ ==========
+Corner Margin Errors Words Read 0 Read 1 Restore gap (ns) 0 node (mV)
+====== ====== ====== ===== ====== ====== ================ ==========
+tt     0      0      32    1      1      2.93             3.0
+tt     1      0      32    1      1      2.93             3.0
+ss     0      0      32    1      1      1.78             2.5
+ss     1      0      32    1      1      1.78             2.5
+ff     0      0      32    1      1      3.29             4.6
+ff     1      0      32    1      1      3.29             4.4
+sf     0      0      32    1      1      2.69             3.0
+sf     1      0      32    1      1      2.69             3.0
+fs     0      0      32    1      1      3.03             3.8
+fs     1      0      32    1      1      3.03             3.8
+====== ====== ====== ===== ====== ====== ================ ==========
 
-The other figures are listed below, each from the sign-off run of section 8
-on the schematic.
+The other figures are listed below. Each names its bench, and all come from
+the run of section 10 unless the table says otherwise.
 
-====================================== ========== ================================ =================
-Figure                                 Corner     Value                            Limit            
-====================================== ========== ================================ =================
-Failing resistance, margin over normal tt         0.404 (13.7 / 33.9 kohm)         0.5 max
-Failing resistance, margin over normal ss         0.187 (9.7 / 51.7 kohm)          0.5 max
-Failing resistance, margin over normal ff         0.381 (13.6 / 35.6 kohm)         0.5 max
-Failing resistance, margin over normal sf         0.304 (14.7 / 48.4 kohm)         0.5 max
-Failing resistance, margin over normal fs         0.404 (12.3 / 30.5 kohm)         0.5 max
-RBL above trip at the strobe           ff         538 mV (trip 801 mV)             200 mV min
-RBL above trip at the strobe           fs         594 mV (trip 746 mV)             200 mV min
-Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)              150 mV min
-rho_m, mean minus 3 sigma              tt         1.455 (mean 1.649, sigma 0.064)  1.28 min, own row
-rho_m, mean minus 3 sigma              ss         1.289 (mean 1.522, sigma 0.078)  1.28 min, own row
-rho_m, mean minus 3 sigma              sf         1.283 (mean 1.557, sigma 0.091)  1.28 min, own row
-Standby leakage per bit                ff         2.35 nA (open)                   2.0 nA max
-Whole macro, wrong bits                tt         0 in 32 words                    0 max
-Supply current on VDD                  tt         0.122 mA (VDDL 0.113 mA)         0.6 mA max
-====================================== ========== ================================ =================
+====================================== ========== ================================= ==================
+Figure                                 Corner     Value                             Limit
+====================================== ========== ================================= ==================
+Failing resistance, margin over normal tt         0.350 (15.9 / 45.4 kohm)          0.5 max
+Failing resistance, margin over normal ss         0.313 (21.3 / 68.0 kohm)          0.5 max
+Failing resistance, margin over normal ff         0.366 (16.5 / 45.0 kohm)          0.5 max
+Failing resistance, margin over normal sf         0.338 (20.8 / 61.4 kohm)          0.5 max
+Failing resistance, margin over normal fs         0.369 (15.2 / 41.1 kohm)          0.5 max
+RBL above trip at the strobe           ff         486 mV (trip 848 mV)              200 mV min
+RBL above trip at the strobe           fs         544 mV (trip 788 mV)              200 mV min
+Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)               150 mV min
+rho_m, mean minus 3 sigma              tt         1.76 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              ss         1.63 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              sf         1.53 (30 samples)                 1.28 min, own row
+Write margin, mean minus 3 sigma       ss         315 ps (30 samples)               100 ps min, own row
+Write margin, mean minus 3 sigma       sf         507 ps (30 samples)               100 ps min, own row
+Standby leakage per bit                ff         2.17 nA (open, section 7)         2.0 nA max
+Whole macro, wrong bits                tt         0 in 32 words                     0 max
+Supply current on VDD                  tt         0.206 mA                          0.6 mA max
+====================================== ========== ================================= ==================
+
+The hold noise margin bench simulates rf_cell's schematic alone, and rfail
+times the wired schematic copy of the column against the extracted replica.
+Every other figure takes the extraction of the drawn column and replica.
 
 6. Read bitline and sense trip
 ================================================================================
 
-The skewed sense inverter trips at 0.56 to 0.60 VDD over the five corners
-(a DC sweep of the inverter alone on the schematic, outside sign-off), and
-at 801 mV (ff) and 746 mV (fs) in the rbl bench, not at the 0.7 VDD the
-plan assumed. A higher trip needs a wider PMOS, whose
-off-current alone would exceed the column's leakage budget. The lower trip
-leaves more margin above it for a read-1 with fifteen leaking cells. The rbl
-bench drives rf_slice through rf_control and rf_decoder, reads a 0 from row
-14 and then the 1 of row 15 in each mode, and quotes the lower bitline at
-the strobe. The old row-14 wordline stays below 0.1 mV while the new address
-settles.
+The rbl bench drives rf_slice through rf_control and rf_decoder, reads a 0
+from row 14 and then the 1 of row 15 in each mode with fifteen leaking
+cells, and quotes the lower bitline at the strobe above the trip of a copy
+of the sense stage on a slow ramp. The trip is 848 mV at ff and 788 mV at
+fs, and the bitline stands 486 mV and 544 mV above it. The old row-14
+wordline stays below 0.1 mV while the new address settles.
+
+The rfail bench builds the critical column from the leaf cells with wire
+estimates taken from the drawn pitch (rf_bitcol_wired, row 15 behind a
+series resistance), because the drawn column is simulated from its flat
+extraction and has no place for a resistance. Its bitline charge, taken
+from the precharge's own supply during the restore, gives 23.4 to 24.9 fF
+over the corners. The extraction of the drawn column carries 9.9 fF of wire
+on its read bitline, against 9.75 fF (fifteen 0.65 fF segments) in the
+wired copy.
 
 7. Leakage
 ================================================================================
 
-The leakage bench holds every cell of one column at 0 while the write driver
-holds the write bitlines at 1, so both access devices and the read stack of
-every cell leak. The figure is the column's ground current over sixteen, so
-it includes the access leakage that the held write bitlines feed into the
-cells. Operating-point runs of one rf_cell at ff, 85 C, 1.32 V (schematic,
-outside sign-off) give 2.14 nA for the cell alone in this state (0.12 nA
-pull-up, 0.62 nA pull-down, 0.43 nA for each access device, 0.42 nA read
-stack), which exceeds the specification's 2 nA per bit before any periphery
-is added, and 0.95 to 1.28 nA for cells that store the same data as the
-held write bitlines. The row stays open. Write bitlines held both high in
-standby would take one access leakage out of every cell, about 0.4 nA per
-bit, but need a restore that starts only after the write wordline has
-fallen, which is a change of the plan. The write driver's own hold current
-is outside the column and is not counted. The leakage bench prints it as
-driver_na, 13.4 nA at ff in the run of section 8.
+The leakage bench writes 0 into every cell of one column through the write
+port, sets the sense latches with a strobe, restores both write bitlines and
+measures the column's supply current over sixteen once it has settled, at
+ff, 1.32 V, 85 C. A cell storing 0 is the worst case, with VDD across one
+access device and its read stack's lower device on. The table gives the
+figures of the run of section 10 on the extracted column.
 
-8. Runs and CPU time
+=================================== =========
+Figure                              Value
+=================================== =========
+Per bit, whole column               2.17 nA
+One cell storing 0                  1.71 nA
+Sense stage and precharge, a column 7.4 nA
+Write driver, apart from the column 3.34 nA
+=================================== =========
+
+The specification's 2.0 nA per bit is missed and the row stays open. The
+cell alone is 1.71 nA, because the lv NMOS leak more when lengthened (failure
+23) and their current per unit of leakage does not improve with width, so
+a cell with the 1.5 pull-down ratio stays above about 1.55 nA at minimum
+length. Three attempts are recorded in doc/failures.rst (entries 23 and 31)
+and in the pending list. A schematic run of the leakage bench outside
+sign-off with the sense PMOS at 3.0 um by 0.45 um and every latch PMOS at
+l=0.18 um gave 1.99 nA, at the price of 5 fF more gate on the read bitline,
+which the access row cannot afford.
+
+8. Drawn core
 ================================================================================
 
-Every figure above, except those of the two schematic runs outside
-sign-off that sections 6 and 7 name, comes from one run of
-`signoff run signoff/regfile.toml` made by .ci/run on a clean clone of the commit that sets margin mode to one
-whole stack and one third-stack unit (spec check 1659 s on 8 cores, verdict
-SIGNOFF OPEN with every miss on the pending list), on the schematic with estimated
-wire loads. No layout is drawn yet, so no figure comes from an extracted
-layout, and no model exists yet. The table gives each bench's device count
-(MOS devices of the flattened netlist, a lumped load counted once), its
-accepted time points and the ngspice analysis time of one run, from
-ngspice's own accounting in the same run. The snm and rho_mc decks print no
-accounting, so their times per sample come from runs of the same decks by
-hand outside sign-off.
+The drawn core is one column (rf_bitcol: sixteen rf_cell, rf_precharge,
+rf_sense) and its replica (rf_replica), drawn side by side by
+layout/draw_core.tcl in Magic from the kit's device generators. The replica
+rows copy the cell rows' pitch, device orientation and wire layers.
+signoff/core.toml judges both blocks: zero errors in the kit's KLayout DRC
+deck, an LVS match, one row on each block alone at tt, ss and ff, and the
+project's own layout rules.
 
-======== ======== ===== ============== ========================
-Bench    Devices  Runs  Accepted       Analysis (s, longest)   
-======== ======== ===== ============== ========================
-access   2262     10    4458           174
-checker  2262     10    8906           623
-macro    3972     1     5542           764
-rbl      2285     2     2898           111
-rfail    1367     5     402 per trial  19 per trial, 24 trials
-leakage  163      1     4026           6
-snm      8        150   DC sweep       under 1 s per sample
-rho_mc   502      90    not recorded   21 to 25 s per sample
-======== ======== ===== ============== ========================
+.. image:: core_layout.png
+   :width: 160px
+
+The picture shows the column on the left and the replica on the right. The
+table gives the drawn figures.
+
+=================================== ==================
+Figure                              Value
+=================================== ==================
+Bit cell                            10.39 um x 3.24 um
+rf_bitcol area                      762 um2
+rf_replica area                     1503 um2
+Read bitline wire                   9.9 fF
+Read wordline wire, one column      2.6 fF
+Write wordline wire, one column     3.3 fF
+Write bitlines                      11.8 and 12.5 fF
+Replica bitline wire                16.5 fF
+Column RWL15 to SO, read 0          661 ps at ss (limit 780 ps)
+Replica RD_EN to STROBE_DET         1986 ps at ss (limit 2390 ps)
+Largest distance to a substrate tie 9.64 um (limit 20 um)
+Wide-metal spacing violations       0
+=================================== ==================
+
+The wire figures come from the extraction of the drawn blocks. The two
+timing rows are core.toml's own, with limits at the ss figure plus 20 %.
+layout/rules.py measures LU.b as the largest distance from any point of N+
+active outside NWell to the nearest contacted substrate tie, and the
+wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. It reports two
+cases that the kit's deck passes: an N+ strip of which only a part lies
+beyond 20 um, and two wide Metal1 lines closer than 0.22 um to each other.
+
+9. Crossings
+================================================================================
+
+`make crossings` runs the short benches once at the crossings that the
+supply and temperature ranges allow, outside CI. The table gives the run
+made on the schematic with the write bitline restore, before the core was
+drawn, so its access figures are those of the schematic.
+
+============ ===== ========== ========== ============ =========== ===================
+Crossing     SNM   Leakage    RBL margin Write margin Restore gap Access -40 / 85 C
+             (mV)  (nA/bit)   (mV)       (ps)         (ps)        (ns)
+============ ===== ========== ========== ============ =========== ===================
+ss_cold      485   0.005      456        468          2865        2.40 / 2.33
+ff_hot_low   370   2.00       450        644          3254        1.43 / 1.46
+ff_cold_high 482   0.067      573        749          3925        0.95 / 1.07
+fs_cold_high 497   0.034      619        714          3755        1.13 / 1.24
+ss_bcs       436   0.031      457        464          2547        2.35 / 2.28
+ff_wcs       418   2.34       538        731          3660        0.97 / 1.09
+============ ===== ========== ========== ============ =========== ===================
+
+Every block worked at every crossing. The leakage row is missed at ff with
+the wcs passives (2.34 nA, as at ff), and the 2.0 ns access stretch at
+ss_cold and ss_bcs. The access figures at the -40 C crossings repeat the
+locked corners, because the access row sets the temperature itself.
+
+10. Runs and CPU time
+================================================================================
+
+Every figure of sections 4 to 7, unless a table says otherwise, comes from
+one run of .ci/run on a clean clone of the commit that sets every real cell
+to a known state before the first cycle, with an empty HOME, which ran `signoff
+run` on signoff/core.toml and signoff/regfile.toml. The verdicts were
+SIGNOFF PASS for core.toml and SIGNOFF OPEN for regfile.toml, with every
+miss on the pending list. signoff labels a figure "schematic" whenever any
+block of its bench is simulated from its schematic, as rf_control, rf_decoder
+and rf_write_driver always are, so its tables call the extracted column's
+figures schematic too. The table gives each bench's MOS device count (of the
+flattened netlist, a lumped load counted once), its runs, its accepted time
+points and ngspice's analysis time, from ngspice's own accounting in that
+run.
+
+======== ======== ===== ========= ======================= ==============
+Bench    Devices  Runs  Accepted  Analysis, longest (s)   All runs (s)
+======== ======== ===== ========= ======================= ==============
+access   2501     10    1401      95                      867
+checker  2501     10    6657      532                     5005
+macro    4211     1     5956      937                     937
+rbl      2525     2     2903      138                     272
+rfail    1441     5     421       959 elapsed (fs)        3353 elapsed
+leakage  182      1     5044      9                       9
+snm      8        150   DC sweep  under 1                 not printed
+rho_mc   560      90    2532      27                      1693
+write_mc 351      60    226       3.0                     74
+======== ======== ===== ========= ======================= ==============
+
+rfail's analysis time covers its last trial only, so its row gives
+ngspice's elapsed time for the whole deck, 16 trials a corner. The sparse
+solver that it needs at sf takes 959 s at fs, against 417 s at ff. The
+whole .ci/run took 30.6 minutes of wall time and 213 CPU minutes (user
+time) on 8 cores, over the plan's 30 minutes and 195 CPU minutes. The
+checker (83 minutes), rfail (56) and rho_mc (28) carry most of it.
+

@@ -264,3 +264,13 @@ named by bench and corner.
     wordline 3.3 fF per column. Fix: a fifth delay cell in the write pulse,
     1.20 ns at ff, -40 C, the shortest corner; the margin at ss is now
     315 ps.
+
+36. Time step collapse in the checker at fs
+    One CI run stopped the margin-mode checker at fs 0.92 ns after its
+    operating point with "timestep too small" on the clock net, like entry
+    22. Cause: the checker set no cell, and the operating point, reached by
+    gmin stepping, left every real cell of the slice at its balance point
+    (0.48 V on both nodes at fs, printed by an operating point of the deck
+    run outside sign-off), from which the cells resolve in fast edges. Fix:
+    every real cell of the slice and the macro starts from an initial
+    condition.
