@@ -49,7 +49,7 @@ proc drawn_node {column row node} {
 proc cell_states {slice ones} {
     set text ""
     for {set col 0} {$col < 16} {incr col} {
-        set rows [expr {$col == 15 ? [lsort -integer [list 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15]] : 15}]
+        set rows [expr {$col == 15 ? {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} : 15}]
         foreach row $rows {
             if {$col == 15} {
                 set q [drawn_node $slice.xcol15 $row q]
