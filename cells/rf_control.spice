@@ -58,7 +58,7 @@ XMS     MSQ    CLK MS    HIGH VDDL VSS sg13g2_dfrbpq_1
 
 XDETB   DETB   STROBE_DET         VDDL VSS sg13g2_inv_2       ; x2, first strobe stage and READ clear
 XREAD   READ   CLK HIGH DETB      VDDL VSS sg13g2_dfrbpq_1    ; edge set, level clear
-XRDEN   RD_EN  READ               VDDL VSS sg13g2_buf_2       ; one stage behind RAQ, three times the decoder's 30 ps need at ss
+XRDEN   RD_EN  READ               VDDL VSS sg13g2_buf_2       ; 0.18 ns behind RAQ at ss, where the decoder needs 30 ps
 XPCH    PCH_B  READ RD_EN         VDDL VSS sg13g2_or2_2       ; x2, rises with READ and falls two stages after RD_EN
 
 * ----------------------------------------------------------------------------
@@ -91,8 +91,8 @@ XWRBUF  WR_EN  WRENN              VDDL VSS sg13g2_buf_8       ; 60 um of driver 
 
 * Write bitline restore
 * The restore is off while WEQ is set, from the rising edge of a write cycle
-* to the next rising edge without a write. It starts at least 2.5 ns after
-* the far wordline has fallen (ss, 85 C), and a standby with WE low keeps it on.
+* to the next rising edge without a write. It starts at least 1.7 ns after
+* the far wordline has fallen (checker, ss), and a standby with WE low keeps it on.
 XRST    WBL_RST_B WEQ             VDDL VSS sg13g2_buf_2       ; 32 restore gates and the wire
 
 .ends rf_control

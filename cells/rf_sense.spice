@@ -5,11 +5,12 @@
 .subckt rf_sense RBL STROBE DOUT SO VDD VSS
 
 * Skewed inverter
-* The trip sits near 0.57 VDD. The pull-up sits under a header that STROBE
+* The trip sits near 0.6 VDD (848 mV at ff, 788 mV at fs in the rbl bench).
+* The pull-up sits under a header that STROBE
 * turns off once the strobe state holds both latches, so in standby the
 * wide sense PMOS leaks through two off devices in series.
 XSH   SH    STROBE VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u   ; equal to XSP, shares its diffusion
-XSP   SO    RBL   SH    VDD  sg13_lv_pmos w=2.00u l=0.13u   ; with the header, the pull-up of the former 1.0 um device
+XSP   SO    RBL   SH    VDD  sg13_lv_pmos w=2.00u l=0.13u   ; doubled for the header in series
 XSN1  SO    RBL   SN    VSS  sg13_lv_nmos w=0.15u l=0.13u   ; stacked pair pulls the trip up
 XSN2  SN    RBL   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
