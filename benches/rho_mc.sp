@@ -16,13 +16,15 @@ VDD  vdd  0 {vdd}
 VDDL vddl 0 {vddl}
 
 * Clock, 100 MHz
-VCLK clk_src 0 PULSE(0 {vddl} 5.0n 0.05n 0.05n 4.95n 10.0n)
+VCLK clk_src 0 PULSE(0 {vddl} 2.0n 0.05n 0.05n 4.95n 10.0n)
 RCLK clk_src clk 100
 
 * Margin select
-* The read at 5 ns only settles the latches and flops, the read at 15 ns is
-* timed in margin mode. MS drives the replica directly, because the macro's
-* MS flop would only delay a level that is settled long before the read.
+* The read at 2 ns only settles the latches and flops, the read at 12 ns is
+* timed in margin mode, and the run ends 6 ns after it, 2 ns after the
+* slowest access that the access bench finds. MS drives the replica
+* directly, because the macro's MS flop would only delay a level that is
+* settled long before the read.
 VMS ms_src 0 {vddl}
 RMS ms_src ms 500
 
@@ -38,7 +40,9 @@ XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2
 XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1
 XRDEN  rd_en  read               vddl 0 sg13g2_buf_2
 XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2
-XSTB   strobe read detb          vddl 0 sg13g2_nand2_2
+XREADB readb  read               vddl 0 sg13g2_inv_2
+XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2
+XSTB   strobe strobeb             vddl 0 sg13g2_inv_8
 
 * ----------------------------------------------------------------------------
 * Read decoder and replica
@@ -48,23 +52,24 @@ XRDEC high high high high rd_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 rf_decoder
 XREP rd_en ms pch_b strobe_det vdd 0 rf_replica
 
-* Other columns' wordline load
-XCRWL0  rwl0  0 cparasitic c=4f
-XCRWL1  rwl1  0 cparasitic c=4f
-XCRWL2  rwl2  0 cparasitic c=4f
-XCRWL3  rwl3  0 cparasitic c=4f
-XCRWL4  rwl4  0 cparasitic c=4f
-XCRWL5  rwl5  0 cparasitic c=4f
-XCRWL6  rwl6  0 cparasitic c=4f
-XCRWL7  rwl7  0 cparasitic c=4f
-XCRWL8  rwl8  0 cparasitic c=4f
-XCRWL9  rwl9  0 cparasitic c=4f
-XCRWL10 rwl10 0 cparasitic c=4f
-XCRWL11 rwl11 0 cparasitic c=4f
-XCRWL12 rwl12 0 cparasitic c=4f
-XCRWL13 rwl13 0 cparasitic c=4f
-XCRWL14 rwl14 0 cparasitic c=4f
-XCRWL15 rwl15 0 cparasitic c=4f
+* Sixteen columns of wordline wire (2.7 fF each, as in rf_slice) and fifteen
+* more read stacks on each row
+XCRWL0  rwl0  0 cparasitic c=43.2f
+XCRWL1  rwl1  0 cparasitic c=43.2f
+XCRWL2  rwl2  0 cparasitic c=43.2f
+XCRWL3  rwl3  0 cparasitic c=43.2f
+XCRWL4  rwl4  0 cparasitic c=43.2f
+XCRWL5  rwl5  0 cparasitic c=43.2f
+XCRWL6  rwl6  0 cparasitic c=43.2f
+XCRWL7  rwl7  0 cparasitic c=43.2f
+XCRWL8  rwl8  0 cparasitic c=43.2f
+XCRWL9  rwl9  0 cparasitic c=43.2f
+XCRWL10 rwl10 0 cparasitic c=43.2f
+XCRWL11 rwl11 0 cparasitic c=43.2f
+XCRWL12 rwl12 0 cparasitic c=43.2f
+XCRWL13 rwl13 0 cparasitic c=43.2f
+XCRWL14 rwl14 0 cparasitic c=43.2f
+XCRWL15 rwl15 0 cparasitic c=43.2f
 XGRWL0  0 rwl0  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
 XGRWL1  0 rwl1  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
 XGRWL2  0 rwl2  0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
@@ -82,12 +87,15 @@ XGRWL13 0 rwl13 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
 XGRWL14 0 rwl14 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
 XGRWL15 0 rwl15 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15
 
-* Other columns' precharge and strobe load
-* Gates of fifteen precharge PMOS and fifteen sense latches, so that PCH_B
-* and STROBE switch with the load of a whole word.
-XGPCH  vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15
-XGSTBP vdd strobe vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15
-XGSTBN 0   strobe 0   0   sg13_lv_nmos w=0.45u l=0.13u m=15
+* Fifteen other columns' PCH_B and STROBE load: the gates of their
+* precharge PMOS and sense stages (rf_sense: XSH and XT1P, XIP and XF2P2,
+* XIN, XF1N2 and XT2N), and the wire across each column, as in rf_edgecol
+XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15
+XCPCH   pch_b 0 cparasitic c=40.5f
+XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=15
+XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=15
+XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=15
+XCSTB   strobe 0 cparasitic c=40.5f
 
 * ----------------------------------------------------------------------------
 * Column
@@ -127,7 +135,7 @@ XCDOUT dout 0 cparasitic c=10f
 
 * Keep the 10 ps step. A 100 ps step reads rho_m up to 8 % high, and 5 ps
 * moves rho by less than 0.5 %, with trapezoidal or gear integration.
-.tran 10p 25.0n
+.tran 10p 18.0n
 .save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)
 
 .control
@@ -136,13 +144,13 @@ let half = v(vdd)[0]/2
 let low_limit = 0.2*v(vdd)[0]
 
 * Margin read
-meas tran rwl_m when v(rwl15)=$&half rise=1 from=15.0n
-meas tran so_m when v(xcol.so)=$&half rise=1 from=15.0n
-meas tran strobe_m when v(strobe)=$&half rise=1 from=15.0n
+meas tran rwl_m when v(rwl15)=$&half rise=1 from=12.0n
+meas tran so_m when v(xcol.so)=$&half rise=1 from=12.0n
+meas tran strobe_m when v(strobe)=$&half rise=1 from=12.0n
 let rho_m = (strobe_m - rwl_m)/(so_m - rwl_m)
 
-* Data just before the next edge
-meas tran dout_m find v(dout) at=24.8n
+* Data 5.8 ns after the edge
+meas tran dout_m find v(dout) at=17.8n
 let errors = dout_m gt low_limit
 
 let window_m_ps = (strobe_m - rwl_m)*1e12

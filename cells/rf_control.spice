@@ -64,13 +64,17 @@ XPCH    PCH_B  READ RD_EN         VDDL VSS sg13g2_or2_2       ; x2, rises with R
 * ----------------------------------------------------------------------------
 * Strobe state
 * ----------------------------------------------------------------------------
-* STROBE is STROBE_DET or not READ. It rises two stages after STROBE_DET and
-* then rests on READ, which clears before precharge can restart and pull
-* STROBE_DET low. The next CLK sets READ and drops STROBE, ahead of RD_EN.
-* DETB drives the lower NMOS, so the stack node that DETB discharges when
-* STROBE_DET falls stays cut off from STROBE by the upper NMOS.
+* STROBE is STROBE_DET or not READ. It rises two stages after STROBE_DET,
+* the last an inv_8 for sixteen sense stages and the wire across them (about
+* 130 fF), and then rests on READ, which clears before precharge can restart
+* and pull STROBE_DET low. The next CLK sets READ and drops STROBE, ahead of
+* RWL. STROBE_DET drives the output-side PMOS of the NOR, so when it falls
+* the stack node behind it is already cut off by READB and the NOR's
+* READB NMOS holds STROBEB low.
 
-XSTB    STROBE READ DETB          VDDL VSS sg13g2_nand2_2     ; x2 for 16 sense latches
+XREADB  READB  READ               VDDL VSS sg13g2_inv_2       ; x2, drives the NOR's PMOS stack at the read start
+XSTBB   STROBEB READB STROBE_DET  VDDL VSS sg13g2_nor2_2      ; x2, its NMOS pulls down one inv_8 gate
+XSTB    STROBE STROBEB            VDDL VSS sg13g2_inv_8       ; four times a nand2_2's pull-up, which took 0.15 ns more with the wire
 
 * ----------------------------------------------------------------------------
 * Write pulse

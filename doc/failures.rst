@@ -274,3 +274,37 @@ named by bench and corner.
     run outside sign-off), from which the cells resolve in fast edges. Fix:
     every real cell of the slice and the macro starts from an initial
     condition.
+
+37. STROBE and PCH_B loads left out of the benches
+    The slice carried no wire on STROBE and PCH_B across its fifteen
+    lumped columns, and rho_mc.sp and rfail.sp still loaded STROBE with the
+    gates of a sense stage from before its 2.0 um header, and their read
+    wordlines with 4 fF where the slice has 43 fF. With the sense gates of
+    today and 2.7 fF of wire a column (the read wordline's estimate),
+    rho_mc at tt read a margin window of 842 to 869 ps against 696 to 728
+    ps, because the nand2_2 that drove STROBE took 0.15 ns more, and rfail
+    gave a failing resistance ratio of 0.495 at tt against the limit of
+    0.5. Fix: STROBE comes from an inv_8 behind a NOR of READB and
+    STROBE_DET (two stages from STROBE_DET as before, four times the
+    pull-up), the slice's columns carry the wire, and rho_mc and rfail
+    load STROBE, PCH_B and the read wordlines as the slice does. rfail
+    then reads 0.43 to 0.48 at the five corners (schematic run outside
+    sign-off, one corner at a time), met but over the plan's 0.4.
+
+38. rfail spent its time in operating points
+    rfail took 3,353 s of the CI run against the plan's 1,500 s. Each of
+    its 16 trials a corner reloads the deck, and with the whole of
+    rf_control the operating point needed gmin and source stepping at ss,
+    sf and fs (19 s a trial at ss beside 23 s of transient, deck run
+    outside sign-off). No register but the read state times a read. Fix: rfail drives the decoder's address
+    directly and carries only the read-state cells of rf_control, as
+    rho_mc does. Its operating point then converges in dynamic gmin
+    stepping, and a corner takes 98 to 109 s.
+
+39. KLU stalls rfail after the strobe change
+    With the NOR and inv_8 in the strobe path, KLU took over 20 Newton
+    iterations a time point in rfail and held the step near 1 ps: a single
+    trial did not reach 4 ns in 100 s at tt. The sparse solver ran the
+    same trial in 6 s with 4.7 iterations a point (deck run outside
+    sign-off). Fix: rfail sets the sparse solver, which now also finds its
+    operating point at sf (entry 34).

@@ -299,7 +299,9 @@ append text "\n* Slice\n[wrap [concat XS [pins] rf_slice]]\n"
 append text [nodeset xs]
 append text "\n* Cell states before the first write\n[cell_states xs {}]"
 append text [loads]
-append text "\n.tran 100p ${stop}n\n"
+# A 50 ps step cap ran the first ten cycles at tt in 10 % less time than
+# 100 ps, with a fifth of the rejected time points.
+append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)\n"
 append text ".save v(vdd) v(xs.wr_en) v(xs.waq0) v(xs.wwl15_16) v(xs.wbl_rst_b)\n"
@@ -450,7 +452,8 @@ append text "\n* Macro\n[wrap [concat XM [pins] rf_macro]]\n"
 append text [nodeset xm]
 append text "\n* Cell states before the first write\n[macro_states xm]"
 append text [loads]
-append text "\n.tran 100p ${stop}n\n"
+# The checker's 50 ps step cap; this deck was not timed at 100 ps against it.
+append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)\n"
 append text ".save v(vdd) i(VDD) i(VDDL)\n"
@@ -517,46 +520,75 @@ append text "rusage all\n.endc\n.end\n"
 write_file $out/rbl.sp $text
 
 # ---------------------------------------------------------------- rfail
-# Critical column with replica, control and read decoder. Row 15 stores 0
+# Critical column with replica, read state and read decoder. Row 15 stores 0
 # behind a series resistance in its read stack, rows 0-14 store 1. Each
-# trial reads row 14 and then row 15, and passes when DOUT falls to 0.
-# A geometric bisection finds the smallest failing resistance in each mode.
+# trial reads row 14 at 2 ns and row 15 at 12 ns, and passes when DOUT has
+# fallen to 0 6 ns after the second edge. A geometric bisection finds the
+# smallest failing resistance in each mode.
+#
+# The read state is rf_control's own five cells, as in rho_mc.sp. The other
+# 26 registers of rf_control time nothing in a read: the row address reaches
+# the decoder 4 ns before its edge, so RD_EN alone starts RWL and the
+# replica, as in the macro, where RD_EN trails the registered address. The
+# registers held 800 of the deck's 1,100 devices, and their latches made the
+# operating point need source stepping at ss, sf and fs.
 
-set cycles [list [dict create ra 14 ms margin we 0 wa 0 wd 0] [dict create ra 15] [dict create ra 14]]
-lassign [stimulus $cycles] sources stop
-set stop [expr {[edge_time 2] + 0.1}]
-set sample [expr {[edge_time 2] - $sample_lead}]
+set rfail_edges {2.0 12.0}
+set read_edge [lindex $rfail_edges 1]
+set sample [expr {$read_edge + 5.8}]
+set stop [expr {$read_edge + 6.0}]
 set text "rf_column read failure resistance bench\n[banner rfail.sp {Failing read-stack resistance, normal and margin mode}]\n"
-foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replica rf_control} {
+foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replica} {
     append text ".include ../cells/$cell.spice\n"
 }
 append text ".include ../netlists/rf_bitcol_wired.spice\n"
-# KLU finds no operating point for this deck at sf, -40 C, where the sparse
-# solver finds one at once.
-append text "\n.options sparse\n.param margin=0 rweak=1k\n\n$sources"
-set words {XCTL clk}
-foreach {prefix width} {ra 4 wa 4 wd 16} {
-    for {set index 0} {$index < $width} {incr index} { lappend words $prefix$index }
-}
-lappend words we ms strobe_det
-foreach {prefix width} {raq 4 waq 4 wdq 16} {
-    for {set index 0} {$index < $width} {incr index} { lappend words $prefix$index }
-}
-lappend words msq rd_en pch_b strobe wr_en wbl_rst_b vddl 0 rf_control
-append text "\n* Control, read decoder, replica and write driver\n[wrap $words]\n"
-set words {XRDEC raq0 raq1 raq2 raq3 rd_en}
+# KLU needs over 20 Newton iterations a time point in this deck once STROBE
+# comes from the NOR and inv_8, and collapses its step to 1 ps; the sparse
+# solver takes under 5 and runs the read at the 100 ps step.
+append text "\n.options sparse\n.param margin=0 rweak=1k\n"
+append text "\n* Supplies\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
+append text "\n* Clock, 100 MHz, rising at [lindex $rfail_edges 0] and $read_edge ns\n"
+append text "VCLK clk_src 0 PULSE(0 {vddl} [lindex $rfail_edges 0]n ${clock_edge}n ${clock_edge}n [expr {$period / 2 - $clock_edge}]n ${period}n)\n"
+append text "RCLK clk_src clk 100\n"
+set change [expr {$read_edge - $setup}]
+append text "\n* Row address, 14 and then 15, changed $setup ns before the second edge\n"
+append text "VRA0 ra0_src 0 PWL(0 0 ${change}n 0 [expr {$change + $input_edge}]n {vddl})\nRRA0 ra0_src ra0 500\n"
+append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
+append text "\n* Ties\nXTIEH high vddl 0 sg13g2_tiehi\nXTIEL low  vddl 0 sg13g2_tielo\n"
+append text "\n* Read and strobe state, as in rf_control\n"
+append text "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n"
+append text "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n"
+append text "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n"
+append text "XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2\n"
+append text "XREADB readb  read               vddl 0 sg13g2_inv_2\n"
+append text "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n"
+append text "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"
+append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
+set words {XRDEC ra0 high high high rd_en}
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
 lappend words vdd 0 rf_decoder
 append text "[wrap $words]\n"
-append text "XREP rd_en msq pch_b strobe_det vdd 0 rf_replica\n"
-append text [nodeset ""]
-append text "XWD wdq15 wr_en wbl_rst_b wbl wblb vdd 0 rf_write_driver\n"
-append text "RWWL wwl 0 100\n"
+append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
+append text "RWWL wwl low 100\n"
+append text "\n* Operating point guess, the idle read state\n"
+append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
+append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
+append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
 append text "\n* Sixteen columns' wordline wire and fifteen more read stacks on each row\n"
 for {set row 0} {$row < 16} {incr row} {
     append text "XCRWL$row rwl$row 0 cparasitic c=43.2f\n"
     append text "XGRWL$row 0 rwl$row 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"
 }
+append text "\n* Fifteen other columns' PCH_B and STROBE load: the gates of their\n"
+append text "* precharge PMOS and sense stages (rf_sense: XSH and XT1P, XIP and XF2P2,\n"
+append text "* XIN, XF1N2 and XT2N), and the wire across each column, as in rf_edgecol\n"
+append text "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15\n"
+append text "XCPCH   pch_b 0 cparasitic c=40.5f\n"
+append text "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=15\n"
+append text "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=15\n"
+append text "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=15\n"
+append text "XCSTB   strobe 0 cparasitic c=40.5f\n"
 append text "\n* Column 15 with estimated wires, row 15 behind the resistance under test\n"
 append text "* The precharge has its own source, which gives the bitline's charge.\n"
 set words {XCOL}
@@ -587,7 +619,6 @@ proc trial {name indent} {
     return $text
 }
 
-set read_edge [edge_time 1]
 foreach {mode name} {0 normal 1 margin} {
     append text "\n* ------------------------------------------------ $name mode\n"
     append text "alterparam margin = $mode\n"

@@ -11,8 +11,10 @@ set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
 
-# Wire estimates per cell pitch, from the extraction of the drawn column
-# (11.45 um by 3.66 um cell)
+# Wire estimates per cell pitch, from the extraction of the first drawn
+# column (11.45 um by 3.66 um cell). The cell is now 10.39 um by 3.24 um, so
+# they err high. PCH_B (Metal2) and STROBE (Metal3) cross each column on a
+# track like a read wordline's, so they take rwl_c per column too.
 set bitline_r  2       ;# ohm, Metal4 along one row pitch
 set rbl_c      0.65f
 set wbl_c      0.96f
@@ -117,9 +119,11 @@ append text "XLWB WB_mid VSS VSS VSS sg13_lv_nmos w=0.18u l=0.13u m=[expr {$rows
 append text "XLWN WN_mid VSS VSS VSS sg13_lv_nmos w=0.18u l=0.13u m=[expr {$rows - 1}]\n"
 append text "\n* Row 15\n"
 append text "XCELL15 WWL15 RWL15 WB_far WN_far RBL_far VDD VSS rf_cell\n"
-append text "\n* Sense path\n"
+append text "\n* Sense path, with PCH_B and STROBE wire across the column\n"
 append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
 append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
+append text "XCPCH PCH_B VSS cparasitic c=$rwl_c\n"
+append text "XCSTB STROBE VSS cparasitic c=$rwl_c\n"
 append text "\n.ends rf_edgecol\n"
 write_file $out/rf_edgecol.spice $text
 

@@ -174,14 +174,26 @@ no_ratio "rfail, a failing healthy read gives no ratio" $figures
 
 foreach {name at expected} {"core column, 300 ps" 2.825n 300 "core column, 600 ps" 3.125n 600} {
     lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/core_column.sp \
-        tests/cases/core_column_fake.spice "so_at=$at"]] status figures
+        tests/cases/core_column_fake.spice "so_at=$at c_rbl=20f pch_until=1"]] status figures
     check $name $figures rwl_to_so_ps $expected 2
 }
+# RBL's capacitance from the restoring charge, at two values a factor of 2
+# apart
+foreach {name c_rbl expected} {"core column, 20 fF" 20f 20 "core column, 40 fF" 40f 40} {
+    lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/core_column.sp \
+        tests/cases/core_column_fake.spice "so_at=2.825n c_rbl=$c_rbl pch_until=1"]] status figures
+    check $name $figures c_rbl_ff $expected [expr {$expected * 0.02}]
+}
 lassign [run_deck core_column_missing [build_deck benches/core_column.sp \
-    tests/cases/core_column_fake.spice "so_at=10n"]] status figures
+    tests/cases/core_column_fake.spice "so_at=10n c_rbl=20f pch_until=1"]] status figures
 report "core column, no sense edge gives no delay" \
     [expr {![dict exists $figures rwl_to_so_ps] || ![string is double -strict [dict get $figures rwl_to_so_ps]]}] \
     "rwl_to_so_ps = [expr {[dict exists $figures rwl_to_so_ps] ? [dict get $figures rwl_to_so_ps] : {}}]"
+lassign [run_deck core_column_no_restore [build_deck benches/core_column.sp \
+    tests/cases/core_column_fake.spice "so_at=2.825n c_rbl=20f pch_until=4.9n"]] status figures
+report "core column, no restore gives no capacitance" \
+    [expr {![dict exists $figures c_rbl_ff] || ![string is double -strict [dict get $figures c_rbl_ff]]}] \
+    "c_rbl_ff = [expr {[dict exists $figures c_rbl_ff] ? [dict get $figures c_rbl_ff] : {}}]"
 
 foreach {name at expected} {"core replica, 1000 ps" 3.525n 1000 "core replica, 1500 ps" 4.025n 1500} {
     lassign [run_deck [string map {" " _ , ""} $name] [build_deck benches/core_replica.sp \

@@ -6,18 +6,20 @@
 * benches/rfail.sp are replaced by stand-ins. The column reads 1 (a failed
 * read-0) once the parameter rweak exceeds fail_normal in normal mode or
 * fail_margin in margin mode. Its bitline holds 24.5 fF. A 20 uA
-* read current discharges it from 15.5 to 17 ns, and the precharge restores
-* it from 17 ns. Wordline, sense and strobe cross half supply at 15.5 ns,
-* 16.0 ns and 16.5 ns (16.1 ns in margin mode).
+* read current discharges it from 12.5 to 14 ns, and the precharge restores
+* it from 14 ns. Wordline, sense and strobe cross half supply at 12.5 ns,
+* 13.0 ns and 13.5 ns (13.1 ns in margin mode). The kit cells of the read
+* state are stand-ins too: PCH_B comes from the OR, STROBE from the inv_8,
+* and every other output rests on a resistor.
 
 .subckt rf_bitcol_wired WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WBL WBLB PCH_B STROBE DOUT VDDP VDD VSS rweak=1
 CBL  RBL 0 24.5f
-BRD  RBL 0 I = (time > 15.5n && time < 17n) ? 20u : 0
+BRD  RBL 0 I = (time > 12.5n && time < 14n) ? 20u : 0
 BPC  VDDP RBL I = v(PCH_B) < 0.6 ? (v(VDDP) - v(RBL))/10k : 0
 BOUT DOUT VSS V = ({rweak} > {fail_normal + (fail_margin - fail_normal)*margin}) ? {vdd} : 0
-VSO  SO   VSS PWL(0 0 15.975n 0 16.025n {vdd} 19n {vdd} 19.05n 0)
+VSO  SO   VSS PWL(0 0 12.975n 0 13.025n {vdd} 16n {vdd} 16.05n 0)
 XCELL0 rf_fake_cell
 XCELL1 rf_fake_cell
 XCELL2 rf_fake_cell
@@ -42,22 +44,48 @@ RQB QB 0 1meg
 .ends rf_fake_cell
 
 .subckt rf_write_driver WD WR_EN WBL_RST_B WBL WBLB VDD VSS
+RWB WBL VSS 1meg
+RWN WBLB VSS 1meg
 .ends rf_write_driver
 
 .subckt rf_decoder A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-VWL WL15 VSS PWL(0 0 15.475n 0 15.525n {vdd} 17n {vdd} 17.05n 0)
+VWL WL15 VSS PWL(0 0 12.475n 0 12.525n {vdd} 14n {vdd} 14.05n 0)
 .ends rf_decoder
 
 .subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
+RDET STROBE_DET VSS 1k
+RBLR rblr VSS 1meg
 .ends rf_replica
 
-.subckt rf_control CLK RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4
-+ WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS STROBE_DET
-+ RAQ0 RAQ1 RAQ2 RAQ3 WAQ0 WAQ1 WAQ2 WAQ3 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6
-+ WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
-+ WR_EN WBL_RST_B VDDL VSS
-RREAD READ VSS 1k
-VPCH  PCH_B  VSS PWL(0 0 15.3n 0 15.35n {vdd} 17n {vdd} 17.05n 0)
-VSTB  STROBE VSS PWL(0 0 {16.475n - 0.4n*margin} 0 {16.525n - 0.4n*margin} {vdd} 19n {vdd} 19.05n 0)
-.ends rf_control
+.subckt sg13g2_tiehi L_HI VDD VSS
+R1 L_HI VDD 1k
+.ends sg13g2_tiehi
+
+.subckt sg13g2_tielo L_LO VDD VSS
+R1 L_LO VSS 1k
+.ends sg13g2_tielo
+
+.subckt sg13g2_inv_2 Y A VDD VSS
+R1 Y VSS 1k
+.ends sg13g2_inv_2
+
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+R1 Q VSS 1k
+.ends sg13g2_dfrbpq_1
+
+.subckt sg13g2_buf_2 X A VDD VSS
+R1 X VSS 1k
+.ends sg13g2_buf_2
+
+.subckt sg13g2_nor2_2 Y A B VDD VSS
+R1 Y VSS 1k
+.ends sg13g2_nor2_2
+
+.subckt sg13g2_or2_2 X A B VDD VSS
+VPCH X VSS PWL(0 0 12.3n 0 12.35n {vdd} 14n {vdd} 14.05n 0)
+.ends sg13g2_or2_2
+
+.subckt sg13g2_inv_8 Y A VDD VSS
+VSTB Y VSS PWL(0 0 {13.475n - 0.4n*margin} 0 {13.525n - 0.4n*margin} {vdd} 16n {vdd} 16.05n 0)
+.ends sg13g2_inv_8
