@@ -90,28 +90,30 @@ after CLK.
 Corner T (C)  Access Hold  rho_n rho_m RWL     STROBE_DET STROBE
               (ns)   (ns)              (ns)    (ns)       (ns)
 ====== ====== ====== ===== ===== ===== ======= ========== =======
-tt     -40    2.20   1.72  2.78  1.83  0.54    1.48       1.70
-tt     85     2.28   1.79  2.85  1.89  0.55    1.54       1.77
-ss     -40    3.78   2.88  2.63  1.68  0.87    2.57       2.90
-ss     85     3.67   2.85  2.65  1.74  0.86    2.48       2.82
-ff     -40    1.45   1.14  2.92  1.92  0.36    0.98       1.13
-ff     85     1.61   1.23  3.13  1.94  0.38    1.12       1.28
-sf     -40    2.98   2.24  2.76  1.71  0.68    2.06       2.31
-sf     85     2.92   2.22  2.84  1.78  0.67    2.00       2.26
-fs     -40    1.74   1.39  2.75  1.91  0.45    1.16       1.35
-fs     85     1.90   1.51  2.84  1.93  0.48    1.28       1.49
+tt     -40    2.10   1.62  2.65  1.72  0.55    1.50       1.65
+tt     85     2.18   1.69  2.73  1.75  0.56    1.56       1.72
+ss     -40    3.63   2.73  2.54  1.58  0.88    2.61       2.85
+ss     85     3.53   2.71  2.57  1.64  0.87    2.51       2.76
+ff     -40    1.38   1.08  2.79  1.80  0.36    1.00       1.10
+ff     85     1.55   1.18  3.00  1.82  0.39    1.14       1.25
+sf     -40    2.87   2.13  2.70  1.64  0.68    2.08       2.27
+sf     85     2.81   2.11  2.76  1.69  0.68    2.03       2.22
+fs     -40    1.66   1.32  2.62  1.76  0.45    1.18       1.31
+fs     85     1.82   1.43  2.69  1.78  0.48    1.30       1.43
 ====== ====== ====== ===== ===== ===== ======= ========== =======
 
 Every read returned the right data. The specification's 3.0 ns is met at
-every corner but ss, where the extracted core reads in 3.67 to 3.78 ns, and
+every corner but ss, where the extracted core reads in 3.53 to 3.63 ns, and
 the row stays open in signoff/pending. On the schematic with the first wire
 estimates the same bench gave 2.40 ns at ss. The drawn cell is 10.39 um by
 3.24 um, so its read bitline carries 9.9 fF of wire against the 4.8 fF
 estimated, each node of the sense and output latches 6 to 9 fF, and the
 replica wordlines and predecode line the wire of a 166 um by 52 um array
-(section 8). At ss the window from the far read wordline to STROBE_DET is
-1.60 to 1.71 ns, STROBE_DET to STROBE 0.33 ns and STROBE to DOUT 0.64 to
-0.87 ns. The 2.0 ns stretch is missed at ss, sf, tt and fs.
+(section 8). STROBE and PCH_B carry 2.7 fF of wire across each lumped
+column of the slice. At ss the window from the far read wordline to
+STROBE_DET is 1.64 to 1.72 ns, STROBE_DET to STROBE 0.24 ns through the NOR
+and inv_8, and STROBE to DOUT 0.61 to 0.62 ns. The 2.0 ns stretch is missed
+at ss, sf, tt and fs.
 
 5. Function, margin and power
 ================================================================================
@@ -133,8 +135,8 @@ tt     0      0      32    1      1      2.93             3.0
 tt     1      0      32    1      1      2.93             3.0
 ss     0      0      32    1      1      1.78             2.5
 ss     1      0      32    1      1      1.78             2.5
-ff     0      0      32    1      1      3.29             4.6
-ff     1      0      32    1      1      3.29             4.4
+ff     0      0      32    1      1      3.28             4.6
+ff     1      0      32    1      1      3.28             4.4
 sf     0      0      32    1      1      2.69             3.0
 sf     1      0      32    1      1      2.69             3.0
 fs     0      0      32    1      1      3.03             3.8
@@ -147,27 +149,32 @@ the run of section 10 unless the table says otherwise.
 ====================================== ========== ================================= ==================
 Figure                                 Corner     Value                             Limit
 ====================================== ========== ================================= ==================
-Failing resistance, margin over normal tt         0.350 (15.9 / 45.4 kohm)          0.5 max
-Failing resistance, margin over normal ss         0.313 (21.3 / 68.0 kohm)          0.5 max
-Failing resistance, margin over normal ff         0.366 (16.5 / 45.0 kohm)          0.5 max
-Failing resistance, margin over normal sf         0.338 (20.8 / 61.4 kohm)          0.5 max
-Failing resistance, margin over normal fs         0.369 (15.2 / 41.1 kohm)          0.5 max
-RBL above trip at the strobe           ff         486 mV (trip 848 mV)              200 mV min
-RBL above trip at the strobe           fs         544 mV (trip 788 mV)              200 mV min
+Failing resistance, margin over normal tt         0.477 (24.8 / 52.0 kohm)          0.5 max
+Failing resistance, margin over normal ss         0.432 (34.1 / 78.9 kohm)          0.5 max
+Failing resistance, margin over normal ff         0.442 (22.4 / 50.7 kohm)          0.5 max
+Failing resistance, margin over normal sf         0.450 (30.6 / 67.9 kohm)          0.5 max
+Failing resistance, margin over normal fs         0.479 (22.7 / 47.4 kohm)          0.5 max
+RBL above trip at the strobe           ff         489 mV (trip 848 mV)              200 mV min
+RBL above trip at the strobe           fs         547 mV (trip 788 mV)              200 mV min
 Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)               150 mV min
-rho_m, mean minus 3 sigma              tt         1.76 (30 samples)                 1.28 min, own row
-rho_m, mean minus 3 sigma              ss         1.63 (30 samples)                 1.28 min, own row
-rho_m, mean minus 3 sigma              sf         1.53 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              tt         1.66 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              ss         1.52 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              sf         1.50 (30 samples)                 1.28 min, own row
 Write margin, mean minus 3 sigma       ss         315 ps (30 samples)               100 ps min, own row
 Write margin, mean minus 3 sigma       sf         507 ps (30 samples)               100 ps min, own row
 Standby leakage per bit                ff         2.17 nA (open, section 7)         2.0 nA max
 Whole macro, wrong bits                tt         0 in 32 words                     0 max
-Supply current on VDD                  tt         0.206 mA                          0.6 mA max
+Supply current on VDD                  tt         0.213 mA                          0.6 mA max
 ====================================== ========== ================================= ==================
 
 The hold noise margin bench simulates rf_cell's schematic alone, and rfail
 times the wired schematic copy of the column against the extracted replica.
 Every other figure takes the extraction of the drawn column and replica.
+rfail and rho_mc carry rf_control's five read-state cells alone, with the
+other fifteen columns' STROBE, PCH_B and read wordline loads lumped as in
+the slice. The failing resistance ratio rose from 0.31 to 0.37 to 0.43 to
+0.48 once those loads matched the slice (doc/failures.rst, entry 37): it is
+met at every corner, but over the plan's 0.4.
 
 6. Read bitline and sense trip
 ================================================================================
@@ -176,17 +183,20 @@ The rbl bench drives rf_slice through rf_control and rf_decoder, reads a 0
 from row 14 and then the 1 of row 15 in each mode with fifteen leaking
 cells, and quotes the lower bitline at the strobe above the trip of a copy
 of the sense stage on a slow ramp. The trip is 848 mV at ff and 788 mV at
-fs, and the bitline stands 486 mV and 544 mV above it. The old row-14
+fs, and the bitline stands 489 mV and 547 mV above it. The old row-14
 wordline stays below 0.1 mV while the new address settles.
 
 The rfail bench builds the critical column from the leaf cells with wire
 estimates taken from the drawn pitch (rf_bitcol_wired, row 15 behind a
 series resistance), because the drawn column is simulated from its flat
 extraction and has no place for a resistance. Its bitline charge, taken
-from the precharge's own supply during the restore, gives 23.4 to 24.9 fF
-over the corners. The extraction of the drawn column carries 9.9 fF of wire
-on its read bitline, against 9.75 fF (fifteen 0.65 fF segments) in the
-wired copy.
+from the precharge's own supply during the restore, gives 21.1 to 21.4 fF
+over the corners. core.toml's core_column bench measures the extracted
+column's read bitline the same way, from the column's supply charge while
+its precharge restores the bitline after a read 0, and gives 22.9 to
+23.1 fF at tt, ss and ff. The extraction of the drawn column carries 9.9 fF
+of wire on its read bitline, against 9.75 fF (fifteen 0.65 fF segments) in
+the wired copy.
 
 7. Leakage
 ================================================================================
@@ -287,37 +297,41 @@ locked corners, because the access row sets the temperature itself.
 10. Runs and CPU time
 ================================================================================
 
-Every figure of sections 4 to 7, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that sets every real cell
-to a known state before the first cycle, with an empty HOME, which ran `signoff
-run` on signoff/core.toml and signoff/regfile.toml. The verdicts were
-SIGNOFF PASS for core.toml and SIGNOFF OPEN for regfile.toml, with every
-miss on the pending list. signoff labels a figure "schematic" whenever any
-block of its bench is simulated from its schematic, as rf_control, rf_decoder
-and rf_write_driver always are, so its tables call the extracted column's
-figures schematic too. The table gives each bench's MOS device count (of the
-flattened netlist, a lumped load counted once), its runs, its accepted time
-points and ngspice's analysis time, from ngspice's own accounting in that
-run.
+Every figure of sections 4 to 8, unless a table says otherwise, comes from
+one run of .ci/run on a clean clone of the commit that keeps the checker and
+the macro at a 100 ps step cap (after the commit that drives STROBE from an
+inv_8), with an empty HOME, which ran `signoff run` on signoff/core.toml and
+signoff/regfile.toml. The verdicts were SIGNOFF PASS for core.toml and
+SIGNOFF OPEN for regfile.toml, with every miss on the pending list. signoff
+labels a figure "schematic" whenever any block of its bench is simulated
+from its schematic, as rf_control, rf_decoder and rf_write_driver always
+are, so its tables call the extracted column's figures schematic too. The
+table gives each bench's MOS device count (of the flattened netlist, a
+lumped load counted once), its runs, the most accepted time points of one
+run, and ngspice's analysis and elapsed times, from ngspice's own
+accounting in that run.
 
 ======== ======== ===== ========= ======================= ==============
 Bench    Devices  Runs  Accepted  Analysis, longest (s)   All runs (s)
 ======== ======== ===== ========= ======================= ==============
-access   2501     10    1401      95                      867
-checker  2501     10    6657      532                     5005
-macro    4211     1     5956      937                     937
-rbl      2525     2     2903      138                     272
-rfail    1441     5     421       959 elapsed (fs)        3353 elapsed
-leakage  182      1     5044      9                       9
+access   2505     10    1420      122                     944
+checker  2505     10    6745      579                     5507
+macro    4215     1     6105      997                     1005
+rbl      2529     2     2900      147                     303
+rfail    565      5     318       129 elapsed (tt)        593 elapsed
+leakage  182      1     5044      13                      13
 snm      8        150   DC sweep  under 1                 not printed
-rho_mc   560      90    2532      27                      1693
-write_mc 351      60    226       3.0                     74
+rho_mc   565      90    1832      29                      1561
+write_mc 351      60    226       4.8                     148
 ======== ======== ===== ========= ======================= ==============
 
 rfail's analysis time covers its last trial only, so its row gives
-ngspice's elapsed time for the whole deck, 16 trials a corner. The sparse
-solver that it needs at sf takes 959 s at fs, against 417 s at ff. The
-whole .ci/run took 30.6 minutes of wall time and 213 CPU minutes (user
-time) on 8 cores, over the plan's 30 minutes and 195 CPU minutes. The
-checker (83 minutes), rfail (56) and rho_mc (28) carry most of it.
-
+ngspice's elapsed time for the whole deck, 16 trials a corner. The whole
+.ci/run took 29.0 minutes of wall time and 173 CPU minutes (user time) on 8
+cores, within the plan's 30 minutes and 195 CPU minutes. The checker (92
+minutes), rho_mc (26) and the macro (17) carry most of it. The macro's one
+run starts about 11 minutes into regfile.toml's sign-off, after the
+access and checker runs, and ends last, so it sets the wall time. The run before it, on the
+commit that drives STROBE from an inv_8 with a 50 ps step cap in the
+checker and the macro, took 31.8 minutes and 190 CPU minutes: the checker
+took 6 % more Newton iterations than at 100 ps and the macro 8 % more.

@@ -107,10 +107,10 @@ five faults below.
 |    |                                           |        | the read state instead of a buffer and  | row margin_window                        |
 |    |                                           |        | an AND gate.                            |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 13 | A drawn block is simulated flat, so a     | high   | rfail builds its column from the leaf   | rfail prints c_rbl_ff of its own column; |
-|    | resistance inside the critical read port  |        | cells with estimated wires taken from   | the cell fault on hold_snm and the       |
-|    | and a patch to a drawn leaf reach no      |        | the drawn pitch (rf_bitcol_wired, row   | layout fault on drc in CI                |
-|    | bench.                                    |        | 15 behind rweak). The circuit fault is  |                                          |
+| 13 | A drawn block is simulated flat, so a     | high   | rfail builds its column from the leaf   | rfail prints c_rbl_ff of its own column, |
+|    | resistance inside the critical read port  |        | cells with estimated wires taken from   | core_column that of the extracted one;   |
+|    | and a patch to a drawn leaf reach no      |        | the drawn pitch (rf_bitcol_wired, row   | the cell fault on hold_snm and the       |
+|    | bench.                                    |        | 15 behind rweak). The circuit fault is  | layout fault on drc in CI                |
 |    |                                           |        | aimed at rf_cell's own bench (snm).     |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 14 | The restore alone leaves a cell storing 0 | medium | Lengthening the cell's NMOS was tried   | leakage at ff on the extracted column,   |
@@ -124,6 +124,7 @@ five faults below.
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 16 | The CPU budget has no room for the model, | medium | A 35-cycle checker, access from initial | CPU time per bench from ngspice's        |
 |    | the faults and the extraction.            |        | words, an rfail bracket from its own    | accounting in the CI run, in the         |
-|    |                                           |        | healthy read, a margin-only rho_mc and  | datasheet                                |
-|    |                                           |        | faults on short benches only.           |                                          |
+|    |                                           |        | healthy read, rfail and a margin-only   | datasheet                                |
+|    |                                           |        | rho_mc on rf_control's read state       |                                          |
+|    |                                           |        | alone, and faults on short benches.     |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+

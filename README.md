@@ -95,26 +95,26 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that sets every real cell to a known state before the first
-cycle. The column and the
+of the commit that keeps the checker and the macro at a 100 ps step cap,
+after the strobe driver became an inv_8. The column and the
 replica are simulated from the extraction of their drawn layout, and every
 other block from its schematic. No model exists yet. doc/datasheet.rst has
 the figures per corner and names the runs.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Read access, clock to DOUT | 3.0 ns max | 3.78 ns (ss, -40 C) | open, extracted column |
+| Read access, clock to DOUT | 3.0 ns max | 3.63 ns (ss, -40 C) | open, extracted column |
 | Checkerboard, normal and margin mode | 0 wrong bits | 0 in every run | met |
 | Words compared per checker run | 32 min | 32 | met |
 | Whole macro, unique pattern, tt | 0 wrong bits | 0 | met |
 | Hold SNM, mean minus 3 sigma | 150 mV min | 380 mV (ff) | met (schematic cell) |
-| RBL above sense trip at strobe | 200 mV min | 486 mV (ff) | met, extracted column |
-| Failing resistance, margin/normal | 0.5 max | 0.369 (fs) | met |
+| RBL above sense trip at strobe | 200 mV min | 489 mV (ff) | met, extracted column |
+| Failing resistance, margin/normal | 0.5 max | 0.479 (fs) | met, over the plan's 0.4 |
 | Standby leakage per bit | 2.0 nA max | 2.17 nA (ff) | open, extracted column |
-| Supply current, tt, 100 MHz | 0.6 mA max | 0.206 mA | met |
+| Supply current, tt, 100 MHz | 0.6 mA max | 0.213 mA | met |
 | Model access against transistors | 15 % max |  | not built |
 | March C bench, reset, flow | 0, 0, 0, slack 0 |  | not built |
-| Access, stretch | 2.0 ns max | 3.78 ns (ss) | missed, gates nothing |
+| Access, stretch | 2.0 ns max | 3.63 ns (ss) | missed, gates nothing |
 | Leakage, stretch | 0.5 nA max | 2.17 nA | missed, gates nothing |
 
 The drawn core (signoff/core.toml) passes the kit's DRC deck and LVS, its
