@@ -273,26 +273,29 @@ beyond 20 um, and two wide Metal1 lines closer than 0.22 um to each other.
 ================================================================================
 
 `make crossings` runs the short benches once at the crossings that the
-supply and temperature ranges allow, outside CI. The table gives the run
-made on the schematic with the write bitline restore, before the core was
-drawn, so its access figures are those of the schematic.
+supply and temperature ranges allow, outside CI. The table gives its run on
+the commit that keeps the checker and the macro at a 100 ps step cap, with
+the column and replica extracted as in sign-off.
 
 ============ ===== ========== ========== ============ =========== ===================
 Crossing     SNM   Leakage    RBL margin Write margin Restore gap Access -40 / 85 C
              (mV)  (nA/bit)   (mV)       (ps)         (ps)        (ns)
 ============ ===== ========== ========== ============ =========== ===================
-ss_cold      485   0.005      456        468          2865        2.40 / 2.33
-ff_hot_low   370   2.00       450        644          3254        1.43 / 1.46
-ff_cold_high 482   0.067      573        749          3925        0.95 / 1.07
-fs_cold_high 497   0.034      619        714          3755        1.13 / 1.24
-ss_bcs       436   0.031      457        464          2547        2.35 / 2.28
-ff_wcs       418   2.34       538        731          3660        0.97 / 1.09
+ss_cold      485   0.017      430        436          2403        3.63 / 3.53
+ff_hot_low   370   1.88       410        730          2861        2.15 / 2.18
+ff_cold_high 482   0.116      529        895          3685        1.38 / 1.55
+fs_cold_high 497   0.054      579        846          3482        1.66 / 1.82
+ss_bcs       436   0.088      423        408          2003        3.62 / 3.51
+ff_wcs       418   2.17       489        869          3357        1.39 / 1.56
 ============ ===== ========== ========== ============ =========== ===================
 
-Every block worked at every crossing. The leakage row is missed at ff with
-the wcs passives (2.34 nA, as at ff), and the 2.0 ns access stretch at
-ss_cold and ss_bcs. The access figures at the -40 C crossings repeat the
-locked corners, because the access row sets the temperature itself.
+Every block worked at every crossing, and every read and write returned
+the right data. Three runs miss a locked row and so exit with an error:
+access at ss_cold and ss_bcs (3.63 and 3.62 ns against 3.0 ns, as at ss),
+and leakage at ff with the wcs passives (2.17 nA, as at ff). Both stand in
+signoff/pending. The access figures at the -40 C crossings repeat the
+locked corners of the same process, because the access row sets the
+temperature itself.
 
 10. Runs and CPU time
 ================================================================================
