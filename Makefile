@@ -17,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture test rules signoff check sim crossings clean
+.PHONY: all deps generate layout picture test rules signoff check sim model crossings clean
 
 all: generate
 
@@ -28,6 +28,7 @@ deps:
 	@command -v ngspice >/dev/null || (echo "ngspice is missing from PATH" >&2; exit 1)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is missing from PATH" >&2; exit 1)
 	@command -v $(MAGIC) >/dev/null || (echo "magic is missing from PATH" >&2; exit 1)
+	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 	@$(PYTHON_EXE) -c "import klayout.db, numpy" 2>/dev/null || \
 		(echo "$(PYTHON_EXE) lacks the klayout or numpy module" >&2; exit 1)
 
@@ -73,6 +74,10 @@ BENCH  ?= access
 CORNER ?= tt
 sim: generate
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The timed model against the transistors at one corner: make model CORNER=ss
+model: generate
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # Short benches at the crossings of scripts/crossings.toml, outside CI.
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.

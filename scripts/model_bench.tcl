@@ -1,0 +1,341 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model_bench.tcl    Model parameters and access check at one corner
+# ============================================================================
+#
+# Usage: tclsh scripts/model_bench.tcl   (from the project root, under signoff)
+# tclsh scripts/model_bench.tcl -figures DIR re-reads the logs of a finished run.
+
+set root [file normalize [file dirname [info script]]/..]
+source [file join $root scripts model_lib.tcl]
+
+# ---------------------------------------------------------------- decks
+
+# Every deck starts with the corner's header and the listed blocks
+proc deck_start {title} {
+    global env
+    return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+}
+
+# Lumped gates that a block drives in the macro
+proc strobe_load {columns} {
+    return [string cat \
+        "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=$columns\n" \
+        "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=$columns\n" \
+        "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=$columns\n" \
+        "XCSTB   strobe 0 cparasitic c=[format %.1f [expr {2.7 * $columns}]]f\n"]
+}
+proc precharge_load {columns} {
+    return [string cat \
+        "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=$columns\n" \
+        "XCPCH   pch_b 0 cparasitic c=[format %.1f [expr {2.7 * $columns}]]f\n"]
+}
+proc wordline_load {node} {
+    return [string cat \
+        "XC$node $node 0 cparasitic c=43.2f\n" \
+        "XG$node 0 $node 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"]
+}
+
+# Read state and strobe state, the five cells of rf_control that time a read
+proc read_state {} {
+    return [string cat \
+        "XTIEH  high vddl 0 sg13g2_tiehi\n" \
+        "VLOW   low 0 0\n" \
+        "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n" \
+        "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n" \
+        "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n" \
+        "XPCHB  pch_b  read rd_en         vddl 0 sg13g2_or2_2\n" \
+        "XREADB readb  read               vddl 0 sg13g2_inv_2\n" \
+        "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n" \
+        "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"]
+}
+
+proc column_instance {rwl_nodes} {
+    set words {XCOL}
+    for {set row 0} {$row < 16} {incr row} { lappend words wwl }
+    foreach node $rwl_nodes { lappend words $node }
+    lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
+    return "[join $words { }]\n"
+}
+
+# Transistor reference: row 14 (stores 1) read at 2 ns, row 15 (stores 0)
+# at 12 ns, row 14 again at 22 ns, in normal mode
+proc reference_deck {} {
+    set text [deck_start "rf_model transistor reference read"]
+    append text "\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
+    append text "VCLK clk_src 0 PULSE(0 {vddl} 2n 0.05n 0.05n 4.95n 10n)\nRCLK clk_src clk 100\n"
+    append text "VRA0 ra0_src 0 PWL(0 0 8n 0 8.1n {vddl} 18n {vddl} 18.1n 0)\nRRA0 ra0_src ra0 500\n"
+    append text "VMS ms_src 0 0\nRMS ms_src ms 500\n\n"
+    append text [read_state]
+    set words {XRDEC ra0 high high high rd_en}
+    for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+    append text "[join [concat $words {vdd 0 rf_decoder}] { }]\n"
+    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+    append text "XWD low low low wbl wblb vdd 0 rf_write_driver\nRWWL wwl low 100\n"
+    for {set row 0} {$row < 16} {incr row} { append text [wordline_load rwl$row] }
+    append text [precharge_load 15]
+    append text [strobe_load 15]
+    set nodes {}
+    for {set row 0} {$row < 16} {incr row} { lappend nodes rwl$row }
+    append text [column_instance $nodes]
+    append text "XCD dout 0 cparasitic c=10f\n"
+    for {set row 0} {$row < 16} {incr row} {
+        set q [expr {$row == 15 ? "0" : "{vdd}"}]
+        set qb [expr {$row == 15 ? "{vdd}" : "0"}]
+        append text ".ic v(xcol.xcell${row}_q)=$q v(xcol.xcell${row}_qb)=$qb\n"
+    }
+    append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
+    append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
+    append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
+    append text ".options sparse\n.tran 20p 27n\n"
+    append text ".save v(vdd) v(clk) v(rd_en) v(rwl15) v(xrep.rwln) v(strobe_det) v(strobe) v(dout) v(xcol.so)\n"
+    append text ".control\nrun\nlet half = v(vdd)\[0\]/2\n"
+    foreach {name node edge from} {
+        clk0 clk rise 11.5n  dout0 dout fall 12n  clk1 clk rise 21.5n  dout1 dout rise 22n
+        rden rd_en rise 12n  rwl rwl15 rise 12n  replica_wl xrep.rwln rise 12n
+        det strobe_det rise 12n  stb strobe rise 12n  so xcol.so rise 12n
+    } {
+        append text "meas tran $name when v($node)=half $edge=1 from=$from\n"
+    }
+    append text "meas tran dout_low find v(dout) at=21.8n\nmeas tran dout_high find v(dout) at=26.8n\n"
+    foreach {name expression} {
+        access_read0_ns {(dout0 - clk0)*1e9}   access_read1_ns {(dout1 - clk1)*1e9}
+        rd_en_ns {(rden - clk0)*1e9}           rwl_ns {(rwl - clk0)*1e9}
+        replica_wl_ns {(replica_wl - clk0)*1e9} strobe_det_ns {(det - clk0)*1e9}
+        strobe_ns {(stb - clk0)*1e9}           so_ns {(so - clk0)*1e9}
+        dout_low_v dout_low                   dout_high_v dout_high
+    } {
+        append text "let $name = $expression\necho \"$name = \$&$name\"\n"
+    }
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# A ramp like a measured edge: 10 to 90 % in rise_ns
+proc ramp {name node start rise_ns supply} {
+    set full [expr {$rise_ns / 0.8}]
+    return "V$name ${name}_src 0 PWL(0 0 ${start}n 0 [format %.5g [expr {$start + $full}]]n $supply)\nR$name ${name}_src $node 100\n"
+}
+
+# 10 to 90 % rise time of node after from, in ns, as figure name
+proc rise_time {name node from} {
+    return [string cat \
+        "meas tran ${name}_lo when v($node)=\$&low rise=1 from=$from\n" \
+        "meas tran ${name}_hi when v($node)=\$&high rise=1 from=$from\n" \
+        "let $name = (${name}_hi - ${name}_lo)*1e9\necho \"$name = \$&$name\"\n"]
+}
+proc levels {} {
+    return "let half = v(vdd)\[0\]/2\nlet low = 0.1*v(vdd)\[0\]\nlet high = 0.9*v(vdd)\[0\]\n"
+}
+
+proc control_instance {} {
+    set words {XCTL clk}
+    for {set pin 0} {$pin < 24} {incr pin} { lappend words low }
+    lappend words low low strobe_det
+    foreach name {raq0 raq1 raq2 raq3 waq0 waq1 waq2 waq3} { lappend words $name }
+    for {set bit 0} {$bit < 16} {incr bit} { lappend words wdq$bit }
+    lappend words msq rd_en pch_b strobe wr_en wbl_rst_b vddl 0 rf_control
+    append text "[join $words { }]\n"
+    append text "* RD_EN drives four predecode NANDs and the replica's, one gate pair each\n"
+    append text "XGENN 0   rd_en 0   0   sg13_lv_nmos w=1.80u l=0.13u m=5\n"
+    append text "XGENP vdd rd_en vdd vdd sg13_lv_pmos w=1.00u l=0.13u m=5\n"
+    append text "* PCH_B: sixteen columns and the replica's precharge\n"
+    append text [precharge_load 16]
+    append text "XGPCHR vdd pch_b vdd vdd sg13_lv_pmos w=0.60u l=0.13u\n"
+    append text [strobe_load 16]
+    append text ".nodeset v(xctl.read)=0\n"
+    return $text
+}
+
+# rf_control from CLK to RD_EN, into the gates and wire that the macro
+# hangs on its outputs
+proc control_read_deck {} {
+    set text [deck_start "rf_model control block, read start"]
+    append text "\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\nVLOW low 0 0\n"
+    append text "* A STROBE_DET pulse clears READ, whatever state it powers up in\n"
+    append text "VDET det_src 0 PWL(0 {vddl} 0.5n {vddl} 0.55n 0)\nRDET det_src strobe_det 200\n"
+    append text "VCLK clk_src 0 PULSE(0 {vddl} 2n 0.05n 0.05n 4.95n 10n)\nRCLK clk_src clk 100\n"
+    append text [control_instance]
+    append text ".tran 10p 3.5n\n.save v(vdd) v(clk) v(rd_en)\n"
+    append text ".control\nrun\n[levels]"
+    append text "meas tran clk0 when v(clk)=half rise=1 from=1.5n\n"
+    append text "meas tran rden when v(rd_en)=half rise=1 from=2n\n"
+    append text "let t_rd_en_ns = (rden - clk0)*1e9\necho \"t_rd_en_ns = \$&t_rd_en_ns\"\n"
+    append text [rise_time rd_en_rise_ns rd_en 2n]
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# rf_control from STROBE_DET, with the detector's own edge, to STROBE
+proc control_strobe_deck {detect_rise} {
+    set text [deck_start "rf_model control block, strobe"]
+    append text "\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\nVLOW low 0 0\n"
+    append text "VCLK clk_src 0 PULSE(0 {vddl} 1n 0.05n 0.05n 4.95n 10n)\nRCLK clk_src clk 100\n"
+    set full [expr {$detect_rise / 0.8}]
+    append text "* A STROBE_DET pulse clears READ, whatever state it powers up in\n"
+    append text "VDET det_src 0 PWL(0 {vddl} 0.5n {vddl} 0.55n 0 2.0n 0 [format %.5g [expr {2.0 + $full}]]n {vddl})\nRDET det_src strobe_det 100\n"
+    append text [control_instance]
+    append text ".tran 10p 3.5n\n.save v(vdd) v(strobe_det) v(strobe)\n"
+    append text ".control\nrun\n[levels]"
+    append text "meas tran det when v(strobe_det)=half rise=1 from=1.5n\n"
+    append text "meas tran stb when v(strobe)=half rise=1 from=1.5n\n"
+    append text "let t_strobe_ns = (stb - det)*1e9\necho \"t_strobe_ns = \$&t_strobe_ns\"\n"
+    append text [rise_time strobe_rise_ns strobe 1.5n]
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# rf_decoder from RD_EN, with rf_control's edge, to RWL15
+proc decoder_deck {enable_rise} {
+    set text [deck_start "rf_model decoder block"]
+    append text "\nVDD  vdd  0 {vdd}\nVHIGH high 0 {vdd}\n"
+    append text [ramp EN rd_en 2.0 $enable_rise {{vdd}}]
+    set words {XRDEC high high high high rd_en}
+    for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+    append text "[join [concat $words {vdd 0 rf_decoder}] { }]\n"
+    append text "* Row 15 carries sixteen read stacks and the wire across sixteen columns\n"
+    append text [wordline_load rwl15]
+    append text "XGRWL15C 0 rwl15 0 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+    append text ".tran 5p 4n\n.save v(vdd) v(rd_en) v(rwl15)\n"
+    append text ".control\nrun\n[levels]"
+    append text "meas tran en when v(rd_en)=half rise=1\n"
+    append text "meas tran wl when v(rwl15)=half rise=1\n"
+    append text "let t_decode_ns = (wl - en)*1e9\necho \"t_decode_ns = \$&t_decode_ns\"\n"
+    append text [rise_time rwl_rise_ns rwl15 1n]
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# Column: row 15 reads 0 against fifteen leaking rows, the precharge
+# restores RBL (its supply charge gives C_RBL), then a read with no row
+# selected gives DOUT rising. RWL and STROBE have the decoder's and the
+# control's edges.
+proc column_deck {wordline_rise strobe_rise} {
+    set text [deck_start "rf_model column block"]
+    append text "\nVDD  vdd  0 {vdd}\n"
+    append text "VWWL wwl_src 0 PWL(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0)\nRWWL wwl_src wwl 100\n"
+    append text "VWBL wbl_src 0 0\nRWBL wbl_src wbl 200\nVWBN wblb_src 0 {vdd}\nRWBN wblb_src wblb 200\n"
+    append text "VPCH pch_src 0 PWL(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 8n 0 8.05n {vdd})\nRPCH pch_src pch_b 100\n"
+    set full [expr {$wordline_rise / 0.8}]
+    append text "VRWL rwl_src 0 PWL(0 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.6n {vdd} [format %.5g [expr {4.6 + $full}]]n 0)\nRRWL rwl_src rwl15 100\n"
+    set full [expr {$strobe_rise / 0.8}]
+    append text "* A strobe at 1.4 ns, with RBL precharged, sets DOUT high before the read\n"
+    append text "VSTB stb_src 0 PWL(0 0 1.4n 0 [format %.5g [expr {1.4 + $full}]]n {vdd} 1.9n {vdd} 1.95n 0 4.4n 0 [format %.5g [expr {4.4 + $full}]]n {vdd} 8n {vdd} 8.05n 0 9n 0 [format %.5g [expr {9.0 + $full}]]n {vdd})\nRSTB stb_src strobe 100\n"
+    append text "RIDL rwl_idle 0 100\n"
+    set nodes {}
+    for {set row 0} {$row < 15} {incr row} { lappend nodes rwl_idle }
+    lappend nodes rwl15
+    append text [column_instance $nodes]
+    append text "XCD dout 0 cparasitic c=10f\n"
+    append text ".tran 5p 11n\n.save v(vdd) v(rwl15) v(xcol.so) v(xcol.rbl) v(strobe) v(dout) i(VDD)\n"
+    append text ".control\nrun\n[levels]"
+    append text "meas tran wl when v(rwl15)=half rise=1\n"
+    append text "meas tran so when v(xcol.so)=half rise=1 from=2.4n\n"
+    append text "meas tran v_trip_v find v(xcol.rbl) at=so\n"
+    append text "meas tran stb0 when v(strobe)=half rise=1 from=4n\n"
+    append text "meas tran fall when v(dout)=half fall=1 from=4n\n"
+    append text "meas tran stb1 when v(strobe)=half rise=1 from=8.5n\n"
+    append text "meas tran rise when v(dout)=half rise=1 from=8.5n\n"
+    append text "meas tran v_low find v(xcol.rbl) at=5.0n\n"
+    append text "meas tran v_high find v(xcol.rbl) at=7.5n\n"
+    append text "meas tran q_restore integ i(VDD) from=5.0n to=7.5n\n"
+    append text "let c_rbl_ff = -q_restore/(v_high - v_low)*1e15\necho \"c_rbl_ff = \$&c_rbl_ff\"\n"
+    append text "echo \"v_trip_v = \$&v_trip_v\"\n"
+    append text "let t_sense_ns = (so - wl)*1e9\necho \"t_sense_ns = \$&t_sense_ns\"\n"
+    append text "let t_dout_fall_ns = (fall - stb0)*1e9\necho \"t_dout_fall_ns = \$&t_dout_fall_ns\"\n"
+    append text "let t_dout_rise_ns = (rise - stb1)*1e9\necho \"t_dout_rise_ns = \$&t_dout_rise_ns\"\n"
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# Replica in one mode, RD_EN with rf_control's edge. The precharge restores
+# the replica bitline from 6 ns, once both replica wordlines are low, and
+# its supply charge gives the replica's capacitance.
+proc replica_deck {mode enable_rise} {
+    set text [deck_start "rf_model replica block, MS = $mode"]
+    append text "\nVDD  vdd  0 {vdd}\n"
+    append text "VPCH pch_src 0 PWL(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0)\nRPCH pch_src pch_b 100\n"
+    set full [expr {$enable_rise / 0.8}]
+    append text "VEN en_src 0 PWL(0 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.9n {vdd} 4.95n 0)\nREN en_src rd_en 100\n"
+    append text "VMS ms_src 0 [expr {$mode ? "{vdd}" : "0"}]\nRMS ms_src ms 100\n"
+    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+    append text "* STROBE_DET into the strobe state's NOR and READ's clear inverter\n"
+    append text "XGDN 0   strobe_det 0   0   sg13_lv_nmos w=1.30u l=0.13u\n"
+    append text "XGDP vdd strobe_det vdd vdd sg13_lv_pmos w=2.50u l=0.13u\n"
+    append text ".tran 5p 9n\n.save v(vdd) v(rd_en) v(xrep.rwln) v(xrep.rblr) v(strobe_det) i(VDD)\n"
+    append text ".control\nrun\n[levels]"
+    append text "meas tran en when v(rd_en)=half rise=1\n"
+    append text "meas tran wl when v(xrep.rwln)=half rise=1\n"
+    append text "meas tran det when v(strobe_det)=half rise=1\n"
+    append text "meas tran v_detect_v find v(xrep.rblr) at=det\n"
+    append text "meas tran v_low find v(xrep.rblr) at=6.0n\n"
+    append text "meas tran v_high find v(xrep.rblr) at=9.0n\n"
+    append text "meas tran q_restore integ i(VDD) from=6.0n to=9.0n\n"
+    append text "let c_replica_ff = -q_restore/(v_high - v_low)*1e15\necho \"c_replica_ff = \$&c_replica_ff\"\n"
+    append text "echo \"v_detect_v = \$&v_detect_v\"\n"
+    append text "let t_window_ns = (det - wl)*1e9\necho \"t_window_ns = \$&t_window_ns\"\n"
+    append text "let t_replica_wl_ns = (wl - en)*1e9\necho \"t_replica_wl_ns = \$&t_replica_wl_ns\"\n"
+    append text [rise_time detect_rise_ns strobe_det 2n]
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# Read stacks with RDaux on and RBL held at VDD, the RD gate at VDD, 0.85 VDD
+# and 0.7 VDD, where a gate open fails read-0, from which V_T and ALPHA of
+# the gate-open law follow
+proc stack_deck {} {
+    set text [deck_start "rf_model read stack block"]
+    append text "\nVDD vdd 0 {vdd}\n"
+    foreach {name share} {full 1.0 high 0.85 low 0.7} {
+        append text "VRBL_$name rbl_$name 0 {vdd}\nVG_$name gate_$name 0 {$share*vdd}\n"
+        append text "XRA_$name rbl_$name vdd mid_$name 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+        append text "XRD_$name mid_$name gate_$name 0 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+    }
+    append text ".control\nop\n"
+    foreach name {full high low} {
+        append text "let i_${name}_ua = -i(VRBL_$name)*1e6\necho \"i_${name}_ua = \$&i_${name}_ua\"\n"
+    }
+    append text "let vdd_v = v(vdd)\necho \"vdd_v = \$&vdd_v\"\n.endc\n.end\n"
+    return $text
+}
+
+# ---------------------------------------------------------------- run
+
+proc main {argv} {
+    global env root
+    set dir $env(SIGNOFF_DIR)
+    set figures [dict create]
+
+    # Each block sees the edge that its driver makes in the one before
+    dict set figures control_read [run_deck $dir control_read [control_read_deck]]
+    set enable_rise [dict get $figures control_read rd_en_rise_ns]
+    dict set figures decoder [run_deck $dir decoder [decoder_deck $enable_rise]]
+    dict set figures replica_normal [run_deck $dir replica_normal [replica_deck 0 $enable_rise]]
+    dict set figures replica_margin [run_deck $dir replica_margin [replica_deck 1 $enable_rise]]
+    set detect_rise [dict get $figures replica_normal detect_rise_ns]
+    dict set figures control_strobe [run_deck $dir control_strobe [control_strobe_deck $detect_rise]]
+    dict set figures column [run_deck $dir column [column_deck \
+        [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns]]]
+    dict set figures stack [run_deck $dir stack [stack_deck]]
+    dict set figures reference [run_deck $dir reference [reference_deck]]
+
+    set parameters [model_parameters $figures $env(SIGNOFF_VDD)]
+    set reference [dict get $figures reference]
+    set supply [dict get $parameters VDD]
+    if {[dict get $reference dout_low_v] > 0.2 * $supply} {
+        error "the transistor read of row 15 left DOUT high"
+    }
+    if {[dict get $reference dout_high_v] < 0.8 * $supply} {
+        error "the transistor read of row 14 left DOUT low"
+    }
+    set transistor [larger [dict get $reference access_read0_ns] [dict get $reference access_read1_ns]]
+    set model [run_model $dir $root $parameters]
+    foreach line [figure_lines $parameters $model $transistor] { puts $line }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model_bench.tcl"} {
+    if {[catch {main $argv} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
