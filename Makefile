@@ -17,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture test rules signoff check sim model crossings clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model crossings clean
 
 all: generate
 
@@ -47,6 +47,11 @@ layout: deps
 
 picture: layout
 	$(PYTHON_EXE) scripts/core_png.py build/layout doc/core_layout.png
+
+# Datasheet plots from the last sign-off run, drawn by gnuplot
+plots:
+	@command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
+	$(TCLSH) scripts/plots.tcl build/signoff/regfile/spec doc
 
 # ---------------------------------------------------------------- tests
 

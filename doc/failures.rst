@@ -308,3 +308,40 @@ named by bench and corner.
     same trial in 6 s with 4.7 iterations a point (deck run outside
     sign-off). Fix: rfail sets the sparse solver, which now also finds its
     operating point at sf (entry 34).
+
+40. Model timed the strobe from the far wordline
+    The model first took the read window from the far cell's RWL, as the
+    timing equations of the architecture do, with the replica wordline
+    assumed to rise with it. The drawn replica's wordline rises 115 ps
+    after RWL15 at tt (350 ps against 235 ps from RD_EN), so the model read
+    8.7 % early at tt and put the margin-mode window 0.12 ns short, which
+    gave a failing-resistance ratio of 0.29 (model bench at tt, run outside
+    sign-off). Fix: the replica block's own wordline delay is a model
+    parameter, and the window from the far RWL carries the difference. The
+    model then reads 0.2 to 2.3 % from the transistors at the five corners.
+
+41. Replica capacitance read from a fight
+    The replica block first restored its bitline from 5 ns with RD_EN
+    falling at 4.9 ns, so the replica units were still on while the
+    precharge pulled up, and the supply charge gave 145 fF at tt in normal
+    mode and 180 fF in margin mode. Fix: the precharge starts at 6 ns,
+    once both replica wordlines are low. The figure, 84 to 96 fF over the
+    corners, still holds the detector's and keepers' own charge, so the
+    model's replica currents are effective values, and only their product
+    with the capacitance times the strobe.
+
+42. Block benches started from an unknown state
+    At ff the control block's READ came out of the operating point set,
+    so RD_EN never rose after the clock edge, and at ss the column block's
+    output latch held DOUT low from the operating point, so the read-0
+    that times DOUT's fall had nothing to fall from. Fix: a STROBE_DET
+    pulse at the start clears READ in both control benches, and a strobe
+    with the bitline precharged sets DOUT high before the column reads.
+
+43. Decoder fault missed at sf
+    The planted decoder fault first repeated the predecode enable devices
+    sixteen times. The model then read 17.2, 17.0 and 16.1 % early at tt,
+    ss and ff but 14.2 % at sf, under the 15 % that the row allows, so the
+    fault was not caught at every corner. Fix: m=24, which the model misses
+    by 22.8, 22.5, 21.1, 19.6 and 23.5 % at tt, ss, ff, sf and fs (model
+    bench on a patched copy, run outside sign-off).

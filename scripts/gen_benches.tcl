@@ -369,7 +369,7 @@ append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14)\n"
 append text ".save v(vdd) v(clk) v(xs.raq0) v(xs.pch_b) v(xs.rd_en) v(xs.rwl15_16) v(xs.strobe_det)\n"
-append text ".save v(xs.strobe) v(xs.xcol15.so) v(xs.xcol15.rbl)\n"
+append text ".save v(xs.strobe) v(xs.xcol15.so) v(xs.xcol15.rbl) v(xs.xrep.rblr)\n"
 append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
 append text "echo \"dout_errors = \$&errors\"\n"
@@ -411,6 +411,8 @@ append text "echo \"t_hold_ns = \$&t_hold_ns\"\necho \"rho_n = \$&rho_n\"\necho 
 foreach name {raq pch_b rd_en rwl strobe_det strobe dout} {
     append text "echo \"stage_${name}_ns = \$&stage_${name}_ns\"\n"
 }
+append text "\n* Both bitlines for the datasheet's plot (scripts/plots.tcl)\n"
+append text "wrdata bitlines.txt v(xs.rwl15_16) v(xs.xcol15.rbl) v(xs.xrep.rblr) v(xs.strobe) v(dout15)\n"
 append text "rusage all\n.endc\n.end\n"
 write_file $out/access.sp $text
 
