@@ -14,7 +14,8 @@ BIST_PASS.
 
 The engine is synthesisable SystemVerilog (rtl/rf_bist.sv) with one clock,
 CLK, on its rising edge, and no latch. Yosys maps it to 146 cells of the
-kit's typical standard-cell library, 13 of them flip-flops.
+kit's standard-cell library at 1.20 V, 25 C (synth, dfflibmap and abc), 13
+of them flip-flops.
 
 No register has a power-on reset. A BIST_START pulse is therefore required
 after power-up, and until then the macro pins, BIST_DONE and BIST_PASS are
@@ -97,7 +98,8 @@ or more after their last write, which is long enough for a resistive open at
 the RD gate to recharge the gate. Element 6 reads each word in the cycle
 after it flipped from 1 to 0, after two cycles at 1 (8T SRAM Defective Cell
 with Open Defects, section III B, write history W1-W1-W0), so a gate with a
-time constant of one or two cycles is still low at the read. Element 7
+time constant of one or two cycles is still below its failing voltage at the
+read. Element 7
 leaves each word at 1 for 16 to 46 cycles before element 8 flips it to 0
 and reads it 2.5 cycles later. That catches a gate with a time constant of
 several cycles, which the two cycles at 1 of element 6 leave charged.
