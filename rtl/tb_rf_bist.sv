@@ -360,6 +360,7 @@ module tb_rf_bist;
         user_write(4'd9, 16'hA5C3);
         user_read(4'd9, 1'b0, data);
         check("healthy: user write and read after the test", data === 16'hA5C3);
+        check("healthy: BIST_PASS holds through user cycles", BIST_DONE === 1'b1 && BIST_PASS === 1'b1);
         user_idle();
 
         // Read port between the two failing resistances
