@@ -153,6 +153,19 @@ For each gate open, the testbench sweeps the time constant from 1 ns to
 takes the time constant that leaves the widest gate voltage, against the
 model's margin-mode gate_fail_v, on the passing and the failing side.
 
+The defect values that the testbench took from the model at the typical
+corner are listed below. The gate margin is the least distance of the gate
+voltage at a read-0 from gate_fail_v (0.921 V in margin mode).
+
+================== ========== ===================================================
+Defect             Value      Model figure
+================== ========== ===================================================
+series resistance  14.4 kohm  read-0 fails above 9.1 kohm in margin mode and
+                              above 22.9 kohm in normal mode
+gate open, long 1  91.8 ns    gate margin 52 mV
+gate open, short 1 8.3 ns     gate margin 279 mV
+================== ========== ===================================================
+
 The reset test rtl/tb_rf_bist_reset.sv starts with every register unknown,
 applies a BIST_START pulse of three cycles, and counts every output bit of
 rf_bist that is unknown or floating at a rising edge over the whole test and
