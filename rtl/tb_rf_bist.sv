@@ -298,11 +298,8 @@ module tb_rf_bist;
         first_element   = -1;
         watching        = 1'b1;
         BIST_START      = 1'b0;
-        repeat (TEST_EDGES + 40) begin
+        while (edge_count < TEST_EDGES + 40 && !(done_edge >= 0 && edge_count >= done_edge + 2))
             @(negedge CLK);
-            if (done_edge >= 0 && edge_count >= done_edge + 2)
-                break;
-        end
         watching = 1'b0;
         $display("bist: done at edge %0d, BIST_PASS %b, first miscompare in element %0d",
                  done_edge, BIST_PASS, first_element);
