@@ -44,9 +44,11 @@ WD           out    16     write data to the macro
 WE           out    1      write enable to the macro
 MS           out    1      margin select to the macro, high during a test
 DOUT         in     16     read data from the macro
-BIST_DONE    out    1      high once the pins are returned, until BIST_START
+BIST_DONE    out    1      high once the pins are returned, from edge 212
+                           after BIST_START falls until BIST_START rises
 BIST_PASS    out    1      high after a test that found no error, low during
-                           a test and after a failure
+                           a test and after a failure, valid while BIST_DONE
+                           is high
 ============ ====== ====== ===================================================
 
 3. Test timing
