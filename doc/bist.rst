@@ -24,15 +24,16 @@ unknown.
 2. Pins
 ================================================================================
 
-rf_bist has the pins below. All inputs are sampled at the rising edge of
-CLK, and the user-side inputs reach the macro pins through a mux alone.
+rf_bist has the pins below. BIST_START and DOUT are sampled at the rising
+edge of CLK. The user-side inputs reach the macro pins through a mux alone,
+and the macro samples them.
 
 ============ ====== ====== ===================================================
 Pin          Dir    Width  Function
 ============ ====== ====== ===================================================
 CLK          in     1      clock, rising edge, 100 MHz nominal
 BIST_START   in     1      synchronous reset of the engine, high for at least
-                           one rising edge; its fall starts the test
+                           one rising edge, and its fall starts the test
 RA_IN        in     4      user read address
 WA_IN        in     4      user write address
 WD_IN        in     16     user write data
