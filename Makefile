@@ -17,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model crossings clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset crossings clean
 
 all: generate
 
@@ -83,6 +83,19 @@ sim: generate
 # The timed model against the transistors at one corner: make model CORNER=ss
 model: generate
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# March C engine around the model, and its reset test, in Icarus
+BIST_RTL := rtl/rf_bist.sv rtl/rf_model.sv
+
+bist: deps
+	@mkdir -p build/bist
+	iverilog -g2012 -o build/bist/bist.vvp $(BIST_RTL) rtl/tb_rf_bist.sv
+	vvp -n build/bist/bist.vvp
+
+reset: deps
+	@mkdir -p build/bist
+	iverilog -g2012 -o build/bist/reset.vvp $(BIST_RTL) rtl/tb_rf_bist_reset.sv
+	vvp -n build/bist/reset.vvp
 
 # Short benches at the crossings of scripts/crossings.toml, outside CI.
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
