@@ -18,6 +18,7 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold is repaired to 100 ps, so the derated fast corner keeps positive slack.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
@@ -37,6 +38,7 @@ export CTS_BUF_DISTANCE   = 100
 # ---------------------------------------------------------------- routing and finish
 
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
+# Fillers alone, without the platform's decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES          = 2

@@ -2,5 +2,7 @@
 # fastroute.tcl    Global routing layers and capacity
 # ============================================================================
 
+# Holding back 30 % of each layer from the global router keeps the detailed
+# router's work short.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

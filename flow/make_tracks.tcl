@@ -2,8 +2,8 @@
 # make_tracks.tcl    Routing tracks on the standard cells' own grid
 # ============================================================================
 
-# The platform's tracks miss the cells' pin grid. These pitches follow it and
-# cut routing time by about a third.
+# The platform's tracks miss the standard cells' grid, so every routing
+# layer takes the cells' own pitches.
 make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
 make_tracks Metal2    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
 make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
