@@ -7,9 +7,10 @@ SIGNOFF    ?= signoff
 MAGIC      ?= magic
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 CONFIG     := signoff/regfile.toml
 
-export PYTHON_EXE
+export PYTHON_EXE FLOW_HOME
 
 LEVELS  := netlists/rf_bitcol.spice netlists/rf_edgecol.spice \
            netlists/rf_macro.spice netlists/rf_slice.spice
@@ -17,7 +18,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset crossings clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow crossings clean
 
 all: generate
 
@@ -96,6 +97,10 @@ reset: deps
 	@mkdir -p build/bist
 	iverilog -g2012 -o build/bist/reset.vvp $(BIST_RTL) rtl/tb_rf_bist_reset.sv
 	vvp -n build/bist/reset.vvp
+
+# March C engine through the kit's stock OpenROAD flow, in build/flow
+flow: deps
+	$(TCLSH) flow/run.tcl
 
 # Short benches at the crossings of scripts/crossings.toml, outside CI.
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
