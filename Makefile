@@ -18,7 +18,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow crossings clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow cosim crossings clean
 
 all: generate
 
@@ -101,6 +101,14 @@ reset: deps
 # March C engine through the kit's stock OpenROAD flow, in build/flow
 flow: deps
 	$(TCLSH) flow/run.tcl
+
+# W1-W1-W0-R0 and W0-W0-W0-R0 of the engine on word 15 of the transistor
+# slice, the engine in Icarus through ngspice's d_cosim, at tt, outside CI
+# (about 35 CPU minutes)
+cosim: generate
+	@mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/rf_bist_cosim.vvp rtl/rf_bist_cosim.sv rtl/rf_bist.sv
+	$(SIGNOFF) sim scripts/cosim.toml cosim --corner tt
 
 # Short benches at the crossings of scripts/crossings.toml, outside CI.
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.

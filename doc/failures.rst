@@ -345,3 +345,28 @@ named by bench and corner.
     fault was not caught at every corner. Fix: m=24, which the model misses
     by 22.8, 22.5, 21.1, 19.6 and 23.5 % at tt, ss, ff, sf and fs (model
     bench on a patched copy, run outside sign-off).
+
+44. Reset test passed too early
+    The first reset test looked for unknown registers two clock edges after
+    BIST_START rose. By then Icarus had taken an unknown element code to the
+    default branch of its case statement and set the compare flag to a
+    known 0, so the test could not see a missing reset. Fix: the test also
+    checks at 1 ns, before the first edge, and every register of the
+    sequencer is reset explicitly. With the reset of the fail flag removed,
+    the test counts 24 unknowns.
+
+45. d_cosim engine that never moved
+    The engine in Icarus through d_cosim left its outputs at their first
+    values with no error, because the wrapper had no timescale. Fix: the
+    wrapper sets `timescale 1ns/1ps and is compiled ahead of the engine.
+    The XSPICE device also lowers trtol from 7 to 1 for the whole circuit,
+    which made the run 2.8 s a nanosecond (about 55 minutes); the deck sets
+    xtrtol=7 and runs at 1.7 s a nanosecond.
+
+46. Clean flow reports read as missing
+    The router's DRC report and the antenna report are empty files when
+    there is no violation, so a parser that wanted a count in them failed
+    on a clean run. Fix: DRC is counted from its violation entries,
+    antennas from the ANT-0002 line of the log, and unrouted nets by the
+    flow script's own count, while a missing or garbled report still
+    fails.

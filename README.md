@@ -24,6 +24,8 @@ make rules      # the project's own LU.b and wide-metal spacing check on the dra
 make crossings  # short benches at the crossings of the supply and temperature ranges, outside CI
 make model      # the timed model against the transistors at one corner (CORNER=tt)
 make bist       # the March C engine around the model in Icarus (make reset for its reset test)
+make flow       # the March C engine through the kit's stock OpenROAD flow
+make cosim      # the engine's history elements on the transistor slice through d_cosim, outside CI
 make plots      # redraws the datasheet's plots from the last sign-off run, with gnuplot
 ```
 
@@ -39,6 +41,7 @@ missing. The project needs these tools:
 | magic   | draws the bit column and the replica with the PDK's device generators |
 | python3 | the layout rule script (layout/rules.py), with the klayout and numpy modules; `PYTHON_EXE` names it, /opt/eda/bin/python3 by default |
 | iverilog | the timed model, the March C engine's testbench and its reset test (Icarus Verilog, from Debian's packages when missing) |
+| yosys, openroad | synthesis and the stock OpenROAD flow of the March C engine (flow/, with the flow in `FLOW_HOME`, /opt/orfs/flow by default) |
 | gnuplot | the datasheet's plots (`make plots`, not run by CI; Debian's gnuplot-nox) |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -77,6 +80,7 @@ While working, one bench runs at one corner with
 |------------|-------------------------------------------------------------------|
 | cells/     | one hand-written SPICE subcircuit per leaf block                  |
 | rtl/       | the timed model rf_model.sv, the March C engine rf_bist.sv and their testbenches |
+| flow/      | the engine's OpenROAD configuration, constraints and run script   |
 | netlists/  | rf_bitcol, rf_bitcol_wired, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
 | layout/    | draw_core.tcl, which draws rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
 | benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
