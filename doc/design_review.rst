@@ -26,7 +26,10 @@ The first review found eleven faults.
 |    |                                           |        | sense latch and output latch in series. |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 3  | No designed hold on DOUT at the next      | medium | DOUT changes only at the strobe, so it  | access prints t_hold_ns (earliest DOUT   |
-|    | rising edge.                              |        | holds for the minimum access time.      | change after CLK)                        |
+|    | rising edge.                              |        | holds for the minimum access time. The  | change after CLK); the model's DOUT      |
+|    |                                           |        | engine compares at the next edge, and   | timing in the bist bench; flow times     |
+|    |                                           |        | the flow takes 1.0 ns as DOUT's least   | hold at the fast corner                  |
+|    |                                           |        | input delay.                            |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 4  | A keeper that only loses to one stack     | medium | Keeper 0.15/2.0 um, about 10 % of one   | access prints rho_n and rho_m at sf and  |
 |    | breaks replica tracking at sf.            |        | stack at sf, -40 C; one keeper unit per | fs; checker in margin mode at sf         |
@@ -41,9 +44,11 @@ The first review found eleven faults.
 |    | 0 from cell (15,15).                      |        | reads it while writing the inverse,     | read1_cell_15_15                         |
 |    |                                           |        | then reads the inverse.                 |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 7  | March C misses RD gate opens of 4 to      | medium | An added element writes and reads on    | not built yet: the March C engine and    |
-|    | 30 MOhm; a floating gate settles by gmin. |        | consecutive cycles; defect bench sets   | the defect bench are pending             |
-|    |                                           |        | the floating gate by its coupling.      |                                          |
+| 7  | March C misses RD gate opens of 4 to      | medium | The engine adds W1-W1-W0-R0 on each     | bist bench: gate opens that only the     |
+|    | 30 MOhm; a floating gate settles by gmin. |        | word, and W0-W0-W0-R0 after a w1        | added elements catch, on word 7; make    |
+|    |                                           |        | background. The defect bench sets the   | defect, outside CI                       |
+|    |                                           |        | floating gate by its coupling and       |                                          |
+|    |                                           |        | sweeps its initial charge.              |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 8  | CI CPU time over budget.                  | medium | Checker split by mode, 48 cycles;       | each bench's CPU time is in the          |
 |    |                                           |        | rfail brackets its search; defect bench | datasheet; CI timed once                 |
@@ -69,20 +74,20 @@ The second reading gave four cases, found by reading only.
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
 | No | Failing case                              | Status and fix                                | Covered by                               |
 +====+===========================================+===============================================+==========================================+
-| 1  | After power-up the self-test engine can   | Not built yet. The engine's description       | pending: rf_bist                         |
-|    | own the array with BIST_START low and     | requires a BIST_START pulse after power-up    |                                          |
-|    | overwrite user data.                      | and a fixed cycle count after which the pins  |                                          |
-|    |                                           | return to the user and BIST_PASS is valid.    |                                          |
+| 1  | After power-up the self-test engine can   | Built as described. A BIST_START pulse is     | reset test (reset.unknowns); bist bench  |
+|    | own the array with BIST_START low and     | required after power-up. The pins return to   | checks the pins' return at edge 212 and  |
+|    | overwrite user data.                      | the user at edge 212 after BIST_START falls,  | BIST_PASS through user cycles after it   |
+|    |                                           | and BIST_PASS is valid from then until the    |                                          |
+|    |                                           | next BIST_START.                              |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
 | 2  | The old read wordline pulses while the    | Handled. RD_EN trails the registered address  | rbl reads a 1 after a 0 at another       |
 |    | address settles and eats the bitline      | by a buffer and an AND gate, and the rbl      | address through control and decoder and  |
 |    | margin.                                   | bench drives the slice through rf_control and | prints rwl_glitch_mv                     |
 |    |                                           | rf_decoder.                                   |                                          |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
-| 3  | The self-test never runs W0-W0-W0-R0, so  | Not built yet. The engine's description adds  | pending: rf_bist                         |
-|    | a gate open masked by a 1-to-0 write      | an element writing 0, 0, 0 and reading 0 on   |                                          |
-|    | passes.                                   | consecutive cycles, with a port fault that    |                                          |
-|    |                                           | only it detects.                              |                                          |
+| 3  | The self-test never runs W0-W0-W0-R0, so  | Built. After a w1 background the engine       | bist bench: an RD gate open of 91.8 ns   |
+|    | a gate open masked by a 1-to-0 write      | writes 0, 0, 0 and reads 0 on consecutive     | that only W0-W0-W0-R0 catches, on word   |
+|    | passes.                                   | cycles on each word.                          | 7, bit 15                                |
 +----+-------------------------------------------+-----------------------------------------------+------------------------------------------+
 | 4  | Margin mode sized on nominal devices can  | Fixed. The mismatch run showed rho_m of 1.36, | rho_mc bench and the project's row       |
 |    | fail good macros under mismatch.          | sigma 0.09, at ss and sf against a failure    | margin_window, 30 fixed-seed samples at  |
@@ -110,8 +115,9 @@ five faults below.
 | 13 | A drawn block is simulated flat, so a     | high   | rfail builds its column from the leaf   | rfail prints c_rbl_ff of its own column, |
 |    | resistance inside the critical read port  |        | cells with estimated wires taken from   | core_column that of the extracted one;   |
 |    | and a patch to a drawn leaf reach no      |        | the drawn pitch (rf_bitcol_wired, row   | the cell fault on hold_snm and the       |
-|    | bench.                                    |        | 15 behind rweak). The circuit fault is  | layout fault on drc in CI                |
-|    |                                           |        | aimed at rf_cell's own bench (snm).     |                                          |
+|    | bench.                                    |        | 15 behind rweak). The circuit faults    | layout fault on drc, the decoder fault   |
+|    |                                           |        | are aimed at rf_cell's own bench (snm)  | on model_access, in CI                   |
+|    |                                           |        | and at the undrawn decoder (model).     |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 14 | The restore alone leaves a cell storing 0 | medium | Lengthening the cell's NMOS was tried   | leakage at ff on the extracted column,   |
 |    | at about 1.71 nA, close to the limit with |        | and raised their leakage (failure 23),  | every cell written to 0 first, prints    |

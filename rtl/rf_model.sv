@@ -65,9 +65,9 @@ module rf_model #(
     logic [BITS-1:0] memory [0:WORDS-1];
     real  gate_v      [0:CELLS-1];   // RD gate voltage at gate_t
     real  gate_t      [0:CELLS-1];   // ns
-    logic [3:0]      raq, waq;
+    logic [3:0]      waq;
     logic [BITS-1:0] wdq;
-    logic            weq, msq;
+    logic            weq;
 
     initial begin
         for (int index = 0; index < CELLS; index++) begin
@@ -118,7 +118,7 @@ module rf_model #(
         return V_T + (VDD - V_T) * $pow(ratio, 1.0 / ALPHA);
     endfunction
 
-    // RD gate voltage at time now_ns: it relaxes towards QB with its own RC
+    // RD gate voltage at time now_ns, relaxing towards QB with its own RC
     function automatic real gate_at(input int index, input real now_ns);
         real target;
         target = (memory[index / BITS][index % BITS] === 1'b0) ? VDD : 0.0;
@@ -127,7 +127,7 @@ module rf_model #(
         return target + (gate_v[index] - target) * $exp(-(now_ns - gate_t[index]) / gate_tau_ns[index]);
     endfunction
 
-    // Time from RWL to SO for a index that stores 0; a negative result means never
+    // Time from RWL to SO for a cell that stores 0; a negative result means never
     function automatic real sense_ns(input int index, input real rwl_ns);
         real gate, drive, resistance;
         gate = gate_at(index, rwl_ns);
@@ -147,18 +147,16 @@ module rf_model #(
         logic stored, value;
         int index;
 
-        raq <= RA;
         waq <= WA;
         wdq <= WD;
         weq <= WE;
-        msq <= MS;
 
         start  = $realtime;
         rwl    = start + T_RD_EN + T_DECODE;
         strobe = rwl + window_ns(MS);
 
         for (int bit_index = 0; bit_index < BITS; bit_index++) begin
-            index   = RA * BITS + bit_index;
+            index  = RA * BITS + bit_index;
             stored = stuck_en[index] ? stuck_val[index] : memory[RA][bit_index];
             if (stored === 1'b0 && !stuck_en[index]) begin
                 sense = sense_ns(index, rwl);
