@@ -17,7 +17,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture test rules signoff check sim crossings clean
+.PHONY: all deps generate layout picture test rules signoff check sim crossings defect clean
 
 all: generate
 
@@ -78,6 +78,10 @@ sim: generate
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
 crossings: generate
 	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_SKIP)
+
+# Read-port opens of the far cell at tt, outside CI, summary in build/defect
+defect: generate
+	$(TCLSH) scripts/defect.tcl
 
 clean:
 	rm -rf build

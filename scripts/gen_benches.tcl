@@ -657,3 +657,208 @@ foreach {mode name} {0 normal 1 margin} {
 append text "\nlet ratio = \$r_margin/\$r_normal\necho \"ratio = \$&ratio\"\n"
 append text "rusage all\n.endc\n.end\n"
 write_file $out/rfail.sp $text
+
+# ---------------------------------------------------------------- defect
+# The far cell of the rfail column carries an open in its read port. Each
+# run writes it three times on consecutive cycles from a stored 1 (W1-W1-W0
+# or W0-W0-W0, by the parameter first) and reads it at the rising edge of
+# tread, while every other cycle reads row 14, which stores 1. The decks
+# print the raw samples of every run, and scripts/defect.tcl judges them.
+#
+# rf_control is left out, as in rfail. WWL15, WD, WR_EN and WBL_RST_B come
+# from sources with the edges that rf_control and the write decoder give
+# them at tt (defect_timing bench, ns after the clock edge):
+#   WDQ after rising 0.16, WBL_RST_B after rising 0.28 (off) and 0.26 (on),
+#   WR_EN after falling 0.20 to 1.98, far WWL after falling 0.39 to 2.22.
+
+# The long gap reads six cycles after the last write, 53 ns after its far
+# wordline falls. March C- reads a word 0 50 to 150 ns after writing it, so
+# an open that passes the long gap passes March C- as well.
+
+set defect_writes {0 1 2}
+set defect_gaps   {short 3 long 8}    ;# cycle of the read edge
+set write_timing  {wd 0.16 rst_off 0.28 rst_on 0.26 wr_rise 0.20 wr_fall 1.98
+                   wl_rise 0.39 wl_fall 2.22}
+set defect_edge   0.10                ;# 0 to 100 % ramp of every write source
+set defect_sample 5.8                 ;# DOUT sample after the read edge, as in rfail
+
+proc defect_rise {cycle} {
+    global period clock_edge
+    return [expr {2.0 + $cycle * $period + $clock_edge / 2}]
+}
+
+proc defect_fall {cycle} {
+    global period
+    return [expr {[defect_rise $cycle] + $period / 2}]
+}
+
+# Ramp points centred on the crossing times, text of a PWL
+proc ramps {crossings levels} {
+    global defect_edge
+    set points [list 0 [lindex $levels 0]]
+    foreach time $crossings level [lrange $levels 1 end] {
+        set last [lindex $points end]
+        lappend points [format %.3fn [expr {$time - $defect_edge / 2}]] $last
+        lappend points [format %.3fn [expr {$time + $defect_edge / 2}]] $level
+    }
+    return $points
+}
+
+proc pwl_line {name node points} {
+    return [wrap [split "$name $node 0 PWL([join $points { }])" " "]]
+}
+
+proc write_sources {} {
+    global defect_writes write_timing
+    set text "* Write data, the register output, first and second writes at first\n"
+    set wd_at {}
+    foreach cycle [lrange $defect_writes 1 end] {
+        lappend wd_at [expr {[defect_rise $cycle] + [dict get $write_timing wd]}]
+    }
+    append text "[pwl_line VWD wd_src [ramps $wd_at {\{first*vddl\} \{first*vddl\} 0}]]\nRWD wd_src wd 500\n"
+
+    set enable {}
+    set wordline {}
+    set levels {0}
+    foreach cycle $defect_writes {
+        set fall [defect_fall $cycle]
+        lappend enable [expr {$fall + [dict get $write_timing wr_rise]}] \
+            [expr {$fall + [dict get $write_timing wr_fall]}]
+        lappend wordline [expr {$fall + [dict get $write_timing wl_rise]}] \
+            [expr {$fall + [dict get $write_timing wl_fall]}]
+        lappend levels 1 0
+    }
+    append text "\n* Write pulse and the far write wordline of row 15\n"
+    set high [lmap level $levels {expr {$level ? "\{vddl\}" : 0}}]
+    append text "[pwl_line VWEN wen_src [ramps $enable $high]]\nRWEN wen_src wr_en 300\n"
+    set high [lmap level $levels {expr {$level ? "\{vdd\}" : 0}}]
+    append text "[pwl_line VWWL wwl_src [ramps $wordline $high]]\nRWWL wwl_src wwl15 100\n"
+
+    set off [expr {[defect_rise [lindex $defect_writes 0]] + [dict get $write_timing rst_off]}]
+    set on [expr {[defect_rise [expr {[lindex $defect_writes end] + 1}]] + [dict get $write_timing rst_on]}]
+    append text "\n* Restore off from the first write cycle to the cycle after the last\n"
+    append text "[pwl_line VRST rst_src [ramps [list $off $on] {0 \{vddl\} 0}]]\n"
+    append text "RRST rst_src wbl_rst_b 500\n"
+    return $text
+}
+
+# Deck of one defect. cell is the far cell's subcircuit with its parameter
+# text, params the deck's .param line, sweep {parameter values}, probes the
+# far-cell nodes sampled at the read, and states the far cell's .ic line.
+proc defect_deck {name title cell params sweep probes states} {
+    global clock_edge period setup input_edge defect_gaps defect_sample
+    set text "rf_column read-port open defect bench, $title\n"
+    append text [banner $name.sp "Read 0 after three writes, $title"]\n
+    foreach file {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replica} {
+        append text ".include ../cells/$file.spice\n"
+    }
+    append text ".include ../netlists/rf_bitcol_open.spice\n"
+    append text "\n.options sparse\n.param margin=0 first=1 tread=32n $params\n"
+    append text "\n* Supplies\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
+    append text "\n* Clock, 100 MHz, rising at 2.0 ns and every 10 ns after\n"
+    append text "VCLK clk_src 0 PULSE(0 {vddl} 2.0n ${clock_edge}n ${clock_edge}n [expr {$period / 2 - $clock_edge}]n ${period}n)\n"
+    append text "RCLK clk_src clk 100\n"
+    append text "\n* Row address, 14 and then 15, changed $setup ns before the read edge\n"
+    append text "VRA0 ra0_src 0 PWL(0 0 {tread-${setup}e-9} 0 {tread-[expr {$setup - $input_edge}]e-9} {vddl})\n"
+    append text "RRA0 ra0_src ra0 500\n"
+    append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
+    append text "\n[write_sources]"
+    append text "\n* Ties\nXTIEH high vddl 0 sg13g2_tiehi\nXTIEL low  vddl 0 sg13g2_tielo\n"
+    append text "\n* Read and strobe state, as in rf_control\n"
+    append text "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n"
+    append text "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n"
+    append text "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n"
+    append text "XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2\n"
+    append text "XREADB readb  read               vddl 0 sg13g2_inv_2\n"
+    append text "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n"
+    append text "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"
+    append text "\n* Read decoder, replica and the column's write driver\n"
+    set words {XRDEC ra0 high high high rd_en}
+    for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+    lappend words vdd 0 rf_decoder
+    append text "[wrap $words]\n"
+    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+    append text "XWD wd wr_en wbl_rst_b wbl wblb vdd 0 rf_write_driver\n"
+    append text "RWWL0 wwl low 100\n"
+    append text "\n* Operating point guess, the idle read state\n"
+    append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
+    append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
+    append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
+    append text "\n* Sixteen columns' wordline wire and fifteen more read stacks on each row\n"
+    for {set row 0} {$row < 16} {incr row} {
+        append text "XCRWL$row rwl$row 0 cparasitic c=43.2f\n"
+        append text "XGRWL$row 0 rwl$row 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"
+    }
+    append text "\n* Fifteen other columns' PCH_B and STROBE load, as in rfail\n"
+    append text "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15\n"
+    append text "XCPCH   pch_b 0 cparasitic c=40.5f\n"
+    append text "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=15\n"
+    append text "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=15\n"
+    append text "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=15\n"
+    append text "XCSTB   strobe 0 cparasitic c=40.5f\n"
+    append text "\n* Column 15 with estimated wires, the far cell at the end of its bitlines\n"
+    set words {XCOL}
+    for {set row 0} {$row < 15} {incr row} { lappend words wwl }
+    for {set row 0} {$row < 15} {incr row} { lappend words rwl$row }
+    lappend words wbl wblb pch_b strobe dout rbl_far wbl_far wblb_far vdd_pch vdd 0 rf_bitcol_open
+    append text "[wrap $words]\n"
+    append text "[wrap [concat XFAR wwl15 rwl15 wbl_far wblb_far rbl_far vdd 0 $cell]]\n"
+    append text "VPCH vdd vdd_pch 0\nXCD dout 0 cparasitic c=10f\n"
+    append text "\n* Cell states, the far cell storing 1 before its first write\n"
+    for {set row 0} {$row < 15} {incr row} {
+        append text ".ic v(xcol.xcell$row.q)={vdd} v(xcol.xcell$row.qb)=0\n"
+    }
+    append text "$states\n"
+
+    set saves {v(dout) v(vdd) v(xcol.rbl) v(rwl15) v(strobe) v(xfar.qb)}
+    foreach probe $probes { lappend saves v(xfar.$probe) }
+    append text "\n.tran 100p 38n\n[wrap [concat .save $saves]]\n"
+    append text "\n.control\nlet runs = 0\n"
+    lassign $sweep parameter values
+    append text "foreach value $values\n"
+    append text "  alterparam $parameter = \$value\n"
+    append text "  foreach first 1 0\n    alterparam first = \$first\n"
+    append text "    foreach cycle [dict values $defect_gaps]\n"
+    append text "      let edge = [defect_rise 0]e-9 + \$cycle*${period}e-9\n"
+    append text "      let start = edge - [expr {$clock_edge / 2}]e-9\n"
+    append text "      alterparam tread = \$&start\n"
+    append text "      let stop = edge + [expr {$defect_sample + 0.2}]e-9\n"
+    append text "      foreach margin 0 1\n"
+    append text "        alterparam margin = \$margin\n"
+    append text "        reset\n        tran 100p \$&stop\n"
+    append text "        let half = v(vdd)\[0\]/2\n"
+    append text "        let before = edge - [expr {$period - $defect_sample}]e-9\n"
+    append text "        let after = edge + ${defect_sample}e-9\n"
+    append text "        meas tran rwl_at when v(rwl15)=half rise=1 from=\$&edge\n"
+    append text "        meas tran strobe_at when v(strobe)=half rise=1 from=\$&edge\n"
+    append text "        meas tran qb_at when v(xfar.qb)=half rise=1\n"
+    append text "        meas tran dout_read find v(dout) at=\$&after\n"
+    append text "        meas tran dout_before find v(dout) at=\$&before\n"
+    append text "        meas tran rbl_strobe find v(xcol.rbl) at=\$&strobe_at\n"
+    set fields {vdd_mv v(vdd)\[0\]*1e3 dout_mv dout_read*1e3 before_mv dout_before*1e3
+        rbl_mv rbl_strobe*1e3 charge_ns (rwl_at-qb_at)*1e9}
+    foreach probe $probes {
+        append text "        meas tran ${probe}_read find v(xfar.$probe) at=\$&rwl_at\n"
+        lappend fields ${probe}_mv ${probe}_read*1e3
+    }
+    set line "defect: $name \$value \$first \$cycle \$margin"
+    foreach {field expression} $fields {
+        append text "        let $field = $expression\n"
+        append line " $field=\$&$field"
+    }
+    append text "        echo \"$line\"\n"
+    append text "        let runs = runs + 1\n"
+    append text "      end\n    end\n  end\nend\n"
+    append text "echo \"runs = \$&runs\"\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+write_file $out/defect_o1.sp [defect_deck defect_o1 "RDaux gate floating" \
+    {rf_cell_float cfn=0.06f} "vfn=0" {vfn {0 0.25 0.5 0.75 1}} {fn} \
+    ".ic v(xfar.q)={vdd} v(xfar.qb)=0 v(xfar.fn)={vfn*vdd}"]
+write_file $out/defect_o2.sp [defect_deck defect_o2 "RD gate open" \
+    {rf_cell_open ro2={ro2} ro3=1} "ro2=1" {ro2 {1e6 1e7 1.4e7 1.7e7 2e7 2.4e7 2.8e7 1e8 2e8 2.8e8 4e8 1e9}} {grd} \
+    ".ic v(xfar.q)={vdd} v(xfar.qb)=0 v(xfar.grd)=0"]
+write_file $out/defect_o3.sp [defect_deck defect_o3 "stack open" \
+    {rf_cell_open ro2=1 ro3={ro3}} "ro3=1" {ro3 {1 1e4 1.5e4 2e4 3e4 4e4 6e4}} {} \
+    ".ic v(xfar.q)={vdd} v(xfar.qb)=0"]

@@ -217,3 +217,78 @@ for {set row 0} {$row < $rows} {incr row} {
 append text [wrap [concat XCOL15 $wwl $rwl WBL15 WBLB15 PCH_B STROBE DOUT15 VDD VSS rf_bitcol]]\n
 append text "\n.ends rf_slice\n"
 write_file $out/rf_slice.spice $text
+
+# ---------------------------------------------------------------- rf_bitcol_open
+# The defect benches put an open inside the far cell's read port, so the
+# column leaves row 15 out and brings the far ends of its bitlines to pins. The far cell
+# variants take rf_cell's storage and write devices as they stand and
+# replace its read stack.
+
+set text [banner rf_bitcol_open.spice "Bit column and far cells with read-port opens"]
+append text "\n[wrap [concat .subckt rf_bitcol_open [range WWL [expr {$rows - 1}]] \
+    [range RWL [expr {$rows - 1}]] WBL WBLB PCH_B STROBE DOUT RBL_15 WB_15 WN_15 \
+    VDDP VDD VSS]]\n\n"
+append text "* Bitline wires\n"
+append text "XRBL_in RBL RBL_0 Rparasitic r=$bitline_r\n"
+append text "XRWB_in WBL WB_0 Rparasitic r=$bitline_r\n"
+append text "XRWN_in WBLB WN_0 Rparasitic r=$bitline_r\n"
+append text [wire RBL [expr {$rows - 1}] $bitline_r $rbl_c]
+append text [wire WB [expr {$rows - 1}] $bitline_r $wbl_c]
+append text [wire WN [expr {$rows - 1}] $bitline_r $wbl_c]
+append text "\n* Cells of rows 0 to 14\n"
+for {set row 0} {$row < $rows - 1} {incr row} {
+    append text "XCELL$row WWL$row RWL$row WB_$row WN_$row RBL_$row VDD VSS rf_cell\n"
+}
+append text "\n* Sense path\n"
+append text "XPCH RBL PCH_B SO VDDP rf_precharge\n"
+append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
+append text "\n.ends rf_bitcol_open\n"
+
+# Storage and write devices of rf_cell, without its read stack
+set handle [open [file join [file dirname [info script]] .. cells rf_cell.spice]]
+set storage {}
+set stack 0
+foreach line [split [read $handle] "\n"] {
+    if {[regexp {^X(RA|RD)\s} $line]} {
+        incr stack
+    } elseif {[regexp {^X\S+\s} $line]} {
+        lappend storage $line
+    }
+}
+close $handle
+if {$stack != 2 || [llength $storage] != 6} {
+    error "rf_cell.spice: expected six storage devices and XRA, XRD"
+}
+
+proc far_cell {name params stack} {
+    global storage
+    set text "[wrap [concat .subckt $name WWL RWL WBL WBLB RBL VDD VSS $params]]\n\n"
+    append text "* Storage and write access, as in rf_cell\n[join $storage \n]\n"
+    append text "\n$stack\n.ends $name\n"
+    return $text
+}
+
+# O2 is a resistance from QB to the RD gate, which then charges through it
+# into the device's own gate capacitance. O3 is a resistance between RDaux
+# and RD. Both default to a short.
+append text "\n* Far cell with a resistive RD gate open and a stack open\n"
+append text [far_cell rf_cell_open {ro2=1 ro3=1} [join [list \
+    "* Read stack" \
+    "XRA   RBL  RWL  RA_S VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RDaux" \
+    "RO3   RA_S RD_D {ro3}                                     ; O3, between RDaux and RD" \
+    "XRD   RD_D GRD  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RD" \
+    "RO2   QB   GRD  {ro2}                                     ; O2, QB to the RD gate" \
+    ""] \n]]
+
+# O1 cuts the RDaux gate from RWL. The gate FN keeps its own charge, set by
+# the bench's .ic, and couples to RBL through cfn beside the device's own
+# overlap. The drawn column's extraction couples each row's RWL to RBL by
+# 0.05 to 0.07 fF, so the cut stub takes 0.06 fF.
+append text "\n* Far cell with the RDaux gate floating\n"
+append text [far_cell rf_cell_float {cfn=0.06f} [join [list \
+    "* Read stack" \
+    "XRA   RBL  FN   RM   VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RDaux, gate cut from RWL" \
+    "CFN   FN   RBL  {cfn}                                     ; O1, the floating stub's coupling" \
+    "XRD   RM   QB   VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u   ; RD" \
+    ""] \n]]
+write_file $out/rf_bitcol_open.spice $text

@@ -22,6 +22,7 @@ make layout     # draws the column and the replica with Magic into build/layout
 make picture    # redraws doc/core_layout.png from that layout
 make rules      # the project's own LU.b and wide-metal spacing check on the drawn core
 make crossings  # short benches at the crossings of the supply and temperature ranges, outside CI
+make defect     # read-port open defects of the far cell at tt, outside CI (doc/defect_table.rst)
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
@@ -71,10 +72,10 @@ While working, one bench runs at one corner with
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
 | cells/     | one hand-written SPICE subcircuit per leaf block                  |
-| netlists/  | rf_bitcol, rf_bitcol_wired, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
+| netlists/  | rf_bitcol, rf_bitcol_wired, rf_bitcol_open, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
 | layout/    | draw_core.tcl, which draws rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
 | benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
-| scripts/   | generators, the hold noise margin post script, the crossings driver and the layout picture |
+| scripts/   | generators, the hold noise margin post script, the crossings and defect drivers and the layout picture |
 | signoff/   | regfile.toml (every transistor row), core.toml (the drawn blocks), the locked limits and the pending list |
 | tests/     | tests of the project's own measurement code                       |
 | doc/       | datasheet, design review table and design failures                |
@@ -125,5 +126,5 @@ two rows and the project's own LU.b and wide-metal spacing rows.
 The whole register file runs as transistors, with its column and replica
 drawn and extracted. Access at ss and standby leakage are missed on the
 extracted core and stand in signoff/pending with their figures. The timed
-SystemVerilog model, the March C engine, their two planted faults and the
-defect bench are not built yet.
+SystemVerilog model, the March C engine and their two planted faults are not
+built yet.
