@@ -3,8 +3,9 @@
 # defect.tcl    Read-port open defect sweep and its summary
 # ============================================================================
 #
-# Usage: tclsh scripts/defect.tcl [-logs]   (from the project root)
-# -logs rebuilds the summary from the run folders of an earlier run.
+# Usage: tclsh scripts/defect.tcl [-logs | -only BENCH...]   (from the project root)
+# -logs rebuilds the summary from the run folders of an earlier run, and
+# -only reruns the benches named and takes the others from their folders.
 
 set defect_config  scripts/defect.toml
 set defect_benches {defect_timing defect_o1 defect_o2 defect_o3}
@@ -379,6 +380,9 @@ proc start_jobs {} {
         set bench [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set job_text($bench) ""
+        set handle [open [file join build defect $bench.commit] w]
+        puts $handle [commit_text]
+        close $handle
         set channel [open "|signoff sim $defect_config $bench --corner $defect_corner -j 1 2>@1" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list job_output $channel $bench]
@@ -410,18 +414,26 @@ proc commit_text {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set rerun 1
+    set rerun $defect_benches
     if {$argv eq "-logs"} {
-        set rerun 0
+        set rerun {}
+    } elseif {[lindex $argv 0] eq "-only" && [llength $argv] > 1} {
+        set rerun [lrange $argv 1 end]
+        foreach bench $rerun {
+            if {$bench ni $defect_benches} {
+                puts stderr "defect.tcl: no bench $bench in $defect_config"
+                exit 2
+            }
+        }
     } elseif {[llength $argv]} {
-        puts stderr "usage: tclsh scripts/defect.tcl \[-logs\]"
+        puts stderr "usage: tclsh scripts/defect.tcl \[-logs | -only BENCH...\]"
         exit 2
     }
     set out build/defect
     file mkdir $out
     set statuses {}
-    if {$rerun} {
-        set statuses [run_benches $defect_benches]
+    if {[llength $rerun]} {
+        set statuses [run_benches $rerun]
     }
 
     set parsed {}
@@ -453,6 +465,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set header [list "Read-port open defects of the far cell (row 15, column 15) at $defect_corner" \
         "Made by scripts/defect.tcl on [commit_text], from the signoff sim logs in $out" \
         [format "%d runs, %.1f CPU minutes of ngspice" $count [expr {$seconds / 60}]]]
+    foreach bench $defect_benches {
+        set stamp [string trim [read_text [file join $out $bench.commit]]]
+        lappend header [format "%-14s run on %s" $bench [expr {$stamp eq "" ? "an unknown commit" : $stamp}]]
+    }
     lassign [summary_text $parsed $timing $header] text failures
     set handle [open [file join $out summary.txt] w]
     puts -nonewline $handle $text

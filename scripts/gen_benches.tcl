@@ -860,5 +860,5 @@ write_file $out/defect_o2.sp [defect_deck defect_o2 "RD gate open" \
     {rf_cell_open ro2={ro2} ro3=1} "ro2=1" {ro2 {1e6 1e7 1.4e7 1.7e7 2e7 2.4e7 2.8e7 1e8 2e8 2.8e8 4e8 1e9}} {grd} \
     ".ic v(xfar.q)={vdd} v(xfar.qb)=0 v(xfar.grd)=0"]
 write_file $out/defect_o3.sp [defect_deck defect_o3 "stack open" \
-    {rf_cell_open ro2=1 ro3={ro3}} "ro3=1" {ro3 {1 1e4 1.5e4 2e4 3e4 4e4 6e4}} {} \
+    {rf_cell_open ro2=1 ro3={ro3}} "ro3=1" {ro3 {1 3e3 5e3 7e3 1e4 2e4 2.5e4 3e4 6e4}} {} \
     ".ic v(xfar.q)={vdd} v(xfar.qb)=0"]
