@@ -215,6 +215,27 @@ proc gate_capacitance {runs} {
     return [list $count [lindex $values 0] $median [lindex $values end]]
 }
 
+# RD gate voltage at the read that separates passing and failing reads in
+# one mode: {highest failing, lowest passing} in mV, "" where none
+proc gate_threshold {runs margin} {
+    set failing ""
+    set passing ""
+    foreach run $runs {
+        if {![dict exists $run grd_mv] || [dict get $run margin] != $margin} {
+            continue
+        }
+        set gate [dict get $run grd_mv]
+        if {[dict get $run read0]} {
+            if {$passing eq "" || $gate < $passing} {
+                set passing $gate
+            }
+        } elseif {$failing eq "" || $gate > $failing} {
+            set failing $gate
+        }
+    }
+    return [list $failing $passing]
+}
+
 # ---------------------------------------------------------------- summary
 
 proc verdict {run} {
@@ -287,6 +308,15 @@ proc o2_findings {runs} {
             lassign $entry value cycle margin
             lappend lines "W0-W0-W0-R0 masks [value_text $value]ohm, [gap_name $cycle] gap, [expr {$margin ? "margin" : "normal"}] mode"
         }
+    }
+    foreach margin {0 1} {
+        lassign [gate_threshold $runs $margin] failing passing
+        if {$failing eq "" || $passing eq ""} {
+            continue
+        }
+        lappend lines [format "%s mode: the read fails with the RD gate at %.0f mV and passes at %.0f mV%s" \
+            [expr {$margin ? "Margin" : "Normal"}] $failing $passing \
+            [expr {$failing < $passing ? "" : " (the ranges overlap)"}]]
     }
     lassign [gate_capacitance $runs] count lowest median highest
     if {$count} {

@@ -77,6 +77,10 @@ foreach {order list} [list "in order" $runs "reversed" $reversed_runs] {
         [expr {[first_failure $list 0 3 0] eq {{} 1}}] "got '[first_failure $list 0 3 0]'"
     report "masked runs, $order" [expr {[masked $list] eq {{1e7 3 1} {1e8 3 0}}}] \
         "got '[masked $list]'"
+    report "normal-mode gate threshold, $order" [expr {[gate_threshold $list 0] eq {60 300}}] \
+        "got '[gate_threshold $list 0]'"
+    report "margin-mode gate threshold, $order" [expr {[gate_threshold $list 1] eq {600 1190}}] \
+        "got '[gate_threshold $list 1]'"
     # tau = 5 ns / ln 2 at 10 M and 25 ns / ln(4/3) at 100 M
     lassign [gate_capacitance $list] count lowest median highest
     report "gate capacitance, $order" [expr {$count == 4 && [near $lowest 0.72135 2e-5]
@@ -125,6 +129,8 @@ lassign [summary_text [dict create defect_o2 [parse_defect_log $text defect_o2]]
 report "missing timing figures fail the summary" [expr {$failures == 3
     && [string match "*defect_timing: no wl_rise_ns*" $summary]}] "failures $failures"
 report "summary row" [regexp {O2\s+10 M\s+W1-W1-W0-R0\s+short\s+pass\s+FAIL\s+310\s+790\s+600 pass} \
+    $summary] $summary
+report "summary threshold" [string match "*Margin mode: the read fails with the RD gate at 600 mV and passes at 1190 mV\n*" \
     $summary] $summary
 report "summary finding" [string match "*W1-W1-W0-R0, short gap: margin mode fails from 10 Mohm, normal mode from 100 Mohm*" \
     $summary] $summary
