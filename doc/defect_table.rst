@@ -13,7 +13,8 @@ with estimated wires and fifteen healthy cells storing 1 (rf_bitcol_open).
 The replica is simulated from its extraction, and the read state cells of
 rf_control, the read decoder and the lumped loads of the fifteen other
 columns are those of rfail. The far cell keeps rf_cell's storage and write
-devices, and its read stack carries the open.
+devices, and its read stack carries the open. The read bitline is rfail's,
+so its capacitance is the c_rbl_ff that rfail prints.
 
 The opens and the values swept are listed in the table below.
 

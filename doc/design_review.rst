@@ -41,9 +41,11 @@ The first review found eleven faults.
 |    | 0 from cell (15,15).                      |        | reads it while writing the inverse,     | read1_cell_15_15                         |
 |    |                                           |        | then reads the inverse.                 |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 7  | March C misses RD gate opens of 4 to      | medium | An added element writes and reads on    | not built yet: the March C engine and    |
-|    | 30 MOhm; a floating gate settles by gmin. |        | consecutive cycles; defect bench sets   | the defect bench are pending             |
-|    |                                           |        | the floating gate by its coupling.      |                                          |
+| 7  | March C misses RD gate opens of 4 to      | medium | An added element writes and reads on    | defect bench at tt: margin mode fails    |
+|    | 30 MOhm; a floating gate settles by gmin. |        | consecutive cycles; defect bench sets   | 17 MOhm after W1-W1-W0-R0, which         |
+|    |                                           |        | the floating gate by its coupling.      | W0-W0-W0-R0 masks, and a floating gate   |
+|    |                                           |        |                                         | fails both modes. The March C engine is  |
+|    |                                           |        |                                         | pending.                                 |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 8  | CI CPU time over budget.                  | medium | Checker split by mode, 48 cycles;       | each bench's CPU time is in the          |
 |    |                                           |        | rfail brackets its search; defect bench | datasheet; CI timed once                 |
