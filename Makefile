@@ -18,7 +18,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow cosim crossings clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow cosim crossings defect clean
 
 all: generate
 
@@ -114,6 +114,10 @@ cosim: generate
 # make crossings CROSSINGS_SKIP="-skip access" leaves the access bench out.
 crossings: generate
 	$(TCLSH) scripts/crossings.tcl $(CROSSINGS_SKIP)
+
+# Read-port opens of the far cell at tt, outside CI, summary in build/defect
+defect: generate
+	$(TCLSH) scripts/defect.tcl
 
 clean:
 	rm -rf build

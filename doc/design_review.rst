@@ -45,10 +45,11 @@ The first review found eleven faults.
 |    |                                           |        | then reads the inverse.                 |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 7  | March C misses RD gate opens of 4 to      | medium | The engine adds W1-W1-W0-R0 on each     | bist bench: gate opens that only the     |
-|    | 30 MOhm; a floating gate settles by gmin. |        | word, and W0-W0-W0-R0 after a w1        | added elements catch, on word 7; make    |
-|    |                                           |        | background. The defect bench sets the   | defect, outside CI                       |
-|    |                                           |        | floating gate by its coupling and       |                                          |
-|    |                                           |        | sweeps its initial charge.              |                                          |
+|    | 30 MOhm; a floating gate settles by gmin. |        | word, and W0-W0-W0-R0 after a w1        | added elements catch, on word 7; defect  |
+|    |                                           |        | background. The defect bench sets the   | bench at tt, outside CI: margin mode     |
+|    |                                           |        | floating gate by its coupling and       | fails 17 MOhm after W1-W1-W0-R0, which   |
+|    |                                           |        | sweeps its initial charge.              | W0-W0-W0-R0 masks, and a floating gate   |
+|    |                                           |        |                                         | fails both modes                         |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 8  | CI CPU time over budget.                  | medium | Checker split by mode, 48 cycles;       | each bench's CPU time is in the          |
 |    |                                           |        | rfail brackets its search; defect bench | datasheet; CI timed once                 |

@@ -27,6 +27,7 @@ make bist       # the March C engine around the model in Icarus (make reset for 
 make flow       # the March C engine through the kit's stock OpenROAD flow
 make cosim      # the engine's history elements on the transistor slice through d_cosim, outside CI
 make plots      # redraws the datasheet's plots from the last sign-off run, with gnuplot
+make defect     # read-port open defects of the far cell at tt, outside CI (doc/defect_table.rst)
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
@@ -81,10 +82,10 @@ While working, one bench runs at one corner with
 | cells/     | one hand-written SPICE subcircuit per leaf block                  |
 | rtl/       | the timed model rf_model.sv, the March C engine rf_bist.sv and their testbenches |
 | flow/      | the engine's OpenROAD configuration, constraints and run script   |
-| netlists/  | rf_bitcol, rf_bitcol_wired, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
+| netlists/  | rf_bitcol, rf_bitcol_wired, rf_bitcol_open, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
 | layout/    | draw_core.tcl, which draws rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
 | benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
-| scripts/   | generators, the hold noise margin post script, the crossings driver and the layout picture |
+| scripts/   | generators, the hold noise margin post script, the crossings and defect drivers and the layout picture |
 | signoff/   | regfile.toml (every transistor row), core.toml (the drawn blocks), the locked limits and the pending list |
 | tests/     | tests of the project's own measurement code                       |
 | doc/       | datasheet, design review table and design failures                |
@@ -135,5 +136,5 @@ two rows and the project's own LU.b and wide-metal spacing rows.
 The whole register file runs as transistors, with its column and replica
 drawn and extracted. Access at ss and standby leakage are missed on the
 extracted core and stand in signoff/pending with their figures. The timed
-SystemVerilog model, the March C engine, their two planted faults and the
-defect bench are not built yet.
+SystemVerilog model, the March C engine and their two planted faults are not
+built yet.
