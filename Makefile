@@ -18,7 +18,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model bist reset flow cosim crossings defect clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model gate_open bist reset flow cosim crossings defect clean
 
 all: generate
 
@@ -84,6 +84,12 @@ sim: generate
 # The timed model against the transistors at one corner: make model CORNER=ss
 model: generate
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# The model's RD gate open on the defect bench's sequences, tau = R x 0.29 fF
+gate_open: deps
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/gate_open.vvp rtl/rf_model.sv benches/model_gate_open.sv
+	vvp -n build/model/gate_open.vvp
 
 # March C engine around the model, and its reset test, in Icarus
 BIST_RTL := rtl/rf_bist.sv rtl/rf_model.sv

@@ -10,8 +10,9 @@ module model_read #(
     parameter real T_DECODE    = 0.235,
     parameter real T_REPLICA_WL = 0.350,
     parameter real C_RBL       = 22.8e-15,
-    parameter real V_TRIP      = 0.326,
-    parameter real I_CELL      = 47.9e-6,
+    parameter real V_SW        = 0.747,
+    parameter real I_STACK     = 46.9e-6,
+    parameter real T_INV       = 0.196,
     parameter real C_REPLICA   = 88.8e-15,
     parameter real V_DETECT    = 0.273,
     parameter real I_NORMAL    = 96.8e-6,
@@ -19,8 +20,9 @@ module model_read #(
     parameter real T_STROBE    = 0.130,
     parameter real T_DOUT_FALL = 0.367,
     parameter real T_DOUT_RISE = 0.439,
-    parameter real V_T         = 0.753,
-    parameter real ALPHA       = 0.512
+    parameter real V_T         = 0.554,
+    parameter real ALPHA       = 0.957,
+    parameter real V_BOOST     = 0.142
 );
 
     localparam real PERIOD = 10.0;
@@ -34,11 +36,10 @@ module model_read #(
 
     rf_model #(
         .VDD(VDD), .T_RD_EN(T_RD_EN), .T_DECODE(T_DECODE), .T_REPLICA_WL(T_REPLICA_WL),
-        .C_RBL(C_RBL),
-        .V_TRIP(V_TRIP), .I_CELL(I_CELL), .C_REPLICA(C_REPLICA),
+        .C_RBL(C_RBL), .V_SW(V_SW), .I_STACK(I_STACK), .T_INV(T_INV), .C_REPLICA(C_REPLICA),
         .V_DETECT(V_DETECT), .I_NORMAL(I_NORMAL), .I_MARGIN(I_MARGIN),
         .T_STROBE(T_STROBE), .T_DOUT_FALL(T_DOUT_FALL), .T_DOUT_RISE(T_DOUT_RISE),
-        .V_T(V_T), .ALPHA(ALPHA)
+        .V_T(V_T), .ALPHA(ALPHA), .V_BOOST(V_BOOST)
     ) dut (
         .CLK(clk), .RA(ra), .WA(wa), .WD(wd), .WE(we), .MS(ms), .DOUT(dout)
     );

@@ -15,10 +15,11 @@ module rf_model #(
     parameter real T_DECODE     = 0.235,     // RD_EN to RWL at the far cell
     parameter real T_REPLICA_WL = 0.350,     // RD_EN to the replica wordline
 
-    // Read bitline and sense stage
+    // Read bitline, read stack and sense stage
     parameter real C_RBL        = 22.8e-15,  // F
-    parameter real V_TRIP       = 0.326,     // V, RBL where SO crosses VDD/2
-    parameter real I_CELL       = 47.9e-6,   // A, mean read-stack current from VDD to V_TRIP
+    parameter real V_SW         = 0.747,     // V, switching trip of the sense stage
+    parameter real I_STACK      = 46.9e-6,   // A, read stack with RBL and both gates at VDD
+    parameter real T_INV        = 0.196,     // ns, sense stage beyond the discharge to V_SW
 
     // Replica bitline and detector
     parameter real C_REPLICA    = 88.8e-15,  // F, with the detector's and keepers' own charge
@@ -31,10 +32,12 @@ module rf_model #(
     parameter real T_DOUT_FALL  = 0.367,     // STROBE to DOUT falling
     parameter real T_DOUT_RISE  = 0.439,     // STROBE to DOUT rising
 
-    // Read stack against the RD gate, I = I_CELL * ((Vg - V_T) / (VDD - V_T))^ALPHA,
-    // fitted from 0.7 VDD to VDD, where a gate open fails read-0
-    parameter real V_T          = 0.753,     // V
-    parameter real ALPHA        = 0.512
+    // Read stack against the RD gate, I = I_STACK * ((Vg - V_T) / (VDD - V_T))^ALPHA,
+    // fitted from 0.5 VDD to VDD, and the rise of an open gate when RDaux
+    // turns on and couples it up from its drain
+    parameter real V_T          = 0.554,     // V
+    parameter real ALPHA        = 0.957,
+    parameter real V_BOOST      = 0.142      // V
 ) (
     input  logic        CLK,
     input  logic [3:0]  RA,
@@ -99,23 +102,23 @@ module rf_model #(
         return T_REPLICA_WL - T_DECODE + detect_ns(margin) + T_STROBE;
     endfunction
 
-    // The read stack as a resistance that discharges RBL from VDD to V_TRIP
-    // in the healthy sense time C_RBL * (VDD - V_TRIP) / I_CELL
+    // The read stack as a resistance that discharges RBL from VDD to V_SW
+    // with the stack's own current at the start
     function automatic real stack_ohm();
-        return (VDD - V_TRIP) / (I_CELL * $ln(VDD / V_TRIP));
+        return (VDD - V_SW) / (I_STACK * $ln(VDD / V_SW));
     endfunction
 
-    // Smallest added resistance that fails read-0: RC decay to V_TRIP
-    // takes the whole window
+    // Smallest added resistance that fails read-0: RC decay to V_SW and the
+    // sense stage take the whole window
     function automatic real fail_ohm(input logic margin);
-        return window_ns(margin) * 1.0e-9 / (C_RBL * $ln(VDD / V_TRIP)) - stack_ohm();
+        return (window_ns(margin) - T_INV) * 1.0e-9 / (C_RBL * $ln(VDD / V_SW)) - stack_ohm();
     endfunction
 
-    // Lowest RD gate voltage that still reads 0 within the window
+    // Lowest RD gate voltage, before the read couples it up, that still reads 0
     function automatic real gate_fail_v(input logic margin);
         real ratio;
         ratio = stack_ohm() / (fail_ohm(margin) + stack_ohm());
-        return V_T + (VDD - V_T) * $pow(ratio, 1.0 / ALPHA);
+        return V_T + (VDD - V_T) * $pow(ratio, 1.0 / ALPHA) - V_BOOST;
     endfunction
 
     // RD gate voltage at time now_ns, relaxing towards QB with its own RC
@@ -131,11 +134,13 @@ module rf_model #(
     function automatic real sense_ns(input int index, input real rwl_ns);
         real gate, drive, resistance;
         gate = gate_at(index, rwl_ns);
+        if (gate_tau_ns[index] > 0.0)
+            gate = (gate + V_BOOST < VDD) ? gate + V_BOOST : VDD;
         if (gate <= V_T)
             return -1.0;
         drive = $pow((gate - V_T) / (VDD - V_T), ALPHA);
         resistance = stack_ohm() / drive + series_ohm[index];
-        return resistance * C_RBL * $ln(VDD / V_TRIP) * 1.0e9;
+        return resistance * C_RBL * $ln(VDD / V_SW) * 1.0e9 + T_INV;
     endfunction
 
     // ------------------------------------------------------------------------

@@ -231,7 +231,6 @@ proc column_deck {wordline_rise strobe_rise} {
     append text ".control\nrun\n[levels]"
     append text "meas tran wl when v(rwl15)=half rise=1\n"
     append text "meas tran so when v(xcol.so)=half rise=1 from=2.4n\n"
-    append text "meas tran v_trip_v find v(xcol.rbl) at=so\n"
     append text "meas tran stb0 when v(strobe)=half rise=1 from=4n\n"
     append text "meas tran fall when v(dout)=half fall=1 from=4n\n"
     append text "meas tran stb1 when v(strobe)=half rise=1 from=8.5n\n"
@@ -240,7 +239,6 @@ proc column_deck {wordline_rise strobe_rise} {
     append text "meas tran v_high find v(xcol.rbl) at=7.5n\n"
     append text "meas tran q_restore integ i(VDD) from=5.0n to=7.5n\n"
     append text "let c_rbl_ff = -q_restore/(v_high - v_low)*1e15\necho \"c_rbl_ff = \$&c_rbl_ff\"\n"
-    append text "echo \"v_trip_v = \$&v_trip_v\"\n"
     append text "let t_sense_ns = (so - wl)*1e9\necho \"t_sense_ns = \$&t_sense_ns\"\n"
     append text "let t_dout_fall_ns = (fall - stb0)*1e9\necho \"t_dout_fall_ns = \$&t_dout_fall_ns\"\n"
     append text "let t_dout_rise_ns = (rise - stb1)*1e9\necho \"t_dout_rise_ns = \$&t_dout_rise_ns\"\n"
@@ -280,22 +278,50 @@ proc replica_deck {mode enable_rise} {
     return $text
 }
 
-# Read stacks with RDaux on and RBL held at VDD, the RD gate at VDD, 0.85 VDD
-# and 0.7 VDD, where a gate open fails read-0, from which V_T and ALPHA of
-# the gate-open law follow
+# Read stacks with RDaux on and RBL held at VDD, the RD gate at VDD, 0.75 VDD
+# and 0.5 VDD, from which V_T and ALPHA of the gate-open law follow. A
+# fourth stack reads a 23 fF bitline with its RD gate behind 1 Gohm from
+# 0.6 VDD, as a gate open holds it, and gives the gate's rise when RDaux
+# turns on and its drain couples the gate up.
 proc stack_deck {} {
     set text [deck_start "rf_model read stack block"]
     append text "\nVDD vdd 0 {vdd}\n"
-    foreach {name share} {full 1.0 high 0.85 low 0.7} {
+    foreach {name share} {full 1.0 high 0.75 low 0.5} {
         append text "VRBL_$name rbl_$name 0 {vdd}\nVG_$name gate_$name 0 {$share*vdd}\n"
         append text "XRA_$name rbl_$name vdd mid_$name 0 sg13_lv_nmos w=0.20u l=0.13u\n"
         append text "XRD_$name mid_$name gate_$name 0 0 sg13_lv_nmos w=0.20u l=0.13u\n"
     }
+    append text "VRWL rwl_src 0 PWL(0 0 0.5n 0 0.6n {vdd})\nRRWL rwl_src rwl 100\n"
+    append text "XCRBL rbl 0 cparasitic c=23f\n"
+    append text "XRA rbl rwl mid 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+    append text "XRD mid gate 0 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+    append text "VGO gate_src 0 {0.6*vdd}\nRGO gate_src gate 1G\n"
+    append text ".ic v(rbl)={vdd} v(gate)={0.6*vdd} v(mid)=0\n"
     append text ".control\nop\n"
     foreach name {full high low} {
         append text "let i_${name}_ua = -i(VRBL_$name)*1e6\necho \"i_${name}_ua = \$&i_${name}_ua\"\n"
     }
-    append text "let vdd_v = v(vdd)\necho \"vdd_v = \$&vdd_v\"\n.endc\n.end\n"
+    append text "let vdd_v = v(vdd)\necho \"vdd_v = \$&vdd_v\"\n"
+    append text "tran 2p 1.5n\nlet half = v(vdd)\[0\]/2\n"
+    append text "meas tran wl when v(rwl)=half rise=1\n"
+    append text "meas tran gate_read find v(gate) at=\$&wl+0.3n\n"
+    append text "let v_boost_v = gate_read - 0.6*v(vdd)\[0\]\necho \"v_boost_v = \$&v_boost_v\"\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Sense stage alone on a slow rising ramp, header on: the bitline voltage
+# at which SO falls through VDD/2 is its switching trip
+proc sense_deck {} {
+    set text [deck_start "rf_model sense stage"]
+    append text ".include [file join $::root cells rf_sense.spice]\n"
+    append text "\nVDD vdd 0 {vdd}\nVIN rbl 0 PWL(0 0 20n {vdd})\nVSTB strobe 0 0\n"
+    append text "XSEN rbl strobe dout so vdd 0 rf_sense\nXCD dout 0 cparasitic c=10f\n"
+    append text ".tran 20p 20n\n.save v(vdd) v(rbl) v(so)\n"
+    append text ".control\nrun\nlet half = v(vdd)\[0\]/2\n"
+    append text "meas tran at_trip when v(so)=half fall=1\n"
+    append text "meas tran v_switch_v find v(rbl) at=at_trip\necho \"v_switch_v = \$&v_switch_v\"\n"
+    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\n.endc\n.end\n"
     return $text
 }
 
@@ -317,6 +343,7 @@ proc main {argv} {
     dict set figures column [run_deck $dir column [column_deck \
         [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns]]]
     dict set figures stack [run_deck $dir stack [stack_deck]]
+    dict set figures sense [run_deck $dir sense [sense_deck]]
     dict set figures reference [run_deck $dir reference [reference_deck]]
 
     set parameters [model_parameters $figures $env(SIGNOFF_VDD)]

@@ -29,7 +29,7 @@ proc near {value expected tolerance} {
 # ---------------------------------------------------------------- figures
 
 set figures [parse_figures [read_case model_column.txt] [dict get $deck_figures column] column.log]
-report "column figures read" [expr {[dict size $figures] == 6}] "got $figures"
+report "column figures read" [expr {[dict size $figures] == 5}] "got $figures"
 report "capacitance value" [near [dict get $figures c_rbl_ff] 22.7897 1e-9] \
     "c_rbl_ff = [dict get $figures c_rbl_ff]"
 report "measure lines of the same name are not figures" \
@@ -48,7 +48,7 @@ report "figure printed twice fails" [raises {
 
 # Currents from a known law, I = 50 * ((Vg - 0.45) / (1.2 - 0.45))^1.3
 set law {apply {{vg} { expr {50.0 * pow(($vg - 0.45) / 0.75, 1.3)} }}}
-lassign [gate_law 1.2 [{*}$law 1.2] [{*}$law [expr {0.85 * 1.2}]] [{*}$law [expr {0.7 * 1.2}]]] vt alpha
+lassign [gate_law 1.2 [{*}$law 1.2] [{*}$law [expr {0.75 * 1.2}]] [{*}$law [expr {0.5 * 1.2}]]] vt alpha
 report "gate law threshold" [near $vt 0.45 1e-6] "V_T = $vt"
 report "gate law exponent" [near $alpha 1.3 1e-5] "ALPHA = $alpha"
 report "currents out of order fail" [raises { gate_law 1.2 10.0 30.0 40.0 } "*not rising*"] \
@@ -61,20 +61,24 @@ proc block_figures {vdd} {
         control_read   [dict create t_rd_en_ns 0.30 rd_en_rise_ns 0.09 vdd_v $vdd] \
         control_strobe [dict create t_strobe_ns 0.13 strobe_rise_ns 0.12 vdd_v $vdd] \
         decoder        [dict create t_decode_ns 0.24 rwl_rise_ns 0.13 vdd_v $vdd] \
-        column         [dict create c_rbl_ff 20.0 v_trip_v 0.40 t_sense_ns 0.40 \
+        column         [dict create c_rbl_ff 20.0 t_sense_ns 0.40 \
                             t_dout_fall_ns 0.37 t_dout_rise_ns 0.44 vdd_v $vdd] \
         replica_normal [dict create c_replica_ff 40.0 v_detect_v 0.20 t_window_ns 0.80 \
                             t_replica_wl_ns 0.35 detect_rise_ns 0.07 vdd_v $vdd] \
         replica_margin [dict create c_replica_ff 40.0 v_detect_v 0.10 t_window_ns 0.40 \
                             t_replica_wl_ns 0.35 detect_rise_ns 0.06 vdd_v $vdd] \
-        stack          [dict create i_full_ua 50.0 i_high_ua [{*}$::law 1.02] \
-                            i_low_ua [{*}$::law 0.84] vdd_v $vdd]]
+        stack          [dict create i_full_ua 50.0 i_high_ua [{*}$::law 0.9] \
+                            i_low_ua [{*}$::law 0.6] vdd_v $vdd v_boost_v 0.1] \
+        sense          [dict create v_switch_v 0.60 vdd_v $vdd]]
 }
 
 set parameters [model_parameters [block_figures 1.2] 1.2]
-# 20 fF over 0.8 V in 0.4 ns is 40 uA; 40 fF over 1.0 V in 0.8 and 0.4 ns
-report "cell current" [near [dict get $parameters I_CELL] 40e-6 1e-12] \
-    "I_CELL = [dict get $parameters I_CELL]"
+# 50 uA through 20 fF to 0.6 V as an RC of 0.6 V / (50 uA ln 2) takes
+# 0.24 ns of the 0.40 ns sense time; 40 fF over 1.0 V in 0.8 and 0.4 ns
+report "sense stage delay" [near [dict get $parameters T_INV] 0.16 1e-9] \
+    "T_INV = [dict get $parameters T_INV]"
+report "stack current in amperes" [near [dict get $parameters I_STACK] 50e-6 1e-15] \
+    "I_STACK = [dict get $parameters I_STACK]"
 report "normal replica current" [near [dict get $parameters I_NORMAL] 50e-6 1e-12] \
     "I_NORMAL = [dict get $parameters I_NORMAL]"
 report "margin replica current" [near [dict get $parameters I_MARGIN] 100e-6 1e-12] \
@@ -94,6 +98,11 @@ set broken [block_figures 1.2]
 dict set broken replica_margin t_window_ns -0.1
 report "negative window fails" [raises { model_parameters $broken 1.2 } "*not positive*"] \
     "a negative window was accepted"
+set broken [block_figures 1.2]
+dict set broken column t_sense_ns 0.2
+report "sense faster than the stack's discharge fails" [raises {
+    model_parameters $broken 1.2
+} "*faster than its stack*"] "a sense time under the RC discharge was accepted"
 
 # ---------------------------------------------------------------- comparison
 
@@ -128,11 +137,12 @@ if {[catch {run_model $directory [pwd] $parameters} result]} {
     report "model read 1 access" [near [dict get $result access_read1_ns] 2.02 1e-4] \
         "access_read1_ns = [dict get $result access_read1_ns]"
     # Window from the far RWL: 0.35 - 0.24 + 0.80 + 0.13 = 1.04 ns normal,
-    # 0.64 ns margin. The stack is 0.8 V / (40 uA ln 3), and RC to 0.4 V
-    # takes the window at R = W / (20 fF ln 3).
-    set stack [expr {0.8 / (40e-6 * log(3.0))}]
-    set normal [expr {1.04e-9 / (20e-15 * log(3.0)) - $stack}]
-    set margin [expr {0.64e-9 / (20e-15 * log(3.0)) - $stack}]
+    # 0.64 ns margin. Less the 0.16 ns sense stage, the RC to 0.6 V takes
+    # the rest at R = (W - 0.16 ns) / (20 fF ln 2), less the stack's own
+    # 0.6 V / (50 uA ln 2).
+    set stack [expr {0.6 / (50e-6 * log(2.0))}]
+    set normal [expr {0.88e-9 / (20e-15 * log(2.0)) - $stack}]
+    set margin [expr {0.48e-9 / (20e-15 * log(2.0)) - $stack}]
     report "model normal-mode failing resistance" \
         [near [dict get $result fail_normal_ohm] $normal [expr {1e-4 * $normal}]] \
         "fail_normal_ohm = [dict get $result fail_normal_ohm], expected $normal"

@@ -28,6 +28,7 @@ make flow       # the March C engine through the kit's stock OpenROAD flow
 make cosim      # the engine's history elements on the transistor slice through d_cosim, outside CI
 make plots      # redraws the datasheet's plots from the last sign-off run, with gnuplot
 make defect     # read-port open defects of the far cell at tt, outside CI (doc/defect_table.rst)
+make gate_open  # the model's RD gate open on the defect bench's sequences
 ```
 
 Both targets install what they use on a fresh machine (Tcl from Debian's
