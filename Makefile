@@ -30,6 +30,8 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is missing from PATH" >&2; exit 1)
 	@command -v $(MAGIC) >/dev/null || (echo "magic is missing from PATH" >&2; exit 1)
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	@command -v yosys >/dev/null || (echo "yosys is missing from PATH" >&2; exit 1)
+	@command -v openroad >/dev/null || (echo "openroad is missing from PATH" >&2; exit 1)
 	@$(PYTHON_EXE) -c "import klayout.db, numpy" 2>/dev/null || \
 		(echo "$(PYTHON_EXE) lacks the klayout or numpy module" >&2; exit 1)
 

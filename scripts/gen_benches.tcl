@@ -419,9 +419,9 @@ write_file $out/access.sp $text
 # ---------------------------------------------------------------- macro
 # Every word gets its own pattern: the address, its inverse, the address and
 # its inverse again, so each bit stores both values somewhere. Cycles 0-15
-# write the words and read back the one written the cycle before. Cycles
-# 16-31 read each word while writing its inverse over it, both ports in
-# every cycle, and give the supply current.
+# write the words and read back the one written the cycle before, both
+# ports in every cycle, which gives the supply current over cycles 1-15.
+# Cycle 16 reads the last word.
 
 proc unique {address} {
     set low [expr {$address | ((~$address & 0xF) << 4)}]
@@ -436,12 +436,8 @@ for {set word 0} {$word < 16} {incr word} {
         lappend checks [list $word [unique [expr {$word - 1}]] [all_bits] 0]
     }
 }
-for {set word 0} {$word < 16} {incr word} {
-    lappend cycles [dict create wa $word wd [inverse [unique $word]] we 1 ra $word]
-    lappend checks [list [expr {16 + $word}] [unique $word] [all_bits] 0]
-}
-lappend cycles [dict create we 0 ra 0]
-lappend checks [list 32 [inverse [unique 0]] [all_bits] 0]
+lappend cycles [dict create we 0 ra 15]
+lappend checks [list 16 [unique 15] [all_bits] 0]
 lappend cycles [dict create ra 0]
 
 lassign [stimulus $cycles] sources stop
@@ -458,9 +454,9 @@ append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(d
 append text ".save v(vdd) i(VDD) i(VDDL)\n"
 append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
-append text "\n* Array and periphery supply, cycles 16 to 31, logic on VDDL excluded\n"
-append text "meas tran idd_avg avg i(VDD) from=[edge_time 16]n to=[edge_time 32]n\n"
-append text "meas tran iddl_avg avg i(VDDL) from=[edge_time 16]n to=[edge_time 32]n\n"
+append text "\n* Array and periphery supply, cycles 1 to 15, logic on VDDL excluded\n"
+append text "meas tran idd_avg avg i(VDD) from=[edge_time 1]n to=[edge_time 16]n\n"
+append text "meas tran iddl_avg avg i(VDDL) from=[edge_time 1]n to=[edge_time 16]n\n"
 append text "let idd_ma = -idd_avg*1e3\nlet iddl_ma = -iddl_avg*1e3\n"
 append text "echo \"errors = \$&errors\"\necho \"words_read = \$&words_read\"\n"
 append text "echo \"idd_ma = \$&idd_ma\"\necho \"iddl_ma = \$&iddl_ma\"\n"

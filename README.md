@@ -31,9 +31,9 @@ make defect     # read-port open defects of the far cell at tt, outside CI (doc/
 make gate_open  # the model's RD gate open on the defect bench's sequences
 ```
 
-Both targets install what they use on a fresh machine (Tcl from Debian's
-packages) and stop if ngspice, signoff, magic or Python's klayout module is
-missing. The project needs these tools:
+Both targets install what they use on a fresh machine (Tcl and Icarus
+Verilog from Debian's packages) and stop if ngspice, signoff, magic, yosys,
+openroad or Python's klayout module is missing. The project needs these tools:
 
 | Tool    | Use                                                              |
 |---------|------------------------------------------------------------------|
@@ -107,11 +107,10 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that keeps the checker and the macro at a 100 ps step cap,
-after the strobe driver became an inv_8. The column and the
-replica are simulated from the extraction of their drawn layout, and every
-other block from its schematic. No model exists yet. doc/datasheet.rst has
-the figures per corner and names the runs.
+of the commit that gives the model the sense stage's switching trip. The
+column and the replica are simulated from the extraction of their drawn
+layout, and every other block from its schematic. doc/datasheet.rst has the
+figures per corner and names the runs.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
@@ -123,9 +122,13 @@ the figures per corner and names the runs.
 | RBL above sense trip at strobe | 200 mV min | 489 mV (ff) | met, extracted column |
 | Failing resistance, margin/normal | 0.5 max | 0.479 (fs) | met, over the plan's 0.4 |
 | Standby leakage per bit | 2.0 nA max | 2.17 nA (ff) | open, extracted column |
-| Supply current, tt, 100 MHz | 0.6 mA max | 0.213 mA | met |
-| Model access against transistors | 15 % max |  | not built |
-| March C bench, reset, flow | 0, 0, 0, slack 0 |  | not built |
+| Supply current, tt, 100 MHz | 0.6 mA max | 0.203 mA | met |
+| Model access against transistors | 15 % max | 2.34 % (fs) | met, model against the extracted column |
+| March C bench around the model | 0 failed checks | 0 | met |
+| March C reset test in Icarus | 0 unknowns | 0 | met |
+| Routed engine: violations | 0 | 0 | met |
+| Routed engine: setup slack, slow, 5 % derate | 0 ns min | 5.343 ns | met |
+| Routed engine: hold slack, fast, 5 % derate | 0 ns min | 0.185 ns | met |
 | Access, stretch | 2.0 ns max | 3.63 ns (ss) | missed, gates nothing |
 | Leakage, stretch | 0.5 nA max | 2.17 nA | missed, gates nothing |
 
@@ -135,7 +138,7 @@ two rows and the project's own LU.b and wide-metal spacing rows.
 ## Status
 
 The whole register file runs as transistors, with its column and replica
-drawn and extracted. Access at ss and standby leakage are missed on the
-extracted core and stand in signoff/pending with their figures. The timed
-SystemVerilog model, the March C engine and their two planted faults are not
-built yet.
+drawn and extracted, and the timed model, the March C engine and its flow
+are built, with all four planted faults caught. Access at ss and standby
+leakage are missed on the extracted core after three recorded attempts
+each and stand in signoff/pending with their figures.
