@@ -21,8 +21,8 @@ RCLK clk_src clk 100
 
 * Margin select
 * The read at 2 ns only settles the latches and flops, the read at 12 ns is
-* timed in margin mode, and the run ends 6 ns after it, 2 ns after the
-* slowest access that the access bench finds. MS drives the replica
+* timed in margin mode, and DOUT is sampled 4 ns after it, over 1 ns after the
+* slowest margin-mode access that the access bench finds. MS drives the replica
 * directly, because the macro's MS flop would only delay a level that is
 * settled long before the read.
 VMS ms_src 0 {vddl}
@@ -133,9 +133,10 @@ XCDOUT dout 0 cparasitic c=10f
 .nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0
 .nodeset v(wbl)={vdd} v(wblb)={vdd}
 
-* Keep the 10 ps step. A 100 ps step reads rho_m up to 8 % high, and 5 ps
-* moves rho by less than 0.5 %, with trapezoidal or gear integration.
-.tran 10p 18.0n
+* A 20 ps step reads mean minus 3 sigma of rho_m at ss 0.2 % above 10 ps
+* (30 samples each) in half the time. A 100 ps step reads rho_m up to 8 %
+* high.
+.tran 20p 16.2n
 .save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)
 
 .control
@@ -149,8 +150,8 @@ meas tran so_m when v(xcol.so)=$&half rise=1 from=12.0n
 meas tran strobe_m when v(strobe)=$&half rise=1 from=12.0n
 let rho_m = (strobe_m - rwl_m)/(so_m - rwl_m)
 
-* Data 5.8 ns after the edge
-meas tran dout_m find v(dout) at=17.8n
+* Data 4 ns after the edge
+meas tran dout_m find v(dout) at=16.0n
 let errors = dout_m gt low_limit
 
 let window_m_ps = (strobe_m - rwl_m)*1e12

@@ -358,7 +358,8 @@ named by bench and corner.
 45. d_cosim engine that never moved
     The engine in Icarus through d_cosim left its outputs at their first
     values with no error, because the wrapper had no timescale. Fix: the
-    wrapper sets `timescale 1ns/1ps and is compiled ahead of the engine.
+    wrapper sets a timescale of 1 ns and 1 ps and is compiled ahead of the
+    engine.
     The XSPICE device also lowers trtol from 7 to 1 for the whole circuit,
     which made the run 2.8 s a nanosecond (about 55 minutes); the deck sets
     xtrtol=7 and runs at 1.7 s a nanosecond.
@@ -370,3 +371,34 @@ named by bench and corner.
     antennas from the ANT-0002 line of the log, and unrouted nets by the
     flow script's own count, while a missing or garbled report still
     fails.
+
+47. The design review's 10 Mohm gate open passes the transistors
+    The design review planned the self-test's bench with a 10 Mohm open at
+    the RD gate of word 7, which March C- would pass and the W1-W1-W0-R0
+    element fail. On transistors at tt that open passes both modes at every
+    gap (make defect): the gate, 0.29 fF behind 10 Mohm, reaches 911 mV
+    within the 4.9 ns before the read, and margin mode fails only below
+    about 722 mV. Fix: the bench takes its gate opens from the model by
+    their time constant, 13.0 ns for the W1-W1-W0-R0 case (about 45 Mohm
+    at 0.29 fF), and the defect bench gives the transistor range in which
+    margin mode alone fails, 17 to 20 Mohm.
+
+48. CI over its CPU budget with the model and the logic
+    With the model bench, its fault, the logic benches and the flow, the
+    clean-clone CI run took 213.6 CPU minutes and 36.6 minutes of wall
+    time against the plan's 195 and 30. The model bench added 309 s and
+    its fault about 330 s, but the same transistor benches also took 10
+    to 24 % longer than in the previous day's run (checker 6,253 s against
+    5,507 s, rho_mc 1,931 s against 1,561 s, on unchanged decks). The
+    macro's one run, 1,186 s, started 12 minutes into the sign-off and set
+    the wall time. Fix: the macro writes every word and reads back the one
+    written the cycle before, both ports busy, and takes the supply current
+    over those cycles (186 ns against 346 ns, 656 s at tt), and rho_mc
+    runs at a 20 ps step to 16.2 ns, which read mean minus 3 sigma of rho_m
+    at ss 0.2 % above the 10 ps run in 289 s against 600 s (30 samples,
+    run outside sign-off). A 6 ns first cycle in rho_mc and rfail was
+    tried as well and dropped, because the replica had not recovered by
+    then at ss: rfail's normal-mode window came out 0.17 ns shorter and its
+    ratio 0.471 against 0.432. A 200 ps step cap in the checker took as
+    many Newton iterations as 100 ps (30,763 against 30,252 at ss) and was
+    dropped too.
