@@ -33,6 +33,20 @@ and its cross-coupled pull-ups hold the other high. Both write bitlines are
 restored to VDD from the first rising edge without a write, so in standby no
 cell sees opposite data on its bitlines.
 
+A March C engine (rf_bist) sits between the user and the macro. From a
+BIST_START pulse to a fixed edge after it, the engine owns the macro's pins
+and makes every read of its test in margin mode, and then it returns the
+pins and reports the result on BIST_PASS (section 11). A timed real-number
+SystemVerilog model (rtl/rf_model.sv) stands for the macro in logic
+simulation. Its delays, currents, capacitances and trips come from block
+simulations at each corner, and it meets the transistors' access time
+within 2.4 % (section 10).
+
+Every figure below names the bench and the run that made it and says
+whether it comes from the model, the schematic or the extraction of the
+drawn layout. The column and the replica are drawn and extracted (section
+9), and every other block is simulated from its hand-written schematic.
+
 2. Pins
 ================================================================================
 
@@ -54,8 +68,38 @@ VDDL       supply 1      control logic, same voltage as VDD
 VSS        supply 1      ground
 ========== ====== ====== ==================================================
 
-BIST_START and BIST_PASS belong to the March C engine, which is not built
-yet.
+The self-test engine rf_bist has the pins below. Its user-side inputs reach
+the macro pins through a mux alone, and every input is sampled at the
+rising edge of CLK.
+
+============ ====== ====== ===================================================
+Pin          Dir    Width  Function
+============ ====== ====== ===================================================
+CLK          in     1      clock, rising edge, 100 MHz nominal
+BIST_START   in     1      synchronous reset of the engine, high for at least
+                           one rising edge; its fall starts the test
+RA_IN        in     4      user read address
+WA_IN        in     4      user write address
+WD_IN        in     16     user write data
+WE_IN        in     1      user write enable
+MS_IN        in     1      user margin select
+RA           out    4      read address to the macro
+WA           out    4      write address to the macro
+WD           out    16     write data to the macro
+WE           out    1      write enable to the macro
+MS           out    1      margin select to the macro, high during a test
+DOUT         in     16     read data from the macro
+BIST_DONE    out    1      high once the pins are returned, until BIST_START
+BIST_PASS    out    1      high after a test that found no error, low during
+                           a test and after a failure
+============ ====== ====== ===================================================
+
+A BIST_START pulse is required after power-up, because no register of the
+engine has a power-on reset, and until then the macro pins, BIST_DONE and
+BIST_PASS are unknown. The edges of a test are counted from the first
+rising edge that samples BIST_START low (edge 1). The pins return to the
+user at edge 212, 2.12 us after BIST_START falls at 100 MHz, and BIST_PASS
+is valid from that edge until BIST_START rises again.
 
 3. Operating conditions
 ================================================================================
@@ -83,7 +127,7 @@ reads. The window ratios rho_n and rho_m are the time from the far-end read
 wordline to the strobe over the time from it to the sense output (a healthy
 bitline at the sense trip). The table gives the access bench on rf_slice,
 whose column 15 and replica are the extraction of the drawn blocks, in the
-run of section 10. The last three columns are stage crossings of the read-0
+run of section 13. The last three columns are stage crossings of the read-0
 after CLK.
 
 ====== ====== ====== ===== ===== ===== ======= ========== =======
@@ -109,7 +153,7 @@ estimates the same bench gave 2.40 ns at ss. The drawn cell is 10.39 um by
 3.24 um, so its read bitline carries 9.9 fF of wire against the 4.8 fF
 estimated, each node of the sense and output latches 6 to 9 fF, and the
 replica wordlines and predecode line the wire of a 166 um by 52 um array
-(section 8). STROBE and PCH_B carry 2.7 fF of wire across each lumped
+(section 9). STROBE and PCH_B carry 2.7 fF of wire across each lumped
 column of the slice. At ss the window from the far read wordline to
 STROBE_DET is 1.64 to 1.72 ns, STROBE_DET to STROBE 0.24 ns through the NOR
 and inv_8, and STROBE to DOUT 0.61 to 0.62 ns. The 2.0 ns stretch is missed
@@ -144,37 +188,30 @@ fs     1      0      32    1      1      3.03             3.8
 ====== ====== ====== ===== ====== ====== ================ ==========
 
 The other figures are listed below. Each names its bench, and all come from
-the run of section 10 unless the table says otherwise.
+the run of section 13 unless the table says otherwise.
 
 ====================================== ========== ================================= ==================
 Figure                                 Corner     Value                             Limit
 ====================================== ========== ================================= ==================
-Failing resistance, margin over normal tt         0.477 (24.8 / 52.0 kohm)          0.5 max
-Failing resistance, margin over normal ss         0.432 (34.1 / 78.9 kohm)          0.5 max
-Failing resistance, margin over normal ff         0.442 (22.4 / 50.7 kohm)          0.5 max
-Failing resistance, margin over normal sf         0.450 (30.6 / 67.9 kohm)          0.5 max
-Failing resistance, margin over normal fs         0.479 (22.7 / 47.4 kohm)          0.5 max
 RBL above trip at the strobe           ff         489 mV (trip 848 mV)              200 mV min
 RBL above trip at the strobe           fs         547 mV (trip 788 mV)              200 mV min
 Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)               150 mV min
-rho_m, mean minus 3 sigma              tt         1.66 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              tt         1.67 (30 samples)                 1.28 min, own row
 rho_m, mean minus 3 sigma              ss         1.52 (30 samples)                 1.28 min, own row
-rho_m, mean minus 3 sigma              sf         1.50 (30 samples)                 1.28 min, own row
+rho_m, mean minus 3 sigma              sf         1.51 (30 samples)                 1.28 min, own row
 Write margin, mean minus 3 sigma       ss         315 ps (30 samples)               100 ps min, own row
 Write margin, mean minus 3 sigma       sf         507 ps (30 samples)               100 ps min, own row
-Standby leakage per bit                ff         2.17 nA (open, section 7)         2.0 nA max
-Whole macro, wrong bits                tt         0 in 32 words                     0 max
-Supply current on VDD                  tt         0.213 mA                          0.6 mA max
+Standby leakage per bit                ff         2.17 nA (open, section 8)         2.0 nA max
+Whole macro, wrong bits                tt         0 in 16 words                     0 max
+Supply current on VDD                  tt         0.203 mA                          0.6 mA max
 ====================================== ========== ================================= ==================
 
 The hold noise margin bench simulates rf_cell's schematic alone, and rfail
 times the wired schematic copy of the column against the extracted replica.
 Every other figure takes the extraction of the drawn column and replica.
-rfail and rho_mc carry rf_control's five read-state cells alone, with the
-other fifteen columns' STROBE, PCH_B and read wordline loads lumped as in
-the slice. The failing resistance ratio rose from 0.31 to 0.37 to 0.43 to
-0.48 once those loads matched the slice (doc/failures.rst, entry 37): it is
-met at every corner, but over the plan's 0.4.
+rho_mc carries rf_control's five read-state cells alone, with the other
+fifteen columns' STROBE, PCH_B and read wordline loads lumped as in the
+slice. The failing-resistance ratio is in section 7.
 
 6. Read bitline and sense trip
 ================================================================================
@@ -198,7 +235,92 @@ its precharge restores the bitline after a read 0, and gives 22.9 to
 of wire on its read bitline, against 9.75 fF (fifteen 0.65 fF segments) in
 the wired copy.
 
-7. Leakage
+The plot below shows the read-0 of cell (15,15) in each mode from the
+access bench at tt, 85 C, in the run of section 13: the far read wordline,
+the read bitline, the replica bitline and the strobe, with the column and
+replica extracted.
+
+.. image:: bitlines_tt.png
+   :width: 480px
+
+7. Margin-mode screen
+================================================================================
+
+The rfail bench finds the smallest series resistance in row 15's read stack
+that fails read-0 in each mode, by a bracket from its own healthy read and
+a bisection, on the critical column built from the leaf cells with wire
+estimates (rf_bitcol_wired) against the extracted replica. The model bench
+gives the same figure from the model's equations (section 10). The table
+gives both from the run of section 13, and the plot below shows the ratios.
+
+====== ========== ========== ======= ========== ========== =======
+Corner rfail      rfail      rfail   Model      Model      Model
+       normal     margin     ratio   normal     margin     ratio
+       (kohm)     (kohm)             (kohm)     (kohm)
+====== ========== ========== ======= ========== ========== =======
+tt     52.0       24.8       0.477   63.1       25.2       0.400
+ss     78.9       34.1       0.432   88.1       32.4       0.368
+ff     50.7       22.4       0.442   55.9       20.6       0.368
+sf     67.9       30.6       0.450   99.6       33.8       0.339
+fs     47.4       22.7       0.479   50.0       20.7       0.413
+====== ========== ========== ======= ========== ========== =======
+
+.. image:: fail_ratio.png
+   :width: 480px
+
+The specification's 0.5 is met at every corner on transistors, over the
+plan's 0.4. The model puts the margin-mode resistance within 11 % of the
+transistors' and the normal-mode one 5 to 47 % high, because its stack is
+an RC to the sense trip while the transistor stack stays near saturation
+for most of the discharge, so its ratio reads 0.06 to 0.11 low.
+
+`make defect` runs the read-port opens of the 8T cell paper (8T SRAM
+Defective Cell with Open Defects, sections III and IV) in the far cell of
+the critical column at tt, outside CI, after W1-W1-W0 and W0-W0-W0 writes on
+consecutive cycles, read in the next cycle (short gap) or six cycles later
+(long gap), in both modes. Its 208 runs took 76 CPU minutes, and
+doc/defect_table.rst lists every run. The findings are these.
+
+- An RDaux gate cut from RWL and left floating (O1) fails read-0 in both
+  modes for every initial charge from 0 to VDD and every sequence, because
+  the gate keeps only 0.58 to 0.66 of its charge once RD turns on and the
+  RDaux source falls.
+- An RD gate behind a resistance (O2) fails margin mode alone from 17 to
+  20 Mohm after W1-W1-W0-R0 at the short gap. The same opens pass both
+  modes after W0-W0-W0-R0 and at the long gap, so W0-W0-W0 masks what
+  W1-W1-W0 catches. The read depends only on the gate's voltage at the
+  read: margin mode fails at 722 mV and below and passes at 790 mV and
+  above, normal mode fails at 613 mV and below and passes at 669 mV and
+  above. The gate charges as an RC of tau = R x 0.29 fF.
+- A resistance between RDaux and RD (O3) fails margin mode from 10 kohm and
+  normal mode from 25 kohm, whatever the sequence and gap, two to three
+  times more severe than the same resistance at the drain in rfail,
+  because it degenerates RDaux's source.
+
+The model's RD gate open was run through the same sequences with tau = R x
+0.29 fF (`make gate_open`, model at its tt defaults). The table compares the
+smallest failing resistance of each case.
+
+============ ===== ============= ============= ============= =============
+Sequence     Gap   Transistors   Transistors   Model         Model
+                   margin (Mohm) normal (Mohm) margin (Mohm) normal (Mohm)
+============ ===== ============= ============= ============= =============
+W1-W1-W0-R0  short 17            24            24            100
+W1-W1-W0-R0  long  200           280           280           400
+W0-W0-W0-R0  short 100           200           200           200
+W0-W0-W0-R0  long  280           400           400           1000
+============ ===== ============= ============= ============= =============
+
+The model fails each case at the same value of the sweep as the
+transistors or at one or two values above it. Its failing gate voltages,
+0.69 V in margin mode and 0.56 V in normal mode at tt, lie 0.03 to 0.11 V
+under the transistors' bounds, so the model is lenient towards a gate
+open. Both show the same screen. Margin mode fails opens that normal mode
+passes, the smallest after W1-W1-W0-R0 at the short gap (17 Mohm on
+transistors, 24 Mohm in the model), and W0-W0-W0-R0 or the long gap needs
+an open five to twenty times larger to fail.
+
+8. Leakage
 ================================================================================
 
 The leakage bench writes 0 into every cell of one column through the write
@@ -206,7 +328,7 @@ port, sets the sense latches with a strobe, restores both write bitlines and
 measures the column's supply current over sixteen once it has settled, at
 ff, 1.32 V, 85 C. A cell storing 0 is the worst case, with VDD across one
 access device and its read stack's lower device on. The table gives the
-figures of the run of section 10 on the extracted column.
+figures of the run of section 13 on the extracted column.
 
 =================================== =========
 Figure                              Value
@@ -227,7 +349,7 @@ sign-off with the sense PMOS at 3.0 um by 0.45 um and every latch PMOS at
 l=0.18 um gave 1.99 nA, at the price of 5 fF more gate on the read bitline,
 which the access row cannot afford.
 
-8. Drawn core
+9. Drawn core
 ================================================================================
 
 The drawn core is one column (rf_bitcol: sixteen rf_cell, rf_precharge,
@@ -269,7 +391,235 @@ wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. It reports two
 cases that the kit's deck passes: an N+ strip of which only a part lies
 beyond 20 um, and two wide Metal1 lines closer than 0.22 um to each other.
 
-9. Crossings
+10. Timed model
+================================================================================
+
+rtl/rf_model.sv is a timed real-number model of the macro in SystemVerilog,
+with the pins of section 2. It registers the inputs at the rising edge,
+writes at the falling edge, and times each read from the equations below,
+in which every quantity is a parameter of the model.
+
+::
+
+    t_RWL    = T_RD_EN + T_DECODE                          far cell's read wordline
+    t_DET    = T_RD_EN + T_REPLICA_WL + C_REPLICA (VDD - V_DETECT) / I_r
+    t_STROBE = t_DET + T_STROBE                            I_r = I_NORMAL, or I_MARGIN with MS high
+    R_stack  = (VDD - V_TRIP) / (I_CELL ln(VDD / V_TRIP))
+    t_SO     = t_RWL + (R_stack / d + R_series) C_RBL ln(VDD / V_TRIP)
+    d        = ((V_G - V_T) / (VDD - V_T))^ALPHA           RD gate at V_G
+    DOUT     = t_STROBE + T_DOUT_FALL or T_DOUT_RISE       read 0 only if t_SO <= t_STROBE
+
+A healthy cell has R_series = 0 and its RD gate at VDD, so t_SO - t_RWL is
+the column's sense time. A weak read port is a series resistance R_series,
+and an RD gate open is a gate that relaxes towards QB with a time constant
+tau after each write, V_G(t) = QB + (V_G(t0) - QB) exp(-(t - t0) / tau). A
+read-0 that misses the strobe returns the precharged 1. The smallest
+R_series that fails read-0 follows from t_SO = t_STROBE, and its ratio in
+the two modes is the model's own failing-resistance ratio.
+
+The model bench (scripts/model_bench.tcl, signoff's bench model) finds the
+parameters at each corner from seven block runs, each block driven with the
+10 to 90 % edge that its driver makes in the run before it and loaded with
+the gates and wire that the macro hangs on it. The table below lists them.
+
+=========================== ===================================== ==========================================
+Block run                   Netlist                               Parameters
+=========================== ===================================== ==========================================
+rf_control, read start      schematic, with the decoder's and     T_RD_EN, RD_EN edge
+                            replica's enable gates lumped
+rf_decoder                  schematic, RWL15 with sixteen read    T_DECODE, RWL edge
+                            stacks and its wire
+rf_replica, each mode       extraction of the drawn replica       T_REPLICA_WL, C_REPLICA, V_DETECT,
+                                                                  I_NORMAL, I_MARGIN, STROBE_DET edge
+rf_control, strobe          schematic, with sixteen sense stages  T_STROBE, STROBE edge
+                            and the wire lumped
+rf_bitcol                   extraction of the drawn column        C_RBL, V_TRIP, I_CELL, T_DOUT_FALL,
+                                                                  T_DOUT_RISE
+read stack                  two sg13_lv_nmos, RD gate at VDD,     V_T, ALPHA
+                            0.85 VDD and 0.7 VDD
+=========================== ===================================== ==========================================
+
+The capacitances are the supply charge of each precharge restore over the
+bitline's swing. The replica's figure holds the detector's and keepers' own
+charge as well, so I_NORMAL and I_MARGIN are effective currents and only
+their product with C_REPLICA times the strobe. V_TRIP and V_DETECT are the
+bitline voltages at which SO and STROBE_DET cross VDD/2, so each includes
+its stage's delay. V_T and ALPHA fit the read stack between 0.7 VDD and VDD
+on its gate, where a gate open fails read-0, and are not device thresholds.
+
+The transistor reference is one read each way on the extracted column and
+replica, with rf_control's read-state cells and the read decoder (row 14
+storing 1, row 15 storing 0, then row 14 again), in normal mode at the
+corner's own temperature. The model then reads the same words in Icarus,
+and the bench prints the error of the later read. The table gives the
+parameters and the comparison from the run of section 13.
+
+============ ===== ======= ======= ======= ======= =======
+Parameter    Unit  tt      ss      ff      sf      fs
+============ ===== ======= ======= ======= ======= =======
+T_RD_EN      ns    0.299   0.461   0.214   0.366   0.262
+T_DECODE     ns    0.235   0.381   0.164   0.291   0.209
+T_REPLICA_WL ns    0.350   0.565   0.247   0.443   0.307
+C_RBL        fF    22.8    28.8    23.0    24.2    22.8
+V_SW         V     0.747   0.698   0.860   0.709   0.803
+I_STACK      uA    46.9    24.6    68.0    29.1    62.6
+T_INV        ns    0.196   0.279   0.129   0.277   0.162
+C_REPLICA    fF    88.8    76.6    96.1    85.3    89.8
+V_DETECT     V     0.273   0.208   0.365   0.264   0.298
+I_NORMAL     uA    96.8    46.1    140.2   53.9    131.2
+I_MARGIN     uA    186.3   89.3    298.6   112.3   249.9
+T_STROBE     ns    0.130   0.204   0.096   0.158   0.118
+T_DOUT_FALL  ns    0.367   0.591   0.264   0.471   0.316
+T_DOUT_RISE  ns    0.439   0.739   0.290   0.576   0.364
+V_T          V     0.554   0.497   0.605   0.507   0.606
+ALPHA              0.957   1.277   0.592   1.474   0.657
+V_BOOST      V     0.142   0.128   0.154   0.126   0.157
+============ ===== ======= ======= ======= ======= =======
+
+The model's access is the later of its two reads, and the error is taken
+against the later of the transistors' two reads at the same corner.
+
+====== ============== ========== =========
+Corner Transistors    Model      Error
+       (ns)           (ns)       (%)
+====== ============== ========== =========
+tt     2.095          2.069      1.26
+ss     3.474          3.418      1.63
+ff     1.535          1.501      2.17
+sf     2.829          2.833      0.17
+fs     1.793          1.751      2.34
+====== ============== ========== =========
+
+The model meets the specification's 15 % at every corner, and the 5 % aim.
+The planted fault tests/faults/decoder_enable_fanout.patch gives the four
+predecode enable devices of rf_decoder m=24, which loads RD_EN with about
+twenty times the decoder input that the model's rf_control block drives.
+The transistor read then comes 0.37 to 0.93 ns later while the model's
+access stays, and the decoder's own delay moves, so model_access fails at
+every corner (19.6 to 23.5 %, run outside sign-off on a patched copy, and
+caught in the run of section 13).
+
+11. Self-test
+================================================================================
+
+rf_bist (rtl/rf_bist.sv) is the March C engine with the muxes that hand the
+macro's pins to it. It is synthesisable SystemVerilog with one clock, CLK,
+on its rising edge, and no latch. While a test runs, the engine drives RA,
+WA, WD, WE and MS itself, with MS high, so every read of the test is made in
+margin mode and a weak read port fails on the tester. BIST_START is a
+synchronous reset that must be high for at least one rising edge. Edges are
+counted from the first rising edge that samples it low (edge 1). The macro
+samples the test's operations at edges 2 to 211, the pins return to the user
+at edge 212, and BIST_PASS is valid from that edge until BIST_START rises
+again. At 100 MHz a test takes 2.12 us. No register has a power-on reset, so
+a BIST_START pulse is required after power-up, and until then the macro
+pins, BIST_DONE and BIST_PASS are unknown.
+
+The test consists of the elements below, in order. Where an element has both
+a read and a write, each cycle holds one of each. In rXwY the word is read
+and written in the same cycle, and the macro returns the old word.
+
+===== ================== ======= ====== ========================================
+Index Element            Order   Cycles Operations
+===== ================== ======= ====== ========================================
+0     w0                 up      16     write 0
+1     r0w1               up      16     read 0, write 1
+2     r1w0               up      16     read 1, write 0
+3     r0w1               down    16     read 0, write 1
+4     r1w0               down    16     read 1, write 0
+5     r0                 up      16     read 0
+6     w1 w1 w0 r0        up      49     three writes on each word, its read
+                                        with the next word's first write
+7     w1                 up      16     write 1
+8     w0 w0 w0 r0        up      49     as element 6, writing 0 each time
+9     last compare               1      none
+===== ================== ======= ====== ========================================
+
+Elements 0 to 5 are March C-. The reads of the middle words come 15 cycles
+or more after their last write, which is long enough for a resistive open at
+the RD gate to recharge the gate. Element 6 reads each word in the cycle
+after it flipped from 1 to 0 after two cycles at 1 (8T SRAM Defective Cell
+with Open Defects, section III B, write history W1-W1-W0), so a gate with a
+time constant of one or two cycles is still below its failing voltage at
+the read. Element 7 leaves each word at 1 for 16 to 46 cycles before element
+8 flips it to 0 and reads it 2.5 cycles later, which catches a gate with a
+time constant of several cycles that the two cycles at 1 of element 6 leave
+charged. DOUT of a read is compared at the next rising edge, as a whole word
+against all zeros or all ones, which DOUT's hold of one access time allows.
+A compare is enabled only by a read of the test, so the macro's unknown DOUT
+before its first read never reaches the fail flag.
+
+The testbench rtl/tb_rf_bist.sv runs rf_bist around the timed model at its
+default (tt) parameters at 100 MHz, one case after another with a
+BIST_START pulse between them. Every cycle it compares the macro pins with
+the sequence above, and it reads the element of the first miscompare from
+the engine. The read-port defects sit on word 7, bit 15, where every read of
+March C- comes 15 cycles or more after the word's last write. The table
+gives the cases, with the model's failing resistances of 25.0 kohm (margin
+mode) and 62.8 kohm (normal mode) and its margin-mode failing gate voltage
+of 0.692 V. The testbench takes each gate open's time constant from a sweep
+of 1 ns to 1 us through the sequence at the cycle time, as the one with the
+widest gate margin on both sides of that voltage.
+
+================== ================================================ ======
+Case               Defect and checks                                Result
+================== ================================================ ======
+healthy            no defect; pins held during BIST_START, pins     pass
+                   follow the sequence, returned at edge 212,
+                   BIST_PASS low during the test and high after,
+                   user write and read after the test
+weak read port     39.7 kohm in the read stack, between the two     pass
+                   failing resistances; normal-mode user read
+                   correct, margin-mode user read fails bit 15,
+                   test fails
+gate open, long 1  RD gate open, tau 91.8 ns; first miscompare in   pass
+                   element 8 (W0-W0-W0-R0), 281 mV beyond the
+                   failing gate voltage
+gate open, short 1 RD gate open, tau 13.0 ns; first miscompare in   pass
+                   element 6 (W1-W1-W0-R0), March C- passes
+stuck cell         word 12, bit 4 stuck at 0; first miscompare in   pass
+                   element 2
+================== ================================================ ======
+
+The reset test rtl/tb_rf_bist_reset.sv starts with every register unknown,
+applies a BIST_START pulse of three cycles, and counts every output bit of
+rf_bist that is unknown or floating at a rising edge over the whole test and
+24 user cycles after it. The planted fault tests/faults/bist_r1w0_down_order.patch
+runs element 4 upwards, which a healthy macro still passes and the
+testbench's sequence check catches.
+
+flow/run.tcl takes the engine and its muxes through the kit's stock
+OpenROAD flow at 100 MHz, with the slow and fast Liberty corners in one
+run, and then times the routed design in one OpenSTA session a corner,
+with that corner's Liberty alone and a derate of 0.95 and 1.05. DOUT's input
+delay runs from 1.0 ns (the earliest DOUT change, 1.08 ns at ff) to 3.7 ns
+(the slowest access on the extracted core), and the macro pins have 1.0 ns
+of output delay for the macro's input registers.
+
+`make cosim` runs elements 6 to 8 of the engine in Icarus through ngspice's
+d_cosim against the transistor slice (rf_slice, its column 15 and replica
+extracted) at tt, with every address pin of the slice tied to word 15, the
+critical word. A wrapper (rtl/rf_bist_cosim.sv) starts the engine at
+element 6 half a cycle after its reset, and the engine's RTL is unchanged.
+Run outside sign-off at tt, the engine finished at 1176 ns after 32
+compares with BIST_PASS high, in 2,038 CPU seconds. Both elements read only
+0, so that run cannot catch a bit stuck at 0.
+
+The table gives the figures of the logic from the run of section 13. The
+engine maps to 192 cells after synthesis in the flow.
+
+========================== ===================== ============ ===========
+Bench                      Figure                Limit        Result
+========================== ===================== ============ ===========
+bist, around the model     failed checks         0 max        0
+reset, in Icarus           unknown outputs       0 max        0
+flow, routed               DRC, antenna and      0 max        0
+                           unrouted violations
+flow, slow Liberty, 1.05   worst setup slack     0 min        5.343 ns
+flow, fast Liberty, 0.95   worst hold slack      0 min        0.185 ns
+========================== ===================== ============ ===========
+
+12. Crossings
 ================================================================================
 
 `make crossings` runs the short benches once at the crossings that the
@@ -297,44 +647,46 @@ signoff/pending. The access figures at the -40 C crossings repeat the
 locked corners of the same process, because the access row sets the
 temperature itself.
 
-10. Runs and CPU time
+13. Runs and CPU time
 ================================================================================
 
-Every figure of sections 4 to 8, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that keeps the checker and
-the macro at a 100 ps step cap (after the commit that drives STROBE from an
-inv_8), with an empty HOME, which ran `signoff run` on signoff/core.toml and
-signoff/regfile.toml. The verdicts were SIGNOFF PASS for core.toml and
-SIGNOFF OPEN for regfile.toml, with every miss on the pending list. signoff
-labels a figure "schematic" whenever any block of its bench is simulated
-from its schematic, as rf_control, rf_decoder and rf_write_driver always
-are, so its tables call the extracted column's figures schematic too. The
-table gives each bench's MOS device count (of the flattened netlist, a
-lumped load counted once), its runs, the most accepted time points of one
-run, and ngspice's analysis and elapsed times, from ngspice's own
-accounting in that run.
+Every figure of sections 4 to 11, unless a table says otherwise, comes from
+one run of .ci/run on a clean clone of the commit that runs rho_mc at a
+20 ps step, with an empty HOME, which ran the tests and `signoff run` on
+signoff/core.toml and signoff/regfile.toml. The verdicts were SIGNOFF PASS
+for core.toml and SIGNOFF OPEN for regfile.toml, with only access and
+leakage missed, both on the pending list, and every planted fault caught.
+The transistor figures of that run equal those of the run before it, on the
+commit that gives the model the sense stage's switching trip, except the
+supply current (0.213 mA before the macro bench was shortened) and rho_m
+(within 0.6 %, before rho_mc's step changed). signoff labels a figure
+"schematic" whenever any block of its bench is simulated from its
+schematic, as rf_control, rf_decoder and rf_write_driver always are, so
+its tables call the extracted column's figures schematic too. The table
+gives each bench's runs and ngspice's elapsed time, the longest run and all
+runs together, from ngspice's own accounting in that run. The model's time
+is that of its eight decks at each corner.
 
-======== ======== ===== ========= ======================= ==============
-Bench    Devices  Runs  Accepted  Analysis, longest (s)   All runs (s)
-======== ======== ===== ========= ======================= ==============
-access   2505     10    1420      122                     944
-checker  2505     10    6745      579                     5507
-macro    4215     1     6105      997                     1005
-rbl      2529     2     2900      147                     303
-rfail    565      5     318       129 elapsed (tt)        593 elapsed
-leakage  182      1     5044      13                      13
-snm      8        150   DC sweep  under 1                 not printed
-rho_mc   565      90    1832      29                      1561
-write_mc 351      60    226       4.8                     148
-======== ======== ===== ========= ======================= ==============
+======== ===== ================ ==============
+Bench    Runs  Longest run (s)  All runs (s)
+======== ===== ================ ==============
+checker  10    685              6489
+rho_mc   90    20               1172
+access   10    138              1157
+macro    1     659              659
+rfail    5     128              582
+rbl      2     170              324
+model    5     56               261
+write_mc 60    7                183
+leakage  1     10               10
+snm      150   under 1          not printed
+======== ===== ================ ==============
 
-rfail's analysis time covers its last trial only, so its row gives
-ngspice's elapsed time for the whole deck, 16 trials a corner. The whole
-.ci/run took 29.0 minutes of wall time and 173 CPU minutes (user time) on 8
-cores, within the plan's 30 minutes and 195 CPU minutes. The checker (92
-minutes), rho_mc (26) and the macro (17) carry most of it. The macro's one
-run starts about 11 minutes into regfile.toml's sign-off, after the
-access and checker runs, and ends last, so it sets the wall time. The run before it, on the
-commit that drives STROBE from an inv_8 with a 50 ps step cap in the
-checker and the macro, took 31.8 minutes and 190 CPU minutes: the checker
-took 6 % more Newton iterations than at 100 ps and the macro 8 % more.
+The whole .ci/run took 27.5 minutes of wall time and 192.2 CPU minutes
+(user time) on 8 cores, within the plan's 30 minutes and 195 CPU minutes.
+The planted faults took 153 s of wall time in regfile.toml, where the
+decoder fault reruns the model bench at all five corners, and 26 s in
+core.toml. The flow run takes about 2 CPU minutes, and the logic benches a
+few seconds. The run before it, with the macro at 34 cycles and rho_mc at
+a 10 ps step, took 36.6 minutes and 213.6 CPU minutes (doc/failures.rst,
+entry 48).

@@ -107,7 +107,7 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that gives the model the sense stage's switching trip. The
+of the commit that runs rho_mc at a 20 ps step. The
 column and the replica are simulated from the extraction of their drawn
 layout, and every other block from its schematic. doc/datasheet.rst has the
 figures per corner and names the runs.
