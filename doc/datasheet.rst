@@ -404,9 +404,9 @@ in which every quantity is a parameter of the model.
     t_RWL    = T_RD_EN + T_DECODE                          far cell's read wordline
     t_DET    = T_RD_EN + T_REPLICA_WL + C_REPLICA (VDD - V_DETECT) / I_r
     t_STROBE = t_DET + T_STROBE                            I_r = I_NORMAL, or I_MARGIN with MS high
-    R_stack  = (VDD - V_TRIP) / (I_CELL ln(VDD / V_TRIP))
-    t_SO     = t_RWL + (R_stack / d + R_series) C_RBL ln(VDD / V_TRIP)
-    d        = ((V_G - V_T) / (VDD - V_T))^ALPHA           RD gate at V_G
+    R_stack  = (VDD - V_SW) / (I_STACK ln(VDD / V_SW))
+    t_SO     = t_RWL + (R_stack / d + R_series) C_RBL ln(VDD / V_SW) + T_INV
+    d        = ((V_G - V_T) / (VDD - V_T))^ALPHA           RD gate at V_G, plus V_BOOST for an open gate
     DOUT     = t_STROBE + T_DOUT_FALL or T_DOUT_RISE       read 0 only if t_SO <= t_STROBE
 
 A healthy cell has R_series = 0 and its RD gate at VDD, so t_SO - t_RWL is
@@ -418,7 +418,7 @@ R_series that fails read-0 follows from t_SO = t_STROBE, and its ratio in
 the two modes is the model's own failing-resistance ratio.
 
 The model bench (scripts/model_bench.tcl, signoff's bench model) finds the
-parameters at each corner from seven block runs, each block driven with the
+parameters at each corner from eight block runs, each block driven with the
 10 to 90 % edge that its driver makes in the run before it and loaded with
 the gates and wire that the macro hangs on it. The table below lists them.
 
@@ -433,19 +433,24 @@ rf_replica, each mode       extraction of the drawn replica       T_REPLICA_WL, 
                                                                   I_NORMAL, I_MARGIN, STROBE_DET edge
 rf_control, strobe          schematic, with sixteen sense stages  T_STROBE, STROBE edge
                             and the wire lumped
-rf_bitcol                   extraction of the drawn column        C_RBL, V_TRIP, I_CELL, T_DOUT_FALL,
-                                                                  T_DOUT_RISE
-read stack                  two sg13_lv_nmos, RD gate at VDD,     V_T, ALPHA
-                            0.85 VDD and 0.7 VDD
+rf_bitcol                   extraction of the drawn column        C_RBL, T_INV, T_DOUT_FALL, T_DOUT_RISE
+rf_sense                    schematic of the column's sense       V_SW
+                            stage, on a slow bitline ramp
+read stack                  two sg13_lv_nmos, RD gate at VDD,     I_STACK, V_T, ALPHA, V_BOOST
+                            0.75 VDD and 0.5 VDD; one more with
+                            its gate behind 1 Gohm from 0.6 VDD
 =========================== ===================================== ==========================================
 
 The capacitances are the supply charge of each precharge restore over the
 bitline's swing. The replica's figure holds the detector's and keepers' own
 charge as well, so I_NORMAL and I_MARGIN are effective currents and only
-their product with C_REPLICA times the strobe. V_TRIP and V_DETECT are the
-bitline voltages at which SO and STROBE_DET cross VDD/2, so each includes
-its stage's delay. V_T and ALPHA fit the read stack between 0.7 VDD and VDD
-on its gate, where a gate open fails read-0, and are not device thresholds.
+their product with C_REPLICA times the strobe. V_DETECT is the replica
+bitline at which STROBE_DET crosses VDD/2, so it includes the detector's
+delay. T_INV is the column's sense time (RWL to SO) less the stack's RC
+discharge to V_SW at its full current. V_T and ALPHA fit the read stack
+between 0.5 VDD and VDD on its gate and are not device thresholds.
+V_BOOST is the rise of a gate behind an open when RDaux turns on and the
+stack's middle node couples it up, 0.3 ns after the wordline.
 
 The transistor reference is one read each way on the extracted column and
 replica, with rf_control's read-state cells and the read decoder (row 14
