@@ -17,6 +17,12 @@ proc deck_start {title} {
     return "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 }
 
+# Every transient deck prints the supply it ran at, which the parameters
+# check against the corner, and ngspice's accounting
+proc deck_end {} {
+    return "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+}
+
 # Lumped gates that a block drives in the macro
 proc strobe_load {columns} {
     return [string cat \
@@ -107,7 +113,7 @@ proc reference_deck {} {
     } {
         append text "let $name = $expression\necho \"$name = \$&$name\"\n"
     }
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
@@ -162,7 +168,7 @@ proc control_read_deck {} {
     append text "meas tran rden when v(rd_en)=half rise=1 from=2n\n"
     append text "let t_rd_en_ns = (rden - clk0)*1e9\necho \"t_rd_en_ns = \$&t_rd_en_ns\"\n"
     append text [rise_time rd_en_rise_ns rd_en 2n]
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
@@ -181,7 +187,7 @@ proc control_strobe_deck {detect_rise} {
     append text "meas tran stb when v(strobe)=half rise=1 from=1.5n\n"
     append text "let t_strobe_ns = (stb - det)*1e9\necho \"t_strobe_ns = \$&t_strobe_ns\"\n"
     append text [rise_time strobe_rise_ns strobe 1.5n]
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
@@ -202,7 +208,7 @@ proc decoder_deck {enable_rise} {
     append text "meas tran wl when v(rwl15)=half rise=1\n"
     append text "let t_decode_ns = (wl - en)*1e9\necho \"t_decode_ns = \$&t_decode_ns\"\n"
     append text [rise_time rwl_rise_ns rwl15 1n]
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
@@ -242,7 +248,7 @@ proc column_deck {wordline_rise strobe_rise} {
     append text "let t_sense_ns = (so - wl)*1e9\necho \"t_sense_ns = \$&t_sense_ns\"\n"
     append text "let t_dout_fall_ns = (fall - stb0)*1e9\necho \"t_dout_fall_ns = \$&t_dout_fall_ns\"\n"
     append text "let t_dout_rise_ns = (rise - stb1)*1e9\necho \"t_dout_rise_ns = \$&t_dout_rise_ns\"\n"
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
@@ -274,7 +280,7 @@ proc replica_deck {mode enable_rise} {
     append text "let t_window_ns = (det - wl)*1e9\necho \"t_window_ns = \$&t_window_ns\"\n"
     append text "let t_replica_wl_ns = (wl - en)*1e9\necho \"t_replica_wl_ns = \$&t_replica_wl_ns\"\n"
     append text [rise_time detect_rise_ns strobe_det 2n]
-    append text "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
+    append text [deck_end]
     return $text
 }
 
