@@ -9,14 +9,6 @@ set cases tests/cases
 source [file join [file dirname [info script]] support.tcl]
 source scripts/crossings.tcl
 
-proc read_case {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Value of one figure, or "" when it is missing
 proc value_of {parsed name {where ""}} {
     foreach figure [dict get $parsed figures] {

@@ -9,14 +9,6 @@ set cases tests/cases
 source [file join [file dirname [info script]] support.tcl]
 source scripts/defect.tcl
 
-proc read_case {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc near {value expected tolerance} {
     return [expr {$value ne "" && abs($value - $expected) <= $tolerance}]
 }

@@ -8,20 +8,6 @@
 source [file join [file dirname [info script]] support.tcl]
 source scripts/model_lib.tcl
 
-proc read_case {name} {
-    set handle [open [file join tests cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return 0
-    }
-    return [string match $pattern $message]
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }

@@ -8,13 +8,6 @@
 source [file join [file dirname [info script]] support.tcl]
 source scripts/plots.tcl
 
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return 0
-    }
-    return [string match $pattern $message]
-}
-
 # values.csv
 set text "row,where,value,unit,netlist\naccess,tt temp=-40,2.10202,ns,schematic\naccess,tt temp=85,2.18327,ns,schematic\nmargin_ratio,tt,0.47718,,schematic\nhold_snm,\"tt, 3sigma of 30 samples\",426.64,mV,configured\n"
 set values [read_values $text]
