@@ -11,16 +11,16 @@ set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
 
-# Wire estimates per cell pitch, from the extraction of the first drawn
-# column (11.45 um by 3.66 um cell). The cell is now 10.39 um by 3.24 um, so
-# they err high. PCH_B (Metal2) and STROBE (Metal3) cross each column on a
-# track like a read wordline's, so they take rwl_c per column too.
-set bitline_r  2       ;# ohm, Metal4 along one row pitch
-set rbl_c      0.65f
-set wbl_c      0.96f
-set wordline_r 8       ;# ohm, Metal1 along one column pitch
-set rwl_c      2.7f
-set wwl_c      3.7f
+# Wire estimates per cell pitch, the compact tile's budgets (2.4 um row
+# pitch, 1.0 fF of read wordline a column) until its extraction replaces
+# them. PCH_B and STROBE cross each column on a track like a read
+# wordline's, so they take rwl_c per column too.
+set bitline_r  1       ;# ohm, Metal2 along one row pitch
+set rbl_c      0.40f
+set wbl_c      0.50f
+set wordline_r 3       ;# ohm, Metal3 along one column pitch
+set rwl_c      1.0f
+set wwl_c      1.0f
 
 proc banner {name text} {
     set rule "* [string repeat = 76]"
