@@ -58,23 +58,48 @@ While working, one bench runs at one corner with
 ## Block diagram
 
 ```
- CLK RA WA WD WE MS
-  |   |  |  |  |  |
- +v---v--v--v--v--v----------------------------------------------+
- | rf_control: input registers, read state, strobe state, WR_EN  |
- +---+-----------+-------------+---------------+--------+--------+
-     | RAQ,RD_EN | WAQ,WR_EN   | RD_EN,MSQ     | WDQ    | PCH_B,STROBE
- +---v------+ +--v-------+ +---v-----------+   |        |
- |rf_decoder| |rf_decoder| | rf_replica    |   |        |
- |  (read)  | | (write)  | | replica RBL,  |   |        |
- +---+------+ +--+-------+ | detector      |   |        |
-     | RWL[15:0] | WWL[15:0]+---+-----------+   |        |
- +---v-----------v------------|---------------v--------v--------+
- | 16 x rf_bitcol: 16 x rf_cell, rf_precharge, rf_sense           |
- | 16 x rf_write_driver            STROBE_DET back to rf_control  |
- +------------------------------------------+---------------------+
-                                            v DOUT[15:0]
+ CLK RA WA WD WE MS BIST_START                               BIST_PASS
+  |   |  |  |  |  |     |                                        ^
+ +v---v--v--v--v--v-----v----------------------------------------+----+
+ | rf_bist: March C engine and pin muxes                              |
+ +---+-------------------------------------------------------^--------+
+     | CLK RA WA WD WE MS                                    | DOUT
+ +---v-------------------------------------------------------+--------+
+ | rf_control: input registers, read state, WR_EN, write restore      |
+ +---+-----------+-------------+-----------------+--------+-----------+
+     | RAQ,RD_EN | WAQ,WR_EN   | RD_EN,MSQ,PCH_B | WDQ    | PCH_B
+ +---v------+ +--v-------+ +---v-------------+   |        |
+ |rf_decoder| |rf_decoder| | rf_replica      |   |        |
+ |  (read)  | | (write)  | | replica RBL,    |---+--> STROBE_DET
+ +---+------+ +--+-------+ | detector, strobe|   |        |  to rf_control
+     | RWL[15:0] | WWL     +---+-------------+   |        |
+     |           |             | STROBE          |        |
+ +---v-----------v-------------v-----------------v--------v-----------+
+ | 16 x rf_bitcol: 16 x rf_cell, rf_precharge, rf_sense               |
+ | 16 x rf_write_driver                                               |
+ +-------------------------------------------------------+------------+
+                                                         v DOUT[15:0]
 ```
+
+The macro with its self-test engine has the pins below. Inputs are sampled
+at the rising edge of CLK. The SPICE core rf_macro has the same pins less
+BIST_START and BIST_PASS, written as scalars (RA0 to RA3, WD0 to WD15,
+DOUT0 to DOUT15).
+
+| Pin        | Dir    | Width | Function                                             |
+|------------|--------|-------|------------------------------------------------------|
+| CLK        | in     | 1     | clock, rising edge, 100 MHz nominal                  |
+| RA         | in     | 4     | read address                                         |
+| WA         | in     | 4     | write address                                        |
+| WD         | in     | 16    | write data                                           |
+| WE         | in     | 1     | write enable, active high                            |
+| MS         | in     | 1     | margin select, high shortens the read window         |
+| BIST_START | in     | 1     | high resets the March C engine, its fall starts the test |
+| DOUT       | out    | 16    | read data, valid from one read's access time to the next |
+| BIST_PASS  | out    | 1     | high after a test that found no error, low during a test and after a failure |
+| VDD        | supply |       | array and analog periphery, 1.08 to 1.32 V           |
+| VDDL       | supply |       | control logic, same voltage as VDD                   |
+| VSS        | supply |       | ground                                               |
 
 ## Structure
 
