@@ -4,42 +4,56 @@
 
 .subckt rf_sense RBL STROBE DOUT SO VDD VSS
 
+* Every device that is off in standby with VDD across it is a PMOS of
+* l=0.25u or longer or one of two stacked NMOS at minimum length, because a
+* longer lv NMOS leaks more in this kit.
+
 * Skewed inverter
-* The trip sits near 0.6 VDD (848 mV at ff, 788 mV at fs in the rbl bench).
-* The pull-up sits under a header that STROBE
-* turns off once the strobe state holds both latches, so in standby the
-* wide sense PMOS leaks through two off devices in series.
-XSH   SH    STROBE VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u   ; equal to XSP, shares its diffusion
-XSP   SO    RBL   SH    VDD  sg13_lv_pmos w=2.00u l=0.13u   ; doubled for the header in series
-XSN1  SO    RBL   SN    VSS  sg13_lv_nmos w=0.15u l=0.13u   ; stacked pair pulls the trip up
-XSN2  SN    RBL   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+* The input devices are copied as gate load on the replica bitline, so their
+* sizes change only together with that copy. The trip sits near 0.6 VDD
+* because XSP is still below threshold there, and a weaker pull-down or a
+* wider XSP adds bitline load faster than it shortens the sense time.
+XSH   SH    STROBE VDD   VDD  sg13_lv_pmos w=1.00u l=0.25u   ; header, off in standby, sets the stack leakage
+XSP   SO    RBL    SH    VDD  sg13_lv_pmos w=2.00u l=0.13u
+XSN1  SO    RBL    SN    VSS  sg13_lv_nmos w=0.15u l=0.13u   ; stacked pair pulls the trip up
+XSN2  SN    RBL    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
-* Local strobe phases
-XIP   STB   STROBE VDD  VDD  sg13_lv_pmos w=0.60u l=0.18u   ; l=0.18u leaks a third, and it is off in standby
-XIN   STB   STROBE VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   ; STB runs to four gates and 8 fF of wire
+* Local strobe phase
+XIP   STB   STROBE VDD   VDD  sg13_lv_pmos w=0.20u l=0.35u   ; must rise before MB falls at the next read's start
+XIN   STB   STROBE VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
-* Sense latch, transparent while STROBE is low
-XT1N  SO    STB   M     VSS  sg13_lv_nmos w=0.15u l=0.13u
-XT1P  SO    STROBE M    VDD  sg13_lv_pmos w=0.15u l=0.13u
-XM1P  MB    M     VDD   VDD  sg13_lv_pmos w=0.90u l=0.18u   ; drives MB and, once the strobe opens the output latch, S
-XM1N  MB    M     VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u
-XF1P1 F1    MB    VDD   VDD  sg13_lv_pmos w=0.15u l=0.18u   ; feedback, l=0.18u for leakage
-XF1P2 M     STB   F1    VDD  sg13_lv_pmos w=0.15u l=0.18u
-XF1N2 M     STROBE F1N  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XF1N1 F1N   MB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+* Sense latch input, transparent while STROBE is low
+XT1PD T1P   SO     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XT1PC M     STROBE T1P   VDD  sg13_lv_pmos w=0.30u l=0.50u   ; resets M high at a read's start, 0.4 ns at ss
+XT1NC M     STB    T1N   VSS  sg13_lv_nmos w=0.50u l=0.13u   ; SO rising to M falling is the latch's setup
+XT1ND T1N   SO     VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u
 
-* Output latch, transparent while STROBE is high
-XT2N  MB    STROBE S    VSS  sg13_lv_nmos w=0.45u l=0.13u   ; 7 fF of S behind the pass gate
-XT2P  MB    STB   S     VDD  sg13_lv_pmos w=0.45u l=0.13u
-XS1P  SB    S     VDD   VDD  sg13_lv_pmos w=0.90u l=0.18u   ; SB carries 9 fF of wire and the DOUT driver
-XS1N  SB    S     VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u
-XF2P1 F2    SB    VDD   VDD  sg13_lv_pmos w=0.15u l=0.18u   ; feedback, l=0.18u for leakage
-XF2P2 S     STROBE F2   VDD  sg13_lv_pmos w=0.15u l=0.18u
-XF2N2 S     STB   F2N   VSS  sg13_lv_nmos w=0.15u l=0.13u
-XF2N1 F2N   SB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+* Sense latch hold, closed by the rising strobe
+XM1P  MB    M      VDD   VDD  sg13_lv_pmos w=0.60u l=0.25u   ; drives the output stage's gates
+XM1N1 MB    M      MN    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XM1N2 MN    M      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XF1PD F1P   MB     VDD   VDD  sg13_lv_pmos w=0.15u l=0.50u
+XF1PC M     STB    F1P   VDD  sg13_lv_pmos w=0.15u l=0.13u
+XF1NC M     STROBE F1N   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XF1N1 F1N   MB     F1M   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XF1N2 F1M   MB     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
-* Output driver
-XDP   DOUT  SB    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u   ; 20 fF of output wire and next-stage flop in 0.1 ns
-XDN   DOUT  SB    VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
+* Output latch input and DOUT driver, transparent while STROBE is high
+* STROBE itself switches the pull-down, so a read-0 reaches DOUT in one
+* stage and a read-1 in two.
+XT2PD T2P   MB     VDD   VDD  sg13_lv_pmos w=0.80u l=0.25u   ; 10 fF of DOUT load
+XT2PC DOUT  STB    T2P   VDD  sg13_lv_pmos w=0.80u l=0.13u
+XT2NC DOUT  STROBE T2N   VSS  sg13_lv_nmos w=0.40u l=0.13u
+XT2N1 T2N   MB     T2M   VSS  sg13_lv_nmos w=0.40u l=0.13u
+XT2N2 T2M   MB     VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u
+
+* Output latch hold, closed while STROBE is low
+XI5P  DB    DOUT   VDD   VDD  sg13_lv_pmos w=0.15u l=0.50u
+XI5N1 DB    DOUT   DBN   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XI5N2 DBN   DOUT   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XF2PD F2P   DB     VDD   VDD  sg13_lv_pmos w=0.15u l=0.35u
+XF2PC DOUT  STROBE F2P   VDD  sg13_lv_pmos w=0.15u l=0.13u
+XF2NC DOUT  STB    F2N   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XF2ND F2N   DB     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 .ends rf_sense
