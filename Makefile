@@ -18,7 +18,7 @@ BENCHES := benches/access.sp benches/checker.sp benches/macro.sp \
            benches/rbl.sp benches/rfail.sp
 LAYOUTS := build/layout/rf_bitcol.gds build/layout/rf_replica.gds
 
-.PHONY: all deps generate layout picture plots test rules signoff check sim model gate_open bist reset flow cosim crossings defect clean
+.PHONY: all deps generate layout picture plots test rules signoff check sim model gate_open bist reset flow cosim crossings defect leakage_split clean
 
 all: generate
 
@@ -126,6 +126,14 @@ crossings: generate
 # Read-port opens of the far cell at tt, outside CI, summary in build/defect
 defect: generate
 	$(TCLSH) scripts/defect.tcl
+
+# Standby leakage of the cell and the sense path split by device at ff,
+# outside CI
+SPLIT_LOG := build/signoff/leakage_split.sim.leakage_split/spec/leakage_split/ff/run.log
+leakage_split: deps
+	$(SIGNOFF) sim scripts/leakage_split.toml leakage_split --corner ff
+	@grep -E '^[a-z0-9_]+ = ' $(SPLIT_LOG)
+	@grep -q '^state_errors = 0$$' $(SPLIT_LOG) || (echo "leakage_split: a cell or latch missed its state" >&2; exit 1)
 
 clean:
 	rm -rf build

@@ -5,14 +5,18 @@ rf_bitcol standby leakage bench
 
 .include ../netlists/rf_bitcol.spice
 .include ../cells/rf_cell.spice
+.include ../cells/rf_precharge.spice
+.include ../cells/rf_sense.spice
 
 * Supplies
-* The column, the write driver and a reference cell return to ground through
-* their own sources, so each current is read apart from the others.
+* The column, the write driver, a reference cell and a reference sense stage
+* return to ground through their own sources, so each current is read apart
+* from the others.
 VDD  vdd  0 {vdd}
 VSSC vssc 0 0
 VSSW vssw 0 0
 VSSR vssr 0 0
+VSSS vsss 0 0
 VRBR rbl_ref 0 {vdd}
 
 * Write of 0 into every row, then standby
@@ -28,23 +32,36 @@ RRST rst_src wbl_rst_b 500
 VWD  wd_src 0 0
 RWD  wd_src wd 500
 
-* Precharge on, strobe closes the sense latch on the precharged bitline
-VPCH pch_src 0 0
-RPCH pch_src pch_b 500
-VSTB stb_src 0 PWL(0 0 7n 0 7.1n {vdd})
+* Strobe and read of row 15
+* A strobe on the precharged bitline sets every latch for DOUT high, and the
+* first window measures that state. A read-0 of row 15 at 5 us then sets
+* DOUT low for the second window. Stacked off devices need microseconds to
+* reach their standby bias, so each window closes 5 us after its last edge.
+VSTB stb_src 0 PWL(0 0 7n 0 7.1n {vdd} 5000n {vdd} 5000.1n 0 5003n 0 5003.1n {vdd})
 RSTB stb_src strobe 500
+VPCH pch_src 0 PWL(0 0 5000.2n 0 5000.3n {vdd} 5003.6n {vdd} 5003.7n 0)
+RPCH pch_src pch_b 500
+VRWL rwl_src 0 PWL(0 0 5000.4n 0 5000.5n {vdd} 5003.4n {vdd} 5003.5n 0)
+RRWL15 rwl_src rwl15 100
 
 * Column, write driver and reference cell
 XCOL wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
++ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl15
 + wbl wblb pch_b strobe dout vdd vssc rf_bitcol
 XWD  wd wr_en wbl_rst_b wbl wblb vdd vssw rf_write_driver
 XREF wwl rwl wbl wblb rbl_ref vdd vssr rf_cell
 XCD  dout 0 cparasitic c=10f
 
-.tran 20p 100n
-.save v(vdd) i(VSSC) i(VSSW) i(VSSR) v(wbl) v(wblb) v(dout)
-.save v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell15_q) v(xcol.xcell15_qb)
+* Reference sense stage
+* A copy of the column's sense path on its own bitline, read through one
+* cell of row 15, whose sense stage returns through VSSS.
+XSCL wwl rwl15 wbl wblb rbl_sense vdd 0 rf_cell
+XSPC rbl_sense pch_b so_sense vdd rf_precharge
+XSEN rbl_sense strobe dout_sense so_sense vdd vsss rf_sense
+XCDS dout_sense 0 cparasitic c=10f
+
+.tran 1n 10u 0 0.1u
+.save v(vdd) i(VSSC) i(VSSW) i(VSSR) i(VSSS) v(wbl) v(wblb) v(dout) v(dout_sense)
 .save v(xref.q) v(xref.qb)
 
 .control
@@ -52,28 +69,39 @@ run
 let supply = v(vdd)[0]
 let half = supply/2
 
-* Settled standby window
-meas tran i_column avg i(VSSC) from=80n to=100n
-meas tran i_driver avg i(VSSW) from=80n to=100n
-meas tran i_cell   avg i(VSSR) from=80n to=100n
+* Settled standby windows, DOUT high and then DOUT low
+meas tran i_column_high avg i(VSSC) from=4u to=5u
+meas tran i_column_low  avg i(VSSC) from=9u to=10u
+meas tran i_sense_high  avg i(VSSS) from=4u to=5u
+meas tran i_sense_low   avg i(VSSS) from=9u to=10u
+meas tran i_driver      avg i(VSSW) from=9u to=10u
+meas tran i_cell        avg i(VSSR) from=9u to=10u
+let i_column = i_column_high
+if i_column_low > i_column_high
+  let i_column = i_column_low
+end
+let i_sense = i_sense_high
+if i_sense_low > i_sense_high
+  let i_sense = i_sense_low
+end
 let per_bit_na = i_column*1e9/16
+let sense_na   = i_sense*1e9
 let driver_na  = i_driver*1e9
 let cell_na    = i_cell*1e9
 
-* State at the end of the window
-meas tran q0    find v(xcol.xcell0_q)   at=100n
-meas tran qb0   find v(xcol.xcell0_qb)  at=100n
-meas tran q15   find v(xcol.xcell15_q)  at=100n
-meas tran qb15  find v(xcol.xcell15_qb) at=100n
-meas tran qref  find v(xref.q)          at=100n
-meas tran dout1 find v(dout)            at=100n
-meas tran wbl1  find v(wbl)             at=100n
-meas tran wblb1 find v(wblb)            at=100n
-let state_errors = (q0 gt half) + (qb0 lt half) + (q15 gt half) + (qb15 lt half)
-let state_errors = state_errors + (qref gt half) + (dout1 lt half)
-let state_errors = state_errors + (wbl1 lt 0.9*supply) + (wblb1 lt 0.9*supply)
+* State at the end of each window
+meas tran dout_high   find v(dout)       at=4.99u
+meas tran dout_low    find v(dout)       at=10u
+meas tran sense_high  find v(dout_sense) at=4.99u
+meas tran sense_low   find v(dout_sense) at=10u
+meas tran qref        find v(xref.q)     at=10u
+meas tran wbl1        find v(wbl)        at=10u
+meas tran wblb1       find v(wblb)       at=10u
+let state_errors = (dout_high lt half) + (dout_low gt half) + (sense_high lt half) + (sense_low gt half)
+let state_errors = state_errors + (qref gt half) + (wbl1 lt 0.9*supply) + (wblb1 lt 0.9*supply)
 
 echo "per_bit_na = $&per_bit_na"
+echo "sense_na = $&sense_na"
 echo "driver_na = $&driver_na"
 echo "cell_na = $&cell_na"
 echo "state_errors = $&state_errors"
