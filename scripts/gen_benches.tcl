@@ -510,7 +510,9 @@ append text "let v_trip_mv = v_trip*1000\n"
 append text "let v_rbl_mv = rbl_normal*1000\n"
 append text "if rbl_margin < rbl_normal\n  let v_rbl_mv = rbl_margin*1000\nend\n"
 append text "let margin_mv = v_rbl_mv - v_trip_mv\n"
-append text "echo \"v_trip_mv = \$&v_trip_mv\"\necho \"v_rbl_mv = \$&v_rbl_mv\"\necho \"margin_mv = \$&margin_mv\"\n"
+append text "let trip_pct = v_trip*100/supply\n"
+append text "echo \"v_trip_mv = \$&v_trip_mv\"\necho \"trip_pct = \$&trip_pct\"\n"
+append text "echo \"v_rbl_mv = \$&v_rbl_mv\"\necho \"margin_mv = \$&margin_mv\"\n"
 append text "rusage all\n.endc\n.end\n"
 write_file $out/rbl.sp $text
 
