@@ -10,9 +10,9 @@
 
 * Skewed inverter
 * The input devices are copied as gate load on the replica bitline, so their
-* sizes change only together with that copy. The trip sits near 0.6 VDD
-* because XSP is still below threshold there, and a weaker pull-down or a
-* wider XSP adds bitline load faster than it shortens the sense time.
+* sizes change only together with that copy. The trip stays near 0.6 VDD,
+* where XSP is only just above threshold, and a weaker pull-down or a wider
+* XSP adds bitline load faster than it shortens the sense time.
 XSH   SH    STROBE VDD   VDD  sg13_lv_pmos w=1.00u l=0.25u   ; header, off in standby, sets the stack leakage
 XSP   SO    RBL    SH    VDD  sg13_lv_pmos w=2.00u l=0.13u
 XSN1  SO    RBL    SN    VSS  sg13_lv_nmos w=0.15u l=0.13u   ; stacked pair pulls the trip up
