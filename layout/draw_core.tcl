@@ -47,10 +47,15 @@ proc wire {layer width x0 y0 x1 y1} {
 
 # A kit device with its gate centred on (x, y), gate contacts left to the
 # caller. reach is the distance from the gate's centre to its diffusion
-# contacts, 0 for the kit's own.
+# contacts, 0 for the kit's own. Wide devices stay under 2.6 um, where one
+# cut still fills the contact.
 proc device {name model w l x y {reach 0}} {
     set extra {}
-    if {$reach > 0} { lappend extra gate_to_diffcont [expr {$reach - $l / 2.0}] }
+    if {$reach > 0} {
+        # One contact cut a side, so that neighbours of any width share it
+        lappend extra gate_to_diffcont [expr {$reach - $l / 2.0}]
+        if {$w >= 0.3} { lappend extra diffcov [expr {max(20, int(ceil(1600.0 / ($w * 100 - 14))))}] }
+    }
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$model $name w $w l $l nf 1 \
         viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 {*}$extra
@@ -214,6 +219,51 @@ foreach {name layer x y} [list Q metal1 $x_qp $low_y QB metal1 $x_qbp $high_y \
 }
 save rf_cell_tile
 
+# ---------------------------------------------------------------- replica tile
+# A replica row keeps the cell's read strip, its read wordline stack and its
+# Metal3 lines, so the replica bitline sees the real one's wire and junctions
+# row by row. RDaux is held off through that stack and line, tied to VSS,
+# and RD is held on. The storage strip's place takes the replica units, so
+# VSS comes down on Metal2 where the cell has WBL.
+
+load rf_replica_tile
+set x_rvss2 $x_wbl
+device RD nmos 0.20 0.13 $x_rd $n_y
+device RA nmos 0.20 0.13 $x_ra $n_y
+gate_contact $x_rd $high_y
+gate_contact $x_ra $low_y
+foreach x [list $x_rd $x_ra] {
+    rect poly [expr {$x - 0.065}] [expr {$n_y + 0.1}] [expr {$x + 0.065}] [expr {$high_y}]
+}
+rect metal1 [expr {$rwl_via - 0.145}] [expr {$low_y - 0.105}] [expr {$x_ra + 0.13}] [expr {$low_y + 0.125}]
+via via1 $rwl_via $low_y 0.29 0.21 {0.20 0.72}
+via via2 $rwl_via $low_y 0.20 0.72 {0.29 0.20}
+rect metal3 0 [expr {$low_y - 0.1}] $tile_w [expr {$low_y + 0.1}]
+via via2 $x_rvss2 $low_y 0.20 0.29 {0.29 0.20}
+wire metal1 0.16 $x_rd $high_y $x_rd $pitch
+rect metal3 0 [expr {$wwl_y - 0.1}] $tile_w [expr {$wwl_y + 0.1}]
+
+via via1 $x_rbl [expr {$n_y - 0.155}] 0.21 0.44 {0.20 0.29}
+wire metal1 0.16 $x_rvss 0 $x_rvss [expr {$n_y + 0.05}]
+rect metal1 [expr {$x_rm - 0.26}] [expr {$n_y - 0.175}] [expr {$x_rm + 0.26}] [expr {$n_y + 0.08}]
+
+# The VDD rail leaves room at its left end for a unit's link to the next row
+rect metal1 0 -0.08 $tile_w 0.08
+rect metal1 0.71 [expr {$pitch - 0.08}] [expr {$x_vdd + 0.145}] [expr {$pitch + 0.08}]
+via via1 $x_rvss2 0 0.29 0.21 {0.20 0.29}
+rect metal1 0.11 -0.105 0.705 0.105
+via via1 $x_vdd $pitch 0.29 0.21 {0.20 0.29}
+foreach x [list $x_rbl $x_rvss2 $x_vdd] {
+    wire metal2 0.20 $x 0 $x $pitch
+}
+rect psd [expr {$x_rvss - 0.33}] -0.15 [expr {$x_rvss + 0.33}] 0.15
+rect psc [expr {$x_rvss - 0.25}] -0.08 [expr {$x_rvss + 0.25}] 0.08
+foreach {name layer x y} [list RBLR metal2 $x_rbl 1.5 VDD metal2 $x_vdd 1.5 VSS metal2 $x_rvss2 1.5] {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+save rf_replica_tile
+
 # ---------------------------------------------------------------- logic rows
 # A periphery row holds an NMOS strip over its VSS rail and a PMOS strip
 # under its VDD rail, with every gate and contact on a 0.5 um column grid, so
@@ -291,19 +341,25 @@ proc logic_row {rail_y dir columns {x0 0.3}} {
             if {$gate ne "-"} { set reach [expr {max($reach, $l / 2.0 + ($w < 0.3 ? 0.22 : 0.19))}] }
         }
         set x [expr {$x - $column_step + $reach}]
+        set pads {}
         if {$gn ne "-"} {
             device n[incr ::device_count] nmos $cwn $cln $x [{*}$ty $yn] $reach
             rect poly [expr {$x - $cln / 2.0}] [{*}$ty [expr {$yn + $cwn / 2.0}]] [expr {$x + $cln / 2.0}] [{*}$ty $tier_n]
-            gate_contact $x [{*}$ty $tier_n]
-            lappend points [list $gn $x [{*}$ty $tier_n] [expr {-$dir}]]
+            lappend pads $gn $tier_n [expr {-$dir}]
         }
         if {$gp ne "-"} {
             device p[incr ::device_count] pmos $cwp $clp $x [{*}$ty $yp] $reach
             set pad [expr {$gn eq $gp ? $tier_n : $tier_p}]
             rect poly [expr {$x - $clp / 2.0}] [{*}$ty $pad] [expr {$x + $clp / 2.0}] [{*}$ty [expr {$yp - $cwp / 2.0}]]
-            if {$gn ne $gp} {
-                gate_contact $x [{*}$ty $pad]
-                lappend points [list $gp $x [{*}$ty $pad] [expr {$gn eq "-" ? -$dir : $dir}]]
+            if {$gn ne $gp} { lappend pads $gp $pad [expr {$gn eq "-" ? -$dir : $dir}] }
+        }
+        # A gate tied to a supply runs on Metal1 straight to its rail
+        foreach {net y grow} $pads {
+            gate_contact $x [{*}$ty $y]
+            if {$net in {VSS VDD}} {
+                wire metal1 0.16 $x [{*}$ty $y] $x [{*}$ty [expr {$net eq "VSS" ? 0 : $height}]]
+            } else {
+                lappend points [list $net $x [{*}$ty $y] $grow]
             }
         }
         set x [expr {$x + $reach}]
@@ -433,62 +489,72 @@ set riser_x {STROBE 0.35 SO 1.17 VSS 1.8 M 2.3 DOUT 2.3 VDD 2.8 MB 3.3 STB 4.12}
 set x_rbl_m2 [expr {$gate_x + 4.015}]
 
 set device_count 0
-set y -0.85
-set dir 1
-set track_at {}
-set rails {}
-set rbl_tracks {}
-set global_tracks {}
-foreach row $sense_rows {
-    lassign $row columns tracks x0
-    if {$x0 eq ""} { set x0 0.3 }
-    set geometry [row_heights $columns]
-    set height [dict get $geometry height]
-    # An upward row has its VSS rail at the bottom, a downward one on top
-    set rail [expr {$dir > 0 ? $y - $height : $y}]
-    lappend rails VSS $rail VDD [expr {$rail + $dir * $height}]
-    set placed [logic_row $rail $dir $columns $x0]
-    foreach {net base offset} [concat {*}$tracks] {
-        set local [expr {[dict get $geometry [dict get {n yn t tier_n u tier_p p yp} $base]] + $offset}]
-        set track [expr {$rail + $dir * $local}]
-        set reach {}
-        if {[dict exists $riser_x $net]} {
-            lappend reach [dict get $riser_x $net]
-            dict lappend track_at $net $track
-        }
-        if {$net in {PCH_B STROBE} && [llength $global_tracks] < ($net eq "PCH_B" ? 1 : 2)} {
-            lappend global_tracks $track
-        }
-        if {$net eq "RBL"} {
-            lappend reach $x_rbl_m2
-            lappend rbl_tracks $track
-        }
-        connect $net $track [dict get $placed points] $reach
-    }
-    set y [expr {$y - $height}]
-    set dir [expr {-$dir}]
-}
-set bottom $y
 
-# Risers and the supplies. The array's Metal2 supplies drop to Metal4 just
-# under it, and every rail of the periphery climbs to its Metal4.
-foreach {net tracks} $track_at {
-    set ys [lsort -real $tracks]
-    riser [dict get $riser_x $net] [lindex $ys 0] [lindex $ys end] $ys
+# Draws periphery rows down from y, joins their nets to Metal3 tracks and
+# Metal4 risers, and climbs every rail to its supply riser. The bitline
+# comes down on Metal2 at bitline_x. Returns the tracks and the bottom.
+proc periphery {rows riser_x y bitline bitline_x supplies} {
+    set dir 1
+    set track_at {}
+    set rails {}
+    set bit_tracks {}
+    set global_tracks {}
+    foreach row $rows {
+        lassign $row columns tracks x0
+        if {$x0 eq ""} { set x0 0.3 }
+        set geometry [row_heights $columns]
+        set height [dict get $geometry height]
+        # An upward row has its VSS rail at the bottom, a downward one on top
+        set rail [expr {$dir > 0 ? $y - $height : $y}]
+        lappend rails VSS $rail VDD [expr {$rail + $dir * $height}]
+        set placed [logic_row $rail $dir $columns $x0]
+        foreach {net base offset} [concat {*}$tracks] {
+            set local [expr {[dict get $geometry [dict get {n yn t tier_n u tier_p p yp} $base]] + $offset}]
+            set track [expr {$rail + $dir * $local}]
+            set reach {}
+            if {[dict exists $riser_x $net]} {
+                lappend reach [dict get $riser_x $net]
+                dict lappend track_at $net $track
+            }
+            if {$net in {PCH_B STROBE} && ![dict exists $global_tracks $net]} {
+                dict set global_tracks $net $track
+            }
+            if {$net eq $bitline && (![dict exists $riser_x $net] || ![llength $bit_tracks])} {
+                lappend reach $bitline_x
+                lappend bit_tracks $track
+            }
+            connect $net $track [dict get $placed points] $reach
+        }
+        set y [expr {$y - $height}]
+        set dir [expr {-$dir}]
+    }
+    set bottom $y
+
+    # Risers and the supplies. The array's Metal2 supplies drop to Metal4
+    # just under it, and every rail of the periphery climbs to its Metal4.
+    foreach {net tracks} $track_at {
+        set ys [lsort -real $tracks]
+        riser [dict get $riser_x $net] [lindex $ys 0] [lindex $ys end] $ys
+    }
+    foreach {net x} $supplies {
+        set to [dict get $riser_x $net]
+        wire metal2 0.20 $x 0 $x -0.25
+        via via2 $x -0.25 0.20 0.30 {0.29 0.20}
+        rect metal3 [expr {min($x, $to) - 0.145}] -0.35 [expr {max(max($x, $to) + 0.145, min($x, $to) + 0.575)}] -0.15
+        riser $to $bottom -0.25 {-0.25}
+    }
+    foreach {net y} [lsort -unique -stride 2 -index 1 $rails] {
+        rail_stack [dict get $riser_x $net] $y
+    }
+    wire metal2 0.20 $bitline_x [tcl::mathfunc::min {*}$bit_tracks] $bitline_x 0
+    foreach y $bit_tracks { via via2 $bitline_x $y 0.20 0.30 {0.29 0.20} }
+    return [dict create tracks $track_at bottom $bottom global $global_tracks]
 }
-foreach net {VSS VDD} x [list $x_vss $x_vdd] {
-    set to [dict get $riser_x $net]
-    wire metal2 0.20 $x 0 $x -0.25
-    via via2 $x -0.25 0.20 0.30 {0.29 0.20}
-    rect metal3 [expr {min($x, $to) - 0.145}] -0.35 [expr {max(max($x, $to) + 0.145, min($x, $to) + 0.575)}] -0.15
-    riser $to $bottom -0.25 {-0.25}
-}
-foreach {net y} [lsort -unique -stride 2 -index 1 $rails] {
-    rail_stack [dict get $riser_x $net] $y
-}
-wire metal2 0.20 $x_rbl_m2 [tcl::mathfunc::min {*}$rbl_tracks] $x_rbl_m2 0
-foreach y $rbl_tracks { via via2 $x_rbl_m2 $y 0.20 0.30 {0.29 0.20} }
-puts "SENSE bottom $bottom tracks $track_at"
+
+set sense [periphery $sense_rows $riser_x -0.85 RBL $x_rbl_m2 [list VSS $x_vss VDD $x_vdd]]
+set track_at [dict get $sense tracks]
+set bottom [dict get $sense bottom]
+set global_tracks [list [dict get $sense global PCH_B] [dict get $sense global STROBE]]
 
 # Global lines across the whole column pitch
 foreach {net track} [list PCH_B [lindex $global_tracks 0] STROBE [lindex $global_tracks 1]] {
@@ -515,4 +581,220 @@ port_label VSS    metal4 [dict get $riser_x VSS] [expr {$bottom + 0.2}] [incr in
 
 writeall force
 gds write rf_bitcol
+
+# ---------------------------------------------------------------- rf_replica
+# Sixteen replica rows in the column's pitch and orientation. The units and
+# the wordlines' gate loads sit in the storage strip's place of the rows far
+# from the detector, so each replica wordline climbs the whole array.
+
+load rf_replica
+for {set r 0} {$r < $rows} {incr r} {
+    if {$r % 2} {
+        getcell rf_replica_tile v child 0 0 parent 0 [expr {($r + 1) * $pitch}]
+    } else {
+        getcell rf_replica_tile child 0 0 parent 0 [expr {$r * $pitch}]
+    }
+}
+
+proc row_y {r y} {
+    global pitch
+    return [expr {$r % 2 ? ($r + 1) * $pitch - $y : $r * $pitch + $y}]
+}
+
+# Units: {row wordline gates right left}, the gates listed from the right end
+# of the strip, whose contacts sit at 2.905 um and every 0.57 um to its left.
+# A LINK end joins the next row's LINK across their shared VDD rail.
+set replica_units {
+    {15 RWLN {VDD RWLN VDD RWLN} VSS  LINK}
+    {14 RWLN {RWLN VDD RWLN VDD} RBLR LINK}
+    {13 RWLM {VDD RWLM VDD RWLM} VSS  LINK}
+    {12 RWLM {RWLM VDD RWLM VDD} RBLR LINK}
+    {11 RWLN {RWLN VDD RWLN VDD} RBLR VSS}
+    {10 RWLM {RWLM VDD RWLM VDD} RBLR VSS}
+}
+# Gate loads of each wordline, {row wordline fingers}
+set replica_loads {{9 RWLN 4} {8 RWLN 4} {7 RWLN 2} {6 RWLM 4} {5 RWLM 4} {4 RWLM 2}}
+set wordline_x {RWLN 0.35 RWLM 0.76}
+set strip_right 2.905
+
+set wordline_rows {}
+foreach unit $replica_units {
+    lassign $unit r line gates right left
+    dict lappend wordline_rows $line $r
+    set count [llength $gates]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$strip_right - 0.57 * $k}]
+        set net [expr {$k == 0 ? $right : ($k == $count ? $left : "_")}]
+        set y [row_y $r $n_y]
+        switch $net {
+            VSS  { wire metal1 0.16 $x $y $x [row_y $r 0] }
+            RBLR {
+                via via1 $x [row_y $r [expr {$n_y + 0.08}]] 0.29 0.32 {0.20 0.29}
+                wire metal2 0.20 $x $y $x [row_y $r 1.7]
+                via via2 $x [row_y $r 1.7] 0.20 0.29 {0.29 0.20}
+                rect metal3 [expr {$x - 0.145}] [expr {[row_y $r 1.7] - 0.1}] [expr {$x_rbl + 0.145}] [expr {[row_y $r 1.7] + 0.1}]
+                via via2 $x_rbl [row_y $r 1.7] 0.20 0.29 {0.29 0.20}
+            }
+            LINK {
+                rect metal1 0.37 [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+                wire metal1 0.16 0.45 $y 0.45 [row_y $r $pitch]
+            }
+            default {
+                rect metal1 [expr {$x - 0.145}] [row_y $r [expr {$n_y - 0.08}]] [expr {$x + 0.145}] [row_y $r [expr {$n_y + 0.24}]]
+            }
+        }
+        if {$k == $count} break
+        set gx [expr {$x - 0.285}]
+        device u${r}_$k nmos 0.20 0.13 $gx $y
+        if {[lindex $gates $k] eq "VDD"} {
+            rect poly [expr {$gx - 0.065}] [row_y $r [expr {$n_y + 0.1}]] [expr {$gx + 0.065}] [row_y $r $high_y]
+            gate_contact $gx [row_y $r $high_y]
+            wire metal1 0.16 $gx [row_y $r $high_y] $gx [row_y $r $pitch]
+        } else {
+            # The wordline's own stack, clear of the VSS Metal2 and the
+            # bitline's stub
+            set via_x [expr {$gx > 2.5 ? 2.3 : $gx}]
+            rect poly [expr {$gx - 0.065}] [row_y $r $wwl_y] [expr {$gx + 0.065}] [row_y $r [expr {$n_y - 0.1}]]
+            square poly $gx [row_y $r $wwl_y] 0.15
+            square pc $gx [row_y $r $wwl_y] 0.08
+            rect metal1 [expr {min($gx, $via_x) - 0.215}] [row_y $r [expr {$wwl_y - 0.085}]] \
+                [expr {max($gx, $via_x) + 0.215}] [row_y $r [expr {$wwl_y + 0.125}]]
+            rect metal1 [expr {$gx - 0.08}] [expr {[row_y $r $wwl_y] - 0.13}] [expr {$gx + 0.08}] [expr {[row_y $r $wwl_y] + 0.13}]
+            via via1 $via_x [row_y $r [expr {$wwl_y + 0.02}]] 0.29 0.21 {0.20 0.29}
+            via via2 $via_x [row_y $r $wwl_y] 0.20 0.29 {0.29 0.20}
+            wire metal2 0.20 $via_x [row_y $r [expr {$wwl_y - 0.045}]] $via_x [row_y $r [expr {$wwl_y + 0.475}]]
+        }
+    }
+}
+
+# Gate loads, their gates joined by a poly bar over the strip and their
+# diffusion on VSS
+foreach load $replica_loads {
+    lassign $load r line fingers
+    dict lappend wordline_rows $line $r
+    set bar [row_y $r 1.30]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$strip_right - 0.57 * $k}]
+        wire metal1 0.16 $x [row_y $r $n_y] $x [row_y $r 0]
+        if {$k == $fingers} break
+        set gx [expr {$x - 0.285}]
+        device g${r}_$k nmos 0.20 0.13 $gx [row_y $r $n_y]
+        rect poly [expr {$gx - 0.065}] [row_y $r [expr {$n_y + 0.1}]] [expr {$gx + 0.065}] $bar
+    }
+    set left [expr {$strip_right - 0.57 * $fingers + 0.22}]
+    rect poly $left [expr {$bar - 0.065}] [expr {$strip_right - 0.22}] [expr {$bar + 0.065}]
+    set pad_x [expr {$strip_right - 0.285}]
+    gate_contact $pad_x $bar
+    via via1 $pad_x $bar 0.29 0.32 {0.20 0.29}
+    wire metal2 0.20 $pad_x $bar $pad_x [row_y $r $wwl_y]
+    via via2 $pad_x [row_y $r $wwl_y] 0.20 0.29 {0.29 0.20}
+}
+
+# Replica periphery: precharge and the sense stage's input copy, the two
+# keepers, the detector, the strobe state and its driver, and the two
+# wordline paths that copy the decoder's enable path
+set replica_rows {
+    {
+        {{c SOR -} {g RBLR - 0.15 0.13 0 0} {c _SNR SOR} {g RBLR RBLR 0.15 0.13 2.0 0.13}
+         {c VSS VDD} {g - PCH_B 0 0 0.6 0.13} {c - RBLR}}
+        {{PCH_B t 0} {RBLR p 0.41} {SOR n 0}}
+        1.1
+    }
+    {
+        {{c - VDD} {g - SOR 0 0 0.15 2.5} {c - RBLR}}
+        {{SOR t 0} {RBLR p 0}}
+    }
+    {
+        {{c - RBLR} {g - SOR 0 0 0.15 2.5} {c - _KM} {g - MSB 0 0 0.6 0.13} {c - VDD}}
+        {{RBLR p 0} {SOR t 0} {MSB t 0}}
+    }
+    {
+        {{c VSS VDD} {g RBLR RBLR 1.0 0.13 1.5 0.13} {c D1 D1} {g - RBLR 0 0 1.5 0.13} {c - VDD} {b}
+         {c VSS VDD} {g D1 D1 0.15 0.13 0.3 0.13} {c D2 D2}}
+        {{RBLR n 0} {D1 t 0} {D2 p 0}}
+    }
+    {
+        {{c VSS VDD} {g D1 D1 2.0 0.13 2.0 0.13} {c STATE_B SA} {g STATE STATE 0.3 0.13 2.0 0.13}
+         {c VSS STATE_B} {g D1 STATE 2.0 0.13 2.0 0.13} {c STATE_B SA} {g - D1 0 0 2.0 0.13} {c - VDD}}
+        {{D1 t 0} {STATE u 0} {STATE_B n 0} {SA p 0}}
+    }
+    {
+        {{c VSS STATE} {g RD_EN RD_EN 2.0 0.13 0.6 0.13} {c STATE _SB} {g STATE_B STATE_B 0.15 0.13 0.6 0.13}
+         {c VSS VDD} {g D2 D2 0.3 0.13 0.6 0.13} {c STROBE_DET STROBE_DET}}
+        {{STATE p 0} {RD_EN t 0} {STATE_B n 0} {D2 p 0} {STROBE_DET n -0.41}}
+    }
+    {
+        {{c STROBE STROBE} {g STATE_B STATE_B 2.0 0.13 2.0 0.13} {c VSS VDD} {g STATE_B STATE_B 2.0 0.13 2.0 0.13}
+         {c STROBE STROBE} {g STATE_B STATE_B 2.0 0.13 2.0 0.13} {c VSS VDD} {g - STATE_B 0 0 2.0 0.13} {c - STROBE}}
+        {{STATE_B t 0} {STROBE p 0}}
+    }
+    {
+        {{c - STROBE} {g - STATE_B 0 0 2.0 0.13} {c - VDD} {g - STATE_B 0 0 2.0 0.13} {c - STROBE} {b}
+         {c VSS VDD} {g MS MS 0.15 0.13 0.3 0.13} {c MSB MSB}}
+        {{STATE_B t 0} {STROBE p 0} {MS p 0.41} {MSB n 0}}
+    }
+    {
+        {{c VSS VDD} {g MSB MSB 0.3 0.13 2.0 0.13} {c RM _RMS} {g ENB ENB 0.5 0.13 1.5 0.13} {c VSS RM}}
+        {{MSB t 0} {ENB p 0.41} {RM n 0}}
+    }
+    {
+        {{c RMB RMB} {g RM RM 0.8 0.13 1.2 0.13} {c VSS VDD} {g RMB RMB 0.8 0.13 1.4 0.13}
+         {c RWLM RWLM} {g RMB RMB 0.8 0.13 1.4 0.13} {c VSS VDD}}
+        {{RM t 0} {RMB p 0.41} {RWLM n 0}}
+    }
+    {
+        {{c ENB ENB} {g RD_EN RD_EN 1.8 0.13 1.0 0.13} {c _EN1 VDD} {g VDD VDD 1.8 0.13 0.4 0.13}
+         {c _EN2 ENB} {g VDD VDD 1.8 0.13 0.4 0.13} {c VSS VDD} {g ENB ENB 0.5 0.13 1.5 0.13} {c VSS VDD}}
+        {{RD_EN t 0} {ENB p 0}}
+    }
+    {
+        {{c VSS VDD} {g ENB ENB 0.5 0.13 1.5 0.13} {c VSS VDD} {g VSS VSS 0.3 0.13 2.0 0.13}
+         {c RN _RNS} {g ENB ENB 0.5 0.13 1.5 0.13} {c VSS RN}}
+        {{ENB t 0} {RN n 0}}
+    }
+    {
+        {{c RNB RNB} {g RN RN 0.8 0.13 1.2 0.13} {c VSS VDD} {g RNB RNB 0.8 0.13 1.4 0.13}
+         {c RWLN RWLN} {g RNB RNB 0.8 0.13 1.4 0.13} {c VSS VDD}}
+        {{RN t 0} {RNB p 0.41} {RWLN n 0}}
+    }
+}
+set replica_risers {
+    RWLN 0.35 RWLM 0.76 RBLR 1.17 STATE 1.17 ENB 1.17 VSS 1.58 SOR 1.99 D1 1.99 RM 1.99 RN 1.99
+    VDD 2.40 MSB 2.81 D2 3.22 STROBE 3.22 STATE_B 3.63 RD_EN 4.04
+}
+set replica [periphery $replica_rows $replica_risers -0.85 RBLR $x_rbl_m2 [list VSS $x_rvss2 VDD $x_vdd]]
+set replica_bottom [dict get $replica bottom]
+
+# The replica wordlines climb to the rows that they drive
+foreach {line rows_of} $wordline_rows {
+    set ys [dict get [dict get $replica tracks] $line]
+    foreach r $rows_of { lappend ys [row_y $r $wwl_y] }
+    set ys [lsort -real $ys]
+    riser [dict get $replica_risers $line] [lindex $ys 0] [lindex $ys end] [lrange $ys 0 end]
+}
+# Rows without a unit or load tie their wordline-height line to VSS
+for {set r 0} {$r < $rows} {incr r} {
+    if {$r ni [concat {*}[dict values $wordline_rows]]} {
+        via via2 $x_rvss2 [row_y $r $wwl_y] 0.20 0.29 {0.29 0.20}
+    }
+}
+set replica_global [dict get $replica global]
+foreach net {PCH_B STROBE} {
+    set track [dict get $replica_global $net]
+    rect metal3 0 [expr {$track - 0.1}] $tile_w [expr {$track + 0.1}]
+}
+puts "REPLICA bottom $replica_bottom tracks [dict get $replica tracks]"
+
+set index 0
+set tracks [dict get $replica tracks]
+port_label RD_EN      metal4 [dict get $replica_risers RD_EN] [lindex [lsort -real [dict get $tracks RD_EN]] 0] [incr index]
+port_label MS         metal3 4.3 [expr {[lindex [lsort -real [dict get $tracks MSB]] 0]}] [incr index]
+port_label PCH_B      metal3 0.2 [dict get $replica_global PCH_B] [incr index]
+port_label STROBE_DET metal2 3.3 [expr {[dict get $replica_global STROBE] + 3.0}] [incr index]
+port_label STROBE     metal3 0.2 [dict get $replica_global STROBE] [incr index]
+port_label VDD        metal4 [dict get $replica_risers VDD] [expr {$replica_bottom + 0.2}] [incr index]
+port_label VSS        metal4 [dict get $replica_risers VSS] [expr {$replica_bottom + 0.2}] [incr index]
+
+writeall force
+gds write rf_replica
 quit -noprompt
