@@ -6,21 +6,11 @@
 # Usage: tclsh scripts/gen_levels.tcl [output folder]   (default netlists)
 
 source [file join [file dirname [info script]] netlist_text.tcl]
+source [file join [file dirname [info script]] wire_estimates.tcl]
 
 set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
-
-# Wire estimates per cell pitch, the compact tile's budgets (2.4 um row
-# pitch, 1.0 fF of read wordline a column) until its extraction replaces
-# them. PCH_B and STROBE cross each column on a track like a read
-# wordline's, so they take rwl_c per column too.
-set bitline_r  1       ;# ohm, Metal2 along one row pitch
-set rbl_c      0.40f
-set wbl_c      0.50f
-set wordline_r 3       ;# ohm, Metal3 along one column pitch
-set rwl_c      1.0f
-set wwl_c      1.0f
 
 proc banner {name text} {
     set rule "* [string repeat = 76]"
@@ -122,8 +112,8 @@ append text "XCELL15 WWL15 RWL15 WB_far WN_far RBL_far VDD VSS rf_cell\n"
 append text "\n* Sense path, with PCH_B and STROBE wire across the column\n"
 append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
 append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
-append text "XCPCH PCH_B VSS cparasitic c=$rwl_c\n"
-append text "XCSTB STROBE VSS cparasitic c=$rwl_c\n"
+append text "XCPCH PCH_B VSS cparasitic c=$pch_c\n"
+append text "XCSTB STROBE VSS cparasitic c=$strobe_c\n"
 append text "\n.ends rf_edgecol\n"
 write_file $out/rf_edgecol.spice $text
 
