@@ -16,9 +16,16 @@ REN  en_src rd_en 100
 VMS  ms_src 0 0
 RMS  ms_src ms 100
 
-* Replica, STROBE_DET into the control's strobe state
-XREP rd_en ms pch_b strobe_det vdd 0 rf_replica
+* Replica, STROBE_DET into the control's read state clear, STROBE into
+* sixteen sense stages and their wire
+XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica
 CDET strobe_det 0 5f
+XGSTB_1 0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=16
+XGSTB_2 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=16
+XGSTB_3 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=16
+XCSTB   strobe 0 cparasitic c=16f
+.nodeset v(strobe)={vdd}
+.nodeset v(xrep.state_b)=0
 
 .tran 2p 6n
 .save v(vdd) v(rd_en) v(strobe_det) v(xrep.rblr)

@@ -77,6 +77,7 @@ XS clk ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8
 + dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd vddl 0 rf_slice
 .nodeset v(xs.xctl.read)=0
+.nodeset v(xs.xrep.state_b)=0
 .nodeset v(xs.xctl.xra0.net5)=0 v(xs.xctl.xra1.net5)=0 v(xs.xctl.xra2.net5)=0
 .nodeset v(xs.xctl.xra3.net5)=0 v(xs.xctl.xwa0.net5)=0 v(xs.xctl.xwa1.net5)=0
 .nodeset v(xs.xctl.xwa2.net5)=0 v(xs.xctl.xwa3.net5)=0 v(xs.xctl.xwd0.net5)=0

@@ -26,8 +26,8 @@ RLO  lo 0 500
 XCTL clk lo lo lo lo hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + we lo lo
 + raq0 raq1 raq2 raq3 waq0 waq1 waq2 waq3 wdq0 wdq1 wdq2 wdq3 wdq4 wdq5 wdq6
-+ wdq7 wdq8 wdq9 wdq10 wdq11 wdq12 wdq13 wdq14 wdq15 msq rd_en pch_b strobe
-+ wr_en wbl_rst_b vddl 0 rf_control
++ wdq7 wdq8 wdq9 wdq10 wdq11 wdq12 wdq13 wdq14 wdq15 msq rd_en pch_b wr_en
++ wbl_rst_b vddl 0 rf_control
 
 * Write decoder
 XWDEC waq0 waq1 waq2 waq3 wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9

@@ -1,12 +1,12 @@
 * ============================================================================
-* rf_control.spice    Input registers, read, strobe and write timing
+* rf_control.spice    Input registers, read state and write timing
 * ============================================================================
 
 .subckt rf_control CLK RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4
 + WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 WE MS STROBE_DET
 + RAQ0 RAQ1 RAQ2 RAQ3 WAQ0 WAQ1 WAQ2 WAQ3 WDQ0 WDQ1 WDQ2 WDQ3 WDQ4 WDQ5 WDQ6
-+ WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B STROBE
-+ WR_EN WBL_RST_B VDDL VSS
++ WDQ7 WDQ8 WDQ9 WDQ10 WDQ11 WDQ12 WDQ13 WDQ14 WDQ15 MSQ RD_EN PCH_B WR_EN
++ WBL_RST_B VDDL VSS
 
 * Tie-high for resets and the read state input
 XTIE    HIGH  VDDL VSS sg13g2_tiehi                           ; keeps gates off the rail, one for all
@@ -56,25 +56,10 @@ XMS     MSQ    CLK MS    HIGH VDDL VSS sg13g2_dfrbpq_1
 * replica, where an edge-triggered clear would miss it and lock up. A CLK edge
 * that finds STROBE_DET still high skips that one read.
 
-XDETB   DETB   STROBE_DET         VDDL VSS sg13g2_inv_2       ; x2, first strobe stage and READ clear
+XDETB   DETB   STROBE_DET         VDDL VSS sg13g2_inv_2       ; READ clear
 XREAD   READ   CLK HIGH DETB      VDDL VSS sg13g2_dfrbpq_1    ; edge set, level clear
 XRDEN   RD_EN  READ               VDDL VSS sg13g2_buf_2       ; 0.18 ns behind RAQ at ss, where the decoder needs 30 ps
 XPCH    PCH_B  READ RD_EN         VDDL VSS sg13g2_or2_2       ; x2, rises with READ and falls two stages after RD_EN
-
-* ----------------------------------------------------------------------------
-* Strobe state
-* ----------------------------------------------------------------------------
-* STROBE is STROBE_DET or not READ. It rises two stages after STROBE_DET,
-* the last an inv_8 for sixteen sense stages and the wire across them (about
-* 130 fF), and then rests on READ, which clears before precharge can restart
-* and pull STROBE_DET low. The next CLK sets READ and drops STROBE, ahead of
-* RWL. STROBE_DET drives the output-side PMOS of the NOR, so when it falls
-* the stack node behind it is already cut off by READB and the NOR's
-* READB NMOS holds STROBEB low.
-
-XREADB  READB  READ               VDDL VSS sg13g2_inv_2       ; x2, drives the NOR's PMOS stack at the read start
-XSTBB   STROBEB READB STROBE_DET  VDDL VSS sg13g2_nor2_2      ; x2, its NMOS pulls down one inv_8 gate
-XSTB    STROBE STROBEB            VDDL VSS sg13g2_inv_8       ; four times a nand2_2's pull-up, which took 0.15 ns more with the wire
 
 * ----------------------------------------------------------------------------
 * Write pulse

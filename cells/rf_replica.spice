@@ -2,7 +2,7 @@
 * rf_replica.spice    Replica read bitline that times the strobe
 * ============================================================================
 
-.subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
+.subckt rf_replica RD_EN MS PCH_B STROBE_DET STROBE VDD VSS
 
 * Enable and margin select
 * The wordline path copies the decoder's enable path device for device: the
@@ -46,55 +46,40 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 * Each replica wordline carries the gate load of sixteen read stacks,
 * whatever number of units it drives, and is drawn as long as sixteen column
 * pitches between its driver and its gates.
-XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=1
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=13
+XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=10
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=10
 
 * Normal units
-* A unit is three read stacks in series and carries a third of one stack.
-* Five of them time a normal read, so the window is about 2.3 times the
-* time a healthy cell needs to reach the sense trip on the drawn column.
+* A unit is two or four read stacks in series and carries a half or a
+* quarter of one stack, built of the cell's own read devices so that it
+* tracks them and averages their mismatch.
 XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN1_A2 UN1_2  RWLN   UN1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_D2 UN1_3  VDD    UN1_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_A3 UN1_4  RWLN   UN1_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_D3 UN1_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_D2 UN1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN2_A1 RBLR   RWLN   UN2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN2_D1 UN2_1  VDD    UN2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN2_A2 UN2_2  RWLN   UN2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN2_D2 UN2_3  VDD    UN2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUN2_A3 UN2_4  RWLN   UN2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_D3 UN2_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_A1 RBLR   RWLN   UN3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_D1 UN3_1  VDD    UN3_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_A2 UN3_2  RWLN   UN3_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_D2 UN3_3  VDD    UN3_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_A3 UN3_4  RWLN   UN3_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN3_D3 UN3_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_A1 RBLR   RWLN   UN4_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_D1 UN4_1  VDD    UN4_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_A2 UN4_2  RWLN   UN4_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_D2 UN4_3  VDD    UN4_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_A3 UN4_4  RWLN   UN4_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN4_D3 UN4_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_A1 RBLR   RWLN   UN5_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_D1 UN5_1  VDD    UN5_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_A2 UN5_2  RWLN   UN5_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_D2 UN5_3  VDD    UN5_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_A3 UN5_4  RWLN   UN5_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN5_D3 UN5_5  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_D3 UN2_5  VDD    UN2_6  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_A4 UN2_6  RWLN   UN2_7  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN2_D4 UN2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Margin units, enabled by MS
-* Three whole stacks more cut the window to about 1.7 times that time. A
-* narrower window fails healthy ports at ss and sf under mismatch, because
-* the sense latch needs SO ahead of the strobe; a wider one lets too large a
-* read-stack resistance pass.
+* A copy of the normal units, so margin mode reads with twice the current.
 XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM1_D1 UM1_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM1_D1 UM1_1  VDD    UM1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM1_A2 UM1_2  RWLM   UM1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM1_D2 UM1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D1 UM2_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM3_A1 RBLR   RWLM   UM3_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM3_D1 UM3_1  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D1 UM2_1  VDD    UM2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A2 UM2_2  RWLM   UM2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D2 UM2_3  VDD    UM2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D3 UM2_5  VDD    UM2_6  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_A4 UM2_6  RWLM   UM2_7  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM2_D4 UM2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0,
@@ -141,26 +126,42 @@ XSN2  SNR    RBLR   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Keepers, one per enabled unit
 * Each is sized with its unit, so the keeper slows the replica as much as it
 * slows a real bitline.
-XKN1  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u   ; a third of the bitline keeper
-XKN2  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
-XKN3  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
-XKN4  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
-XKN5  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=6.00u
-XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=2.00u   ; equal to the bitline keeper
+XKN1  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=4.00u   ; half the bitline keeper
+XKN2  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=8.00u   ; a quarter of the bitline keeper
+XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=4.00u
 XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=2.00u
+XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=8.00u
 XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM3  RBLR   SOR    KM3    VDD  sg13_lv_pmos w=0.15u l=2.00u
-XKS3  KM3    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * Low-trip detector
-* The first stage trips near 0.4 VDD, so the replica falls further than a
-* real bitline before the strobe fires.
-XDP   D1     RBLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+* The detector trips when D1 crosses half supply, with the replica bitline
+* near 0.4 VDD. STROBE_DET only clears READ in rf_control, so its two
+* inverters stay small and off the strobe path.
+XDP   D1     RBLR   VDD    VDD  sg13_lv_pmos w=3.00u l=0.13u   ; three times the NMOS, for the trip and the state's gates
 XDN   D1     RBLR   VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u
 XB1P  D2     D1     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XB1N  D2     D1     VSS    VSS  sg13_lv_nmos w=0.45u l=0.13u   ; favours the falling edge in the strobe path
-XB2P  STROBE_DET D2 VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u
-XB2N  STROBE_DET D2 VSS    VSS  sg13_lv_nmos w=0.45u l=0.13u
+XB1N  D2     D1     VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+XB2P  STROBE_DET D2 VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+XB2N  STROBE_DET D2 VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+
+* Strobe state
+* Two NOR gates: STATE_B is D1 nor STATE, STATE is RD_EN nor STATE_B. D1
+* sets the state and RD_EN rising clears it at the next read's start, ahead
+* of the replica wordline. At the read's end RD_EN falls, and STATE rises
+* to hold STATE_B low, well before the replica precharge can drop D1, so
+* STROBE stays high until the next read. An idle state that powers up clear
+* is set by the first read.
+XSAN1 STATE_B D1      VSS    VSS  sg13_lv_nmos w=4.00u l=0.13u   ; the set, into the driver's gates
+XSAN2 STATE_B STATE   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XSAP1 SA      D1      VDD    VDD  sg13_lv_pmos w=4.00u l=0.13u   ; the clear, STROBE falls ahead of RWL
+XSAP2 STATE_B STATE   SA     VDD  sg13_lv_pmos w=4.00u l=0.13u
+XSBN1 STATE   RD_EN   VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u   ; drives both 4 um clear devices
+XSBN2 STATE   STATE_B VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+XSBP1 STATE   RD_EN   SB     VDD  sg13_lv_pmos w=0.60u l=0.13u
+XSBP2 SB      STATE_B VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* Strobe driver
+XSTP  STROBE STATE_B VDD   VDD  sg13_lv_pmos w=12.00u l=0.13u ng=4   ; sixteen sense stages and 16 fF of wire
+XSTN  STROBE STATE_B VSS   VSS  sg13_lv_nmos w=6.00u l=0.13u ng=2
 
 .ends rf_replica

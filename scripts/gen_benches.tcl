@@ -6,6 +6,7 @@
 # Usage: tclsh scripts/gen_benches.tcl [output folder]   (default benches)
 
 source [file join [file dirname [info script]] netlist_text.tcl]
+source [file join [file dirname [info script]] bench_parts.tcl]
 
 set out [expr {[llength $argv] ? [lindex $argv 0] : "benches"}]
 
@@ -161,7 +162,8 @@ proc pins {} {
 # a latch near its balance point to resolve later in a sharp edge.
 proc nodeset {instance} {
     set control [expr {$instance eq "" ? "xctl" : "$instance.xctl"}]
-    set text ".nodeset v($control.read)=0\n"
+    set replica [expr {$instance eq "" ? "xrep" : "$instance.xrep"}]
+    set text ".nodeset v($control.read)=0\n.nodeset v($replica.state_b)=0\n"
     set flops {}
     foreach {prefix width} {xra 4 xwa 4 xwd 16} {
         for {set index 0} {$index < $width} {incr index} { lappend flops $prefix$index }
@@ -369,7 +371,7 @@ append text "\n.tran 50p ${stop}n\n"
 append text ".save v(dout15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
 append text ".save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14)\n"
 append text ".save v(vdd) v(clk) v(xs.raq0) v(xs.pch_b) v(xs.rd_en) v(xs.rwl15_16) v(xs.strobe_det)\n"
-append text ".save v(xs.strobe) v(xs.xcol15.so) v(xs.xcol15.rbl) v(xs.xrep.rblr)\n"
+append text ".save v(xs.strobe) v(xs.xcol15.so) v(xs.xcol15.rbl) v(xs.xrep.rblr) v(xs.xrep.d1)\n"
 append text "\n.control\nrun\nlet supply = v(vdd)\[0\]\nlet half = supply/2\n"
 append text [compare $checks]
 append text "echo \"dout_errors = \$&errors\"\n"
@@ -392,14 +394,16 @@ foreach {cycle mode} {1 n 3 m} {
     append text "meas tran strobe_$mode when v(xs.strobe)=half rise=1 from=${edge}n\n"
     append text "let rho_$mode = (strobe_$mode - rwl_$mode)/(so_$mode - rwl_$mode)\n"
 }
-# Stage crossings of the read-0 in cycle 1
+# Stage crossings of the read-0 in cycle 1. The replica bitline trips the
+# detector when the detector's first stage crosses half supply.
 set edge [edge_time 1]
 append text "\n* Stage crossings, cycle 1\n"
 foreach {node direction name} {xs.raq0 rise raq xs.pch_b rise pch_b xs.rd_en rise rd_en xs.rwl15_16 rise rwl \
-        xs.strobe_det rise strobe_det xs.strobe rise strobe dout15 fall dout} {
+        xs.xrep.d1 rise trip xs.strobe_det rise strobe_det xs.strobe rise strobe dout15 fall dout} {
     append text "meas tran at_$name when v($node)=half $direction=1 from=${edge}n\n"
     append text "let stage_${name}_ns = (at_$name - clk_read0)*1e9\n"
 }
+append text "meas tran v_detect find v(xs.xrep.rblr) at=\$&at_trip\nlet v_detect_mv = v_detect*1000\n"
 append text "\n* Later read access counts, earliest DOUT change is the hold\n"
 append text "let t_access_ns = access_read1\nif access_read0 > t_access_ns\n  let t_access_ns = access_read0\nend\n"
 append text "let t_hold_ns = access_read1\n"
@@ -408,9 +412,10 @@ foreach name {read0 margin1 margin0} {
 }
 append text "echo \"t_access_ns = \$&t_access_ns\"\necho \"t_access_read0_ns = \$&access_read0\"\necho \"t_access_read1_ns = \$&access_read1\"\n"
 append text "echo \"t_hold_ns = \$&t_hold_ns\"\necho \"rho_n = \$&rho_n\"\necho \"rho_m = \$&rho_m\"\n"
-foreach name {raq pch_b rd_en rwl strobe_det strobe dout} {
+foreach name {raq pch_b rd_en rwl trip strobe_det strobe dout} {
     append text "echo \"stage_${name}_ns = \$&stage_${name}_ns\"\n"
 }
+append text "echo \"v_detect_mv = \$&v_detect_mv\"\n"
 append text "\n* Both bitlines for the datasheet's plot (scripts/plots.tcl)\n"
 append text "wrdata bitlines.txt v(xs.rwl15_16) v(xs.xcol15.rbl) v(xs.xrep.rblr) v(xs.strobe) v(dout15)\n"
 append text "rusage all\n.endc\n.end\n"
@@ -521,12 +526,12 @@ write_file $out/rbl.sp $text
 # fallen to 0 6 ns after the second edge. A geometric bisection finds the
 # smallest failing resistance in each mode.
 #
-# The read state is rf_control's own five cells, as in rho_mc.sp. The other
-# 26 registers of rf_control time nothing in a read: the row address reaches
+# The read state is rf_control's own four cells, as in rho_mc. The other 26
+# registers of rf_control time nothing in a read: the row address reaches
 # the decoder 4 ns before its edge, so RD_EN alone starts RWL and the
 # replica, as in the macro, where RD_EN trails the registered address.
-# Without the other registers the deck holds 565 MOS devices against 1,441,
-# and its operating point needs no source stepping at ss, sf and fs.
+# Without the other registers the operating point needs no source stepping
+# at ss, sf and fs.
 
 set rfail_edges {2.0 12.0}
 set read_edge [lindex $rfail_edges 1]
@@ -537,9 +542,9 @@ foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replic
     append text ".include ../cells/$cell.spice\n"
 }
 append text ".include ../netlists/rf_bitcol_wired.spice\n"
-# KLU needs over 20 Newton iterations a time point in this deck once STROBE
-# comes from the NOR and inv_8, and collapses its step to 1 ps; the sparse
-# solver takes under 5 and runs the read at the 100 ps step.
+# KLU needed over 20 Newton iterations a time point in this deck and
+# collapsed its step to 1 ps; the sparse solver takes under 5 and runs the
+# read at the 100 ps step.
 append text "\n.options sparse\n.param margin=0 rweak=1k\n"
 append text "\n* Supplies\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
 append text "\n* Clock, 100 MHz, rising at [lindex $rfail_edges 0] and $read_edge ns\n"
@@ -549,41 +554,18 @@ set change [expr {$read_edge - $setup}]
 append text "\n* Row address, 14 and then 15, changed $setup ns before the second edge\n"
 append text "VRA0 ra0_src 0 PWL(0 0 ${change}n 0 [expr {$change + $input_edge}]n {vddl})\nRRA0 ra0_src ra0 500\n"
 append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
-append text "\n* Ties\nXTIEH high vddl 0 sg13g2_tiehi\nXTIEL low  vddl 0 sg13g2_tielo\n"
-append text "\n* Read and strobe state, as in rf_control\n"
-append text "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n"
-append text "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n"
-append text "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n"
-append text "XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2\n"
-append text "XREADB readb  read               vddl 0 sg13g2_inv_2\n"
-append text "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n"
-append text "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"
+append text "\n[read_state]"
 append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
 set words {XRDEC ra0 high high high rd_en}
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
 lappend words vdd 0 rf_decoder
 append text "[wrap $words]\n"
-append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
 append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
 append text "RWWL wwl low 100\n"
-append text "\n* Operating point guess, the idle read state\n"
-append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
-append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
-append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
-append text "\n* Sixteen columns' wordline wire and fifteen more read stacks on each row\n"
-for {set row 0} {$row < 16} {incr row} {
-    append text "XCRWL$row rwl$row 0 cparasitic c=43.2f\n"
-    append text "XGRWL$row 0 rwl$row 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"
-}
-append text "\n* Fifteen other columns' PCH_B and STROBE load: the gates of their\n"
-append text "* precharge PMOS and sense stages (rf_sense: XSH and XT1P, XIP and XF2P2,\n"
-append text "* XIN, XF1N2 and XT2N), and the wire across each column, as in rf_edgecol\n"
-append text "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15\n"
-append text "XCPCH   pch_b 0 cparasitic c=40.5f\n"
-append text "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=15\n"
-append text "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=15\n"
-append text "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=15\n"
-append text "XCSTB   strobe 0 cparasitic c=40.5f\n"
+append text "\n* Operating point guess, the idle read state\n[read_state_nodeset]"
+append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
+append text "\n[column_loads 16]"
 append text "\n* Column 15 with estimated wires, row 15 behind the resistance under test\n"
 append text "* The precharge has its own source, which gives the bitline's charge.\n"
 set words {XCOL}
@@ -655,6 +637,69 @@ foreach {mode name} {0 normal 1 margin} {
 append text "\nlet ratio = \$r_margin/\$r_normal\necho \"ratio = \$&ratio\"\n"
 append text "rusage all\n.endc\n.end\n"
 write_file $out/rfail.sp $text
+
+# ---------------------------------------------------------------- rho_mc
+# Read window of cell (15,15) in margin mode against the replica strobe,
+# with mismatch. The read at 2 ns only settles the latches and flops, the
+# read at 12 ns is timed, and DOUT is sampled 4 ns after it, over 1 ns
+# after the slowest margin-mode access that the access bench finds. MS
+# drives the replica directly, because the macro's MS flop would only delay
+# a level that is settled long before the read.
+
+set text "rf_bitcol read window mismatch bench\n[banner rho_mc.sp {Read window against the replica strobe}]\n"
+foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replica} {
+    append text ".include ../cells/$cell.spice\n"
+}
+append text ".include ../netlists/rf_bitcol.spice\n"
+append text "\n* Supplies\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
+append text "\n* Clock, 100 MHz\n"
+append text "VCLK clk_src 0 PULSE(0 {vddl} 2.0n ${clock_edge}n ${clock_edge}n [expr {$period / 2 - $clock_edge}]n ${period}n)\n"
+append text "RCLK clk_src clk 100\n"
+append text "\n* Margin select\nVMS ms_src 0 {vddl}\nRMS ms_src ms 500\n"
+append text "\n[read_state]"
+append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
+set words {XRDEC high high high high rd_en}
+for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+lappend words vdd 0 rf_decoder
+append text "[wrap $words]\n"
+append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
+append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
+append text "RWWL wwl low 100\n"
+# Without the guess the operating point failed for about one sample in ten,
+# because the replica feeds STROBE_DET back to READ's reset.
+append text "\n* Operating point guess, the idle read state\n[read_state_nodeset]"
+append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
+append text "\n[column_loads 15]"
+append text "\n* Column, row 15 holding 0\n"
+set words {XCOL}
+for {set row 0} {$row < 16} {incr row} { lappend words wwl }
+for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
+append text "[wrap $words]\nXCD dout 0 cparasitic c=10f\n"
+for {set row 0} {$row < 16} {incr row} {
+    set q [expr {$row == 15 ? "0" : "{vdd}"}]
+    set qb [expr {$row == 15 ? "{vdd}" : "0"}]
+    append text ".ic v([drawn_node xcol $row q])=$q v([drawn_node xcol $row qb])=$qb\n"
+}
+# A 20 ps step read mean minus 3 sigma of rho_m at ss 0.2 % above 10 ps
+# (30 samples each) in half the time. A 100 ps step read rho_m up to 8 %
+# high.
+append text "\n.tran 20p 16.2n\n.save v(vdd) v(rwl15) v(xcol.so) v(strobe) v(dout)\n"
+append text "\n.control\nrun\nlet half = v(vdd)\[0\]/2\nlet low_limit = 0.2*v(vdd)\[0\]\n"
+append text "\n* Margin read\n"
+foreach {name node} {rwl_m rwl15 so_m xcol.so strobe_m strobe} {
+    append text "meas tran $name when v($node)=\$&half rise=1 from=12.0n\n"
+}
+append text "let rho_m = (strobe_m - rwl_m)/(so_m - rwl_m)\n"
+append text "\n* Data 4 ns after the edge\nmeas tran dout_m find v(dout) at=16.0n\n"
+append text "let errors = dout_m gt low_limit\n"
+append text "let window_m_ps = (strobe_m - rwl_m)*1e12\nlet sense_m_ps = (so_m - rwl_m)*1e12\n"
+foreach name {rho_m errors window_m_ps sense_m_ps} {
+    set label [expr {$name eq "errors" ? "dout_errors" : $name}]
+    append text "echo \"$label = \$&$name\"\n"
+}
+append text "rusage all\n.endc\n.end\n"
+write_file $out/rho_mc.sp $text
 
 # ---------------------------------------------------------------- defect
 # The far cell of the rfail column carries an open in its read port. Each
@@ -761,39 +806,18 @@ proc defect_deck {name title cell params sweep probes states} {
     append text "RRA0 ra0_src ra0 500\n"
     append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
     append text "\n[write_sources]"
-    append text "\n* Ties\nXTIEH high vddl 0 sg13g2_tiehi\nXTIEL low  vddl 0 sg13g2_tielo\n"
-    append text "\n* Read and strobe state, as in rf_control\n"
-    append text "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n"
-    append text "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n"
-    append text "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n"
-    append text "XPCH   pch_b  read rd_en         vddl 0 sg13g2_or2_2\n"
-    append text "XREADB readb  read               vddl 0 sg13g2_inv_2\n"
-    append text "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n"
-    append text "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"
+    append text "\n[read_state]"
     append text "\n* Read decoder, replica and the column's write driver\n"
     set words {XRDEC ra0 high high high rd_en}
     for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
     lappend words vdd 0 rf_decoder
     append text "[wrap $words]\n"
-    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+    append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
     append text "XWD wd wr_en wbl_rst_b wbl wblb vdd 0 rf_write_driver\n"
     append text "RWWL0 wwl low 100\n"
-    append text "\n* Operating point guess, the idle read state\n"
-    append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
-    append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
-    append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
-    append text "\n* Sixteen columns' wordline wire and fifteen more read stacks on each row\n"
-    for {set row 0} {$row < 16} {incr row} {
-        append text "XCRWL$row rwl$row 0 cparasitic c=43.2f\n"
-        append text "XGRWL$row 0 rwl$row 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"
-    }
-    append text "\n* Fifteen other columns' PCH_B and STROBE load, as in rfail\n"
-    append text "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=15\n"
-    append text "XCPCH   pch_b 0 cparasitic c=40.5f\n"
-    append text "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=15\n"
-    append text "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=15\n"
-    append text "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=15\n"
-    append text "XCSTB   strobe 0 cparasitic c=40.5f\n"
+    append text "\n* Operating point guess, the idle read state\n[read_state_nodeset]"
+    append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
+    append text "\n[column_loads 16]"
     append text "\n* Column 15 with estimated wires, the far cell at the end of its bitlines\n"
     set words {XCOL}
     for {set row 0} {$row < 15} {incr row} { lappend words wwl }

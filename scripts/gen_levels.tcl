@@ -128,7 +128,7 @@ proc periphery {cols} {
     set text "* Control\n"
     append text [wrap [concat XCTL CLK [range RA 4] [range WA 4] [range WD $cols] WE MS \
         STROBE_DET [range RAQ 4] [range WAQ 4] [range WDQ $cols] MSQ RD_EN PCH_B \
-        STROBE WR_EN WBL_RST_B VDDL VSS rf_control]]\n
+        WR_EN WBL_RST_B VDDL VSS rf_control]]\n
     append text "\n* Decoders\n"
     set rwl {}
     set wwl {}
@@ -139,7 +139,7 @@ proc periphery {cols} {
     append text [wrap [concat XRDEC [range RAQ 4] RD_EN $rwl VDD VSS rf_decoder]]\n
     append text [wrap [concat XWDEC [range WAQ 4] WR_EN $wwl VDD VSS rf_decoder]]\n
     append text "\n* Replica\n"
-    append text "XREP RD_EN MSQ PCH_B STROBE_DET VDD VSS rf_replica\n"
+    append text "XREP RD_EN MSQ PCH_B STROBE_DET STROBE VDD VSS rf_replica\n"
     append text "\n* Write drivers\n"
     for {set col 0} {$col < $cols} {incr col} {
         append text "XWD$col WDQ$col WR_EN WBL_RST_B WBL$col WBLB$col VDD VSS rf_write_driver\n"

@@ -8,6 +8,7 @@
 
 set root [file normalize [file dirname [info script]]/..]
 source [file join $root scripts model_lib.tcl]
+source [file join $root scripts bench_parts.tcl]
 
 # ---------------------------------------------------------------- decks
 
@@ -21,39 +22,6 @@ proc deck_start {title} {
 # check against the corner, and ngspice's accounting
 proc deck_end {} {
     return "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
-}
-
-# Lumped gates that a block drives in the macro
-proc strobe_load {columns} {
-    return [string cat \
-        "XGSTBP1 vdd strobe vdd vdd sg13_lv_pmos w=2.15u l=0.13u m=$columns\n" \
-        "XGSTBP2 vdd strobe vdd vdd sg13_lv_pmos w=0.75u l=0.18u m=$columns\n" \
-        "XGSTBN  0   strobe 0   0   sg13_lv_nmos w=0.90u l=0.13u m=$columns\n" \
-        "XCSTB   strobe 0 cparasitic c=[format %.1f [expr {2.7 * $columns}]]f\n"]
-}
-proc precharge_load {columns} {
-    return [string cat \
-        "XGPCH   vdd pch_b  vdd vdd sg13_lv_pmos w=0.60u l=0.13u m=$columns\n" \
-        "XCPCH   pch_b 0 cparasitic c=[format %.1f [expr {2.7 * $columns}]]f\n"]
-}
-proc wordline_load {node} {
-    return [string cat \
-        "XC$node $node 0 cparasitic c=43.2f\n" \
-        "XG$node 0 $node 0 0 sg13_lv_nmos w=0.20u l=0.13u m=15\n"]
-}
-
-# Read state and strobe state, the five cells of rf_control that time a read
-proc read_state {} {
-    return [string cat \
-        "XTIEH  high vddl 0 sg13g2_tiehi\n" \
-        "VLOW   low 0 0\n" \
-        "XDETB  detb   strobe_det         vddl 0 sg13g2_inv_2\n" \
-        "XREAD  read   clk high detb      vddl 0 sg13g2_dfrbpq_1\n" \
-        "XRDEN  rd_en  read               vddl 0 sg13g2_buf_2\n" \
-        "XPCHB  pch_b  read rd_en         vddl 0 sg13g2_or2_2\n" \
-        "XREADB readb  read               vddl 0 sg13g2_inv_2\n" \
-        "XSTBB  strobeb readb strobe_det   vddl 0 sg13g2_nor2_2\n" \
-        "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"]
 }
 
 proc column_instance {rwl_nodes} {
@@ -76,11 +44,9 @@ proc reference_deck {} {
     set words {XRDEC ra0 high high high rd_en}
     for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
     append text "[join [concat $words {vdd 0 rf_decoder}] { }]\n"
-    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
+    append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
     append text "XWD low low low wbl wblb vdd 0 rf_write_driver\nRWWL wwl low 100\n"
-    for {set row 0} {$row < 16} {incr row} { append text [wordline_load rwl$row] }
-    append text [precharge_load 15]
-    append text [strobe_load 15]
+    append text [column_loads 15]
     set nodes {}
     for {set row 0} {$row < 16} {incr row} { lappend nodes rwl$row }
     append text [column_instance $nodes]
@@ -90,9 +56,8 @@ proc reference_deck {} {
         set qb [expr {$row == 15 ? "{vdd}" : "0"}]
         append text ".ic v(xcol.xcell${row}_q)=$q v(xcol.xcell${row}_qb)=$qb\n"
     }
-    append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
-    append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
-    append text ".nodeset v(wbl)={vdd} v(wblb)={vdd}\n"
+    append text [read_state_nodeset]
+    append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
     append text ".options sparse\n.tran 20p 27n\n"
     append text ".save v(vdd) v(clk) v(rd_en) v(rwl15) v(xrep.rwln) v(strobe_det) v(strobe) v(dout) v(xcol.so)\n"
     append text ".control\nrun\nlet half = v(vdd)\[0\]/2\n"
@@ -140,15 +105,15 @@ proc control_instance {} {
     lappend words low low strobe_det
     foreach name {raq0 raq1 raq2 raq3 waq0 waq1 waq2 waq3} { lappend words $name }
     for {set bit 0} {$bit < 16} {incr bit} { lappend words wdq$bit }
-    lappend words msq rd_en pch_b strobe wr_en wbl_rst_b vddl 0 rf_control
+    lappend words msq rd_en pch_b wr_en wbl_rst_b vddl 0 rf_control
     append text "[join $words { }]\n"
-    append text "* RD_EN drives four predecode NANDs and the replica's, one gate pair each\n"
-    append text "XGENN 0   rd_en 0   0   sg13_lv_nmos w=1.80u l=0.13u m=5\n"
-    append text "XGENP vdd rd_en vdd vdd sg13_lv_pmos w=1.00u l=0.13u m=5\n"
+    append text "* RD_EN drives four predecode NANDs, one gate pair each, and the replica\n"
+    append text "XGENN 0   rd_en 0   0   sg13_lv_nmos w=1.80u l=0.13u m=4\n"
+    append text "XGENP vdd rd_en vdd vdd sg13_lv_pmos w=1.00u l=0.13u m=4\n"
+    append text [line_load EN rd_en rf_replica RD_EN 1 0 0]
     append text "* PCH_B: sixteen columns and the replica's precharge\n"
-    append text [precharge_load 16]
+    append text [precharge_load 16 16]
     append text "XGPCHR vdd pch_b vdd vdd sg13_lv_pmos w=0.60u l=0.13u\n"
-    append text [strobe_load 16]
     append text ".nodeset v(xctl.read)=0\n"
     return $text
 }
@@ -172,25 +137,6 @@ proc control_read_deck {} {
     return $text
 }
 
-# rf_control from STROBE_DET, with the detector's own edge, to STROBE
-proc control_strobe_deck {detect_rise} {
-    set text [deck_start "rf_model control block, strobe"]
-    append text "\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\nVLOW low 0 0\n"
-    append text "VCLK clk_src 0 PULSE(0 {vddl} 1n 0.05n 0.05n 4.95n 10n)\nRCLK clk_src clk 100\n"
-    set full [expr {$detect_rise / 0.8}]
-    append text "* A STROBE_DET pulse clears READ, whatever state it powers up in\n"
-    append text "VDET det_src 0 PWL(0 {vddl} 0.5n {vddl} 0.55n 0 2.0n 0 [format %.5g [expr {2.0 + $full}]]n {vddl})\nRDET det_src strobe_det 100\n"
-    append text [control_instance]
-    append text ".tran 10p 3.5n\n.save v(vdd) v(strobe_det) v(strobe)\n"
-    append text ".control\nrun\n[levels]"
-    append text "meas tran det when v(strobe_det)=half rise=1 from=1.5n\n"
-    append text "meas tran stb when v(strobe)=half rise=1 from=1.5n\n"
-    append text "let t_strobe_ns = (stb - det)*1e9\necho \"t_strobe_ns = \$&t_strobe_ns\"\n"
-    append text [rise_time strobe_rise_ns strobe 1.5n]
-    append text [deck_end]
-    return $text
-}
-
 # rf_decoder from RD_EN, with rf_control's edge, to RWL15
 proc decoder_deck {enable_rise} {
     set text [deck_start "rf_model decoder block"]
@@ -200,8 +146,7 @@ proc decoder_deck {enable_rise} {
     for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
     append text "[join [concat $words {vdd 0 rf_decoder}] { }]\n"
     append text "* Row 15 carries sixteen read stacks and the wire across sixteen columns\n"
-    append text [wordline_load rwl15]
-    append text "XGRWL15C 0 rwl15 0 0 sg13_lv_nmos w=0.20u l=0.13u\n"
+    append text [wordline_load rwl15 16 16]
     append text ".tran 5p 4n\n.save v(vdd) v(rd_en) v(rwl15)\n"
     append text ".control\nrun\n[levels]"
     append text "meas tran en when v(rd_en)=half rise=1\n"
@@ -252,9 +197,12 @@ proc column_deck {wordline_rise strobe_rise} {
     return $text
 }
 
-# Replica in one mode, RD_EN with rf_control's edge. The precharge restores
-# the replica bitline from 6 ns, once both replica wordlines are low, and
-# its supply charge gives the replica's capacitance.
+# Replica in one mode, RD_EN with rf_control's edge, into sixteen sense
+# stages on STROBE and rf_control's clear inverter on STROBE_DET. The
+# detector's trip, where D1 crosses half supply, splits the replica's
+# discharge from the strobe path. The precharge restores the replica
+# bitline from 6 ns, once both replica wordlines are low, and its supply
+# charge gives the replica's capacitance.
 proc replica_deck {mode enable_rise} {
     set text [deck_start "rf_model replica block, MS = $mode"]
     append text "\nVDD  vdd  0 {vdd}\n"
@@ -262,23 +210,26 @@ proc replica_deck {mode enable_rise} {
     set full [expr {$enable_rise / 0.8}]
     append text "VEN en_src 0 PWL(0 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.9n {vdd} 4.95n 0)\nREN en_src rd_en 100\n"
     append text "VMS ms_src 0 [expr {$mode ? "{vdd}" : "0"}]\nRMS ms_src ms 100\n"
-    append text "XREP rd_en ms pch_b strobe_det vdd 0 rf_replica\n"
-    append text "* STROBE_DET into the strobe state's NOR and READ's clear inverter\n"
-    append text "XGDN 0   strobe_det 0   0   sg13_lv_nmos w=1.30u l=0.13u\n"
-    append text "XGDP vdd strobe_det vdd vdd sg13_lv_pmos w=2.50u l=0.13u\n"
-    append text ".tran 5p 9n\n.save v(vdd) v(rd_en) v(xrep.rwln) v(xrep.rblr) v(strobe_det) i(VDD)\n"
+    append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
+    append text "XDETB detb strobe_det vdd 0 sg13g2_inv_2\n"
+    append text [strobe_load 16 16]
+    append text ".nodeset v(strobe)={vdd}\n.nodeset v(xrep.state_b)=0\n"
+    append text ".tran 5p 9n\n.save v(vdd) v(rd_en) v(xrep.rwln) v(xrep.rblr) v(xrep.d1) v(strobe_det) v(strobe) i(VDD)\n"
     append text ".control\nrun\n[levels]"
     append text "meas tran en when v(rd_en)=half rise=1\n"
     append text "meas tran wl when v(xrep.rwln)=half rise=1\n"
-    append text "meas tran det when v(strobe_det)=half rise=1\n"
-    append text "meas tran v_detect_v find v(xrep.rblr) at=det\n"
+    append text "meas tran trip when v(xrep.d1)=half rise=1 from=2.5n\n"
+    append text "meas tran stb when v(strobe)=half rise=1 from=2.5n\n"
+    append text "meas tran v_detect_v find v(xrep.rblr) at=trip\n"
     append text "meas tran v_low find v(xrep.rblr) at=6.0n\n"
     append text "meas tran v_high find v(xrep.rblr) at=9.0n\n"
     append text "meas tran q_restore integ i(VDD) from=6.0n to=9.0n\n"
     append text "let c_replica_ff = -q_restore/(v_high - v_low)*1e15\necho \"c_replica_ff = \$&c_replica_ff\"\n"
     append text "echo \"v_detect_v = \$&v_detect_v\"\n"
-    append text "let t_window_ns = (det - wl)*1e9\necho \"t_window_ns = \$&t_window_ns\"\n"
+    append text "let t_window_ns = (trip - wl)*1e9\necho \"t_window_ns = \$&t_window_ns\"\n"
     append text "let t_replica_wl_ns = (wl - en)*1e9\necho \"t_replica_wl_ns = \$&t_replica_wl_ns\"\n"
+    append text "let t_strobe_ns = (stb - trip)*1e9\necho \"t_strobe_ns = \$&t_strobe_ns\"\n"
+    append text [rise_time strobe_rise_ns strobe 2.5n]
     append text [rise_time detect_rise_ns strobe_det 2n]
     append text [deck_end]
     return $text
@@ -344,8 +295,12 @@ proc main {argv} {
     dict set figures decoder [run_deck $dir decoder [decoder_deck $enable_rise]]
     dict set figures replica_normal [run_deck $dir replica_normal [replica_deck 0 $enable_rise]]
     dict set figures replica_margin [run_deck $dir replica_margin [replica_deck 1 $enable_rise]]
-    set detect_rise [dict get $figures replica_normal detect_rise_ns]
-    dict set figures control_strobe [run_deck $dir control_strobe [control_strobe_deck $detect_rise]]
+    # The strobe path is the replica's, and the parameters read it under
+    # the control's strobe figures
+    set handle [open [file join $dir replica_normal.log]]
+    dict set figures control_strobe [parse_figures [read $handle] \
+        {t_strobe_ns strobe_rise_ns vdd_v} replica_normal.log]
+    close $handle
     dict set figures column [run_deck $dir column [column_deck \
         [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns]]]
     dict set figures stack [run_deck $dir stack [stack_deck]]

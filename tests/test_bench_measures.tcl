@@ -106,6 +106,8 @@ check "access, read-0 later" $figures rho_m 1.5 0.02
 check "access, read-0 later" $figures dout_errors 0 0
 check "access, read-0 later" $figures stage_rwl_ns 0.5 0.01
 check "access, read-0 later" $figures stage_strobe_ns 1.4 0.01
+check "access, read-0 later" $figures stage_trip_ns 1.125 0.01
+check "access, read-0 later" $figures v_detect_mv 450 3
 
 lassign [run_deck access_b [build_deck benches/access.sp tests/cases/access_fake_slice.spice \
     "acc_read1=1.7n acc_read0=1.5n bit3=0"]] status figures
@@ -128,6 +130,17 @@ lassign [run_deck access_d [build_deck benches/access.sp $work/access_missing.sp
     "acc_read1=1.4n acc_read0=1.6n bit3=0"]] status figures
 report "access, missing sense node gives no rho_n" [expr {![dict exists $figures rho_n] || ![string is double -strict [dict get $figures rho_n]]}] \
     "rho_n = [expr {[dict exists $figures rho_n] ? [dict get $figures rho_n] : {}}]"
+
+# A stand-in without the detector's output must give no trip crossing
+set standin [string map {"VD1   D1   0" "VD1   D1X  0"} [read_file tests/cases/access_fake_slice.spice]]
+set handle [open $work/access_no_detector.spice w]
+puts $handle $standin
+close $handle
+lassign [run_deck access_e [build_deck benches/access.sp $work/access_no_detector.spice \
+    "acc_read1=1.4n acc_read0=1.6n bit3=0"]] status figures
+report "access, missing detector output gives no trip crossing" \
+    [expr {![dict exists $figures stage_trip_ns] || ![string is double -strict [dict get $figures stage_trip_ns]]}] \
+    "stage_trip_ns = [expr {[dict exists $figures stage_trip_ns] ? [dict get $figures stage_trip_ns] : {}}]"
 
 # ---------------------------------------------------------------- rbl
 # The lower of the two bitlines counts, in either order.

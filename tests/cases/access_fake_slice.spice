@@ -67,8 +67,17 @@ VRAQ RAQ0 VSS PWL(0 0 15.2n 0 15.25n {vdd})
 VPCH PCH_B VSS PWL(0 0 15.3n 0 15.35n {vdd} 17n {vdd} 17.05n 0)
 VREN RD_EN VSS PWL(0 0 15.4n 0 15.45n {vdd} 17n {vdd} 17.05n 0)
 VDET STROBE_DET VSS PWL(0 0 16.3n 0 16.35n {vdd} 17n {vdd} 17.05n 0)
+XREP rf_fake_replica
 
 .ends rf_slice
+
+* Replica bitline falling from 15.9 to 16.3 ns, detector output rising from
+* 16.1 to 16.2 ns: the detector trips at 16.15 ns, 1.125 ns after CLK, with
+* the bitline at 0.375 of the supply (450 mV).
+.subckt rf_fake_replica
+VRBLR RBLR 0 PWL(0 {vdd} 15.9n {vdd} 16.3n 0 17n 0 17.05n {vdd})
+VD1   D1   0 PWL(0 0 16.1n 0 16.2n {vdd} 17n {vdd} 17.05n 0)
+.ends rf_fake_replica
 
 .subckt rf_fake_column VDD VSS
 VSO SO VSS PWL(0 0 15.8n 0 15.85n {vdd} 17n {vdd} 17.05n 0

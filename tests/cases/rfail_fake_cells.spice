@@ -8,9 +8,9 @@
 * fail_margin in margin mode. Its bitline holds 24.5 fF. A 20 uA
 * read current discharges it from 12.5 to 14 ns, and the precharge restores
 * it from 14 ns. Wordline, sense and strobe cross half supply at 12.5 ns,
-* 13.0 ns and 13.5 ns (13.1 ns in margin mode). The kit cells of the read
-* state are stand-ins too: PCH_B comes from the OR, STROBE from the inv_8,
-* and every other output rests on a resistor.
+* 13.0 ns and 13.5 ns (13.1 ns in margin mode). STROBE comes from the
+* replica. The kit cells of the read state are stand-ins too: PCH_B comes
+* from the OR, and every other output rests on a resistor.
 
 .subckt rf_bitcol_wired WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -53,9 +53,10 @@ RWN WBLB VSS 1meg
 VWL WL15 VSS PWL(0 0 12.475n 0 12.525n {vdd} 14n {vdd} 14.05n 0)
 .ends rf_decoder
 
-.subckt rf_replica RD_EN MS PCH_B STROBE_DET VDD VSS
+.subckt rf_replica RD_EN MS PCH_B STROBE_DET STROBE VDD VSS
 RDET STROBE_DET VSS 1k
 RBLR rblr VSS 1meg
+VSTB STROBE VSS PWL(0 0 {13.475n - 0.4n*margin} 0 {13.525n - 0.4n*margin} {vdd} 16n {vdd} 16.05n 0)
 .ends rf_replica
 
 .subckt sg13g2_tiehi L_HI VDD VSS
@@ -78,14 +79,6 @@ R1 Q VSS 1k
 R1 X VSS 1k
 .ends sg13g2_buf_2
 
-.subckt sg13g2_nor2_2 Y A B VDD VSS
-R1 Y VSS 1k
-.ends sg13g2_nor2_2
-
 .subckt sg13g2_or2_2 X A B VDD VSS
 VPCH X VSS PWL(0 0 12.3n 0 12.35n {vdd} 14n {vdd} 14.05n 0)
 .ends sg13g2_or2_2
-
-.subckt sg13g2_inv_8 Y A VDD VSS
-VSTB Y VSS PWL(0 0 {13.475n - 0.4n*margin} 0 {13.525n - 0.4n*margin} {vdd} 16n {vdd} 16.05n 0)
-.ends sg13g2_inv_8
