@@ -104,10 +104,11 @@ proc column_loads {wires} {
 }
 
 # rf_control's read state, taken from its file with the decks' node names,
-# and the ties that the decks use for the other inputs
-proc read_state {} {
+# the tie-high that sets READ and any other ties a deck asks for
+proc read_state {{ties {}}} {
     set text "* Read state, as in rf_control\n"
-    append text "XTIEH  high vddl 0 sg13g2_tiehi\nXTIEL  low  vddl 0 sg13g2_tielo\n"
+    append text "XTIEH  high vddl 0 sg13g2_tiehi\n"
+    foreach tie $ties { append text "$tie\n" }
     set count 0
     foreach line [cell_lines rf_control] {
         set words [regexp -inline -all {\S+} $line]

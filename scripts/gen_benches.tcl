@@ -554,7 +554,7 @@ set change [expr {$read_edge - $setup}]
 append text "\n* Row address, 14 and then 15, changed $setup ns before the second edge\n"
 append text "VRA0 ra0_src 0 PWL(0 0 ${change}n 0 [expr {$change + $input_edge}]n {vddl})\nRRA0 ra0_src ra0 500\n"
 append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
-append text "\n[read_state]"
+append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
 append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
 set words {XRDEC ra0 high high high rd_en}
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
@@ -656,7 +656,7 @@ append text "\n* Clock, 100 MHz\n"
 append text "VCLK clk_src 0 PULSE(0 {vddl} 2.0n ${clock_edge}n ${clock_edge}n [expr {$period / 2 - $clock_edge}]n ${period}n)\n"
 append text "RCLK clk_src clk 100\n"
 append text "\n* Margin select\nVMS ms_src 0 {vddl}\nRMS ms_src ms 500\n"
-append text "\n[read_state]"
+append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
 append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
 set words {XRDEC high high high high rd_en}
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
@@ -806,7 +806,7 @@ proc defect_deck {name title cell params sweep probes states} {
     append text "RRA0 ra0_src ra0 500\n"
     append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
     append text "\n[write_sources]"
-    append text "\n[read_state]"
+    append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
     append text "\n* Read decoder, replica and the column's write driver\n"
     set words {XRDEC ra0 high high high rd_en}
     for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }

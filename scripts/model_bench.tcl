@@ -39,7 +39,7 @@ proc reference_deck {} {
     append text "\nVDD  vdd  0 {vdd}\nVDDL vddl 0 {vddl}\n"
     append text "VCLK clk_src 0 PULSE(0 {vddl} 2n 0.05n 0.05n 4.95n 10n)\nRCLK clk_src clk 100\n"
     append text "VRA0 ra0_src 0 PWL(0 0 8n 0 8.1n {vddl} 18n {vddl} 18.1n 0)\nRRA0 ra0_src ra0 500\n"
-    append text "VMS ms_src 0 0\nRMS ms_src ms 500\n\n"
+    append text "VMS ms_src 0 0\nRMS ms_src ms 500\nVLOW low 0 0\n\n"
     append text [read_state]
     set words {XRDEC ra0 high high high rd_en}
     for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
@@ -208,16 +208,16 @@ proc replica_deck {mode enable_rise} {
     append text "\nVDD  vdd  0 {vdd}\n"
     append text "VPCH pch_src 0 PWL(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0)\nRPCH pch_src pch_b 100\n"
     set full [expr {$enable_rise / 0.8}]
-    append text "VEN en_src 0 PWL(0 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.9n {vdd} 4.95n 0)\nREN en_src rd_en 100\n"
+    append text "* RD_EN starts high, which clears the strobe state whatever it powers up in\n"
+    append text "VEN en_src 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.9n {vdd} 4.95n 0)\nREN en_src rd_en 100\n"
     append text "VMS ms_src 0 [expr {$mode ? "{vdd}" : "0"}]\nRMS ms_src ms 100\n"
     append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
     append text "XDETB detb strobe_det vdd 0 sg13g2_inv_2\n"
     append text [strobe_load 16 16]
-    append text ".nodeset v(strobe)={vdd}\n.nodeset v(xrep.state_b)=0\n"
     append text ".tran 5p 9n\n.save v(vdd) v(rd_en) v(xrep.rwln) v(xrep.rblr) v(xrep.d1) v(strobe_det) v(strobe) i(VDD)\n"
     append text ".control\nrun\n[levels]"
-    append text "meas tran en when v(rd_en)=half rise=1\n"
-    append text "meas tran wl when v(xrep.rwln)=half rise=1\n"
+    append text "meas tran en when v(rd_en)=half rise=1 from=2n\n"
+    append text "meas tran wl when v(xrep.rwln)=half rise=1 from=2n\n"
     append text "meas tran trip when v(xrep.d1)=half rise=1 from=2.5n\n"
     append text "meas tran stb when v(strobe)=half rise=1 from=2.5n\n"
     append text "meas tran v_detect_v find v(xrep.rblr) at=trip\n"
