@@ -6,21 +6,11 @@
 # Usage: tclsh scripts/gen_levels.tcl [output folder]   (default netlists)
 
 source [file join [file dirname [info script]] netlist_text.tcl]
+source [file join [file dirname [info script]] wire_estimates.tcl]
 
 set out [expr {[llength $argv] ? [lindex $argv 0] : "netlists"}]
 set rows 16
 set cols 16
-
-# Wire estimates per cell pitch, the compact tile's budgets (2.4 um row
-# pitch, 1.0 fF of read wordline a column) until its extraction replaces
-# them. PCH_B and STROBE cross each column on a track like a read
-# wordline's, so they take rwl_c per column too.
-set bitline_r  1       ;# ohm, Metal2 along one row pitch
-set rbl_c      0.40f
-set wbl_c      0.50f
-set wordline_r 3       ;# ohm, Metal3 along one column pitch
-set rwl_c      1.0f
-set wwl_c      1.0f
 
 proc banner {name text} {
     set rule "* [string repeat = 76]"
@@ -122,8 +112,8 @@ append text "XCELL15 WWL15 RWL15 WB_far WN_far RBL_far VDD VSS rf_cell\n"
 append text "\n* Sense path, with PCH_B and STROBE wire across the column\n"
 append text "XPCH RBL PCH_B SO VDD rf_precharge\n"
 append text "XSEN RBL STROBE DOUT SO VDD VSS rf_sense\n"
-append text "XCPCH PCH_B VSS cparasitic c=$rwl_c\n"
-append text "XCSTB STROBE VSS cparasitic c=$rwl_c\n"
+append text "XCPCH PCH_B VSS cparasitic c=$pch_c\n"
+append text "XCSTB STROBE VSS cparasitic c=$strobe_c\n"
 append text "\n.ends rf_edgecol\n"
 write_file $out/rf_edgecol.spice $text
 
@@ -138,7 +128,7 @@ proc periphery {cols} {
     set text "* Control\n"
     append text [wrap [concat XCTL CLK [range RA 4] [range WA 4] [range WD $cols] WE MS \
         STROBE_DET [range RAQ 4] [range WAQ 4] [range WDQ $cols] MSQ RD_EN PCH_B \
-        STROBE WR_EN WBL_RST_B VDDL VSS rf_control]]\n
+        WR_EN WBL_RST_B VDDL VSS rf_control]]\n
     append text "\n* Decoders\n"
     set rwl {}
     set wwl {}
@@ -149,7 +139,7 @@ proc periphery {cols} {
     append text [wrap [concat XRDEC [range RAQ 4] RD_EN $rwl VDD VSS rf_decoder]]\n
     append text [wrap [concat XWDEC [range WAQ 4] WR_EN $wwl VDD VSS rf_decoder]]\n
     append text "\n* Replica\n"
-    append text "XREP RD_EN MSQ PCH_B STROBE_DET VDD VSS rf_replica\n"
+    append text "XREP RD_EN MSQ PCH_B STROBE_DET STROBE VDD VSS rf_replica\n"
     append text "\n* Write drivers\n"
     for {set col 0} {$col < $cols} {incr col} {
         append text "XWD$col WDQ$col WR_EN WBL_RST_B WBL$col WBLB$col VDD VSS rf_write_driver\n"
