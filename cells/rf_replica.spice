@@ -123,15 +123,14 @@ XSP   SOR    RBLR   VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u   ; the sense PMOS'
 XSN1  SOR    RBLR   SNR    VSS  sg13_lv_nmos w=0.15u l=0.13u
 XSN2  SNR    RBLR   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 
-* Keepers, one per enabled unit
-* Each is sized with its unit, so the keeper slows the replica as much as it
-* slows a real bitline.
-XKN1  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=4.00u   ; half the bitline keeper
-XKN2  RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=8.00u   ; a quarter of the bitline keeper
-XKM1  RBLR   SOR    KM1    VDD  sg13_lv_pmos w=0.15u l=4.00u
-XKS1  KM1    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
-XKM2  RBLR   SOR    KM2    VDD  sg13_lv_pmos w=0.15u l=8.00u
-XKS2  KM2    MSB    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u
+* Keepers, one per mode
+* Each mode's keeper matches its units, three quarters of a read stack, with
+* three quarters of the bitline keeper. One device of l=2.50u stands for a
+* half and a quarter keeper in parallel (l=4 and l=8) and fits the column's
+* width, which the l=8 device does not.
+XKN   RBLR   SOR    VDD    VDD  sg13_lv_pmos w=0.15u l=2.50u
+XKM   RBLR   SOR    KM     VDD  sg13_lv_pmos w=0.15u l=2.50u
+XKS   KM     MSB    VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u   ; the two switches of the halves in one
 
 * Low-trip detector
 * The detector trips when D1 crosses half supply, with the replica bitline

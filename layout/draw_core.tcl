@@ -312,6 +312,7 @@ proc logic_row {rail_y dir columns {x0 0.3}} {
     set x $x0
     set points {}
     set taps {}
+    set gate_ties {}
     set right $x0
     foreach column $columns {
         if {[lindex $column 0] eq "b"} {
@@ -358,6 +359,7 @@ proc logic_row {rail_y dir columns {x0 0.3}} {
             gate_contact $x [{*}$ty $y]
             if {$net in {VSS VDD}} {
                 wire metal1 0.16 $x [{*}$ty $y] $x [{*}$ty [expr {$net eq "VSS" ? 0 : $height}]]
+                lappend gate_ties $net $x
             } else {
                 lappend points [list $net $x [{*}$ty $y] $grow]
             }
@@ -387,7 +389,9 @@ proc logic_row {rail_y dir columns {x0 0.3}} {
         lassign $point net x y
         via via1 $x $y 0.29 0.32 {0.20 0.29}
     }
-    return [dict create points $points height $height]
+    set stubs {}
+    foreach {net x} [concat $taps $gate_ties] { lappend stubs $net $x [{*}$ty [expr {$net eq "VSS" ? 0 : $height}]] }
+    return [dict create points $points height $height stubs $stubs]
 }
 
 # Joins every point of a net to its Metal3 track. A point near the track's
@@ -425,8 +429,17 @@ proc riser {x y0 y1 tracks} {
 }
 
 # Via stack from a Metal1 rail up to Metal4
-proc rail_stack {x y} {
-    rect metal1 [expr {$x - 0.58}] [expr {$y - 0.145}] [expr {$x + 0.58}] [expr {$y + 0.145}]
+proc rail_stack {x y {stubs {}}} {
+    # The pad reaches over the supply stubs beside it, to leave no notch
+    set x0 [expr {$x - 0.36}]
+    set x1 [expr {$x + 0.36}]
+    foreach stub $stubs {
+        if {abs($stub - $x) < 0.9} {
+            set x0 [expr {min($x0, $stub - 0.08)}]
+            set x1 [expr {max($x1, $stub + 0.08)}]
+        }
+    }
+    rect metal1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
     via via1 $x $y 0.29 0.21 {0.50 0.29}
     via via2 $x $y 0.50 0.29 {0.50 0.29}
     square via3 $x $y 0.1
@@ -499,6 +512,8 @@ proc periphery {rows riser_x y bitline bitline_x supplies} {
     set rails {}
     set bit_tracks {}
     set global_tracks {}
+    set all_tracks {}
+    set stubs_at {}
     foreach row $rows {
         lassign $row columns tracks x0
         if {$x0 eq ""} { set x0 0.3 }
@@ -508,9 +523,11 @@ proc periphery {rows riser_x y bitline bitline_x supplies} {
         set rail [expr {$dir > 0 ? $y - $height : $y}]
         lappend rails VSS $rail VDD [expr {$rail + $dir * $height}]
         set placed [logic_row $rail $dir $columns $x0]
+        foreach {net x ry} [dict get $placed stubs] { dict lappend stubs_at [format %.3f $ry] $x }
         foreach {net base offset} [concat {*}$tracks] {
             set local [expr {[dict get $geometry [dict get {n yn t tier_n u tier_p p yp} $base]] + $offset}]
             set track [expr {$rail + $dir * $local}]
+            dict lappend all_tracks $net $track
             set reach {}
             if {[dict exists $riser_x $net]} {
                 lappend reach [dict get $riser_x $net]
@@ -544,11 +561,12 @@ proc periphery {rows riser_x y bitline bitline_x supplies} {
         riser $to $bottom -0.25 {-0.25}
     }
     foreach {net y} [lsort -unique -stride 2 -index 1 $rails] {
-        rail_stack [dict get $riser_x $net] $y
+        set key [format %.3f $y]
+        rail_stack [dict get $riser_x $net] $y [expr {[dict exists $stubs_at $key] ? [dict get $stubs_at $key] : {}}]
     }
     wire metal2 0.20 $bitline_x [tcl::mathfunc::min {*}$bit_tracks] $bitline_x 0
     foreach y $bit_tracks { via via2 $bitline_x $y 0.20 0.30 {0.29 0.20} }
-    return [dict create tracks $track_at bottom $bottom global $global_tracks]
+    return [dict create tracks $track_at bottom $bottom global $global_tracks all $all_tracks]
 }
 
 set sense [periphery $sense_rows $riser_x -0.85 RBL $x_rbl_m2 [list VSS $x_vss VDD $x_vdd]]
@@ -788,9 +806,10 @@ puts "REPLICA bottom $replica_bottom tracks [dict get $replica tracks]"
 set index 0
 set tracks [dict get $replica tracks]
 port_label RD_EN      metal4 [dict get $replica_risers RD_EN] [lindex [lsort -real [dict get $tracks RD_EN]] 0] [incr index]
-port_label MS         metal3 4.3 [expr {[lindex [lsort -real [dict get $tracks MSB]] 0]}] [incr index]
+set all [dict get $replica all]
+port_label MS         metal3 3.8 [lindex [dict get $all MS] 0] [incr index]
 port_label PCH_B      metal3 0.2 [dict get $replica_global PCH_B] [incr index]
-port_label STROBE_DET metal2 3.3 [expr {[dict get $replica_global STROBE] + 3.0}] [incr index]
+port_label STROBE_DET metal3 3.3 [lindex [dict get $all STROBE_DET] 0] [incr index]
 port_label STROBE     metal3 0.2 [dict get $replica_global STROBE] [incr index]
 port_label VDD        metal4 [dict get $replica_risers VDD] [expr {$replica_bottom + 0.2}] [incr index]
 port_label VSS        metal4 [dict get $replica_risers VSS] [expr {$replica_bottom + 0.2}] [incr index]
