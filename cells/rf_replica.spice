@@ -46,76 +46,76 @@ XRMDP RWLM   RMB    VDD    VDD  sg13_lv_pmos w=2.80u l=0.13u ng=2
 * Each replica wordline carries the gate load of sixteen read stacks,
 * whatever number of units it drives, and is drawn as long as sixteen column
 * pitches between its driver and its gates.
-XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=10
-XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u m=10
+XGLN  VSS    RWLN   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u m=10
+XGLM  VSS    RWLM   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u m=10
 
 * Normal units
 * A unit is two or four read stacks in series and carries a half or a
 * quarter of one stack, built of the cell's own read devices so that it
 * tracks them and averages their mismatch.
-XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_A2 UN1_2  RWLN   UN1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN1_D2 UN1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_A1 RBLR   RWLN   UN2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_D1 UN2_1  VDD    UN2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_A2 UN2_2  RWLN   UN2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_D2 UN2_3  VDD    UN2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_A3 UN2_4  RWLN   UN2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_D3 UN2_5  VDD    UN2_6  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_A4 UN2_6  RWLN   UN2_7  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUN2_D4 UN2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUN1_A1 RBLR   RWLN   UN1_1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN1_D1 UN1_1  VDD    UN1_2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN1_A2 UN1_2  RWLN   UN1_3  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN1_D2 UN1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_A1 RBLR   RWLN   UN2_1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_D1 UN2_1  VDD    UN2_2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_A2 UN2_2  RWLN   UN2_3  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_D2 UN2_3  VDD    UN2_4  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_A3 UN2_4  RWLN   UN2_5  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_D3 UN2_5  VDD    UN2_6  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_A4 UN2_6  RWLN   UN2_7  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUN2_D4 UN2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * Margin units, enabled by MS
 * A copy of the normal units, so margin mode reads with twice the current.
-XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM1_D1 UM1_1  VDD    UM1_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM1_A2 UM1_2  RWLM   UM1_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM1_D2 UM1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D1 UM2_1  VDD    UM2_2  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A2 UM2_2  RWLM   UM2_3  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D2 UM2_3  VDD    UM2_4  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D3 UM2_5  VDD    UM2_6  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_A4 UM2_6  RWLM   UM2_7  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XUM2_D4 UM2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XUM1_A1 RBLR   RWLM   UM1_1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM1_D1 UM1_1  VDD    UM1_2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM1_A2 UM1_2  RWLM   UM1_3  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM1_D2 UM1_3  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_A1 RBLR   RWLM   UM2_1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_D1 UM2_1  VDD    UM2_2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_A2 UM2_2  RWLM   UM2_3  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_D2 UM2_3  VDD    UM2_4  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_A3 UM2_4  RWLM   UM2_5  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_D3 UM2_5  VDD    UM2_6  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_A4 UM2_6  RWLM   UM2_7  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XUM2_D4 UM2_7  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * Idle read stacks
 * Sixteen leaking stacks, as on a real bitline with every cell storing 0,
 * one in each row.
-XIDA0   RBLR   VSS    IDM0   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD0   IDM0   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA1   RBLR   VSS    IDM1   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD1   IDM1   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA2   RBLR   VSS    IDM2   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD2   IDM2   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA3   RBLR   VSS    IDM3   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD3   IDM3   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA4   RBLR   VSS    IDM4   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD4   IDM4   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA5   RBLR   VSS    IDM5   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD5   IDM5   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA6   RBLR   VSS    IDM6   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD6   IDM6   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA7   RBLR   VSS    IDM7   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD7   IDM7   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA8   RBLR   VSS    IDM8   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD8   IDM8   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA9   RBLR   VSS    IDM9   VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD9   IDM9   VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA10  RBLR   VSS    IDM10  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD10  IDM10  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA11  RBLR   VSS    IDM11  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD11  IDM11  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA12  RBLR   VSS    IDM12  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD12  IDM12  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA13  RBLR   VSS    IDM13  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD13  IDM13  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA14  RBLR   VSS    IDM14  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD14  IDM14  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDA15  RBLR   VSS    IDM15  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XIDD15  IDM15  VDD    VSS    VSS  sg13_lv_nmos w=0.20u l=0.13u
+XIDA0   RBLR   VSS    IDM0   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD0   IDM0   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA1   RBLR   VSS    IDM1   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD1   IDM1   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA2   RBLR   VSS    IDM2   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD2   IDM2   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA3   RBLR   VSS    IDM3   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD3   IDM3   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA4   RBLR   VSS    IDM4   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD4   IDM4   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA5   RBLR   VSS    IDM5   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD5   IDM5   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA6   RBLR   VSS    IDM6   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD6   IDM6   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA7   RBLR   VSS    IDM7   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD7   IDM7   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA8   RBLR   VSS    IDM8   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD8   IDM8   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA9   RBLR   VSS    IDM9   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD9   IDM9   VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA10  RBLR   VSS    IDM10  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD10  IDM10  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA11  RBLR   VSS    IDM11  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD11  IDM11  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA12  RBLR   VSS    IDM12  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD12  IDM12  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA13  RBLR   VSS    IDM13  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD13  IDM13  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA14  RBLR   VSS    IDM14  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD14  IDM14  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDA15  RBLR   VSS    IDM15  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIDD15  IDM15  VDD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * Precharge and copy of the sense inverter
 XPC   RBLR   PCH_B  VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u

@@ -123,8 +123,8 @@ device PD2 nmos 0.18 0.13 $x_pd2 $n_y
 device AX2 nmos 0.18 0.13 $x_ax2 $n_y
 device PU1 pmos 0.15 0.50 $x_pd1 $p_y
 device PU2 pmos 0.15 0.50 $x_pd2 $p_y
-device RD  nmos 0.20 0.13 $x_rd  $n_y
-device RA  nmos 0.20 0.13 $x_ra  $n_y
+device RD  nmos 0.30 0.13 $x_rd  $n_y 0.285
+device RA  nmos 0.30 0.13 $x_ra  $n_y 0.285
 
 # The pull-ups sit 0.94 um apart around their shared VDD contact, so the
 # VSS diffusion between the pull-downs is widened to match
@@ -228,8 +228,8 @@ save rf_cell_tile
 
 load rf_replica_tile
 set x_rvss2 $x_wbl
-device RD nmos 0.20 0.13 $x_rd $n_y
-device RA nmos 0.20 0.13 $x_ra $n_y
+device RD nmos 0.30 0.13 $x_rd $n_y 0.285
+device RA nmos 0.30 0.13 $x_ra $n_y 0.285
 gate_contact $x_rd $high_y
 gate_contact $x_ra $low_y
 foreach x [list $x_rd $x_ra] {
@@ -663,7 +663,7 @@ foreach unit $replica_units {
         }
         if {$k == $count} break
         set gx [expr {$x - 0.285}]
-        device u${r}_$k nmos 0.20 0.13 $gx $y
+        device u${r}_$k nmos 0.30 0.13 $gx $y 0.285
         if {[lindex $gates $k] eq "VDD"} {
             rect poly [expr {$gx - 0.065}] [row_y $r [expr {$n_y + 0.1}]] [expr {$gx + 0.065}] [row_y $r $high_y]
             gate_contact $gx [row_y $r $high_y]
@@ -696,7 +696,7 @@ foreach load $replica_loads {
         wire metal1 0.16 $x [row_y $r $n_y] $x [row_y $r 0]
         if {$k == $fingers} break
         set gx [expr {$x - 0.285}]
-        device g${r}_$k nmos 0.20 0.13 $gx [row_y $r $n_y]
+        device g${r}_$k nmos 0.30 0.13 $gx [row_y $r $n_y] 0.285
         rect poly [expr {$gx - 0.065}] [row_y $r [expr {$n_y + 0.1}]] [expr {$gx + 0.065}] $bar
     }
     set left [expr {$strip_right - 0.57 * $fingers + 0.22}]
