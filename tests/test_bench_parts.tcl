@@ -32,7 +32,7 @@ foreach want $expected got $loads {
 
 set text [strobe_load 15 16]
 report "STROBE load repeats fifteen stages" [expr {[regexp -all {m=15\n} $text] == 3}] $text
-report "STROBE wire of sixteen columns" [string match "*cparasitic c=16.0f*" $text] $text
+report "STROBE wire of sixteen columns" [string match "*cparasitic c=[wire_total $strobe_c 16]*" $text] $text
 report "no wire when none is asked" [expr {![string match "*cparasitic*" [line_load X n rf_sense STROBE 1 1.0f 0]]}] \
     "a wire was written"
 report "wire totals" [expr {[wire_total 0.40f 16] eq "6.4f" && [wire_total 1.0f 15] eq "15.0f"}] \
