@@ -19,7 +19,7 @@ XSN1  SO    RBL    SN    VSS  sg13_lv_nmos w=0.15u l=0.13u   ; stacked pair pull
 XSN2  SN    RBL    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * Local strobe phase
-XIP   STB   STROBE VDD   VDD  sg13_lv_pmos w=0.20u l=0.35u   ; must rise before MB falls at the next read's start
+XIP   STB   STROBE VDD   VDD  sg13_lv_pmos w=0.60u l=0.25u   ; STB opens the sense latch, within 0.1 ns of a margin-mode strobe at ff
 XIN   STB   STROBE VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * Sense latch input, transparent while STROBE is low

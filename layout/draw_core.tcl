@@ -483,7 +483,7 @@ set sense_rows {
         {{M t 0} {STB n 0} {STROBE u 0} {SO p 0} {MB p 0}}
     }
     {
-        {{c STB STB} {g STROBE STROBE 0.3 0.13 0.2 0.35} {c VSS VDD} {g MB MB 0.15 0.13 0.15 0.5}
+        {{c STB STB} {g STROBE STROBE 0.3 0.13 0.6 0.25} {c VSS VDD} {g MB MB 0.15 0.13 0.15 0.5}
          {c _F1M _F1P} {g MB STB 0.15 0.13 0.15 0.13} {c _F1N M} {g STROBE - 0.15 0.13 0 0} {c M -}}
         {{STROBE t 0} {MB n 0} {STB p 0} {M u 0}}
     }
