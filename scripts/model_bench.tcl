@@ -56,6 +56,17 @@ proc read_state {} {
         "XSTB   strobe strobeb             vddl 0 sg13g2_inv_8\n"]
 }
 
+# A net inside a cell of the listed column: a flat extraction names it
+# xcell15_q, the schematic xcell15.q
+proc cell_node {row node} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $handle]
+    close $handle
+    set separator [expr {[regexp -nocase -line {^XCELL0[ \t].*[ \t]rf_cell[ \t]*$} $netlist] ? "." : "_"}]
+    return "xcol.xcell$row$separator$node"
+}
+
 proc column_instance {rwl_nodes} {
     set words {XCOL}
     for {set row 0} {$row < 16} {incr row} { lappend words wwl }
@@ -88,7 +99,7 @@ proc reference_deck {} {
     for {set row 0} {$row < 16} {incr row} {
         set q [expr {$row == 15 ? "0" : "{vdd}"}]
         set qb [expr {$row == 15 ? "{vdd}" : "0"}]
-        append text ".ic v(xcol.xcell${row}_q)=$q v(xcol.xcell${row}_qb)=$qb\n"
+        append text ".ic v([cell_node $row q])=$q v([cell_node $row qb])=$qb\n"
     }
     append text ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n"
     append text ".nodeset v(strobe)={vddl} v(xrep.rblr)={vdd} v(xcol.rbl)={vdd} v(xcol.so)=0\n"
