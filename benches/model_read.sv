@@ -9,10 +9,13 @@ module model_read #(
     parameter real T_RD_EN     = 0.299,
     parameter real T_DECODE    = 0.235,
     parameter real T_REPLICA_WL = 0.350,
-    parameter real C_RBL       = 22.8e-15,
     parameter real V_SW        = 0.747,
     parameter real I_STACK     = 46.9e-6,
-    parameter real T_INV       = 0.196,
+    parameter real C_TRIP      = 14.7e-15,
+    parameter real R_ON        = 17.7e3,
+    parameter real G_KEEP      = 5.3e-6,
+    parameter real T_CAPTURE   = -0.019,
+    parameter real S_CAPTURE   = 0.379,
     parameter real C_REPLICA   = 88.8e-15,
     parameter real V_DETECT    = 0.273,
     parameter real I_NORMAL    = 96.8e-6,
@@ -36,7 +39,8 @@ module model_read #(
 
     rf_model #(
         .VDD(VDD), .T_RD_EN(T_RD_EN), .T_DECODE(T_DECODE), .T_REPLICA_WL(T_REPLICA_WL),
-        .C_RBL(C_RBL), .V_SW(V_SW), .I_STACK(I_STACK), .T_INV(T_INV), .C_REPLICA(C_REPLICA),
+        .V_SW(V_SW), .I_STACK(I_STACK), .C_TRIP(C_TRIP), .R_ON(R_ON), .G_KEEP(G_KEEP),
+        .T_CAPTURE(T_CAPTURE), .S_CAPTURE(S_CAPTURE), .C_REPLICA(C_REPLICA),
         .V_DETECT(V_DETECT), .I_NORMAL(I_NORMAL), .I_MARGIN(I_MARGIN),
         .T_STROBE(T_STROBE), .T_DOUT_FALL(T_DOUT_FALL), .T_DOUT_RISE(T_DOUT_RISE),
         .V_T(V_T), .ALPHA(ALPHA), .V_BOOST(V_BOOST)

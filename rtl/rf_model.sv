@@ -15,11 +15,21 @@ module rf_model #(
     parameter real T_DECODE     = 0.235,     // RD_EN to RWL at the far cell
     parameter real T_REPLICA_WL = 0.350,     // RD_EN to the replica wordline
 
-    // Read bitline, read stack and sense stage
-    parameter real C_RBL        = 22.8e-15,  // F
+    // Read stack and sense stage
     parameter real V_SW         = 0.747,     // V, switching trip of the sense stage
     parameter real I_STACK      = 46.9e-6,   // A, read stack with RBL and both gates at VDD
-    parameter real T_INV        = 0.196,     // ns, sense stage beyond the discharge to V_SW
+
+    // Slow read-0, taken from the column's reads behind a series resistance.
+    // C_TRIP is the bitline's charge above the trip, where its junctions are
+    // at high reverse bias. R_ON is the stack in its linear region, with
+    // RDaux still turning on while RWL completes its rise. SO holds the
+    // keeper on until the trip, and the sense stage and its latch then need
+    // T_CAPTURE plus a delay that falls with the bitline's slope.
+    parameter real C_TRIP       = 14.7e-15,  // F, read bitline between VDD and V_SW
+    parameter real R_ON         = 17.7e3,    // ohm, read stack below its knee
+    parameter real G_KEEP       = 5.3e-6,    // S, keeper current at V_SW over VDD - V_SW
+    parameter real T_CAPTURE    = -0.019,    // ns, capture after the trip, fixed part
+    parameter real S_CAPTURE    = 0.379,     // V ns, capture delay squared times the bitline's slope
 
     // Replica bitline and detector
     parameter real C_REPLICA    = 88.8e-15,  // F, with the detector's and keepers' own charge
@@ -102,23 +112,105 @@ module rf_model #(
         return T_REPLICA_WL - T_DECODE + detect_ns(margin) + T_STROBE;
     endfunction
 
-    // The read stack as a resistance that discharges RBL from VDD to V_SW
-    // with the stack's own current at the start
-    function automatic real stack_ohm();
-        return (VDD - V_SW) / (I_STACK * $ln(VDD / V_SW));
+    // Stack drive with the RD gate at gate, 1 at VDD and 0 at V_T and below
+    function automatic real drive_at(input real gate);
+        if (gate <= V_T)
+            return 0.0;
+        return $pow((gate - V_T) / (VDD - V_T), ALPHA);
     endfunction
 
-    // Smallest added resistance that fails read-0: RC decay to V_SW and the
-    // sense stage take the whole window
+    // Bitline current at the trip less the keeper's, A; the bitline never
+    // reaches V_SW unless it is positive. The stack carries at most its
+    // saturated current and, below its knee, conducts as R_ON / drive in
+    // series with the added resistance.
+    function automatic real trip_current(input real drive, input real series);
+        real linear;
+        linear = series + R_ON / drive;
+        return ((I_STACK * drive < V_SW / linear) ? I_STACK * drive : V_SW / linear)
+               - G_KEEP * (VDD - V_SW);
+    endfunction
+
+    // Time from RWL to the bitline at V_SW, ns. Above the knee the
+    // saturated stack discharges C_TRIP against the keeper; below it the
+    // bitline decays as an RC towards the level where the keeper balances
+    // the port.
+    function automatic real trip_ns(input real drive, input real series);
+        real current, linear, knee, level, tau, balance, start, time_s;
+        current = I_STACK * drive;
+        linear  = series + R_ON / drive;
+        knee    = current * linear;
+        time_s  = 0.0;
+        if (knee < VDD) begin
+            level = (knee > V_SW) ? knee : V_SW;
+            if (G_KEEP > 0.0)
+                time_s = C_TRIP / G_KEEP * $ln(current / (current - G_KEEP * (VDD - level)));
+            else
+                time_s = C_TRIP * (VDD - level) / current;
+        end
+        if (knee > V_SW) begin
+            tau     = C_TRIP / (G_KEEP + 1.0 / linear);
+            balance = G_KEEP * VDD * tau / C_TRIP;
+            start   = (knee < VDD) ? knee : VDD;
+            time_s  = time_s + tau * $ln((start - balance) / (V_SW - balance));
+        end
+        return time_s * 1.0e9;
+    endfunction
+
+    // Earliest strobe after RWL that reads 0, ns; negative means never.
+    // The sense stage and its latch need T_CAPTURE plus a delay that grows
+    // as the square root of the bitline's fall time through the trip, since
+    // the sense PMOS's overdrive grows in proportion to time once the
+    // bitline has passed V_SW.
+    function automatic real capture_ns(input real drive, input real series);
+        real current, slope;
+        if (drive <= 0.0)
+            return -1.0;
+        current = trip_current(drive, series);
+        if (current <= 0.0)
+            return -1.0;
+        slope = current / C_TRIP * 1.0e-9;
+        return trip_ns(drive, series) + T_CAPTURE + $sqrt(S_CAPTURE / slope);
+    endfunction
+
+    // A read-0 of the given drive and added resistance in one mode
+    function automatic logic reads_zero(input real drive, input real series, input logic margin);
+        real capture;
+        capture = capture_ns(drive, series);
+        return capture >= 0.0 && capture <= window_ns(margin);
+    endfunction
+
+    // Smallest added resistance that fails read-0, by bisection on a log
+    // scale from 1 ohm to 1 Gohm; 0 when a healthy port fails
     function automatic real fail_ohm(input logic margin);
-        return (window_ns(margin) - T_INV) * 1.0e-9 / (C_RBL * $ln(VDD / V_SW)) - stack_ohm();
+        real lower, upper, middle;
+        lower = 1.0;
+        upper = 1.0e9;
+        if (!reads_zero(1.0, lower, margin))
+            return 0.0;
+        for (int step = 0; step < 60; step++) begin
+            middle = $sqrt(lower * upper);
+            if (reads_zero(1.0, middle, margin))
+                lower = middle;
+            else
+                upper = middle;
+        end
+        return upper;
     endfunction
 
     // Lowest RD gate voltage, before the read couples it up, that still reads 0
     function automatic real gate_fail_v(input logic margin);
-        real ratio;
-        ratio = stack_ohm() / (fail_ohm(margin) + stack_ohm());
-        return V_T + (VDD - V_T) * $pow(ratio, 1.0 / ALPHA) - V_BOOST;
+        real lower, upper, middle, gate;
+        lower = V_T - V_BOOST;
+        upper = VDD;
+        for (int step = 0; step < 60; step++) begin
+            middle = (lower + upper) / 2.0;
+            gate   = (middle + V_BOOST < VDD) ? middle + V_BOOST : VDD;
+            if (reads_zero(drive_at(gate), 0.0, margin))
+                upper = middle;
+            else
+                lower = middle;
+        end
+        return upper;
     endfunction
 
     // RD gate voltage at time now_ns, relaxing towards QB with its own RC
@@ -130,17 +222,13 @@ module rf_model #(
         return target + (gate_v[index] - target) * $exp(-(now_ns - gate_t[index]) / gate_tau_ns[index]);
     endfunction
 
-    // Time from RWL to SO for a cell that stores 0; a negative result means never
+    // Earliest strobe after RWL that reads a cell storing 0 as 0, ns
     function automatic real sense_ns(input int index, input real rwl_ns);
-        real gate, drive, resistance;
+        real gate;
         gate = gate_at(index, rwl_ns);
         if (gate_tau_ns[index] > 0.0)
             gate = (gate + V_BOOST < VDD) ? gate + V_BOOST : VDD;
-        if (gate <= V_T)
-            return -1.0;
-        drive = $pow((gate - V_T) / (VDD - V_T), ALPHA);
-        resistance = stack_ohm() / drive + series_ohm[index];
-        return resistance * C_RBL * $ln(VDD / V_SW) * 1.0e9 + T_INV;
+        return capture_ns(drive_at(gate), series_ohm[index]);
     endfunction
 
     // ------------------------------------------------------------------------

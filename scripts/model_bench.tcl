@@ -342,6 +342,90 @@ proc sense_deck {} {
     return $text
 }
 
+# Keeper of the precharge block with the bitline at the sense trip, the
+# precharge off and SO low
+proc keeper_deck {v_switch} {
+    set text [deck_start "rf_model keeper"]
+    append text ".include [file join $::root cells rf_precharge.spice]\n"
+    append text "\nVDD vdd 0 {vdd}\nVRBL rbl 0 [format %.5g $v_switch]\nVPCH pch_b 0 {vdd}\nVSO so 0 0\n"
+    append text "XPCH rbl pch_b so vdd rf_precharge\n"
+    append text ".control\nop\nlet i_keep_ua = i(VRBL)*1e6\necho \"i_keep_ua = \$&i_keep_ua\"\n"
+    append text "let vdd_v = v(vdd)\necho \"vdd_v = \$&vdd_v\"\n.endc\n.end\n"
+    return $text
+}
+
+# The listed column with its far cell's read port behind a resistance, read
+# at each resistance in turn. A run with a late strobe gives the bitline's
+# trip time and SO, then a bisection of the strobe finds the earliest one
+# that still reads 0, between SO and SO's delay after the trip again, to a
+# sixty-fourth of that span. Times are from RWL15 at VDD/2 to STROBE at
+# VDD/2; RWL15, STROBE and PCH_B have their drivers' edges.
+proc weak_column_deck {resistances v_switch wordline_rise strobe_rise enable_rise latest dout_fall} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $handle]
+    close $handle
+    set text [deck_start "rf_model weak column block"]
+    append text [weak_column $netlist]
+    set rwl_start 0.6
+    set rwl_full [expr {$wordline_rise / 0.8}]
+    set strobe_full [expr {$strobe_rise / 0.8}]
+    set wordline [expr {$rwl_start + $rwl_full / 2}]
+    append text "\n.param rweak=1 delay=[format %.5g $latest]n"
+    append text " stop={delay+[format %.5g [expr {$wordline + 1.5 * $dout_fall + 0.2}]]n}\n"
+    append text "VDD  vdd  0 {vdd}\nVLOW low 0 0\nRWWL wwl low 100\n"
+    append text "VWBL wbl_src 0 {vdd}\nRWBL wbl_src wbl 200\nVWBN wblb_src 0 {vdd}\nRWBN wblb_src wblb 200\n"
+    append text "VPCH pch_src 0 PWL(0 0 0.3n 0 [format %.5g [expr {0.3 + $enable_rise / 0.8}]]n {vdd})\nRPCH pch_src pch_b 100\n"
+    append text "VRWL rwl_src 0 PWL(0 0 ${rwl_start}n 0 [format %.5g [expr {$rwl_start + $rwl_full}]]n {vdd})\nRRWL rwl_src rwl15 100\n"
+    append text "* STROBE low at the start opens the sense latch onto SO, which holds it at 0\n"
+    append text "* once STROBE rises at 0.1 ns; the read start takes it low again at 0.3 ns\n"
+    set half [format %.5g [expr {$strobe_full / 2}]]
+    append text "VSTB stb_src 0 PWL(0 0 0.1n 0 [format %.5g [expr {0.1 + $strobe_full}]]n {vdd} 0.3n {vdd}"
+    append text " [format %.5g [expr {0.3 + $strobe_full}]]n 0 {[format %.5g $wordline]n+delay-${half}n} 0"
+    append text " {[format %.5g $wordline]n+delay+${half}n} {vdd})\nRSTB stb_src strobe 100\n"
+    append text "RIDL rwl_idle 0 100\n"
+    set nodes {}
+    for {set row 0} {$row < 15} {incr row} { lappend nodes rwl_idle }
+    lappend nodes rwl15
+    append text [string map {" rf_bitcol\n" " rf_bitcol_weak rweak={rweak}\n"} [column_instance $nodes]]
+    append text "XCD dout 0 cparasitic c=10f\n"
+    for {set row 0} {$row < 16} {incr row} {
+        set q [expr {$row == 15 ? "0" : "{vdd}"}]
+        set qb [expr {$row == 15 ? "{vdd}" : "0"}]
+        append text ".ic v([cell_node $row q])=$q v([cell_node $row qb])=$qb\n"
+    }
+    append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0\n"
+    append text ".tran 20p {stop}\n.save v(vdd) v(rwl15) v(xcol.rbl) v(xcol.so) v(strobe) v(dout)\n"
+    append text ".control\n* Search state lives in shell variables, which outlast each run's plot\n"
+    foreach name {a b} resistance $resistances {
+        append text "\n* Read at [format %.5g $resistance] ohm with a late strobe\n"
+        append text "alterparam rweak = [format %.6g $resistance]\nalterparam delay = [format %.5g $latest]n\nreset\nrun\n"
+        append text "let half = v(vdd)\[0\]/2\n"
+        append text "meas tran wl when v(rwl15)=half rise=1\n"
+        append text "meas tran trip when v(xcol.rbl)=[format %.5g $v_switch] fall=1 from=${rwl_start}n\n"
+        append text "meas tran so when v(xcol.so)=half rise=1 from=${rwl_start}n\n"
+        append text "let sample_at = time\[length(time)-1\] - 1e-11\nmeas tran late find v(dout) at=\$&sample_at\n"
+        append text "if late gt half\n  echo \"model: a strobe [format %.5g $latest] ns after RWL fails the read at [format %.5g $resistance] ohm\"\n  quit 1\nend\n"
+        append text "let r_${name}_ohm = [format %.6g $resistance]\necho \"r_${name}_ohm = \$&r_${name}_ohm\"\n"
+        append text "let trip_${name}_ns = (trip - wl)*1e9\necho \"trip_${name}_ns = \$&trip_${name}_ns\"\n"
+        append text "let lower = so - wl\nlet upper = 2*(so - wl) - (trip - wl)\n"
+        append text "set lower = \"\$&lower\"\nset upper = \"\$&upper\"\nset lower_start = \$lower\nset upper_start = \$upper\n"
+        append text "repeat 6\n  let middle = (\$lower + \$upper)/2\n  set delay = \"\$&middle\"\n"
+        append text "  alterparam delay = \$delay\n  reset\n  run\n"
+        append text "  let sample_at = time\[length(time)-1\] - 1e-11\n  meas tran sample find v(dout) at=\$&sample_at\n"
+        append text "  let failed = sample gt v(vdd)\[0\]/2\n"
+        append text "  if failed\n    set lower = \$delay\n  else\n    set upper = \$delay\n  end\nend\n"
+        append text "let stuck = (\$lower eq \$lower_start) | (\$upper eq \$upper_start)\n"
+        append text "if stuck\n  echo \"model: the strobe search at [format %.5g $resistance] ohm ended on its bound\"\n  quit 1\nend\n"
+        append text "let half = v(vdd)\[0\]/2\n"
+        append text "meas tran wl when v(rwl15)=half rise=1\nmeas tran stb when v(strobe)=half rise=2\n"
+        append text "let capture_${name}_ns = ((\$lower + \$upper)/2 + (stb - wl) - \$delay)*1e9\n"
+        append text "echo \"capture_${name}_ns = \$&capture_${name}_ns\"\n"
+    }
+    append text [deck_end]
+    return $text
+}
+
 # ---------------------------------------------------------------- run
 
 proc main {argv} {
@@ -361,6 +445,16 @@ proc main {argv} {
         [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns]]]
     dict set figures stack [run_deck $dir stack [stack_deck]]
     dict set figures sense [run_deck $dir sense [sense_deck]]
+    set v_switch [dict get $figures sense v_switch_v]
+    dict set figures keeper [run_deck $dir keeper [keeper_deck $v_switch]]
+
+    # The column's weak reads, with a late strobe at twice the normal-mode
+    # window
+    set latest [expr {2 * [dict get [windows $figures] normal]}]
+    dict set figures weak_column [run_deck $dir weak_column [weak_column_deck \
+        [port_resistances $figures $env(SIGNOFF_VDD)] $v_switch \
+        [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns] \
+        [dict get $figures control_read rd_en_rise_ns] $latest [dict get $figures column t_dout_fall_ns]]]
     dict set figures reference [run_deck $dir reference [reference_deck]]
 
     set parameters [model_parameters $figures $env(SIGNOFF_VDD)]
@@ -374,6 +468,7 @@ proc main {argv} {
     }
     set transistor [larger [dict get $reference access_read0_ns] [dict get $reference access_read1_ns]]
     set model [run_model $dir $root $parameters]
+
     foreach line [figure_lines $parameters $model $transistor] { puts $line }
 }
 

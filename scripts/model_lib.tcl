@@ -14,6 +14,8 @@ set deck_figures {
     replica_margin {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns vdd_v}
     stack          {i_full_ua i_high_ua i_low_ua vdd_v v_boost_v}
     sense          {v_switch_v vdd_v}
+    keeper         {i_keep_ua vdd_v}
+    weak_column    {r_a_ohm trip_a_ns capture_a_ns r_b_ohm trip_b_ns capture_b_ns vdd_v}
     model          {access_read0_ns access_read1_ns fail_normal_ohm fail_margin_ohm}
 }
 
@@ -103,10 +105,232 @@ proc gate_law {vdd full high low} {
     return [list $vt $alpha]
 }
 
+# ---------------------------------------------------------------- weak port
+
+# Read-0 of a stack with the given drive behind a series resistance: the
+# time from RWL to the bitline at V_SW and the bitline's slope there in
+# V/ns, or an empty list when the keeper holds the bitline above the trip.
+# The stack carries at most its saturated current and, below the knee,
+# conducts as R_ON / drive in series with the resistance. The keeper is a
+# conductance G_KEEP to VDD.
+proc trip_time {port vdd resistance {drive 1.0}} {
+    dict with port {}
+    set current [expr {$I_STACK * $drive}]
+    set linear [expr {$resistance + $R_ON / $drive}]
+    set knee [expr {$current * $linear}]
+    set net [expr {min($current, $V_SW / $linear) - $G_KEEP * ($vdd - $V_SW)}]
+    if {$net <= 0} {
+        return {}
+    }
+    set time 0.0
+    if {$knee < $vdd} {
+        set level [expr {max($knee, $V_SW)}]
+        if {$G_KEEP > 0} {
+            set time [expr {$C_TRIP / $G_KEEP * log($current / ($current - $G_KEEP * ($vdd - $level)))}]
+        } else {
+            set time [expr {$C_TRIP * ($vdd - $level) / $current}]
+        }
+    }
+    if {$knee > $V_SW} {
+        set tau [expr {$C_TRIP / ($G_KEEP + 1.0 / $linear)}]
+        set balance [expr {$G_KEEP * $vdd * $tau / $C_TRIP}]
+        set start [expr {min($knee, $vdd)}]
+        set time [expr {$time + $tau * log(($start - $balance) / ($V_SW - $balance))}]
+    }
+    return [list [expr {$time * 1e9}] [expr {$net / $C_TRIP * 1e-9}]]
+}
+
+# Earliest strobe after RWL that reads 0, ns; -1 when none does
+proc capture_time {port vdd resistance {drive 1.0}} {
+    set trip [trip_time $port $vdd $resistance $drive]
+    if {![llength $trip]} {
+        return -1
+    }
+    lassign $trip time slope
+    return [expr {$time + [dict get $port T_CAPTURE] + sqrt([dict get $port S_CAPTURE] / $slope)}]
+}
+
+# C_TRIP, R_ON, T_CAPTURE and S_CAPTURE from the column's weak reads at two
+# resistances, each {resistance trip_ns capture_ns}. The trip times fix the
+# bitline's capacitance and the stack's resistance; the capture delays after
+# the trip fix the sense stage's fixed delay and its slope term.
+proc port_fit {vdd v_switch i_stack g_keep points} {
+    if {[llength $points] != 2} {
+        error "the weak port needs two weak reads, not [llength $points]"
+    }
+    lassign [lsort -real -index 0 $points] low high
+    lassign $low r_a trip_a capture_a
+    lassign $high r_b trip_b capture_b
+    if {$r_a <= 0 || $r_b <= 1.2 * $r_a} {
+        error "the weak reads' resistances $r_a and $r_b ohm are not apart"
+    }
+    if {!($trip_a > 0 && $trip_b > $trip_a && $capture_a > $trip_a && $capture_b > $trip_b)} {
+        error "the weak reads' times are out of order (trip $trip_a, $trip_b ns, capture $capture_a, $capture_b ns)"
+    }
+
+    # Trip time scales with the capacitance, so the ratio of the two trip
+    # times sets R_ON alone. Where the stack runs into the bitline as its
+    # knee, the ratio falls as R_ON grows; it climbs where the smaller
+    # resistance still saturates the stack and again where the keeper nearly
+    # balances the port, so the first fall through the target is taken.
+    set port [dict create V_SW $v_switch I_STACK $i_stack G_KEEP $g_keep C_TRIP 1e-15 \
+        R_ON 0.0 T_CAPTURE 0.0 S_CAPTURE 0.0]
+    set residual {apply {{port vdd r_a r_b target r_on} {
+        dict set port R_ON $r_on
+        set a [trip_time $port $vdd $r_a]
+        set b [trip_time $port $vdd $r_b]
+        expr {[lindex $b 0] / [lindex $a 0] - $target}
+    }}}
+    set target [expr {$trip_b / $trip_a}]
+    set limit 1e6
+    if {$g_keep > 0} {
+        set limit [expr {min($limit, 0.999 * ($v_switch / ($g_keep * ($vdd - $v_switch)) - $r_b))}]
+    }
+    if {$limit <= 0} {
+        error "the keeper holds the bitline above the trip at $r_b ohm"
+    }
+    set lower 0.0
+    set above [expr {[{*}$residual $port $vdd $r_a $r_b $target $lower] > 0}]
+    set upper {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set value [expr {$limit * pow(1e-5, 1.0 - $step / 400.0)}]
+        set now [expr {[{*}$residual $port $vdd $r_a $r_b $target $value] > 0}]
+        if {$above && !$now} {
+            set upper $value
+            break
+        }
+        set above $now
+        set lower $value
+    }
+    if {$upper eq {}} {
+        error "no stack resistance under [format %.3g $limit] ohm fits the weak reads' trip times $trip_a and $trip_b ns"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[{*}$residual $port $vdd $r_a $r_b $target $middle] > 0} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    dict set port R_ON [expr {($lower + $upper) / 2}]
+    dict set port C_TRIP [expr {1e-15 * $trip_a / [lindex [trip_time $port $vdd $r_a] 0]}]
+
+    # Capture delay after the trip: T_CAPTURE + sqrt(S_CAPTURE / slope)
+    set slope_a [lindex [trip_time $port $vdd $r_a] 1]
+    set slope_b [lindex [trip_time $port $vdd $r_b] 1]
+    set root [expr {(($capture_b - $trip_b) - ($capture_a - $trip_a)) / (1.0 / sqrt($slope_b) - 1.0 / sqrt($slope_a))}]
+    if {$root < 0} {
+        error "the sense stage captures a slower bitline sooner after its trip"
+    }
+    dict set port S_CAPTURE [expr {$root * $root}]
+    dict set port T_CAPTURE [expr {$capture_a - $trip_a - $root / sqrt($slope_a)}]
+    return [dict remove $port V_SW I_STACK]
+}
+
+# SPICE lines with their continuations joined
+proc spice_lines {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# rf_bitcol of the netlist as rf_bitcol_weak, with the far cell's read port
+# behind RWEAK (parameter rweak) between the bitline and the RDaux drain, as
+# in rfail. A flat extraction gives the one device gated by RWL15 and the
+# bitline as the channel net that the read devices share; a schematic gives
+# the rf_cell instance on RWL15 (WWL RWL WBL WBLB RBL VDD VSS).
+proc weak_column {netlist} {
+    set lines [spice_lines $netlist]
+    set start [lsearch -regexp $lines {(?i)^\.subckt\s+rf_bitcol\s}]
+    set stop [lsearch -start [expr {$start + 1}] -regexp $lines {(?i)^\.ends}]
+    if {$start < 0 || $stop < 0} {
+        error "the netlist holds no whole rf_bitcol"
+    }
+    set body [lrange $lines $start+1 $stop-1]
+
+    set shared [dict create]
+    set found {}
+    set index 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [llength $words] >= 6
+                && [string match -nocase *nmos* [lindex $words 5]]
+                && [regexp {(?i)^rwl[0-9]+$} [lindex $words 2]]} {
+            foreach net [lsort -unique [list [string tolower [lindex $words 1]] [string tolower [lindex $words 3]]]] {
+                dict incr shared $net
+            }
+            if {[string equal -nocase [lindex $words 2] RWL15]} {
+                lappend found [list $index device]
+            }
+        } elseif {[string match -nocase x* [lindex $words 0]] && [llength $words] == 9
+                && [string equal -nocase [lindex $words 8] rf_cell]
+                && [string equal -nocase [lindex $words 2] RWL15]} {
+            lappend found [list $index 5]
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "rf_bitcol has [llength $found] read ports on RWL15, not one"
+    }
+    lassign [lindex $found 0] index position
+    set words [regexp -all -inline {\S+} [lindex $body $index]]
+    if {$position eq "device"} {
+        set drain [dict get $shared [string tolower [lindex $words 1]]]
+        set source [dict get $shared [string tolower [lindex $words 3]]]
+        if {max($drain, $source) < 2} {
+            error "the read devices of rf_bitcol share no bitline"
+        }
+        set position [expr {$drain >= $source ? 1 : 3}]
+    }
+    set bitline [lindex $words $position]
+    lset words $position weak_port
+    set body [lreplace $body $index $index [join $words " "]]
+    set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    return [join [list ".subckt rf_bitcol_weak [join [lrange $header 2 end] { }] rweak=1" \
+        {*}$body "RWEAK $bitline weak_port {rweak}" ".ends rf_bitcol_weak" ""] "\n"]
+}
+
+# Read window in each mode, far RWL to STROBE, ns
+proc windows {figures} {
+    set offset [expr {[dict get $figures replica_normal t_replica_wl_ns] \
+        - [dict get $figures decoder t_decode_ns] + [dict get $figures control_strobe t_strobe_ns]}]
+    return [dict create \
+        normal [expr {$offset + [dict get $figures replica_normal t_window_ns]}] \
+        margin [expr {$offset + [dict get $figures replica_margin t_window_ns]}]]
+}
+
+# Resistances at which the column's weak reads are taken, near the failing
+# ones. An RC decay to the trip over each window less the column's healthy
+# sense time overestimates them by about half again, because the sense
+# stage and its latch take longer after a slowly falling bitline, so two
+# thirds of it is taken. The margin-mode one is kept at a quarter to two
+# thirds of the other, so the two reads span the slopes of both modes even
+# when margin mode has little window to spare.
+proc port_resistances {figures vdd} {
+    set v_switch [dict get $figures sense v_switch_v]
+    set scale [expr {1.5 * [dict get $figures column c_rbl_ff] * 1e-15 * log($vdd / $v_switch) * 1e9}]
+    set sense [dict get $figures column t_sense_ns]
+    set windows [windows $figures]
+    set normal [expr {([dict get $windows normal] - $sense) / $scale}]
+    if {$normal <= 0} {
+        error "the normal-mode window is shorter than the column's sense time"
+    }
+    set margin [expr {([dict get $windows margin] - $sense) / $scale}]
+    set margin [expr {min(max($margin, $normal / 4), $normal / 1.5)}]
+    return [list $margin $normal]
+}
+
 # Model parameters from the block figures, in the model's units
 proc model_parameters {figures vdd} {
     foreach block {control_read control_strobe decoder column replica_normal replica_margin
-            stack sense} {
+            stack sense keeper weak_column} {
         set seen [dict get $figures $block vdd_v]
         if {abs($seen - $vdd) > 0.005} {
             error "$block ran at $seen V, not the corner's $vdd V"
@@ -116,13 +340,14 @@ proc model_parameters {figures vdd} {
     set normal [dict get $figures replica_normal]
     set margin [dict get $figures replica_margin]
     set stack [dict get $figures stack]
+    set weak [dict get $figures weak_column]
 
-    set c_rbl [expr {[dict get $column c_rbl_ff] * 1e-15}]
     set v_switch [dict get $figures sense v_switch_v]
     set c_replica [expr {[dict get $normal c_replica_ff] * 1e-15}]
     set v_detect [dict get $normal v_detect_v]
     set i_stack [expr {[dict get $stack i_full_ua] * 1e-6}]
-    foreach {name value} [list C_RBL $c_rbl C_REPLICA $c_replica] {
+    set i_keep [expr {[dict get $figures keeper i_keep_ua] * 1e-6}]
+    foreach {name value} [list C_RBL [expr {[dict get $column c_rbl_ff] * 1e-15}] C_REPLICA $c_replica] {
         if {$value < 5e-15 || $value > 200e-15} {
             error "$name of [expr {$value * 1e15}] fF is outside 5 to 200 fF"
         }
@@ -138,14 +363,14 @@ proc model_parameters {figures vdd} {
             error "the $name time of $value ns is not positive"
         }
     }
-
-    # The healthy stack discharges RBL to the switching trip as an RC, and
-    # the rest of the column's sense time is the sense stage's own delay
-    set stack_ohm [expr {($vdd - $v_switch) / ($i_stack * log($vdd / $v_switch))}]
-    set t_inv [expr {[dict get $column t_sense_ns] - $stack_ohm * $c_rbl * log($vdd / $v_switch) * 1e9}]
-    if {$t_inv <= 0} {
-        error "the column senses faster than its stack's RC discharge to the trip"
+    if {$i_keep < 0 || $i_keep >= $i_stack} {
+        error "a keeper current of [expr {$i_keep * 1e6}] uA is not between 0 and the stack's"
     }
+
+    set g_keep [expr {$i_keep / ($vdd - $v_switch)}]
+    set port [port_fit $vdd $v_switch $i_stack $g_keep [list \
+        [list [dict get $weak r_a_ohm] [dict get $weak trip_a_ns] [dict get $weak capture_a_ns]] \
+        [list [dict get $weak r_b_ohm] [dict get $weak trip_b_ns] [dict get $weak capture_b_ns]]]]
     lassign [gate_law $vdd [dict get $stack i_full_ua] [dict get $stack i_high_ua] \
         [dict get $stack i_low_ua]] v_t alpha
 
@@ -154,10 +379,13 @@ proc model_parameters {figures vdd} {
         T_RD_EN      [dict get $figures control_read t_rd_en_ns] \
         T_DECODE     [dict get $figures decoder t_decode_ns] \
         T_REPLICA_WL [dict get $normal t_replica_wl_ns] \
-        C_RBL        $c_rbl \
         V_SW         $v_switch \
         I_STACK      $i_stack \
-        T_INV        $t_inv \
+        C_TRIP       [dict get $port C_TRIP] \
+        R_ON         [dict get $port R_ON] \
+        G_KEEP       $g_keep \
+        T_CAPTURE    [dict get $port T_CAPTURE] \
+        S_CAPTURE    [dict get $port S_CAPTURE] \
         C_REPLICA    $c_replica \
         V_DETECT     $v_detect \
         I_NORMAL     [expr {$c_replica * ($vdd - $v_detect) / ([dict get $normal t_window_ns] * 1e-9)}] \
@@ -199,8 +427,8 @@ proc figure_lines {parameters model transistor} {
     }
     set normal [dict get $model fail_normal_ohm]
     set margin [dict get $model fail_margin_ohm]
-    if {$normal <= 0 || $margin <= 0} {
-        error "failing resistances must be positive ($normal, $margin ohm)"
+    if {$normal <= 0 || $margin < 0} {
+        error "the normal-mode failing resistance must be positive and the margin-mode one not negative ($normal, $margin ohm)"
     }
     set lines {}
     lappend lines [format "access_error_pct = %.3f" [expr {100.0 * abs($access - $transistor) / $transistor}]]
@@ -209,10 +437,10 @@ proc figure_lines {parameters model transistor} {
     lappend lines [format "ratio = %.4f" [expr {$margin / $normal}]]
     lappend lines [format "fail_normal_kohm = %.3f" [expr {$normal / 1e3}]]
     lappend lines [format "fail_margin_kohm = %.3f" [expr {$margin / 1e3}]]
-    foreach {name scale unit} {T_RD_EN 1 ns T_DECODE 1 ns T_REPLICA_WL 1 ns C_RBL 1e15 ff
-            V_SW 1 v I_STACK 1e6 ua T_INV 1 ns C_REPLICA 1e15 ff V_DETECT 1 v I_NORMAL 1e6 ua
-            I_MARGIN 1e6 ua T_STROBE 1 ns T_DOUT_FALL 1 ns T_DOUT_RISE 1 ns V_T 1 v ALPHA 1 x
-            V_BOOST 1 v} {
+    foreach {name scale unit} {T_RD_EN 1 ns T_DECODE 1 ns T_REPLICA_WL 1 ns V_SW 1 v
+            I_STACK 1e6 ua C_TRIP 1e15 ff R_ON 1e-3 kohm G_KEEP 1e6 us T_CAPTURE 1 ns
+            S_CAPTURE 1 vns C_REPLICA 1e15 ff V_DETECT 1 v I_NORMAL 1e6 ua I_MARGIN 1e6 ua
+            T_STROBE 1 ns T_DOUT_FALL 1 ns T_DOUT_RISE 1 ns V_T 1 v ALPHA 1 x V_BOOST 1 v} {
         set label [string tolower $name]
         if {$unit ne "x"} { append label _$unit }
         lappend lines [format "%s = %.5g" $label [expr {[dict get $parameters $name] * $scale}]]
