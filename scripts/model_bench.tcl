@@ -426,6 +426,139 @@ proc weak_column_deck {resistances v_switch wordline_rise strobe_rise enable_ris
     return $text
 }
 
+# A read of row 15 with its port open, which leaves the sense latch holding
+# a 1 as rfail's read of row 14 does
+proc weak_open {indent} {
+    set text ""
+    foreach line {
+        "alter @r.xcol.rweak[resistance] = 1e12"
+        "let cycle = cycle + 1"
+        "let cycle_end = (10*cycle - 2)*1e-9"
+        "stop when time = $&cycle_end"
+        "resume"
+    } {
+        append text "$indent$line\n"
+    }
+    return $text
+}
+
+# One read of row 15 in the weak reference with the port behind the
+# resistance in shell variable name, after an open-port read when the
+# previous read passed, so that every trial starts from a latched 1. DOUT
+# is sampled 5.8 ns after the edge, as in rfail.
+proc weak_trial {mode name indent} {
+    set text "${indent}if \$last_passed\n[weak_open "$indent  "]${indent}end\n"
+    foreach line {
+        "alter @r.xcol.rweak[resistance] = $NAME"
+        "let cycle = cycle + 1"
+        "let cycle_end = (10*cycle - 2)*1e-9"
+        "stop when time = $&cycle_end"
+        "resume"
+        "let sample_at = cycle_end - 0.2e-9"
+        "meas tran sample find v(dout) at=$&sample_at"
+        "let wrong = sample gt v(vdd)[0]/2"
+        "let right = 1 - wrong"
+        "set failed = \"$&wrong\""
+        "set last_passed = \"$&right\""
+        "echo \"weak trial MODE $NAME $failed\""
+        "let edge_at = cycle_end - 6e-9"
+        "meas tran rwl_at when v(rwl15)=half rise=1 from=$&edge_at"
+        "meas tran strobe_at when v(strobe)=half rise=1 from=$&edge_at"
+        "let window = (strobe_at - rwl_at)*1e9"
+        "echo \"weak window MODE $&window\""
+    } {
+        append text "$indent[string map [list NAME $name MODE $mode] $line]\n"
+    }
+    return $text
+}
+
+# Search of one mode's failing resistance around the model's own, with a
+# trial 1.5 % above it, which should fail, and one below, which should pass,
+# each moved out in widening steps until it does. A healthy port is tried
+# when nothing passes, and bisection then narrows the bracket to 3.1 %.
+# Reference {ohm ns ns/ohm fixed} comes from search_reference. When the
+# model's own failing resistance is under 1 kohm, the search starts one
+# Newton step along the model's capture time to the window of the last read.
+proc weak_search {mode reference} {
+    lassign $reference resistance capture slope fixed
+    set step 1.015
+    set text "\n* ------------------------------------------------ $mode mode\n"
+    if {$fixed} {
+        append text "let centre = [format %.6g $resistance]\n"
+    } else {
+        append text "let edge_at = cycle_end - 6e-9\n"
+        append text "meas tran rwl_at when v(rwl15)=half rise=1 from=\$&edge_at\n"
+        append text "meas tran strobe_at when v(strobe)=half rise=1 from=\$&edge_at\n"
+        append text "let window = (strobe_at - rwl_at)*1e9\n"
+        append text "let centre = [format %.6g $resistance] + (window - [format %.6g $capture])/[format %.6g $slope]\n"
+        append text "if centre < 100\n  let centre = 100\nend\n"
+    }
+    append text "set r_pass = 0\nset r_fail = 0\n"
+    append text "let step = [expr {$step * $step}]\nlet next = centre*$step\nset r_try = \"\$&next\"\n"
+    append text "repeat 8\n  if \$r_fail = 0\n[weak_trial $mode r_try {    }]"
+    append text "    if \$failed\n      set r_fail = \$r_try\n    else\n      set r_pass = \$r_try\n"
+    append text "      let next = \$r_try*step\n      set r_try = \"\$&next\"\n      let step = step*step\n    end\n  end\nend\n"
+    append text "let step = [expr {$step * $step}]\nlet next = centre/$step\nset r_try = \"\$&next\"\n"
+    append text "repeat 8\n  if \$r_pass = 0\n[weak_trial $mode r_try {    }]"
+    append text "    if \$failed\n      set r_fail = \$r_try\n      let next = \$r_try/step\n      set r_try = \"\$&next\"\n"
+    append text "      let step = step*step\n    else\n      set r_pass = \$r_try\n    end\n  end\nend\n"
+    append text "if \$r_pass = 0\n  set r_try = 1\n[weak_trial $mode r_try {  }]end\n"
+    append text "repeat 3\n  if (\$r_pass > 0) & (\$r_fail > \$r_pass*1.031)\n"
+    append text "    let middle = sqrt(\$r_pass*\$r_fail)\n    set r_try = \"\$&middle\"\n[weak_trial $mode r_try {    }]"
+    append text "    if \$failed\n      set r_fail = \$r_try\n    else\n      set r_pass = \$r_try\n    end\n  end\nend\n"
+    return $text
+}
+
+# Transistor reference of the failing resistance in each mode: the reference
+# read's circuit with row 15 read in every cycle, its read port behind a
+# resistance, and an open-port read first in each mode. As in rfail, each
+# trial follows a read that latched a 1 and is judged by DOUT 5.8 ns after
+# its edge at 100 MHz, with a 100 ps step. The resistance changes between
+# reads of one transient instead of between runs, and MS rises between the
+# modes. Each mode's search starts from reference {ohm ns ns/ohm} of
+# weak_search, and at most 83 reads fit in the transient.
+proc weak_reference_deck {reference normal margin} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $handle]
+    close $handle
+    set lines [split $reference "\n"]
+    set cut [lsearch -regexp $lines {^\.tran\s}]
+    if {$cut < 0} {
+        error "the reference deck has no .tran line"
+    }
+    set lines [lrange $lines 1 $cut-1]
+    foreach {pattern replacement} {
+        {^VRA0\s}                {VRA0 ra0_src 0 {vddl}}
+        {^VMS\s}                 {VMS ms_src 0 PWL(0 0 1 0)}
+    } {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index < 0 || [lsearch -start [expr {$index + 1}] -regexp $lines $pattern] >= 0} {
+            error "the reference deck has not one line like $pattern"
+        }
+        lset lines $index $replacement
+    }
+    set index [lsearch -regexp $lines {^XCOL\s.*\srf_bitcol$}]
+    if {$index < 0} {
+        error "the reference deck has no rf_bitcol instance"
+    }
+    lset lines $index "[lindex $lines $index]_weak rweak=1e12"
+
+    set text "rf_model transistor reference of the weak port\n[join $lines "\n"]\n"
+    append text [weak_column $netlist]
+    append text ".tran 100p 900n\n.save v(vdd) v(vddl) v(dout) v(rwl15) v(strobe)\n"
+    append text ".control\nlet cycle = 1\nlet cycle_end = 8e-9\nstop when time = 8n\nrun\n"
+    append text "set last_passed = 0\nlet vddl_v = v(vddl)\[0\]\nlet half = v(vdd)\[0\]/2\n"
+    append text [weak_search normal $normal]
+    append text "\n* MS rises 0.5 ns after the last normal-mode cycle, then an open-port read\n"
+    append text "let ms_at = (10*cycle - 1.5)*1e-9\nlet ms_end = ms_at + 0.1e-9\n"
+    append text "alter @vms\[pwl\] = \[ 0 0 \$&ms_at 0 \$&ms_end \$&vddl_v \]\n"
+    append text "[weak_open {}]set last_passed = 0\n"
+    append text [weak_search margin $margin]
+    append text [deck_end]
+    return $text
+}
+
 # ---------------------------------------------------------------- run
 
 proc main {argv} {
@@ -455,7 +588,8 @@ proc main {argv} {
         [port_resistances $figures $env(SIGNOFF_VDD)] $v_switch \
         [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns] \
         [dict get $figures control_read rd_en_rise_ns] $latest [dict get $figures column t_dout_fall_ns]]]
-    dict set figures reference [run_deck $dir reference [reference_deck]]
+    set reference_text [reference_deck]
+    dict set figures reference [run_deck $dir reference $reference_text]
 
     set parameters [model_parameters $figures $env(SIGNOFF_VDD)]
     set reference [dict get $figures reference]
@@ -469,7 +603,20 @@ proc main {argv} {
     set transistor [larger [dict get $reference access_read0_ns] [dict get $reference access_read1_ns]]
     set model [run_model $dir $root $parameters]
 
+    # Transistor reference of the failing resistances, around the model's own
+    set port [dict filter $parameters key V_SW I_STACK C_TRIP R_ON G_KEEP T_CAPTURE S_CAPTURE]
+    dict set figures weak_reference [run_deck $dir weak_reference [weak_reference_deck $reference_text \
+        [search_reference $port $supply [dict get $model fail_normal_ohm]] \
+        [search_reference $port $supply [dict get $model fail_margin_ohm]]]]
+    set handle [open [file join $dir weak_reference.log]]
+    set log [read $handle]
+    close $handle
+    set trials [weak_trials $log weak_reference.log]
+    set windows [weak_windows $log weak_reference.log]
+
     foreach line [figure_lines $parameters $model $transistor] { puts $line }
+    foreach line [ratio_lines $model $trials] { puts $line }
+    foreach line [window_lines $parameters $windows] { puts $line }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model_bench.tcl"} {

@@ -16,6 +16,7 @@ set deck_figures {
     sense          {v_switch_v vdd_v}
     keeper         {i_keep_ua vdd_v}
     weak_column    {r_a_ohm trip_a_ns capture_a_ns r_b_ohm trip_b_ns capture_b_ns vdd_v}
+    weak_reference {vdd_v}
     model          {access_read0_ns access_read1_ns fail_normal_ohm fail_margin_ohm}
 }
 
@@ -148,6 +149,22 @@ proc capture_time {port vdd resistance {drive 1.0}} {
     }
     lassign $trip time slope
     return [expr {$time + [dict get $port T_CAPTURE] + sqrt([dict get $port S_CAPTURE] / $slope)}]
+}
+
+# Where a search for the transistors' failing resistance starts: the
+# model's own, 1 kohm at least, with its capture time in ns, the capture
+# time's slope against resistance in ns per ohm, and 1 when the model's own
+# is the start itself, 0 when it is under 1 kohm and only a reference
+proc search_reference {port vdd prediction} {
+    set resistance [expr {max($prediction, 1000.0)}]
+    set capture [capture_time $port $vdd $resistance]
+    set above [capture_time $port $vdd [expr {$resistance * 1.01}]]
+    set below [capture_time $port $vdd [expr {$resistance / 1.01}]]
+    if {$capture < 0 || $above < 0 || $below < 0} {
+        error "the model's bitline never reaches the trip near [format %.4g $resistance] ohm"
+    }
+    return [list $resistance $capture [expr {($above - $below) / ($resistance * (1.01 - 1 / 1.01))}] \
+        [expr {$prediction >= 1000.0}]]
 }
 
 # C_TRIP, R_ON, T_CAPTURE and S_CAPTURE from the column's weak reads at two
@@ -396,6 +413,117 @@ proc model_parameters {figures vdd} {
         V_T          $v_t \
         ALPHA        $alpha \
         V_BOOST      [dict get $stack v_boost_v]]
+}
+
+# Trials of the transistor reference, one "weak trial MODE OHM FAILED"
+# line each, as {mode resistance failed}
+proc weak_trials {text source} {
+    set trials {}
+    foreach line [split $text "\n"] {
+        if {![string match "weak trial*" $line]} {
+            continue
+        }
+        if {![regexp {^weak trial (normal|margin) ([0-9.eE+-]+) ([01])\s*$} $line -> mode resistance failed]
+                || ![string is double -strict $resistance] || $resistance <= 0} {
+            error "$source: unreadable trial '$line'"
+        }
+        lappend trials [list $mode [expr {double($resistance)}] $failed]
+    }
+    return $trials
+}
+
+# Mean read window of each mode over the reference's trials, ns, from its
+# "weak window MODE NS" lines
+proc weak_windows {text source} {
+    set sums [dict create normal {} margin {}]
+    foreach line [split $text "\n"] {
+        if {![string match "weak window*" $line]} {
+            continue
+        }
+        if {![regexp {^weak window (normal|margin) (\S+)\s*$} $line -> mode value]
+                || ![string is double -strict $value] || $value <= 0} {
+            error "$source: unreadable window '$line'"
+        }
+        dict lappend sums $mode $value
+    }
+    set means [dict create]
+    dict for {mode values} $sums {
+        if {![llength $values]} {
+            error "$source: no $mode-mode window"
+        }
+        dict set means $mode [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+    return $means
+}
+
+# The model's read windows beside the transistors'
+proc window_lines {parameters windows} {
+    set lines {}
+    foreach {mode current} {normal I_NORMAL margin I_MARGIN} {
+        set own [expr {[dict get $parameters T_REPLICA_WL] - [dict get $parameters T_DECODE]
+            + [dict get $parameters C_REPLICA] * ([dict get $parameters VDD] - [dict get $parameters V_DETECT])
+            / [dict get $parameters $current] * 1e9 + [dict get $parameters T_STROBE]}]
+        lappend lines [format "window_%s_ns = %.4f" $mode $own]
+        lappend lines [format "transistor_window_%s_ns = %.4f" $mode [dict get $windows $mode]]
+    }
+    return $lines
+}
+
+# Largest passing and smallest failing resistance of one mode. A failure
+# at 1 ohm or less is a healthy port that fails, whose bracket starts at 0.
+proc fail_bracket {trials mode} {
+    set passes {}
+    set failures {}
+    foreach trial $trials {
+        lassign $trial name resistance failed
+        if {$name ne $mode} {
+            continue
+        }
+        if {$failed} {
+            lappend failures $resistance
+        } else {
+            lappend passes $resistance
+        }
+    }
+    if {![llength $failures]} {
+        error "no $mode-mode trial failed"
+    }
+    set fail [tcl::mathfunc::min {*}$failures]
+    if {![llength $passes]} {
+        if {$fail > 1.0} {
+            error "no $mode-mode trial passed"
+        }
+        return [list 0.0 $fail]
+    }
+    set pass [tcl::mathfunc::max {*}$passes]
+    if {$pass >= $fail} {
+        error "$mode-mode trials pass at $pass ohm above a failure at $fail ohm"
+    }
+    return [list $pass $fail]
+}
+
+# The transistors' failing resistances and ratio from the brackets' centres,
+# and the model's ratio against them
+proc ratio_lines {model trials} {
+    set normal [fail_bracket $trials normal]
+    set margin [fail_bracket $trials margin]
+    foreach {name bracket} [list normal $normal margin $margin] {
+        lassign $bracket pass fail
+        set centre($name) [expr {$pass > 0 ? sqrt($pass * $fail) : 0.0}]
+    }
+    if {$centre(normal) <= 0} {
+        error "a healthy normal-mode read fails on transistors"
+    }
+    set ratio [expr {$centre(margin) / $centre(normal)}]
+    set low [expr {[lindex $margin 0] / [lindex $normal 1]}]
+    set high [expr {[lindex $margin 1] / [lindex $normal 0]}]
+    set own [expr {[dict get $model fail_margin_ohm] / [dict get $model fail_normal_ohm]}]
+    return [list \
+        [format "ratio_error = %.4f" [expr {abs($own - $ratio)}]] \
+        [format "transistor_ratio = %.4f" $ratio] \
+        [format "transistor_ratio_span = %.4f" [expr {max($ratio - $low, $high - $ratio)}]] \
+        [format "transistor_fail_normal_kohm = %.3f" [expr {$centre(normal) / 1e3}]] \
+        [format "transistor_fail_margin_kohm = %.3f" [expr {$centre(margin) / 1e3}]]]
 }
 
 # Compiles the model with its parameters and runs its read testbench

@@ -97,6 +97,20 @@ report "capture sooner for a slower bitline fails" [raises {
     port_fit 1.2 0.75 50e-6 5e-6 [list [lindex $points 0] [list 60e3 [lindex $points 1 1] [expr {[lindex $points 1 1] + 0.05}]]]
 } "*sooner*"] "a shorter capture delay at the slower bitline was accepted"
 
+# Search start: the model's own at 30 kohm, with the capture time's slope
+# there; under 1 kohm, a reference at 1 kohm and no start of its own
+lassign [search_reference $known 1.2 30e3] resistance start slope fixed
+set expected [expr {([capture_time $known 1.2 30.3e3] - [capture_time $known 1.2 29.7e3]) / 600.0}]
+report "search starts at the model's own" [expr {$resistance == 30e3 && $fixed == 1
+    && [near $start [capture_time $known 1.2 30e3] 1e-12]}] "got $resistance $start $fixed"
+report "capture slope against resistance" [near $slope $expected [expr {1e-3 * $expected}]] \
+    "got $slope ns/ohm, expected $expected"
+lassign [search_reference $known 1.2 0.0] resistance start slope fixed
+report "healthy failure gives a reference only" [expr {$resistance == 1000.0 && $fixed == 0}] \
+    "got $resistance $fixed"
+report "keeper that wins at the start fails" [raises { search_reference $kept 1.2 200e3 } "*never reaches*"] \
+    "a start past the keeper's balance was accepted"
+
 # ---------------------------------------------------------------- weak column
 
 set flat [weak_column [read_case model_column_flat.spice]]
@@ -123,6 +137,41 @@ report "column with two ports on RWL15 fails" [raises {
 } "*2 read ports*"] "two ports on RWL15 were accepted"
 report "netlist without rf_bitcol fails" [raises { weak_column ".subckt other A B\n.ends\n" } "*no whole rf_bitcol*"] \
     "a netlist without the column was accepted"
+
+# ---------------------------------------------------------------- reference trials
+
+set trials [weak_trials [read_case model_weak_reference.txt] case]
+report "trials read" [expr {[llength $trials] == 5}] "got $trials"
+report "normal bracket" [expr {[fail_bracket $trials normal] eq {61000.0 63000.0}}] \
+    "got [fail_bracket $trials normal]"
+report "margin bracket, largest pass and smallest failure" \
+    [expr {[fail_bracket [lreverse $trials] margin] eq {32000.0 34000.0}}] "got [fail_bracket $trials margin]"
+report "healthy failure brackets from 0" \
+    [expr {[fail_bracket {{margin 3000.0 1} {margin 1.0 1}} margin] eq {0.0 1.0}}] \
+    "got [fail_bracket {{margin 3000.0 1} {margin 1.0 1}} margin]"
+report "pass above a failure fails" [raises { fail_bracket {{normal 5e4 1} {normal 6e4 0}} normal } "*above a failure*"] \
+    "a pass above a failure was accepted"
+report "mode without a pass fails" [raises { fail_bracket {{normal 5e4 1}} normal } "*passed*"] \
+    "a mode without a passing trial was accepted"
+report "mode without trials fails" [raises { fail_bracket {} margin } "*failed*"] "a mode without trials was accepted"
+report "garbled trial fails" [raises { weak_trials "weak trial normal 6x4 1\n" case } "*unreadable*"] \
+    "a garbled trial was accepted"
+set lines [ratio_lines [dict create fail_normal_ohm 62000.0 fail_margin_ohm 31000.0] $trials]
+set ratio [expr {sqrt(32000.0 * 34000.0) / sqrt(61000.0 * 63000.0)}]
+report "transistor ratio from the brackets' centres" \
+    [expr {[lindex $lines 1] eq [format "transistor_ratio = %.4f" $ratio]}] "got '[lindex $lines 1]'"
+report "ratio error is the model's distance from it" \
+    [expr {[lindex $lines 0] eq [format "ratio_error = %.4f" [expr {$ratio - 0.5}]]}] "got '[lindex $lines 0]'"
+report "ratio span covers the brackets' ends" \
+    [expr {[lindex $lines 2] eq [format "transistor_ratio_span = %.4f" [expr {34000.0 / 61000.0 - $ratio}]]}] \
+    "got '[lindex $lines 2]'"
+set windows [weak_windows [read_case model_weak_reference.txt] case]
+report "mean windows" [expr {[near [dict get $windows normal] 1.11 1e-9] && [near [dict get $windows margin] 0.71 1e-9]}] \
+    "got $windows"
+report "missing mode's window fails" [raises { weak_windows "weak window normal 1.1\n" case } "*no margin-mode window*"] \
+    "a log without margin-mode windows was accepted"
+report "garbled window fails" [raises { weak_windows "weak window margin -0.7\n" case } "*unreadable*"] \
+    "a negative window was accepted"
 
 # ---------------------------------------------------------------- parameters
 
@@ -206,6 +255,12 @@ set broken [block_figures 1.2]
 dict set broken keeper i_keep_ua -3.0
 report "keeper current of the wrong sign fails" [raises { model_parameters $broken 1.2 } "*keeper current*"] \
     "a negative keeper current was accepted"
+
+set windows [dict create normal 1.05 margin 0.66]
+set lines [window_lines $parameters $windows]
+report "model windows beside the transistors'" \
+    [expr {$lines eq [list "window_normal_ns = 1.0400" "transistor_window_normal_ns = 1.0500" \
+        "window_margin_ns = 0.6400" "transistor_window_margin_ns = 0.6600"]}] "got $lines"
 
 # ---------------------------------------------------------------- comparison
 
