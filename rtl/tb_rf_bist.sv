@@ -374,6 +374,23 @@ module tb_rf_bist;
         check("series resistance: margin-mode user read fails bit 15", data === 16'h8000);
         user_idle();
 
+        // Read ports either side of the two failing resistances
+        $display("bist: case series resistance under the margin-mode failure");
+        clear_defects();
+        u_model.series_ohm[WEAK_CELL] = 0.9 * margin_ohm;
+        run_test();
+        check("series resistance under the margin-mode failure: self-test passes",
+              done_edge == TEST_EDGES && BIST_PASS === 1'b1);
+
+        $display("bist: case series resistance over the normal-mode failure");
+        clear_defects();
+        u_model.series_ohm[WEAK_CELL] = 1.1 * normal_ohm;
+        user_write(WEAK_WORD, 16'h0000);
+        user_read(WEAK_WORD, 1'b0, data);
+        check("series resistance over the normal-mode failure: normal-mode user read fails bit 15",
+              data === 16'h8000);
+        user_idle();
+
         // Gate open that only the last element catches
         $display("bist: case gate open after a long 1");
         clear_defects();
