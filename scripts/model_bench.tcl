@@ -355,12 +355,13 @@ proc keeper_deck {v_switch} {
 }
 
 # The listed column with its far cell's read port behind a resistance, read
-# at each resistance in turn. A run with a late strobe gives the bitline's
-# trip time and SO, then a bisection of the strobe finds the earliest one
-# that still reads 0, between SO and SO's delay after the trip again, to a
-# sixty-fourth of that span. Times are from RWL15 at VDD/2 to STROBE at
-# VDD/2; RWL15, STROBE and PCH_B have their drivers' edges.
-proc weak_column_deck {resistances v_switch wordline_rise strobe_rise enable_rise latest dout_fall} {
+# at each resistance in turn. The first read has its strobe at a guess and
+# gives the bitline's trip time and SO, then a bisection of the strobe finds
+# the earliest one that still reads 0, between SO and SO's delay after the
+# trip again, to a thirty-second of that span or finer. Times are from
+# RWL15 at VDD/2 to STROBE at VDD/2; RWL15, STROBE and PCH_B have their
+# drivers' edges.
+proc weak_column_deck {reads v_switch wordline_rise strobe_rise enable_rise dout_fall} {
     global env
     set handle [open $env(SIGNOFF_NETLIST)]
     set netlist [read $handle]
@@ -371,7 +372,7 @@ proc weak_column_deck {resistances v_switch wordline_rise strobe_rise enable_ris
     set rwl_full [expr {$wordline_rise / 0.8}]
     set strobe_full [expr {$strobe_rise / 0.8}]
     set wordline [expr {$rwl_start + $rwl_full / 2}]
-    append text "\n.param rweak=1 delay=[format %.5g $latest]n"
+    append text "\n.param rweak=1 delay=1n"
     append text " stop={delay+[format %.5g [expr {$wordline + 1.5 * $dout_fall + 0.2}]]n}\n"
     append text "VDD  vdd  0 {vdd}\nVLOW low 0 0\nRWWL wwl low 100\n"
     append text "VWBL wbl_src 0 {vdd}\nRWBL wbl_src wbl 200\nVWBN wblb_src 0 {vdd}\nRWBN wblb_src wblb 200\n"
@@ -397,20 +398,24 @@ proc weak_column_deck {resistances v_switch wordline_rise strobe_rise enable_ris
     append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0\n"
     append text ".tran 20p {stop}\n.save v(vdd) v(rwl15) v(xcol.rbl) v(xcol.so) v(strobe) v(dout)\n"
     append text ".control\n* Search state lives in shell variables, which outlast each run's plot\n"
-    foreach name {a b} resistance $resistances {
-        append text "\n* Read at [format %.5g $resistance] ohm with a late strobe\n"
-        append text "alterparam rweak = [format %.6g $resistance]\nalterparam delay = [format %.5g $latest]n\nreset\nrun\n"
+    foreach name {a b} read $reads {
+        lassign $read resistance guess
+        append text "\n* Read at [format %.5g $resistance] ohm with its strobe [format %.5g $guess] ns after RWL\n"
+        append text "alterparam rweak = [format %.6g $resistance]\nalterparam delay = [format %.5g $guess]n\nreset\nrun\n"
         append text "let half = v(vdd)\[0\]/2\n"
         append text "meas tran wl when v(rwl15)=half rise=1\n"
         append text "meas tran trip when v(xcol.rbl)=[format %.5g $v_switch] fall=1 from=${rwl_start}n\n"
         append text "meas tran so when v(xcol.so)=half rise=1 from=${rwl_start}n\n"
-        append text "let sample_at = time\[length(time)-1\] - 1e-11\nmeas tran late find v(dout) at=\$&sample_at\n"
-        append text "if late gt half\n  echo \"model: a strobe [format %.5g $latest] ns after RWL fails the read at [format %.5g $resistance] ohm\"\n  quit 1\nend\n"
+        append text "let sample_at = time\[length(time)-1\] - 1e-11\nmeas tran sample find v(dout) at=\$&sample_at\n"
         append text "let r_${name}_ohm = [format %.6g $resistance]\necho \"r_${name}_ohm = \$&r_${name}_ohm\"\n"
         append text "let trip_${name}_ns = (trip - wl)*1e9\necho \"trip_${name}_ns = \$&trip_${name}_ns\"\n"
-        append text "let lower = so - wl\nlet upper = 2*(so - wl) - (trip - wl)\n"
-        append text "set lower = \"\$&lower\"\nset upper = \"\$&upper\"\nset lower_start = \$lower\nset upper_start = \$upper\n"
-        append text "repeat 6\n  let middle = (\$lower + \$upper)/2\n  set delay = \"\$&middle\"\n"
+        append text "let lower = so - wl\nlet upper = 2*(so - wl) - (trip - wl)\nlet guess = [format %.5g $guess]e-9\n"
+        append text "if (sample gt half) & (guess gt lower) & (guess lt upper)\n  let lower = guess\nend\n"
+        append text "if (sample lt half) & (guess gt lower) & (guess lt upper)\n  let upper = guess\nend\n"
+        append text "set lower = \"\$&lower\"\nset upper = \"\$&upper\"\n"
+        append text "let lower_start = so - wl\nlet upper_start = 2*(so - wl) - (trip - wl)\n"
+        append text "set lower_start = \"\$&lower_start\"\nset upper_start = \"\$&upper_start\"\n"
+        append text "repeat 5\n  let middle = (\$lower + \$upper)/2\n  set delay = \"\$&middle\"\n"
         append text "  alterparam delay = \$delay\n  reset\n  run\n"
         append text "  let sample_at = time\[length(time)-1\] - 1e-11\n  meas tran sample find v(dout) at=\$&sample_at\n"
         append text "  let failed = sample gt v(vdd)\[0\]/2\n"
@@ -451,6 +456,7 @@ proc weak_trial {mode name indent} {
     foreach line {
         "alter @r.xcol.rweak[resistance] = $NAME"
         "let cycle = cycle + 1"
+        "let trials = trials + 1"
         "let cycle_end = (10*cycle - 2)*1e-9"
         "stop when time = $&cycle_end"
         "resume"
@@ -474,36 +480,49 @@ proc weak_trial {mode name indent} {
 
 # Search of one mode's failing resistance around the model's own, with a
 # trial 1.5 % above it, which should fail, and one below, which should pass,
-# each moved out in widening steps until it does. A healthy port is tried
-# when nothing passes, and bisection then narrows the bracket to 3.1 %.
-# Reference {ohm ns ns/ohm fixed} comes from search_reference. When the
-# model's own failing resistance is under 1 kohm, the search starts one
-# Newton step along the model's capture time to the window of the last read.
+# each moved out by 3 %, then 9 %, 30 % and so on until it does. A healthy
+# port is tried when nothing passes, and bisection then narrows the bracket
+# to 3.1 %, within seven trials but for the healthy one, which bounds the
+# reads that a model far from the transistors costs. Reference
+# {ohm ns fixed table} comes from search_reference.
+# When the model's own failing resistance is under 1 kohm, or its window
+# misses the last read's by over 60 ps, the search starts instead where the
+# model's capture time, interpolated in the table, meets the last read's
+# window.
 proc weak_search {mode reference} {
-    lassign $reference resistance capture slope fixed
+    lassign $reference resistance capture fixed table
     set step 1.015
     set text "\n* ------------------------------------------------ $mode mode\n"
-    if {$fixed} {
-        append text "let centre = [format %.6g $resistance]\n"
-    } else {
-        append text "let edge_at = cycle_end - 6e-9\n"
-        append text "meas tran rwl_at when v(rwl15)=half rise=1 from=\$&edge_at\n"
-        append text "meas tran strobe_at when v(strobe)=half rise=1 from=\$&edge_at\n"
-        append text "let window = (strobe_at - rwl_at)*1e9\n"
-        append text "let centre = [format %.6g $resistance] + (window - [format %.6g $capture])/[format %.6g $slope]\n"
-        append text "if centre < 100\n  let centre = 100\nend\n"
+    append text "let edge_at = cycle_end - 6e-9\n"
+    append text "meas tran rwl_at when v(rwl15)=half rise=1 from=\$&edge_at\n"
+    append text "meas tran strobe_at when v(strobe)=half rise=1 from=\$&edge_at\n"
+    append text "let window = (strobe_at - rwl_at)*1e9\n"
+    append text "let centre = [format %.6g $resistance]\n"
+    append text "if ($fixed = 0) | (abs(window - [format %.6g $capture]) > 0.06)\n"
+    set last [expr {[llength $table] - 2}]
+    for {set index 0} {$index < $last} {incr index 2} {
+        lassign [lrange $table $index [expr {$index + 3}]] low early high late
+        set from [expr {$index == 0 ? "" : "(window >= [format %.6g $early]) & "}]
+        set to [expr {$index == $last - 2 ? "" : "(window < [format %.6g $late])"}]
+        set test [string trimright "$from$to" " &"]
+        if {$test eq ""} {
+            set test 1
+        }
+        append text "  if $test\n    let centre = [format %.6g $low]*exp(ln([format %.6g [expr {$high / $low}]])"
+        append text "*(window - [format %.6g $early])/[format %.6g [expr {$late - $early}]])\n  end\n"
     }
-    append text "set r_pass = 0\nset r_fail = 0\n"
-    append text "let step = [expr {$step * $step}]\nlet next = centre*$step\nset r_try = \"\$&next\"\n"
-    append text "repeat 8\n  if \$r_fail = 0\n[weak_trial $mode r_try {    }]"
+    append text "end\nif centre < 100\n  let centre = 100\nend\n"
+    append text "set r_pass = 0\nset r_fail = 0\nlet trials = 0\n"
+    append text "let step = 1.03\nlet next = centre*$step\nset r_try = \"\$&next\"\n"
+    append text "repeat 6\n  if (\$r_fail = 0) & (trials < 7)\n[weak_trial $mode r_try {    }]"
     append text "    if \$failed\n      set r_fail = \$r_try\n    else\n      set r_pass = \$r_try\n"
-    append text "      let next = \$r_try*step\n      set r_try = \"\$&next\"\n      let step = step*step\n    end\n  end\nend\n"
-    append text "let step = [expr {$step * $step}]\nlet next = centre/$step\nset r_try = \"\$&next\"\n"
-    append text "repeat 8\n  if \$r_pass = 0\n[weak_trial $mode r_try {    }]"
+    append text "      let next = \$r_try*step\n      set r_try = \"\$&next\"\n      let step = step*step*step\n    end\n  end\nend\n"
+    append text "let step = 1.03\nlet next = centre/$step\nset r_try = \"\$&next\"\n"
+    append text "repeat 6\n  if (\$r_pass = 0) & (trials < 7)\n[weak_trial $mode r_try {    }]"
     append text "    if \$failed\n      set r_fail = \$r_try\n      let next = \$r_try/step\n      set r_try = \"\$&next\"\n"
-    append text "      let step = step*step\n    else\n      set r_pass = \$r_try\n    end\n  end\nend\n"
+    append text "      let step = step*step*step\n    else\n      set r_pass = \$r_try\n    end\n  end\nend\n"
     append text "if \$r_pass = 0\n  set r_try = 1\n[weak_trial $mode r_try {  }]end\n"
-    append text "repeat 3\n  if (\$r_pass > 0) & (\$r_fail > \$r_pass*1.031)\n"
+    append text "repeat 5\n  if (\$r_pass > 0) & (\$r_fail > \$r_pass*1.031) & (trials < 7)\n"
     append text "    let middle = sqrt(\$r_pass*\$r_fail)\n    set r_try = \"\$&middle\"\n[weak_trial $mode r_try {    }]"
     append text "    if \$failed\n      set r_fail = \$r_try\n    else\n      set r_pass = \$r_try\n    end\n  end\nend\n"
     return $text
@@ -516,7 +535,7 @@ proc weak_search {mode reference} {
 # its edge at 100 MHz, with a 100 ps step. The resistance changes between
 # reads of one transient instead of between runs, and MS rises between the
 # modes. Each mode's search starts from reference {ohm ns ns/ohm} of
-# weak_search, and at most 83 reads fit in the transient.
+# weak_search, and the transient holds the 34 reads that the searches can take.
 proc weak_reference_deck {reference normal margin} {
     global env
     set handle [open $env(SIGNOFF_NETLIST)]
@@ -546,7 +565,7 @@ proc weak_reference_deck {reference normal margin} {
 
     set text "rf_model transistor reference of the weak port\n[join $lines "\n"]\n"
     append text [weak_column $netlist]
-    append text ".tran 100p 900n\n.save v(vdd) v(vddl) v(dout) v(rwl15) v(strobe)\n"
+    append text ".tran 100p 350n\n.save v(vdd) v(vddl) v(dout) v(rwl15) v(strobe)\n"
     append text ".control\nlet cycle = 1\nlet cycle_end = 8e-9\nstop when time = 8n\nrun\n"
     append text "set last_passed = 0\nlet vddl_v = v(vddl)\[0\]\nlet half = v(vdd)\[0\]/2\n"
     append text [weak_search normal $normal]
@@ -581,13 +600,15 @@ proc main {argv} {
     set v_switch [dict get $figures sense v_switch_v]
     dict set figures keeper [run_deck $dir keeper [keeper_deck $v_switch]]
 
-    # The column's weak reads, with a late strobe at twice the normal-mode
-    # window
-    set latest [expr {2 * [dict get [windows $figures] normal]}]
-    dict set figures weak_column [run_deck $dir weak_column [weak_column_deck \
-        [port_resistances $figures $env(SIGNOFF_VDD)] $v_switch \
+    # The column's weak reads, each first strobed at its mode's window
+    set windows [windows $figures]
+    set reads {}
+    foreach resistance [port_resistances $figures $env(SIGNOFF_VDD)] mode {margin normal} {
+        lappend reads [list $resistance [dict get $windows $mode]]
+    }
+    dict set figures weak_column [run_deck $dir weak_column [weak_column_deck $reads $v_switch \
         [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns] \
-        [dict get $figures control_read rd_en_rise_ns] $latest [dict get $figures column t_dout_fall_ns]]]
+        [dict get $figures control_read rd_en_rise_ns] [dict get $figures column t_dout_fall_ns]]]
     set reference_text [reference_deck]
     dict set figures reference [run_deck $dir reference $reference_text]
 

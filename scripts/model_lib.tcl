@@ -152,19 +152,26 @@ proc capture_time {port vdd resistance {drive 1.0}} {
 }
 
 # Where a search for the transistors' failing resistance starts: the
-# model's own, 1 kohm at least, with its capture time in ns, the capture
-# time's slope against resistance in ns per ohm, and 1 when the model's own
-# is the start itself, 0 when it is under 1 kohm and only a reference
+# model's own, 1 kohm at least, its capture time in ns, 1 when the model's
+# own is a start, 0 when it is under 1 kohm, and the model's capture time
+# at ten resistances a decade from a tenth to ten times it, {ohm ns ...},
+# up to where the keeper holds the bitline above the trip
 proc search_reference {port vdd prediction} {
     set resistance [expr {max($prediction, 1000.0)}]
     set capture [capture_time $port $vdd $resistance]
-    set above [capture_time $port $vdd [expr {$resistance * 1.01}]]
-    set below [capture_time $port $vdd [expr {$resistance / 1.01}]]
-    if {$capture < 0 || $above < 0 || $below < 0} {
-        error "the model's bitline never reaches the trip near [format %.4g $resistance] ohm"
+    if {$capture < 0} {
+        error "the model's bitline never reaches the trip at [format %.4g $resistance] ohm"
     }
-    return [list $resistance $capture [expr {($above - $below) / ($resistance * (1.01 - 1 / 1.01))}] \
-        [expr {$prediction >= 1000.0}]]
+    set table {}
+    for {set step -10} {$step <= 10} {incr step} {
+        set value [expr {$resistance * pow(10.0, $step / 10.0)}]
+        set time [capture_time $port $vdd $value]
+        if {$time < 0} {
+            break
+        }
+        lappend table $value $time
+    }
+    return [list $resistance $capture [expr {$prediction >= 1000.0}] $table]
 }
 
 # C_TRIP, R_ON, T_CAPTURE and S_CAPTURE from the column's weak reads at two

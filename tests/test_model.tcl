@@ -97,17 +97,22 @@ report "capture sooner for a slower bitline fails" [raises {
     port_fit 1.2 0.75 50e-6 5e-6 [list [lindex $points 0] [list 60e3 [lindex $points 1 1] [expr {[lindex $points 1 1] + 0.05}]]]
 } "*sooner*"] "a shorter capture delay at the slower bitline was accepted"
 
-# Search start: the model's own at 30 kohm, with the capture time's slope
-# there; under 1 kohm, a reference at 1 kohm and no start of its own
-lassign [search_reference $known 1.2 30e3] resistance start slope fixed
-set expected [expr {([capture_time $known 1.2 30.3e3] - [capture_time $known 1.2 29.7e3]) / 600.0}]
+# Search start: the model's own at 30 kohm, and its capture time at ten
+# resistances a decade from 3 to 300 kohm; under 1 kohm, a reference at
+# 1 kohm that is no start of its own. A keeper of 5 uS holds the bitline
+# above a 0.6 V trip from 200 kohm, so that port's table stops at 189 kohm.
+lassign [search_reference $known 1.2 30e3] resistance start fixed table
 report "search starts at the model's own" [expr {$resistance == 30e3 && $fixed == 1
     && [near $start [capture_time $known 1.2 30e3] 1e-12]}] "got $resistance $start $fixed"
-report "capture slope against resistance" [near $slope $expected [expr {1e-3 * $expected}]] \
-    "got $slope ns/ohm, expected $expected"
-lassign [search_reference $known 1.2 0.0] resistance start slope fixed
+report "capture table from a tenth to ten times the start" [expr {[llength $table] == 42
+    && [near [lindex $table 0] 3e3 1e-6] && [near [lindex $table end-1] 300e3 1e-3]
+    && [near [lindex $table 21] [capture_time $known 1.2 30e3] 1e-12]}] "got $table"
+lassign [search_reference $known 1.2 0.0] resistance start fixed table
 report "healthy failure gives a reference only" [expr {$resistance == 1000.0 && $fixed == 0}] \
     "got $resistance $fixed"
+lassign [search_reference $keep 1.2 30e3] resistance start fixed table
+report "capture table ends where the keeper wins" \
+    [expr {[llength $table] == 38 && [near [lindex $table end-1] 189.287e3 1]}] "got $table"
 report "keeper that wins at the start fails" [raises { search_reference $kept 1.2 200e3 } "*never reaches*"] \
     "a start past the keeper's balance was accepted"
 
