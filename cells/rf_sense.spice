@@ -20,11 +20,11 @@ XSN2  SN    RBL    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * Local strobe phase
 XIP   STB   STROBE VDD   VDD  sg13_lv_pmos w=0.60u l=0.25u   ; STB opens the sense latch, within 0.1 ns of a margin-mode strobe at ff
-XIN   STB   STROBE VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XIN   STB   STROBE VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u   ; STB's fall opens DOUT's pull-up on a read-1
 
 * Sense latch input, transparent while STROBE is low
-XT1PD T1P   SO     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XT1PC M     STROBE T1P   VDD  sg13_lv_pmos w=0.30u l=0.50u   ; resets M high at a read's start, 0.4 ns at ss
+XT1PD T1P   SO     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XT1PC M     STROBE T1P   VDD  sg13_lv_pmos w=0.60u l=0.25u   ; resets M high at a read's start within a margin-mode window at ff
 XT1NC M     STB    T1N   VSS  sg13_lv_nmos w=0.50u l=0.13u   ; SO rising to M falling is the latch's setup
 XT1ND T1N   SO     VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u
 
@@ -41,11 +41,11 @@ XF1N2 F1M   MB     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Output latch input and DOUT driver, transparent while STROBE is high
 * STROBE itself switches the pull-down, so a read-0 reaches DOUT in one
 * stage and a read-1 in two.
-XT2PD T2P   MB     VDD   VDD  sg13_lv_pmos w=0.80u l=0.25u   ; 10 fF of DOUT load
-XT2PC DOUT  STB    T2P   VDD  sg13_lv_pmos w=0.80u l=0.13u
-XT2NC DOUT  STROBE T2N   VSS  sg13_lv_nmos w=0.40u l=0.13u
-XT2N1 T2N   MB     T2M   VSS  sg13_lv_nmos w=0.40u l=0.13u
-XT2N2 T2M   MB     VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u
+XT2PD T2P   MB     VDD   VDD  sg13_lv_pmos w=1.20u l=0.25u   ; 10 fF of DOUT load and 4 fF of drawn wire
+XT2PC DOUT  STB    T2P   VDD  sg13_lv_pmos w=1.20u l=0.13u
+XT2NC DOUT  STROBE T2N   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XT2N1 T2N   MB     T2M   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XT2N2 T2M   MB     VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
 
 * Output latch hold, closed while STROBE is low
 XI5P  DB    DOUT   VDD   VDD  sg13_lv_pmos w=0.15u l=0.50u

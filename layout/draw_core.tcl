@@ -478,18 +478,18 @@ set sense_rows {
         1.1
     }
     {
-        {{c M M} {g STB STROBE 0.5 0.13 0.3 0.5} {c _T1N _T1P} {g SO SO 0.5 0.13 0.3 0.13}
+        {{c M M} {g STB STROBE 0.5 0.13 0.6 0.25} {c _T1N _T1P} {g SO SO 0.5 0.13 0.6 0.13}
          {c VSS VDD} {g M M 0.3 0.13 0.6 0.25} {c _MN MB} {g M - 0.3 0.13 0 0} {c MB -}}
         {{M t 0} {STB n 0} {STROBE u 0} {SO p 0} {MB p 0}}
     }
     {
-        {{c STB STB} {g STROBE STROBE 0.3 0.13 0.6 0.25} {c VSS VDD} {g MB MB 0.15 0.13 0.15 0.5}
+        {{c STB STB} {g STROBE STROBE 0.5 0.13 0.6 0.25} {c VSS VDD} {g MB MB 0.15 0.13 0.15 0.5}
          {c _F1M _F1P} {g MB STB 0.15 0.13 0.15 0.13} {c _F1N M} {g STROBE - 0.15 0.13 0 0} {c M -}}
         {{STROBE t 0} {MB n 0} {STB p 0} {M u 0}}
     }
     {
-        {{c DOUT DOUT} {g STROBE STB 0.4 0.13 0.8 0.13} {c _T2N _T2P} {g MB MB 0.4 0.13 0.8 0.25}
-         {c _T2M VDD} {g MB - 0.4 0.13 0 0} {c VSS -}}
+        {{c DOUT DOUT} {g STROBE STB 0.6 0.13 1.2 0.13} {c _T2N _T2P} {g MB MB 0.6 0.13 1.2 0.25}
+         {c _T2M VDD} {g MB - 0.6 0.13 0 0} {c VSS -}}
         {{STROBE t 0} {MB t 0} {STB u 0} {DOUT n 0}}
     }
     {
