@@ -17,9 +17,9 @@ The first review found eleven faults.
 | No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
 +====+===========================================+========+=========================================+==========================================+
 | 1  | Replica equal to a real bitline fires the | high   | Low-trip detector and replica units     | access prints rho_n and rho_m at every   |
-|    | strobe before a healthy read-0 reaches    |        | weaker than a read stack. Built as four | corner and both temperatures; checker in |
-|    | the sense trip.                           |        | third-stack units and one whole stack   | both modes; rfail                        |
-|    |                                           |        | added by MS.                            |                                          |
+|    | strobe before a healthy read-0 reaches    |        | weaker than a read stack. Built as a    | corner and both temperatures; checker in |
+|    | the sense trip.                           |        | half- and a quarter-stack unit, the     | both modes; rfail                        |
+|    |                                           |        | same again added by MS.                 |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 2  | A self-resetting strobe reopens the latch | high   | Read state cleared by STROBE_DET,       | access and checker sample DOUT 0.2 ns    |
 |    | and passes the restored 1 to DOUT.        |        | strobe state held until the next read,  | before the next rising edge              |
@@ -31,9 +31,9 @@ The first review found eleven faults.
 |    |                                           |        | the flow takes 1.0 ns as DOUT's least   | hold at the fast corner                  |
 |    |                                           |        | input delay.                            |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
-| 4  | A keeper that only loses to one stack     | medium | Keeper 0.15/2.0 um, about 10 % of one   | access prints rho_n and rho_m at sf and  |
-|    | breaks replica tracking at sf.            |        | stack at sf, -40 C; one keeper unit per | fs; checker in margin mode at sf         |
-|    |                                           |        | replica unit, scaled with it.           |                                          |
+| 4  | A keeper that only loses to one stack     | medium | Keeper 0.15/2.0 um, under 10 % of one   | access prints rho_n and rho_m at sf and  |
+|    | breaks replica tracking at sf.            |        | stack at sf, -40 C; one replica keeper  | fs; checker in margin mode at sf         |
+|    |                                           |        | a mode, matched to its mode's units.    |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 5  | Write bitlines restored high while WWL is | medium | Write driver holds the last data. The   | checker prints wwl_margin_ns,            |
 |    | still on disturbs the written cell.       |        | restore starts at the first rising edge | restore_margin_ns and node0_peak_mv at   |
@@ -64,7 +64,7 @@ The first review found eleven faults.
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 11 | Mismatch of one read stack against the    | medium | A mismatch run of the read window, held | rho_mc bench and the project's row       |
 |    | replica's averaged units.                 |        | by a row of the project's own. Margin   | margin_window, 30 fixed-seed samples at  |
-|    |                                           |        | mode adds one stack and a third.        | tt, ss and sf                            |
+|    |                                           |        | mode adds three quarters of a stack.    | tt, ss and sf                            |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 
 2. Cases of the second reading
@@ -134,4 +134,44 @@ five faults below.
 |    |                                           |        | healthy read, rfail and a margin-only   | datasheet                                |
 |    |                                           |        | rho_mc on rf_control's read state       |                                          |
 |    |                                           |        | alone, and faults on short benches.     |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+
+4. Review of the changes after the first drawn core
+================================================================================
+
+The plan was changed after the first drawn core missed access at ss and
+standby leakage: one compact cell tile, one NMOS width in the storage strip,
+a higher sense trip, the strobe state beside the detector and new budgets.
+A further review of those changes found the five faults below.
+
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
++====+===========================================+========+=========================================+==========================================+
+| 17 | A shorter cell sense time leaves the      | high   | The strobe state is two NOR gates in    | access prints stage_trip_ns,             |
+|    | strobe path's gate delay to set both      |        | rf_replica, set by the detector and     | stage_strobe_det_ns and                  |
+|    | windows, and the ratio rises to about     |        | cleared by RD_EN, with its own 12/6 um  | stage_strobe_ns at every corner and both |
+|    | 0.51.                                     |        | STROBE driver. Detector to STROBE takes | temperatures; rfail and rho_mc at every  |
+|    |                                           |        | 0.30 ns at ss, -40 C, and the replica   | corner they run                          |
+|    |                                           |        | was resized from it.                    |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 18 | The cell's leakage budget needs the       | medium | Storage strip drawn at 0.18 um, every   | leakage at ff on the extracted column;   |
+|    | narrowest strip, and a longer NMOS in the |        | off device of rf_sense a PMOS of        | make leakage_split for the split by      |
+|    | sense stage leaks more.                   |        | l=0.25 um or more or a stacked NMOS at  | device, outside CI                       |
+|    |                                           |        | minimum length.                         |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 19 | A compact tile shortens the wordlines,    | medium | Tile 4.81 um wide and 2.25 um tall. The | core_column prints the drawn column's    |
+|    | not the read bitline.                     |        | read bitline still carries 10.6 fF of   | read time, rfail its bitline capacitance |
+|    |                                           |        | wire, so the read stack was widened to  | (c_rbl_ff); access prints the stage      |
+|    |                                           |        | 0.30 um to meet access (see the design  | crossings at ss                          |
+|    |                                           |        | failures).                              |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 20 | Pull-up gates cannot sit in line with the | low    | The VSS diffusion between the           | DRC and LVS of the drawn column in       |
+|    | pull-down gates.                          |        | pull-downs is widened to 0.94 um gate   | core.toml                                |
+|    |                                           |        | spacing, and each pull-up joins its     |                                          |
+|    |                                           |        | pull-down by straight poly.             |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| 21 | The trip cap sits at the wrong corner.    | low    | The trip did not rise: it stays near    | rbl prints trip_pct at ff, fs and sf,    |
+|    |                                           |        | 0.6 VDD at every corner, highest at sf  | and the project's row rbl_margin_sf      |
+|    |                                           |        | in the rbl bench. The margin at sf,     | holds the margin at sf                   |
+|    |                                           |        | -40 C, 1.08 V is held by an own row.    |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+

@@ -402,3 +402,127 @@ named by bench and corner.
     ratio 0.471 against 0.432. A 200 ps step cap in the checker took as
     many Newton iterations as 100 ps (30,763 against 30,252 at ss) and was
     dropped too.
+
+49. Sense trip could not be raised toward 0.7 VDD
+    With three or four stacked 0.15 um NMOS, or a 3 um sense PMOS, the trip
+    reached at most 0.62 VDD at tt, because the sense PMOS is only just
+    above threshold at the trip, and the added gates on the bitline
+    stretched RWL to SO at ss from 605 to 624-634 ps (scratch deck with the
+    estimated wires). Fix: none. The input devices keep their sizes and
+    the trip stays at 0.58 to 0.62 VDD, highest at sf in the rbl bench.
+
+50. Sense stage leaked 7 to 12 nA a column once settled
+    The 2 um header at l=0.13 um and the short latch and driver devices
+    left single off devices with VDD across them: 7.2 nA with DOUT high and
+    12.5 nA with DOUT low at ff (scratch deck, 10 us settle). Fix: every
+    device off in standby is a PMOS of l=0.25 um or more or one of two
+    stacked NMOS, and the latches are clocked inverters; 2.6 nA a column.
+
+51. Leakage window closed before the stacks settled
+    Stacked off nodes take microseconds to reach their standby bias. One
+    candidate stage read 5.4 nA at 60 ns and 3.0 nA at 10 us (scratch deck,
+    ff), and the bench averaged 80 to 100 ns with DOUT high only. Fix: two
+    5 us windows, DOUT high and then DOUT low, and the worse is taken.
+
+52. Strobe state cleared after the wordline
+    The first strobe state in rf_replica, an AOI latch cleared through the
+    replica's predecode line, let STROBE fall 0.2 ns after the replica
+    wordline at ss, -40 C, and set STROBE 0.53 ns after the detector (replica
+    deck run outside sign-off). Fix: two NOR gates cleared by RD_EN through
+    a 2 um NMOS, with 4 um set and clear devices, so STROBE falls 28 to 83
+    ps ahead of the far wordline.
+
+53. Detector slow on the replica bitline's tail
+    Near the detector's trip the replica bitline fell at 0.2 to 0.4 V/ns at
+    ss, -40 C, so the first stage took 0.39 ns to reach half supply after
+    the bitline passed its DC trip. Fix: a 3.0/1.0 um first stage, and the
+    trip is taken where D1 crosses half supply.
+
+54. Margin-mode ratio over 0.4 with third-stack units
+    Normal units of a half and a third stack gave (rho_m - 1)/(rho_n - 1)
+    of 0.40 to 0.44 at ff, fs, tt and sf at -40 C (access bench, schematic
+    with the estimated wires). Fix: normal units of a half and a quarter
+    stack, the same again added by MS.
+
+55. Replica keepers too long for the column
+    The replica's keepers, one per unit, came to l=4 and l=8 um at 0.15 um
+    width, longer than the 4.81 um column. Fix: one keeper a mode of
+    0.15/2.5 um, which carries the W/L of the half and quarter keepers in
+    parallel within 7 %, and one 0.6 um switch for the margin keeper.
+
+56. The compact tile did not shorten the sense time
+    The first compact draw (read stack 0.20 um) read RWL to SO in 0.79 ns
+    and access in 3.24 ns at ss, -40 C (access bench, extracted), no better
+    than the first drawn core's 0.77 ns. Its read bitline still carries
+    10.6 fF of wire over 36 um, about 0.52 fF a row, most of it to VSS, the
+    read wordlines that cross it and VDD, and the weaker sense header costs
+    6 %. Fix: RDaux and RD at 0.30 um in the cell, the replica's stacks and
+    its gate loads, 0.67 ns and 2.91 ns, for 0.13 nA more per cell at ff.
+
+57. Margin mode failed healthy reads at the fast corners on the extracted core
+    With the drawn replica, margin-mode read-0 and read-1 of cell (15,15)
+    failed at tt, 85 C, ff and fs (access bench, extracted). The local
+    strobe inverter's 0.2/0.35 um PMOS took 0.3 ns to raise STB after
+    STROBE fell, and the sense latch's 0.3/0.5 um reset path took as long
+    to raise M, so the latch was still resolving when a 0.14 ns margin-mode
+    window closed it. Fix: STB's pull-up 0.6/0.25 um, the reset path
+    0.6 um with l=0.25 um, both well under the leakage budget.
+
+58. Access 3.00 ns at ss, -40 C after the strobe fix
+    The larger STROBE load and the 14 fF on DOUT held STROBE to DOUT at
+    0.45 ns for read-0 and 0.53 ns for read-1 (access bench, extracted).
+    Fix: the output stage's devices 1.5 times wider and STB's pull-down
+    0.5 um; access 2.87 ns.
+
+59. Model's failing resistance taken from the healthy read
+    The model treated a weak port as an RC through a stack resistance taken
+    from its saturated current plus the healthy sense delay, and put the
+    failing resistances 1.6 to 2.2 times too high on the extracted column.
+    Behind a series resistance the stack runs linear, the keeper takes 15 to
+    20 % of the port's current near the trip, and the sense stage and latch
+    need 0.4 to 0.56 ns after the trip at tt. Fix: C_TRIP, R_ON, T_CAPTURE
+    and S_CAPTURE from two weak reads of the column, G_KEEP from the keeper.
+
+60. Weak-port trials depended on the previous read
+    After a passing read-0 a trial passed at a resistance about 8 % above
+    one that failed after a read-1, because the latch still held a 1 and
+    kicked SO when it opened. Fix: an open-port read precedes every trial,
+    as rfail's read of row 14 does.
+
+61. Decks written for the extraction stopped on schematics
+    --schematic runs of the slice, rho_mc and model decks stopped with
+    ".ic syntax error", because their .ic lines named the drawn column's
+    flat nets. Fix: the model bench names the cell nodes as the netlist
+    does; the slice decks stay on the extraction's names.
+
+62. Replica larger than the column
+    The replica comes to 451 um2 against the column's 278 um2. Its 112
+    devices (the two wordline paths that copy the decoder's, the strobe
+    state and its 12/6 um driver, the detector and keepers) fill thirteen
+    periphery rows on the column's 0.5 um grid. Fix: none; the budget is
+    missed and stays recorded in the datasheet.
+
+63. Model's margin-mode failing resistance 26 % high at ss
+    The model's ratio came 0.10 over the transistors' at ss, 0.095 at sf
+    and 0.078 at tt (model bench, extracted column and replica). Its
+    margin-mode window took the normal mode's replica wordline lag and
+    STROBE_DET to STROBE delay, but the margin mode's wordline came 27 ps
+    and its strobe 46 ps sooner at ss, so the window was 81 ps long, and a
+    window of which the cell's sense takes most magnifies that in the
+    failing resistance. Fix: each mode's window from its own lag and
+    strobe delay, and I_MARGIN taken over what is left of the margin
+    window; the difference is 0.019 at ss, 0.014 at tt.
+
+64. Margin-mode ratio 0.451 at sf
+    margin_ratio reads 0.424 to 0.451 (rfail, extracted column), under the
+    specification's 0.5 but 0.001 over the 0.45 that the margin screen is
+    planned to keep. At sf, margin_window's mean minus 3 sigma is 1.338
+    against its 1.33, so the margin window can't shorten; only a longer
+    normal window lowers the ratio, about 2 ps for each 0.001 by
+    (W_m - T_c)/(W_n - T_c) with the model bench's sf windows, and the
+    units come in half and quarter stacks. A normal-mode replica keeper
+    a fifth stronger (l=2.1 um), which stays on in both modes, moved both
+    failing resistances 1 % down and the ratio to 0.455 (rfail at sf,
+    extracted); why the normal window did not lengthen was not traced.
+    Fix: none yet; the keeper is back at
+    l=2.5 um and the row stays in the list of what is open.

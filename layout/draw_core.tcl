@@ -218,6 +218,7 @@ foreach {name layer x y} [list Q metal1 $x_qp $low_y QB metal1 $x_qbp $high_y \
     label $name c $layer
 }
 save rf_cell_tile
+puts [format "cell tile %.2f um by %.2f um, %.2f um2" $tile_w $pitch [expr {$tile_w * $pitch}]]
 
 # ---------------------------------------------------------------- replica tile
 # A replica row keeps the cell's read strip, its read wordline stack and its

@@ -11,7 +11,7 @@ set deck_figures {
     decoder        {t_decode_ns rwl_rise_ns vdd_v}
     column         {c_rbl_ff t_sense_ns t_dout_fall_ns t_dout_rise_ns vdd_v}
     replica_normal {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns vdd_v}
-    replica_margin {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns vdd_v}
+    replica_margin {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns t_strobe_ns vdd_v}
     stack          {i_full_ua i_high_ua i_low_ua vdd_v v_boost_v}
     sense          {v_switch_v vdd_v}
     keeper         {i_keep_ua vdd_v}
@@ -321,13 +321,19 @@ proc weak_column {netlist} {
         {*}$body "RWEAK $bitline weak_port {rweak}" ".ends rf_bitcol_weak" ""] "\n"]
 }
 
-# Read window in each mode, far RWL to STROBE, ns
+# Read window in each mode, far RWL to STROBE, ns. Each mode has its own
+# replica wordline lag and STROBE_DET to STROBE delay: the margin mode's
+# steeper detect edge passes the strobe path sooner.
 proc windows {figures} {
-    set offset [expr {[dict get $figures replica_normal t_replica_wl_ns] \
-        - [dict get $figures decoder t_decode_ns] + [dict get $figures control_strobe t_strobe_ns]}]
-    return [dict create \
-        normal [expr {$offset + [dict get $figures replica_normal t_window_ns]}] \
-        margin [expr {$offset + [dict get $figures replica_margin t_window_ns]}]]
+    set decode [dict get $figures decoder t_decode_ns]
+    set strobe [dict create normal [dict get $figures control_strobe t_strobe_ns] \
+        margin [dict get $figures replica_margin t_strobe_ns]]
+    set result [dict create]
+    foreach mode {normal margin} {
+        dict set result $mode [expr {[dict get $figures replica_$mode t_replica_wl_ns] - $decode
+            + [dict get $figures replica_$mode t_window_ns] + [dict get $strobe $mode]}]
+    }
+    return $result
 }
 
 # Resistances at which the column's weak reads are taken, near the failing
@@ -387,6 +393,15 @@ proc model_parameters {figures vdd} {
             error "the $name time of $value ns is not positive"
         }
     }
+    # The model has one wordline lag and one strobe delay, the normal
+    # mode's, so the margin-mode current is taken over what is left of the
+    # margin window, which holds that mode's shorter lag and delay
+    set windows [windows $figures]
+    set margin_detect [expr {[dict get $windows margin] - [dict get $normal t_replica_wl_ns]
+        + [dict get $figures decoder t_decode_ns] - [dict get $figures control_strobe t_strobe_ns]}]
+    if {$margin_detect <= 0} {
+        error "the margin-mode window of [dict get $windows margin] ns leaves no time to detect"
+    }
     if {$i_keep < 0 || $i_keep >= $i_stack} {
         error "a keeper current of [expr {$i_keep * 1e6}] uA is not between 0 and the stack's"
     }
@@ -413,7 +428,7 @@ proc model_parameters {figures vdd} {
         C_REPLICA    $c_replica \
         V_DETECT     $v_detect \
         I_NORMAL     [expr {$c_replica * ($vdd - $v_detect) / ([dict get $normal t_window_ns] * 1e-9)}] \
-        I_MARGIN     [expr {$c_replica * ($vdd - $v_detect) / ([dict get $margin t_window_ns] * 1e-9)}] \
+        I_MARGIN     [expr {$c_replica * ($vdd - $v_detect) / ($margin_detect * 1e-9)}] \
         T_STROBE     [dict get $figures control_strobe t_strobe_ns] \
         T_DOUT_FALL  [dict get $column t_dout_fall_ns] \
         T_DOUT_RISE  [dict get $column t_dout_rise_ns] \

@@ -196,7 +196,7 @@ proc block_figures {vdd} {
         replica_normal [dict create c_replica_ff 40.0 v_detect_v 0.20 t_window_ns 0.80 \
                             t_replica_wl_ns 0.35 detect_rise_ns 0.07 vdd_v $vdd] \
         replica_margin [dict create c_replica_ff 40.0 v_detect_v 0.10 t_window_ns 0.40 \
-                            t_replica_wl_ns 0.35 detect_rise_ns 0.06 vdd_v $vdd] \
+                            t_replica_wl_ns 0.35 detect_rise_ns 0.06 t_strobe_ns 0.13 vdd_v $vdd] \
         stack          [dict create i_full_ua 50.0 i_high_ua [{*}$::law 0.9] \
                             i_low_ua [{*}$::law 0.6] vdd_v $vdd v_boost_v 0.1] \
         sense          [dict create v_switch_v 0.60 vdd_v $vdd] \
@@ -241,6 +241,27 @@ report "normal replica current" [near [dict get $parameters I_NORMAL] 50e-6 1e-1
     "I_NORMAL = [dict get $parameters I_NORMAL]"
 report "margin replica current" [near [dict get $parameters I_MARGIN] 100e-6 1e-12] \
     "I_MARGIN = [dict get $parameters I_MARGIN]"
+# A margin mode whose wordline comes 0.02 ns and whose strobe 0.05 ns
+# sooner: its window is 0.33 - 0.24 + 0.40 + 0.08 = 0.57 ns, the model's
+# lag and delay 0.35 - 0.24 + 0.13, so 0.33 ns is left to detect, and
+# 40 fF x 1.0 V / 0.33 ns = 121.2 uA. Later ones in the other order:
+# 0.37 and 0.18 ns leave 0.47 ns, 85.1 uA.
+set shifted [block_figures 1.2]
+dict set shifted replica_margin t_replica_wl_ns 0.33
+dict set shifted replica_margin t_strobe_ns 0.08
+report "margin window with its own lag and strobe" \
+    [near [dict get [windows $shifted] margin] 0.57 1e-9] "got [dict get [windows $shifted] margin] ns"
+report "margin current over the margin window's rest, sooner edges" \
+    [near [dict get [model_parameters $shifted 1.2] I_MARGIN] [expr {40e-15 / 0.33e-9}] 1e-12] \
+    "I_MARGIN = [dict get [model_parameters $shifted 1.2] I_MARGIN]"
+dict set shifted replica_margin t_replica_wl_ns 0.37
+dict set shifted replica_margin t_strobe_ns 0.18
+report "margin current over the margin window's rest, later edges" \
+    [near [dict get [model_parameters $shifted 1.2] I_MARGIN] [expr {40e-15 / 0.47e-9}] 1e-12] \
+    "I_MARGIN = [dict get [model_parameters $shifted 1.2] I_MARGIN]"
+dict set shifted replica_margin t_strobe_ns -0.60
+report "margin window with no time to detect fails" \
+    [raises { model_parameters $shifted 1.2 } "*no time to detect*"] "a margin window shorter than its lag was accepted"
 report "replica wordline from the replica, decode from the decoder" \
     [expr {[dict get $parameters T_REPLICA_WL] == 0.35 && [dict get $parameters T_DECODE] == 0.24}] \
     "T_REPLICA_WL = [dict get $parameters T_REPLICA_WL], T_DECODE = [dict get $parameters T_DECODE]"

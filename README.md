@@ -29,6 +29,7 @@ make cosim      # the engine's history elements on the transistor slice through 
 make plots      # redraws the datasheet's plots from the last sign-off run, with gnuplot
 make defect     # read-port open defects of the far cell at tt, outside CI (doc/defect_table.rst)
 make gate_open  # the model's RD gate open on the defect bench's sequences
+make leakage_split  # the cell's and sense stage's standby current by device at ff, outside CI
 ```
 
 Both targets install what they use on a fresh machine (Tcl and Icarus
@@ -109,7 +110,7 @@ DOUT0 to DOUT15).
 | rtl/       | the timed model rf_model.sv, the March C engine rf_bist.sv and their testbenches |
 | flow/      | the engine's OpenROAD configuration, constraints and run script   |
 | netlists/  | rf_bitcol, rf_bitcol_wired, rf_bitcol_open, rf_edgecol, rf_macro and rf_slice, typed out by scripts/gen_levels.tcl |
-| layout/    | draw_core.tcl, which draws rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
+| layout/    | draw_core.tcl, which draws the cell tile and arrays it into rf_bitcol and rf_replica in Magic, and rules.py, the own layout rule check |
 | benches/   | ngspice testbenches; the cycle-based ones are typed out by scripts/gen_benches.tcl |
 | scripts/   | generators, the hold noise margin post script, the crossings and defect drivers and the layout picture |
 | signoff/   | regfile.toml (every transistor row), core.toml (the drawn blocks), the locked limits and the pending list |
@@ -122,11 +123,11 @@ The leaf blocks are listed in the table below.
 |-----------------|-----------------------------------------------------------------|
 | rf_cell         | 8T cell: cross-coupled pair, two write access NMOS, RDaux over RD read stack |
 | rf_precharge    | read bitline precharge PMOS and keeper gated by the sense output |
-| rf_sense        | skewed sense inverter under a strobe-gated header, latch closed by the strobe, output latch opened by it, DOUT driver |
+| rf_sense        | skewed sense inverter under a strobe-gated header, clocked-inverter latch closed by the strobe, output stage opened by it driving DOUT |
 | rf_write_driver | cross-coupled write driver with write-gated data and a restore of both bitlines to VDD |
 | rf_decoder      | static NAND-NOR 4-to-16 decoder with wordline drivers           |
-| rf_replica      | replica bitline, normal and margin units, keepers, low-trip detector |
-| rf_control      | kit standard cells: registers, read and strobe states, write pulse, write bitline restore |
+| rf_replica      | replica bitline, normal and margin units, keepers, low-trip detector, strobe state and STROBE driver |
+| rf_control      | kit standard cells: registers, read state, write pulse, write bitline restore |
 
 ## Results
 
