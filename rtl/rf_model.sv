@@ -11,13 +11,13 @@ module rf_model #(
     parameter real VDD          = 1.20,      // V
 
     // Registers and decode, ns
-    parameter real T_RD_EN      = 0.299,     // CLK to RD_EN
-    parameter real T_DECODE     = 0.235,     // RD_EN to RWL at the far cell
-    parameter real T_REPLICA_WL = 0.350,     // RD_EN to the replica wordline
+    parameter real T_RD_EN      = 0.273,     // CLK to RD_EN
+    parameter real T_DECODE     = 0.215,     // RD_EN to RWL at the far cell
+    parameter real T_REPLICA_WL = 0.251,     // RD_EN to the replica wordline
 
     // Read stack and sense stage
-    parameter real V_SW         = 0.747,     // V, switching trip of the sense stage
-    parameter real I_STACK      = 46.9e-6,   // A, read stack with RBL and both gates at VDD
+    parameter real V_SW         = 0.736,     // V, switching trip of the sense stage
+    parameter real I_STACK      = 61.0e-6,   // A, read stack with RBL and both gates at VDD
 
     // Slow read-0, taken from the column's reads behind a series resistance.
     // C_TRIP is the bitline's charge above the trip, where its junctions are
@@ -25,29 +25,29 @@ module rf_model #(
     // RDaux still turning on while RWL completes its rise. SO holds the
     // keeper on until the trip, and the sense stage and its latch then need
     // T_CAPTURE plus a delay that falls with the bitline's slope.
-    parameter real C_TRIP       = 14.7e-15,  // F, read bitline between VDD and V_SW
-    parameter real R_ON         = 17.7e3,    // ohm, read stack below its knee
+    parameter real C_TRIP       = 14.9e-15,  // F, read bitline between VDD and V_SW
+    parameter real R_ON         = 15.6e3,    // ohm, read stack below its knee
     parameter real G_KEEP       = 5.3e-6,    // S, keeper current at V_SW over VDD - V_SW
-    parameter real T_CAPTURE    = -0.019,    // ns, capture after the trip, fixed part
-    parameter real S_CAPTURE    = 0.379,     // V ns, capture delay squared times the bitline's slope
+    parameter real T_CAPTURE    = 0.018,     // ns, capture after the trip, fixed part
+    parameter real S_CAPTURE    = 0.260,     // V ns, capture delay squared times the bitline's slope
 
     // Replica bitline and detector
-    parameter real C_REPLICA    = 88.8e-15,  // F, with the detector's and keepers' own charge
-    parameter real V_DETECT     = 0.273,     // V, replica RBL where STROBE_DET crosses VDD/2
-    parameter real I_NORMAL     = 96.8e-6,   // A, mean current of the normal-mode units
-    parameter real I_MARGIN     = 186.3e-6,  // A, mean current of the margin-mode units
+    parameter real C_REPLICA    = 53.6e-15,  // F, with the detector's and keepers' own charge
+    parameter real V_DETECT     = 0.498,     // V, replica RBL where STROBE_DET crosses VDD/2
+    parameter real I_NORMAL     = 55.1e-6,   // A, mean current of the normal-mode units
+    parameter real I_MARGIN     = 104.2e-6,  // A, margin-mode units, taken over the margin window less the normal lag and strobe
 
     // Strobe path and output, ns
-    parameter real T_STROBE     = 0.130,     // STROBE_DET to STROBE
-    parameter real T_DOUT_FALL  = 0.367,     // STROBE to DOUT falling
-    parameter real T_DOUT_RISE  = 0.439,     // STROBE to DOUT rising
+    parameter real T_STROBE     = 0.180,     // STROBE_DET to STROBE
+    parameter real T_DOUT_FALL  = 0.182,     // STROBE to DOUT falling
+    parameter real T_DOUT_RISE  = 0.236,     // STROBE to DOUT rising
 
     // Read stack against the RD gate, I = I_STACK * ((Vg - V_T) / (VDD - V_T))^ALPHA,
     // fitted from 0.5 VDD to VDD, and the rise of an open gate when RDaux
     // turns on and couples it up from its drain
-    parameter real V_T          = 0.554,     // V
-    parameter real ALPHA        = 0.957,
-    parameter real V_BOOST      = 0.142      // V
+    parameter real V_T          = 0.553,     // V
+    parameter real ALPHA        = 0.984,
+    parameter real V_BOOST      = 0.140      // V
 ) (
     input  logic        CLK,
     input  logic [3:0]  RA,
