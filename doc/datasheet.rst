@@ -21,11 +21,13 @@ next read's strobe. The sense inverter's pull-up sits under a header that
 the strobe turns off, so it draws no standby current of its own.
 
 The strobe comes from a replica read bitline drawn in the column's pitch and
-loaded like a real one. Five replica units of a third of a read stack each
-discharge it in normal mode, and a detector with a trip near 0.4 VDD sets
-STROBE_DET, which clears the read state and sets the strobe state. In margin
-mode (MS high) three whole read stacks more discharge the replica, so the
-window shrinks and a read port weakened by a resistive open fails read-0.
+loaded like a real one. Two replica units, of a half and a quarter of a read
+stack, discharge it in normal mode, and a detector with a trip near 0.4 VDD
+sets a two-gate strobe state beside it, which raises STROBE and, through
+STROBE_DET, clears the read state. In margin mode (MS high) a copy of the
+two units discharges the replica as well, so the window shrinks and a read
+port weakened by a resistive open fails read-0. The next read's RD_EN
+clears the strobe state ahead of its wordline.
 
 A write starts at the falling edge of CLK. The write driver pulls one write
 bitline low through a stack whose data device is gated by the write pulse,

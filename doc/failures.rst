@@ -526,3 +526,23 @@ named by bench and corner.
     extracted); why the normal window did not lengthen was not traced.
     Fix: none yet; the keeper is back at
     l=2.5 um and the row stays in the list of what is open.
+
+65. Model's margin-mode failing resistance 20 % low at fs and ff
+    With each mode's window from its own lag and strobe delay, the model's
+    windows meet the transistor reference's within 1 % at every corner,
+    and its ratio comes within 0.019 at tt, ss and sf, but 0.0495 under at
+    ff and 0.058 under at fs (model bench, extracted column and replica).
+    There its margin-mode failing resistance is 6.9 to 7.0 kohm against
+    the transistors' 8.6 to 8.8 kohm. The column's weak reads, from which
+    the port is fitted, need the strobe 25 to 30 ps later than the
+    reference's reads at the same resistance (capture 0.505 ns at
+    8.41 kohm against a pass at 8.66 kohm in a 0.482 ns window at fs),
+    and near the stack's own 11 kohm that offset is a fifth of the margin
+    resistance and a twelfth of the normal one. The cause of the offset
+    was not traced. Fix: none yet; the row stays open.
+
+66. Model bench stopped at ff on a weak-port trial
+    The transistor reference stopped with "timestep too small" on the
+    clock node in one trial's resume at ff, and the measures that followed
+    failed. Fix: the reference deck's current tolerance at 0.1 pA; the
+    trials that ran before read the same.

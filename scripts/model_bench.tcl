@@ -517,6 +517,9 @@ proc weak_reference_deck {reference normal margin} {
 
     set text "rf_model transistor reference of the weak port\n[join $lines "\n"]\n"
     append text [weak_column $netlist]
+    # At ff one trial's resume stopped with "timestep too small" on the
+    # clock at the default 1 pA current tolerance; 0.1 pA takes it through
+    append text ".options abstol=1e-13\n"
     append text ".tran 100p 350n\n.save v(vdd) v(vddl) v(dout) v(rwl15) v(strobe)\n"
     append text ".control\nlet cycle = 1\nlet cycle_end = 8e-9\nstop when time = 8n\nrun\n"
     append text "set last_passed = 0\nlet vddl_v = v(vddl)\[0\]\nlet half = v(vdd)\[0\]/2\n"
