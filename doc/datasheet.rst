@@ -42,7 +42,7 @@ pins and reports the result on BIST_PASS (section 11). A timed real-number
 SystemVerilog model (rtl/rf_model.sv) stands for the macro in logic
 simulation. Its delays, currents, capacitances and trips come from block
 simulations at each corner, and it meets the transistors' access time
-within 2.4 % (section 10).
+within 0.8 % (section 10).
 
 Every figure below names the bench and the run that made it and says
 whether it comes from the model, the schematic or the extraction of the
@@ -129,37 +129,53 @@ reads. The window ratios rho_n and rho_m are the time from the far-end read
 wordline to the strobe over the time from it to the sense output (a healthy
 bitline at the sense trip). The table gives the access bench on rf_slice,
 whose column 15 and replica are the extraction of the drawn blocks, in the
-run of section 13. The last three columns are stage crossings of the read-0
-after CLK.
+run of section 13. The last five columns are stage crossings of the
+normal-mode read-0 after CLK: the far read wordline, the sense output SO,
+the replica's detector (its first inverter D1 at VDD/2), STROBE and
+STROBE_DET.
 
-====== ====== ====== ===== ===== ===== ======= ========== =======
-Corner T (C)  Access Hold  rho_n rho_m RWL     STROBE_DET STROBE
-              (ns)   (ns)              (ns)    (ns)       (ns)
-====== ====== ====== ===== ===== ===== ======= ========== =======
-tt     -40    2.10   1.62  2.65  1.72  0.55    1.50       1.65
-tt     85     2.18   1.69  2.73  1.75  0.56    1.56       1.72
-ss     -40    3.63   2.73  2.54  1.58  0.88    2.61       2.85
-ss     85     3.53   2.71  2.57  1.64  0.87    2.51       2.76
-ff     -40    1.38   1.08  2.79  1.80  0.36    1.00       1.10
-ff     85     1.55   1.18  3.00  1.82  0.39    1.14       1.25
-sf     -40    2.87   2.13  2.70  1.64  0.68    2.08       2.27
-sf     85     2.81   2.11  2.76  1.69  0.68    2.03       2.22
-fs     -40    1.66   1.32  2.62  1.76  0.45    1.18       1.31
-fs     85     1.82   1.43  2.69  1.78  0.48    1.30       1.43
-====== ====== ====== ===== ===== ===== ======= ========== =======
+====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
+Corner T     Access Hold  rho_n rho_m RWL   SO    Detector STROBE STROBE_DET
+       (C)   (ns)   (ns)              (ns)  (ns)  (ns)     (ns)   (ns)
+====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
+tt     -40   1.649  1.317 2.38  1.59  0.510 0.891 1.240    1.416  1.438
+tt     85    1.697  1.362 2.34  1.54  0.525 0.918 1.269    1.445  1.467
+ss     -40   2.868  2.234 2.44  1.60  0.818 1.498 2.167    2.475  2.524
+ss     85    2.757  2.194 2.36  1.56  0.808 1.462 2.053    2.350  2.400
+ff     -40   1.077  0.863 2.36  1.59  0.340 0.589 0.816    0.927  0.938
+ff     85    1.169  0.935 2.34  1.53  0.361 0.633 0.888    0.999  1.012
+sf     -40   2.253  1.748 2.48  1.64  0.633 1.169 1.717    1.964  2.004
+sf     85    2.166  1.707 2.42  1.58  0.632 1.144 1.637    1.869  1.907
+fs     -40   1.304  1.063 2.33  1.57  0.418 0.717 0.973    1.113  1.121
+fs     85    1.416  1.152 2.30  1.52  0.449 0.774 1.051    1.196  1.211
+====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
 
 Every read returned the right data. The specification's 3.0 ns is met at
-every corner but ss, where the extracted core reads in 3.53 to 3.63 ns, and
-the row stays open in signoff/pending. On the schematic with the first wire
-estimates the same bench gave 2.40 ns at ss. The drawn cell is 10.39 um by
-3.24 um, so its read bitline carries 9.9 fF of wire against the 4.8 fF
-estimated, each node of the sense and output latches 6 to 9 fF, and the
-replica wordlines and predecode line the wire of a 166 um by 52 um array
-(section 9). STROBE and PCH_B carry 2.7 fF of wire across each lumped
-column of the slice. At ss the window from the far read wordline to
-STROBE_DET is 1.64 to 1.72 ns, STROBE_DET to STROBE 0.24 ns through the NOR
-and inv_8, and STROBE to DOUT 0.61 to 0.62 ns. The 2.0 ns stretch is missed
-at ss, sf, tt and fs.
+every corner and both temperatures on the extracted core, with 2.87 ns at
+ss, -40 C the worst. The 2.0 ns stretch is met at tt, ff and fs and
+missed at sf (2.25 ns) and ss. At ss, -40 C the read crosses its
+stages at RAQ 0.29 ns, RD_EN 0.45, far RWL 0.82, SO 1.50, detector 2.17,
+STROBE 2.48, STROBE_DET 2.52 and DOUT 2.81 (read 0) and 2.87 ns (read 1).
+The table below sets these against the plan's budgets at ss.
+
+====================================== ============= ==================
+Stage at ss, -40 C                     This core     Plan's budget
+====================================== ============= ==================
+RD_EN after the registered address     0.16 ns       0.15 ns
+RD_EN to the far RWL                   0.37 ns       0.30 ns
+RWL to SO, the cell's sense time T_c   0.68 ns       0.50 ns
+SO to STROBE                           0.98 ns       0.65 ns
+Detector to STROBE                     0.31 ns       0.30 ns
+STROBE to DOUT, the later read         0.39 ns       0.40 ns
+Access                                 2.87 ns       2.29 ns
+====================================== ============= ==================
+
+The cell's sense time is 0.68 ns against the 0.50 ns budget because the
+extracted read bitline carries 22.5 to 23.5 fF (section 9), not 18, and the
+strobe state beside the detector brings the detector to STROBE in 0.31 ns
+at -40 C and 0.30 ns at 85 C, against 0.24 ns of STROBE_DET to STROBE alone
+through kit cells on the first drawn core. STROBE_DET now follows STROBE,
+since it only clears the read state.
 
 5. Function, margin and power
 ================================================================================
@@ -177,17 +193,21 @@ is the peak of the written cell's low node from WR_EN falling to the end.
 ====== ====== ====== ===== ====== ====== ================ ==========
 Corner Margin Errors Words Read 0 Read 1 Restore gap (ns) 0 node (mV)
 ====== ====== ====== ===== ====== ====== ================ ==========
-tt     0      0      32    1      1      2.93             3.0
-tt     1      0      32    1      1      2.93             3.0
-ss     0      0      32    1      1      1.78             2.5
-ss     1      0      32    1      1      1.78             2.5
-ff     0      0      32    1      1      3.28             4.6
-ff     1      0      32    1      1      3.28             4.4
-sf     0      0      32    1      1      2.69             3.0
-sf     1      0      32    1      1      2.69             3.0
-fs     0      0      32    1      1      3.03             3.8
-fs     1      0      32    1      1      3.03             3.8
+tt     0      0      32    1      1      2.96             2.3
+tt     1      0      32    1      1      2.96             2.3
+ss     0      0      32    1      1      1.81             2.0
+ss     1      0      32    1      1      1.81             2.0
+ff     0      0      32    1      1      3.30             3.5
+ff     1      0      32    1      1      3.31             3.5
+sf     0      0      32    1      1      2.73             2.3
+sf     1      0      32    1      1      2.73             2.3
+fs     0      0      32    1      1      3.05             2.7
+fs     1      0      32    1      1      3.05             2.7
 ====== ====== ====== ===== ====== ====== ================ ==========
+
+The checker's first write follows a standby cycle, and its last writes
+word 15 in the cycle after its inverse, so the storage strip's single
+0.18 um NMOS width writes after standby and back to back at every corner.
 
 The other figures are listed below. Each names its bench, and all come from
 the run of section 13 unless the table says otherwise.
@@ -195,25 +215,31 @@ the run of section 13 unless the table says otherwise.
 ====================================== ========== ================================= ==================
 Figure                                 Corner     Value                             Limit
 ====================================== ========== ================================= ==================
-RBL above trip at the strobe           ff         489 mV (trip 848 mV)              200 mV min
-RBL above trip at the strobe           fs         547 mV (trip 788 mV)              200 mV min
-Hold SNM, mean minus 3 sigma           ff (worst) 380 mV (30 samples)               150 mV min
-rho_m, mean minus 3 sigma              tt         1.67 (30 samples)                 1.28 min, own row
-rho_m, mean minus 3 sigma              ss         1.52 (30 samples)                 1.28 min, own row
-rho_m, mean minus 3 sigma              sf         1.51 (30 samples)                 1.28 min, own row
-Write margin, mean minus 3 sigma       ss         315 ps (30 samples)               100 ps min, own row
-Write margin, mean minus 3 sigma       sf         507 ps (30 samples)               100 ps min, own row
-Standby leakage per bit                ff         2.17 nA (open, section 8)         2.0 nA max
+RBL above trip at the strobe           ff         534 mV (trip 811 mV)              200 mV min
+RBL above trip at the strobe           fs         579 mV (trip 763 mV)              200 mV min
+RBL above trip at the strobe, own row  sf         424 mV (trip 676 mV)              200 mV min
+Hold SNM, mean minus 3 sigma           tt         427 mV (30 samples)               150 mV min
+Hold SNM, mean minus 3 sigma           ss         414 mV (30 samples)               150 mV min
+Hold SNM, mean minus 3 sigma           ff (worst) 375 mV (30 samples)               150 mV min
+Hold SNM, mean minus 3 sigma           sf         441 mV (30 samples)               150 mV min
+Hold SNM, mean minus 3 sigma           fs         392 mV (30 samples)               150 mV min
+rho_m, mean minus 3 sigma              tt         1.381 (30 samples)                1.33 min, own row
+rho_m, mean minus 3 sigma              ss         1.341 (30 samples)                1.33 min, own row
+rho_m, mean minus 3 sigma              sf         1.338 (30 samples)                1.33 min, own row
+Write margin, mean minus 3 sigma       ss         601 ps (30 samples)               100 ps min, own row
+Write margin, mean minus 3 sigma       sf         728 ps (30 samples)               100 ps min, own row
+Standby leakage per bit                ff         1.82 nA (section 8)               2.0 nA max
 Whole macro, wrong bits                tt         0 in 16 words                     0 max
-Supply current on VDD                  tt         0.203 mA                          0.6 mA max
+Supply current on VDD                  tt         0.202 mA (VDDL 0.121 mA)          0.6 mA max
 ====================================== ========== ================================= ==================
 
 The hold noise margin bench simulates rf_cell's schematic alone, and rfail
 times the wired schematic copy of the column against the extracted replica.
 Every other figure takes the extraction of the drawn column and replica.
-rho_mc carries rf_control's five read-state cells alone, with the other
-fifteen columns' STROBE, PCH_B and read wordline loads lumped as in the
-slice. The failing-resistance ratio is in section 7.
+rho_mc carries the read state of rf_control alone, with the other fifteen
+columns' STROBE, PCH_B and read wordline loads lumped as in the slice, from
+the wire estimates of the extraction. The failing-resistance ratio is in
+section 7.
 
 6. Read bitline and sense trip
 ================================================================================
@@ -221,21 +247,24 @@ slice. The failing-resistance ratio is in section 7.
 The rbl bench drives rf_slice through rf_control and rf_decoder, reads a 0
 from row 14 and then the 1 of row 15 in each mode with fifteen leaking
 cells, and quotes the lower bitline at the strobe above the trip of a copy
-of the sense stage on a slow ramp. The trip is 848 mV at ff and 788 mV at
-fs, and the bitline stands 489 mV and 547 mV above it. The old row-14
-wordline stays below 0.1 mV while the new address settles.
+of the sense stage on a slow ramp. The trip is 811 mV (61 % of VDD) at ff,
+763 mV at fs and 676 mV at sf, -40 C, 1.08 V, and the bitline stands 534,
+579 and 424 mV above it. The old row-14 wordline rises at most 1.1 mV
+while the new address settles.
 
 The rfail bench builds the critical column from the leaf cells with wire
-estimates taken from the drawn pitch (rf_bitcol_wired, row 15 behind a
+estimates taken from the extraction (rf_bitcol_wired, row 15 behind a
 series resistance), because the drawn column is simulated from its flat
 extraction and has no place for a resistance. Its bitline charge, taken
-from the precharge's own supply during the restore, gives 21.1 to 21.4 fF
+from the precharge's own supply during the restore, gives 21.1 to 21.8 fF
 over the corners. core.toml's core_column bench measures the extracted
 column's read bitline the same way, from the column's supply charge while
-its precharge restores the bitline after a read 0, and gives 22.9 to
-23.1 fF at tt, ss and ff. The extraction of the drawn column carries 9.9 fF
-of wire on its read bitline, against 9.75 fF (fifteen 0.65 fF segments) in
-the wired copy.
+its precharge restores the bitline after a read 0, and gives 23.5 fF at
+tt, 22.5 fF at ss and 23.3 fF at ff, over the plan's 18 fF. The extracted
+read bitline carries 10.6 fF of capacitance to other nets: 3.1 fF to VSS,
+3.0 fF to the read wordlines that cross it, 1.8 fF to VDD, 0.9 fF to the
+cells' read stack nodes and 0.7 fF to SO. The wired copy carries fifteen
+0.52 fF segments.
 
 The plot below shows the read-0 of cell (15,15) in each mode from the
 access bench at tt, 85 C, in the run of section 13: the far read wordline,
@@ -251,37 +280,72 @@ replica extracted.
 The rfail bench finds the smallest series resistance in row 15's read stack
 that fails read-0 in each mode, by a bracket from its own healthy read and
 a bisection, on the critical column built from the leaf cells with wire
-estimates (rf_bitcol_wired) against the extracted replica. The model bench
-gives the same figure from the model's equations (section 10). The table
-gives both from the run of section 13, and the plot below shows the ratios.
+estimates (rf_bitcol_wired) against the extracted replica. The table gives
+its figures from the run of section 13, and the plot below shows its
+ratios beside those of the model bench's transistor reference and of the
+model (the second table).
 
-====== ========== ========== ======= ========== ========== =======
-Corner rfail      rfail      rfail   Model      Model      Model
-       normal     margin     ratio   normal     margin     ratio
-       (kohm)     (kohm)             (kohm)     (kohm)
-====== ========== ========== ======= ========== ========== =======
-tt     52.0       24.8       0.477   63.1       25.2       0.400
-ss     78.9       34.1       0.432   88.1       32.4       0.368
-ff     50.7       22.4       0.442   55.9       20.6       0.368
-sf     67.9       30.6       0.450   99.6       33.8       0.339
-fs     47.4       22.7       0.479   50.0       20.7       0.413
-====== ========== ========== ======= ========== ========== =======
+====== ========== ========== =======
+Corner rfail      rfail      rfail
+       normal     margin     ratio
+       (kohm)     (kohm)
+====== ========== ========== =======
+tt     41.3       18.0       0.435
+ss     67.1       29.7       0.442
+ff     35.1       14.9       0.424
+sf     58.9       26.6       0.451
+fs     35.1       15.6       0.443
+====== ========== ========== =======
 
 .. image:: fail_ratio.png
    :width: 480px
 
-The specification's 0.5 is met at every corner on transistors, over the
-plan's 0.4. The model puts the margin-mode resistance within 11 % of the
-transistors' and the normal-mode one 5 to 47 % high, because its stack is
-an RC to the sense trip while the transistor stack stays near saturation
-for most of the discharge, so its ratio reads 0.06 to 0.11 low.
+The specification's 0.5 is met at every corner. The 0.45 that the margin
+screen is planned to keep is missed at sf by 0.001, where margin_window's
+mean minus 3 sigma stands at 1.338 against its 1.33, so the margin window
+cannot shorten; a longer normal window would close it (Design failures,
+entry 64, and the list of what is open).
+
+The model bench compares the model's own failing resistances with a
+transistor reference: the extracted column with a resistance in row 15's
+read port, read through rf_control, rf_decoder and the extracted replica,
+with a bracket of up to seven trials a mode around the model's figure
+(section 10). The difference of the two ratios is the project's own row
+model_ratio, at most 0.05. The table gives the figures of the model bench
+at each corner, run with `signoff sim` on the commit of section 13; the
+transistors' figure is the geometric centre of the bracket, whose span in
+the ratio is 0.007 to 0.009.
+
+====== =========== =========== ======= =========== =========== ======= ==========
+Corner Transistors Transistors Trans.  Model       Model       Model   Difference
+       normal      margin      ratio   normal      margin      ratio
+       (kohm)      (kohm)              (kohm)      (kohm)
+====== =========== =========== ======= =========== =========== ======= ==========
+tt     31.3        9.90        0.316   29.6        8.96        0.302   0.014
+ss     53.2        17.3        0.325   50.3        17.3        0.344   0.019
+ff     25.9        8.64        0.333   24.5        6.96        0.284   0.050
+sf     45.6        15.8        0.347   42.2        14.6        0.347   0.000
+fs     26.6        8.80        0.331   25.2        6.86        0.273   0.058
+====== =========== =========== ======= =========== =========== ======= ==========
+
+The model's normal-mode failing resistance is 5 to 8 % under the
+transistors' at every corner, and its margin-mode one within 10 % at tt,
+ss and sf but about 20 % under at ff and fs, so model_ratio is missed at
+fs (0.058) and stands in the list of what is open (Design failures,
+entries 63 and 65). The transistor reference's ratio, 0.32 to 0.35, lies
+under rfail's 0.42 to 0.45. The two read different netlists, the
+extracted column through the real read state and decoder against the
+wired schematic copy with its estimated wire, and the cause of the
+difference was not traced.
 
 `make defect` runs the read-port opens of the 8T cell paper (8T SRAM
 Defective Cell with Open Defects, sections III and IV) in the far cell of
 the critical column at tt, outside CI, after W1-W1-W0 and W0-W0-W0 writes on
 consecutive cycles, read in the next cycle (short gap) or six cycles later
-(long gap), in both modes. Its 208 runs took 76 CPU minutes, and
-doc/defect_table.rst lists every run. The findings are these.
+(long gap), in both modes. Its 208 runs took 76 CPU minutes on the first
+drawn core (the 10.4 um by 3.2 um cell), and doc/defect_table.rst lists
+every run; it has not been run again on the compact core. The findings of
+that run are these.
 
 - An RDaux gate cut from RWL and left floating (O1) fails read-0 in both
   modes for every initial charge from 0 to VDD and every sequence, because
@@ -300,27 +364,30 @@ doc/defect_table.rst lists every run. The findings are these.
   because it degenerates RDaux's source.
 
 The model's RD gate open was run through the same sequences with tau = R x
-0.29 fF (`make gate_open`, model at its tt defaults). The table compares the
-smallest failing resistance of each case.
+0.29 fF (`make gate_open`, model at its tt defaults of the compact core,
+run outside sign-off on the commit of section 13). The table compares the
+smallest failing resistance of each case with the first drawn core's
+transistors.
 
 ============ ===== ============= ============= ============= =============
 Sequence     Gap   Transistors   Transistors   Model         Model
                    margin (Mohm) normal (Mohm) margin (Mohm) normal (Mohm)
 ============ ===== ============= ============= ============= =============
-W1-W1-W0-R0  short 17            24            24            100
-W1-W1-W0-R0  long  200           280           280           400
-W0-W0-W0-R0  short 100           200           200           200
-W0-W0-W0-R0  long  280           400           400           1000
+W1-W1-W0-R0  short 17            24            17            28
+W1-W1-W0-R0  long  200           280           200           280
+W0-W0-W0-R0  short 100           200           100           200
+W0-W0-W0-R0  long  280           400           280           400
 ============ ===== ============= ============= ============= =============
 
-The model fails each case at the same value of the sweep as the
-transistors or at one or two values above it. Its failing gate voltages,
-0.69 V in margin mode and 0.56 V in normal mode at tt, lie 0.03 to 0.11 V
-under the transistors' bounds, so the model is lenient towards a gate
-open. Both show the same screen. Margin mode fails opens that normal mode
-passes, the smallest after W1-W1-W0-R0 at the short gap (17 Mohm on
-transistors, 24 Mohm in the model), and W0-W0-W0-R0 or the long gap needs
-an open five to twenty times larger to fail.
+The model fails each case at the same value of the sweep as the first
+drawn core's transistors, but for the normal mode after W1-W1-W0-R0 at the
+short gap, one value above. Its margin-mode failing gate voltage is 0.835 V
+at tt, above the first drawn core's 0.79 V bound; the two come from
+different cores, and the compact core's transistors were not swept. Both
+show the same
+screen: margin mode fails opens that normal mode passes, the smallest after
+W1-W1-W0-R0 at the short gap, and W0-W0-W0-R0 or the long gap needs an
+open five to twenty times larger to fail.
 
 8. Leakage
 ================================================================================
@@ -330,34 +397,65 @@ port, sets the sense latches with a strobe, restores both write bitlines and
 measures the column's supply current over sixteen once it has settled, at
 ff, 1.32 V, 85 C. A cell storing 0 is the worst case, with VDD across one
 access device and its read stack's lower device on. The table gives the
-figures of the run of section 13 on the extracted column.
+figures of the run of section 13 on the extracted column, with the plan's
+budgets.
 
-=================================== =========
-Figure                              Value
-=================================== =========
-Per bit, whole column               2.17 nA
-One cell storing 0                  1.71 nA
-Sense stage and precharge, a column 7.4 nA
-Write driver, apart from the column 3.34 nA
-=================================== =========
+=================================== ========= ===============
+Figure                              Value     Plan's budget
+=================================== ========= ===============
+Per bit, whole column               1.82 nA   1.6 nA
+One cell storing 0                  1.59 nA   1.4 nA
+Sense stage and precharge, a column 3.78 nA   3.2 nA (0.2 a bit)
+Write driver, apart from the column 3.20 nA
+=================================== ========= ===============
 
-The specification's 2.0 nA per bit is missed and the row stays open. The
-cell alone is 1.71 nA, because the lv NMOS leak more when lengthened (failure
-23) and their current per unit of leakage does not improve with width, so
-a cell with the 1.5 pull-down ratio stays above about 1.55 nA at minimum
-length. Three attempts are recorded in doc/failures.rst (entries 23 and 31)
-and in the pending list. A schematic run of the leakage bench outside
-sign-off with the sense PMOS at 3.0 um by 0.45 um and every latch PMOS at
-l=0.18 um gave 1.99 nA, at the price of 5 fF more gate on the read bitline,
-which the access row cannot afford.
+The specification's 2.0 nA per bit is met with 0.18 nA to spare, and the
+0.5 nA stretch and the plan's 1.6 nA are missed. The first drawn core's
+2.17 nA came down by the sense stage (7.4 to 3.8 nA a column), where every
+device that is off in standby with VDD across it is now a longer PMOS or
+a stacked NMOS at minimum length, and by the 0.18 um storage strip (1.71
+to 1.59 nA a cell), while the read stack at 0.30 um gives back 0.13 nA.
+
+`make leakage_split` runs benches/leakage_split.sp outside sign-off on the
+schematic of rf_cell, rf_precharge and rf_sense at ff, 1.32 V, 85 C and
+splits the standby current by device, from the PSP model's channel and
+gate currents over the last microsecond of a 10 us run. Its run on the
+commit of section 13 gave the figures below.
+
+=================================== ============ ============
+Device                              Storing 0    Storing 1
+                                    (nA)         (nA)
+=================================== ============ ============
+Pull-down NMOS, off side            0.428        0.428
+Access NMOS, off side               0.428        0.428
+Pull-up PMOS, off side              0.119        0.119
+RDaux (read stack, RD on)           0.525        0
+RD (read stack, RD off)             0            0.132
+Gate currents                       0.101        0.049
+Cell                                1.601        1.156
+=================================== ============ ============
+
+The worst stored data is 0, where RD is on and RDaux carries the read
+stack's leakage from the precharged bitline. The cell's figure here, 1.60
+nA, agrees with the leakage bench's 1.59 nA on the extraction. The sense
+path leaks 3.16 nA with DOUT high and 3.77 nA with DOUT low: the sense
+inverter's header 0.53 nA, the local strobe inverter 0.48 nA, the sense
+latch 0.73 to 0.83 nA, the output stage 0.50 to 1.06 nA, gate currents
+0.68 to 0.83 nA, and the precharge and keeper gates 0.14 nA.
 
 9. Drawn core
 ================================================================================
 
 The drawn core is one column (rf_bitcol: sixteen rf_cell, rf_precharge,
 rf_sense) and its replica (rf_replica), drawn side by side by
-layout/draw_core.tcl in Magic from the kit's device generators. The replica
-rows copy the cell rows' pitch, device orientation and wire layers.
+layout/draw_core.tcl in Magic. One cell tile is drawn once from the kit's
+device generators at fixed coordinates and arrayed sixteen times, alternate
+rows mirrored so that neighbours share their supply rails. The tile is wide
+and short, since the row pitch sets the read bitline's length: the read and
+write bitlines run in Metal2 along the column, the wordlines in Metal3
+across it. The periphery is folded into rows of the tile's width, each a
+line of devices on a 0.5 um grid with Metal2 and Metal3 tracks and Metal4
+risers, and the replica's rows keep the same outline and wire layers.
 signoff/core.toml judges both blocks: zero errors in the kit's KLayout DRC
 deck, an LVS match, one row on each block alone at tt, ss and ff, and the
 project's own layout rules.
@@ -366,32 +464,51 @@ project's own layout rules.
    :width: 160px
 
 The picture shows the column on the left and the replica on the right. The
-table gives the drawn figures.
+table gives the drawn figures, from the core.toml run of section 13 and the
+extracted netlists that it wrote, with the plan's budgets.
 
-=================================== ==================
-Figure                              Value
-=================================== ==================
-Bit cell                            10.39 um x 3.24 um
-rf_bitcol area                      762 um2
-rf_replica area                     1503 um2
-Read bitline wire                   9.9 fF
-Read wordline wire, one column      2.6 fF
-Write wordline wire, one column     3.3 fF
-Write bitlines                      11.8 and 12.5 fF
-Replica bitline wire                16.5 fF
-Column RWL15 to SO, read 0          661 ps at ss (limit 780 ps)
-Replica RD_EN to STROBE_DET         1986 ps at ss (limit 2390 ps)
-Largest distance to a substrate tie 9.64 um (limit 20 um)
-Wide-metal spacing violations       0
-=================================== ==================
+==================================== ================= =====================
+Figure                               Value             Plan's budget
+==================================== ================= =====================
+Cell tile                            4.81 um x 2.25 um 12 um2, pitch 2.4 um
+                                     (10.82 um2)
+rf_bitcol, 4.97 um x 55.88 um        277.7 um2         300 um2
+rf_replica, 4.97 um x 90.81 um       451.3 um2         no larger than
+                                                       rf_bitcol (missed)
+Read bitline, from its charge        22.5 to 23.5 fF   18 fF (missed)
+Read bitline, extracted coupling     10.6 fF
+Read wordline, one column            1.14 fF           1.0 fF (missed)
+Write wordline, one column           1.57 fF
+Write bitlines                       6.2 and 9.9 fF
+Replica bitline, extracted coupling  18.5 fF
+Replica wordlines, normal and margin 30.3 and 33.8 fF  16 fF (missed)
+STROBE in one column                 6.8 fF
+Column RWL15 to SO, read 0           635.5 ps at ss    760 ps, own row
+Replica RD_EN to STROBE_DET          1940 ps at ss     2330 ps, own row
+Largest distance to a substrate tie  3.08 um           20 um
+Wide-metal spacing violations        0                 0
+==================================== ================= =====================
 
-The wire figures come from the extraction of the drawn blocks. The two
-timing rows are core.toml's own, with limits at the ss figure plus 20 %.
-layout/rules.py measures LU.b as the largest distance from any point of N+
-active outside NWell to the nearest contacted substrate tie, and the
-wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. It reports two
-cases that the kit's deck passes: an N+ strip of which only a part lies
-beyond 20 um, and two wide Metal1 lines closer than 0.22 um to each other.
+The capacitances other than the read bitline's charge are the sums of the
+extracted coupling capacitors on each net. The two replica wordlines run
+their Metal4 risers side by side over the replica's length, and 17.8 fF of
+their capacitance lies between them, so the normal-mode wordline carries
+the margin-mode one as a load. The replica holds 112 devices (the two
+wordline paths that copy the decoder's enable path, the strobe state and
+its 12 um and 6 um driver, the detector and the keepers) in thirteen
+periphery rows, which makes it 1.6 times the column (Design failures,
+entry 62). The two timing rows are core.toml's own, with limits at the ss
+figure of the drawn blocks plus 20 %. layout/rules.py measures LU.b as the
+largest distance from any point of N+ active outside NWell to the nearest
+contacted substrate tie, and the wide-metal spacing rules of Metal1 to
+Metal5 and TopMetal2.
+
+The planted fault tests/faults/layout_row_pitch.patch sets the row pitch
+to 2.15 um, so that the mirrored rows' pull-up contacts crowd their
+shared VDD rail under Metal1's minimum space, and the kit's DRC deck
+catches it. The fault
+tests/faults/cell_pulldown_gate.patch still applies to the new cell and
+is caught.
 
 10. Timed model
 ================================================================================
@@ -403,25 +520,28 @@ in which every quantity is a parameter of the model.
 
 ::
 
-    t_RWL    = T_RD_EN + T_DECODE                          far cell's read wordline
-    t_DET    = T_RD_EN + T_REPLICA_WL + C_REPLICA (VDD - V_DETECT) / I_r
-    t_STROBE = t_DET + T_STROBE                            I_r = I_NORMAL, or I_MARGIN with MS high
-    R_stack  = (VDD - V_SW) / (I_STACK ln(VDD / V_SW))
-    t_SO     = t_RWL + (R_stack / d + R_series) C_RBL ln(VDD / V_SW) + T_INV
-    d        = ((V_G - V_T) / (VDD - V_T))^ALPHA           RD gate at V_G, plus V_BOOST for an open gate
-    DOUT     = t_STROBE + T_DOUT_FALL or T_DOUT_RISE       read 0 only if t_SO <= t_STROBE
+    t_RWL    = T_RD_EN + T_DECODE                            far cell's read wordline
+    W_r      = T_REPLICA_WL - T_DECODE + C_REPLICA (VDD - V_DETECT) / I_r + T_STROBE
+    t_STROBE = t_RWL + W_r                                   I_r = I_NORMAL, or I_MARGIN with MS high
+    d        = ((V_G - V_T) / (VDD - V_T))^ALPHA             RD gate at V_G, plus V_BOOST for an open gate
+    R_L      = R_series + R_ON / d                           the stack below its knee
+    I_trip   = min(I_STACK d, V_SW / R_L) - G_KEEP (VDD - V_SW)
+    t_trip   = saturated discharge of C_TRIP against the keeper down to the knee I_STACK d R_L,
+               then an RC decay with tau = C_TRIP / (G_KEEP + 1 / R_L) to V_SW
+    t_cap    = t_trip + T_CAPTURE + sqrt(S_CAPTURE C_TRIP / I_trip)
+    DOUT     = t_STROBE + T_DOUT_FALL or T_DOUT_RISE         read 0 only if t_cap <= W_r
 
-A healthy cell has R_series = 0 and its RD gate at VDD, so t_SO - t_RWL is
-the column's sense time. A weak read port is a series resistance R_series,
-and an RD gate open is a gate that relaxes towards QB with a time constant
-tau after each write, V_G(t) = QB + (V_G(t0) - QB) exp(-(t - t0) / tau). A
-read-0 that misses the strobe returns the precharged 1. The smallest
-R_series that fails read-0 follows from t_SO = t_STROBE, and its ratio in
-the two modes is the model's own failing-resistance ratio.
+A healthy cell has R_series = 0 and its RD gate at VDD. A weak read port
+is a series resistance R_series, and an RD gate open is a gate that relaxes
+towards QB with a time constant tau after each write, V_G(t) = QB +
+(V_G(t0) - QB) exp(-(t - t0) / tau). A read-0 that misses the strobe
+returns the precharged 1. The smallest R_series that fails read-0 follows
+from t_cap = W_r, and its ratio in the two modes is the model's own
+failing-resistance ratio.
 
 The model bench (scripts/model_bench.tcl, signoff's bench model) finds the
-parameters at each corner from eight block runs, each block driven with the
-10 to 90 % edge that its driver makes in the run before it and loaded with
+parameters at each corner from block runs, each block driven with the 10
+to 90 % edge that its driver makes in the run before it and loaded with
 the gates and wire that the macro hangs on it. The table below lists them.
 
 =========================== ===================================== ==========================================
@@ -431,56 +551,68 @@ rf_control, read start      schematic, with the decoder's and     T_RD_EN, RD_EN
                             replica's enable gates lumped
 rf_decoder                  schematic, RWL15 with sixteen read    T_DECODE, RWL edge
                             stacks and its wire
-rf_replica, each mode       extraction of the drawn replica       T_REPLICA_WL, C_REPLICA, V_DETECT,
-                                                                  I_NORMAL, I_MARGIN, STROBE_DET edge
-rf_control, strobe          schematic, with sixteen sense stages  T_STROBE, STROBE edge
-                            and the wire lumped
-rf_bitcol                   extraction of the drawn column        C_RBL, T_INV, T_DOUT_FALL, T_DOUT_RISE
+rf_replica, each mode       extraction of the drawn replica,      T_REPLICA_WL, C_REPLICA, V_DETECT,
+                            sixteen sense stages on STROBE        I_NORMAL, I_MARGIN, T_STROBE, STROBE edge
+rf_bitcol                   extraction of the drawn column        T_DOUT_FALL, T_DOUT_RISE, the bitline's
+                                                                  charge and sense time for the weak reads
+rf_bitcol, weak port        extraction, with a resistance in      C_TRIP, R_ON, T_CAPTURE, S_CAPTURE
+                            row 15's read port, two reads with
+                            their latest passing strobe
 rf_sense                    schematic of the column's sense       V_SW
                             stage, on a slow bitline ramp
+rf_precharge, keeper        schematic, bitline at V_SW            G_KEEP
 read stack                  two sg13_lv_nmos, RD gate at VDD,     I_STACK, V_T, ALPHA, V_BOOST
                             0.75 VDD and 0.5 VDD; one more with
                             its gate behind 1 Gohm from 0.6 VDD
 =========================== ===================================== ==========================================
 
-The capacitances are the supply charge of each precharge restore over the
-bitline's swing. The replica's figure holds the detector's and keepers' own
-charge as well, so I_NORMAL and I_MARGIN are effective currents and only
-their product with C_REPLICA times the strobe. V_DETECT is the replica
-bitline at which STROBE_DET crosses VDD/2, so it includes the detector's
-delay. T_INV is the column's sense time (RWL to SO) less the stack's RC
-discharge to V_SW at its full current. V_T and ALPHA fit the read stack
-between 0.5 VDD and VDD on its gate and are not device thresholds.
-V_BOOST is the rise of a gate behind an open when RDaux turns on and the
-stack's middle node couples it up, 0.3 ns after the wordline.
+The replica's capacitance is the supply charge of its precharge restore
+over the bitline's swing, and holds the detector's and keepers' own charge
+as well, so I_NORMAL and I_MARGIN are effective currents and only their
+product with C_REPLICA times the strobe. V_DETECT is the replica bitline
+at which the detector's first inverter crosses VDD/2, and T_STROBE runs
+from there to STROBE. The model has one wordline lag and one strobe delay,
+the normal mode's; the margin mode's wordline comes 11 to 27 ps and its
+strobe 12 to 50 ps sooner, so I_MARGIN is taken over what is left of the
+margin window, which holds both. C_TRIP, R_ON, T_CAPTURE and S_CAPTURE fit
+the two weak reads of the column exactly, near the two failing
+resistances, and are fitting constants rather than device figures; so are
+V_T and ALPHA, which fit the read stack between 0.5 VDD and VDD on its
+gate. V_BOOST is the rise of a gate behind an open when RDaux turns on and
+the stack's middle node couples it up.
 
 The transistor reference is one read each way on the extracted column and
 replica, with rf_control's read-state cells and the read decoder (row 14
 storing 1, row 15 storing 0, then row 14 again), in normal mode at the
 corner's own temperature. The model then reads the same words in Icarus,
 and the bench prints the error of the later read. The table gives the
-parameters and the comparison from the run of section 13.
+parameters and the comparison from the model bench at each corner, run
+with `signoff sim` on the commit of section 13. rtl/rf_model.sv carries
+the tt column as its defaults.
 
 ============ ===== ======= ======= ======= ======= =======
 Parameter    Unit  tt      ss      ff      sf      fs
 ============ ===== ======= ======= ======= ======= =======
-T_RD_EN      ns    0.299   0.461   0.214   0.366   0.262
-T_DECODE     ns    0.235   0.381   0.164   0.291   0.209
-T_REPLICA_WL ns    0.350   0.565   0.247   0.443   0.307
-C_RBL        fF    22.8    28.8    23.0    24.2    22.8
-V_SW         V     0.747   0.698   0.860   0.709   0.803
-I_STACK      uA    46.9    24.6    68.0    29.1    62.6
-T_INV        ns    0.196   0.279   0.129   0.277   0.162
-C_REPLICA    fF    88.8    76.6    96.1    85.3    89.8
-V_DETECT     V     0.273   0.208   0.365   0.264   0.298
-I_NORMAL     uA    96.8    46.1    140.2   53.9    131.2
-I_MARGIN     uA    186.3   89.3    298.6   112.3   249.9
-T_STROBE     ns    0.130   0.204   0.096   0.158   0.118
-T_DOUT_FALL  ns    0.367   0.591   0.264   0.471   0.316
-T_DOUT_RISE  ns    0.439   0.739   0.290   0.576   0.364
-V_T          V     0.554   0.497   0.605   0.507   0.606
-ALPHA              0.957   1.277   0.592   1.474   0.657
-V_BOOST      V     0.142   0.128   0.154   0.126   0.157
+T_RD_EN      ns    0.273   0.420   0.197   0.335   0.240
+T_DECODE     ns    0.215   0.345   0.151   0.271   0.189
+T_REPLICA_WL ns    0.251   0.403   0.177   0.314   0.221
+V_SW         V     0.736   0.691   0.824   0.702   0.779
+I_STACK      uA    61.0    32.5    89.0    37.3    82.3
+C_TRIP       fF    14.9    15.0    15.6    15.1    14.8
+R_ON         kohm  15.6    26.9    11.3    20.8    13.3
+G_KEEP       uS    5.27    3.32    5.45    6.44    4.58
+T_CAPTURE    ns    0.018   -0.167  0.068   -0.119  0.075
+S_CAPTURE    V ns  0.260   0.678   0.111   0.557   0.147
+C_REPLICA    fF    53.6    53.3    58.4    53.4    55.4
+V_DETECT     V     0.498   0.419   0.608   0.459   0.536
+I_NORMAL     uA    55.1    29.9    83.8    32.2    77.0
+I_MARGIN     uA    104.2   56.7    156.9   62.7    143.6
+T_STROBE     ns    0.180   0.304   0.118   0.252   0.148
+T_DOUT_FALL  ns    0.182   0.290   0.123   0.258   0.148
+T_DOUT_RISE  ns    0.236   0.390   0.162   0.271   0.214
+V_T          V     0.553   0.495   0.607   0.504   0.607
+ALPHA              0.984   1.274   0.619   1.496   0.681
+V_BOOST      V     0.140   0.127   0.143   0.125   0.152
 ============ ===== ======= ======= ======= ======= =======
 
 The model's access is the later of its two reads, and the error is taken
@@ -490,21 +622,20 @@ against the later of the transistors' two reads at the same corner.
 Corner Transistors    Model      Error
        (ns)           (ns)       (%)
 ====== ============== ========== =========
-tt     2.095          2.069      1.26
-ss     3.474          3.418      1.63
-ff     1.535          1.501      2.17
-sf     2.829          2.833      0.17
-fs     1.793          1.751      2.34
+tt     1.636          1.624      0.73
+ss     2.718          2.696      0.79
+ff     1.159          1.150      0.76
+sf     2.216          2.201      0.69
+fs     1.396          1.386      0.69
 ====== ============== ========== =========
 
 The model meets the specification's 15 % at every corner, and the 5 % aim.
 The planted fault tests/faults/decoder_enable_fanout.patch gives the four
 predecode enable devices of rf_decoder m=24, which loads RD_EN with about
 twenty times the decoder input that the model's rf_control block drives.
-The transistor read then comes 0.37 to 0.93 ns later while the model's
-access stays, and the decoder's own delay moves, so model_access fails at
-every corner (19.6 to 23.5 %, run outside sign-off on a patched copy, and
-caught in the run of section 13).
+The transistor read then comes later while the model's access stays, and
+model_access must fail at some corner for the fault to count as caught
+(section 13).
 
 11. Self-test
 ================================================================================
@@ -562,11 +693,12 @@ BIST_START pulse between them. Every cycle it compares the macro pins with
 the sequence above, and it reads the element of the first miscompare from
 the engine. The read-port defects sit on word 7, bit 15, where every read of
 March C- comes 15 cycles or more after the word's last write. The table
-gives the cases, with the model's failing resistances of 25.0 kohm (margin
-mode) and 62.8 kohm (normal mode) and its margin-mode failing gate voltage
-of 0.692 V. The testbench takes each gate open's time constant from a sweep
-of 1 ns to 1 us through the sequence at the cycle time, as the one with the
-widest gate margin on both sides of that voltage.
+gives the cases, with the model's failing resistances of 8.83 kohm (margin
+mode) and 29.4 kohm (normal mode) and its margin-mode failing gate voltage
+of 0.835 V, from the model's defaults. The testbench takes each gate open's
+time constant from a sweep of 1 ns to 1 us through the sequence at the
+cycle time, as the one with the widest gate margin on both sides of that
+voltage.
 
 ================== ================================================ ======
 Case               Defect and checks                                Result
@@ -575,15 +707,19 @@ healthy            no defect; pins held during BIST_START, pins     pass
                    follow the sequence, returned at edge 212,
                    BIST_PASS low during the test and high after,
                    user write and read after the test
-weak read port     39.7 kohm in the read stack, between the two     pass
-                   failing resistances; normal-mode user read
-                   correct, margin-mode user read fails bit 15,
-                   test fails
+weak read port     16.1 kohm in the read stack, the geometric mean  pass
+                   of the two failing resistances; normal-mode user
+                   read correct, margin-mode user read fails bit
+                   15, test fails in element 1
+port under the     0.9 times the margin-mode failing resistance;    pass
+margin failure     test passes
+port over the      1.1 times the normal-mode failing resistance;    pass
+normal failure     normal-mode user read fails bit 15
 gate open, long 1  RD gate open, tau 91.8 ns; first miscompare in   pass
-                   element 8 (W0-W0-W0-R0), 281 mV beyond the
-                   failing gate voltage
+                   element 8 (W0-W0-W0-R0), gate margin 138 mV
 gate open, short 1 RD gate open, tau 13.0 ns; first miscompare in   pass
-                   element 6 (W1-W1-W0-R0), March C- passes
+                   element 6 (W1-W1-W0-R0), March C- passes, gate
+                   margin 252 mV
 stuck cell         word 12, bit 4 stuck at 0; first miscompare in   pass
                    element 2
 ================== ================================================ ======
@@ -599,18 +735,19 @@ flow/run.tcl takes the engine and its muxes through the kit's stock
 OpenROAD flow at 100 MHz, with the slow and fast Liberty corners in one
 run, and then times the routed design in one OpenSTA session a corner,
 with that corner's Liberty alone and a derate of 0.95 and 1.05. DOUT's input
-delay runs from 1.0 ns (the earliest DOUT change, 1.08 ns at ff) to 3.7 ns
-(the slowest access on the extracted core), and the macro pins have 1.0 ns
-of output delay for the macro's input registers.
+delay runs from 0.85 ns (the earliest DOUT change, 0.86 ns at ff, -40 C)
+to 2.9 ns (the slowest access on the extracted core, 2.87 ns), and the
+macro pins have 1.0 ns of output delay for the macro's input registers.
 
 `make cosim` runs elements 6 to 8 of the engine in Icarus through ngspice's
 d_cosim against the transistor slice (rf_slice, its column 15 and replica
 extracted) at tt, with every address pin of the slice tied to word 15, the
 critical word. A wrapper (rtl/rf_bist_cosim.sv) starts the engine at
 element 6 half a cycle after its reset, and the engine's RTL is unchanged.
-Run outside sign-off at tt, the engine finished at 1176 ns after 32
-compares with BIST_PASS high, in 2,038 CPU seconds. Both elements read only
-0, so that run cannot catch a bit stuck at 0.
+Run outside sign-off at tt on the first drawn core, the engine finished at
+1176 ns after 32 compares with BIST_PASS high, in 2,038 CPU seconds; it has
+not been run on the compact core. Both elements read only 0, so that run
+cannot catch a bit stuck at 0.
 
 The table gives the figures of the logic from the run of section 13. The
 engine maps to 192 cells after synthesis in the flow.
@@ -622,8 +759,8 @@ bist, around the model     failed checks         0 max        0
 reset, in Icarus           unknown outputs       0 max        0
 flow, routed               DRC, antenna and      0 max        0
                            unrouted violations
-flow, slow Liberty, 1.05   worst setup slack     0 min        5.343 ns
-flow, fast Liberty, 0.95   worst hold slack      0 min        0.185 ns
+flow, slow Liberty, 1.05   worst setup slack     0 min        6.114 ns
+flow, fast Liberty, 0.95   worst hold slack      0 min        0.187 ns
 ========================== ===================== ============ ===========
 
 12. Crossings
@@ -631,28 +768,27 @@ flow, fast Liberty, 0.95   worst hold slack      0 min        0.185 ns
 
 `make crossings` runs the short benches once at the crossings that the
 supply and temperature ranges allow, outside CI. The table gives its run on
-the commit that keeps the checker and the macro at a 100 ps step cap, with
-the column and replica extracted as in sign-off.
+the compact core, on an earlier commit with the same circuits, layout and
+benches as that of section 13, with the column and replica extracted as in
+sign-off. It took 38 CPU minutes.
 
 ============ ===== ========== ========== ============ =========== ===================
 Crossing     SNM   Leakage    RBL margin Write margin Restore gap Access -40 / 85 C
              (mV)  (nA/bit)   (mV)       (ps)         (ps)        (ns)
 ============ ===== ========== ========== ============ =========== ===================
-ss_cold      485   0.017      430        436          2403        3.63 / 3.53
-ff_hot_low   370   1.88       410        730          2861        2.15 / 2.18
-ff_cold_high 482   0.116      529        895          3685        1.38 / 1.55
-fs_cold_high 497   0.054      579        846          3482        1.66 / 1.82
-ss_bcs       436   0.088      423        408          2003        3.62 / 3.51
-ff_wcs       418   2.17       489        869          3357        1.39 / 1.56
+ss_cold      492   0.003      444        659          2403        2.87 / 2.76
+ff_hot_low   378   1.57       437        858          2861        1.70 / 1.68
+ff_cold_high 485   0.064      560        974          3685        1.08 / 1.17
+fs_cold_high 505   0.031      600        936          3482        1.30 / 1.42
+ss_bcs       451   0.027      435        647          2003        2.83 / 2.72
+ff_wcs       427   1.82       534        957          3356        1.09 / 1.19
 ============ ===== ========== ========== ============ =========== ===================
 
-Every block worked at every crossing, and every read and write returned
-the right data. Three runs miss a locked row and so exit with an error:
-access at ss_cold and ss_bcs (3.63 and 3.62 ns against 3.0 ns, as at ss),
-and leakage at ff with the wcs passives (2.17 nA, as at ff). Both stand in
-signoff/pending. The access figures at the -40 C crossings repeat the
-locked corners of the same process, because the access row sets the
-temperature itself.
+Every block worked at every crossing, every read and write returned the
+right data, and every locked row was met; only the stretch rows of access
+(at ss_cold and ss_bcs) and leakage (at ff_hot_low and ff_wcs) are missed.
+The access figures at the -40 C crossings repeat the locked corners of the
+same process, because the access row sets the temperature itself.
 
 13. Runs and CPU time
 ================================================================================

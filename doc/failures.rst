@@ -546,3 +546,15 @@ named by bench and corner.
     clock node in one trial's resume at ff, and the measures that followed
     failed. Fix: the reference deck's current tolerance at 0.1 pA; the
     trials that ran before read the same.
+
+67. Wire budgets of the compact core missed
+    The extracted read bitline charges 22.5 to 23.5 fF against the plan's
+    18 fF (core_column at tt, ss and ff), with 10.6 fF of coupling: 3.1 fF
+    to VSS, 3.0 fF to the crossing read wordlines and 1.8 fF to VDD, and
+    the 0.30 um read stack's junctions on top. A read wordline carries
+    1.14 fF a column against 1.0 fF, and the replica wordlines 30.3 and
+    33.8 fF against 16 fF, 17.8 fF of it between their two Metal4 risers,
+    which run side by side along the replica. The detector to STROBE takes
+    0.31 ns at ss, -40 C against 0.30 ns (access bench, extracted). Fix:
+    none yet; access and leakage are met without them, and they stay in
+    the list of what is open.

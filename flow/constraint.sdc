@@ -12,10 +12,10 @@ create_clock -name CLK -period 10.0 [get_ports CLK]
 
 set data_inputs [get_ports {RA_IN[*] WA_IN[*] WD_IN[*] WE_IN MS_IN BIST_START}]
 
-# DOUT leaves the macro at its access time, 3.63 ns at ss and -40 C on the extracted core
-set_input_delay -clock CLK -max 3.7 [get_ports {DOUT[*]}]
-# DOUT first moves 1.08 ns after the edge at ff, which bounds its hold
-set_input_delay -clock CLK -min 1.0 [get_ports {DOUT[*]}]
+# DOUT leaves the macro at its access time, 2.87 ns at ss and -40 C on the extracted core
+set_input_delay -clock CLK -max 2.9 [get_ports {DOUT[*]}]
+# DOUT first moves 0.86 ns after the edge at ff and -40 C, which bounds its hold
+set_input_delay -clock CLK -min 0.85 [get_ports {DOUT[*]}]
 # Core logic around the macro launches the pins early in the cycle
 set_input_delay -clock CLK -max 2.0 $data_inputs
 set_input_delay -clock CLK -min 0.2 $data_inputs

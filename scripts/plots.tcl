@@ -147,12 +147,14 @@ proc main {argv} {
               3.0 with lines dt 2 lc rgb 'red' title 'limit', \
               2.0 with lines dt 3 lw 2 lc rgb 'dark-orange' title 'stretch'"] "\n"]
 
-    # Failing resistance ratio, transistors and model
+    # Failing resistance ratio: rfail, the model bench's transistor
+    # reference and the model
     set rows {}
     set index 0
     foreach corner $corners {
-        set model [log_figure [read_file [file join $run model $corner command.log]] ratio]
-        lappend rows [list $index $corner [value_at $values margin_ratio $corner] $model]
+        set log [read_file [file join $run model $corner command.log]]
+        lappend rows [list $index $corner [value_at $values margin_ratio $corner] \
+            [log_figure $log transistor_ratio] [log_figure $log ratio]]
         incr index
     }
     write_lines $work/ratio.dat $rows
@@ -161,7 +163,8 @@ proc main {argv} {
         "set ylabel 'failing resistance, margin over normal'" "set yrange \[0:0.6\]" \
         "set xrange \[-0.5:4.5\]" "set key bottom right" "set grid ytics" \
         "plot '$work/ratio.dat' using 1:3:xtic(2) with points pt 7 ps 1.3 title 'transistors (rfail)', \
-              '' using 1:4 with points pt 6 ps 1.6 title 'model', \
+              '' using 1:4 with points pt 5 ps 1.3 title 'transistors (model bench reference)', \
+              '' using 1:5 with points pt 6 ps 1.6 title 'model', \
               0.5 with lines dt 2 lc rgb 'red' title 'limit'"] "\n"]
 
     # Read and replica bitlines of the read-0 in each mode, tt at 85 C

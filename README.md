@@ -133,38 +133,48 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that runs rho_mc at a 20 ps step. The
+of the commit that tightens the model bench's weak-port reference. The
 column and the replica are simulated from the extraction of their drawn
 layout, and every other block from its schematic. doc/datasheet.rst has the
 figures per corner and names the runs.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Read access, clock to DOUT | 3.0 ns max | 3.63 ns (ss, -40 C) | open, extracted column |
+| Read access, clock to DOUT | 3.0 ns max | 2.87 ns (ss, -40 C) | met, extracted column and replica |
 | Checkerboard, normal and margin mode | 0 wrong bits | 0 in every run | met |
 | Words compared per checker run | 32 min | 32 | met |
 | Whole macro, unique pattern, tt | 0 wrong bits | 0 | met |
-| Hold SNM, mean minus 3 sigma | 150 mV min | 380 mV (ff) | met (schematic cell) |
-| RBL above sense trip at strobe | 200 mV min | 489 mV (ff) | met, extracted column |
-| Failing resistance, margin/normal | 0.5 max | 0.479 (fs) | met, over the plan's 0.4 |
-| Standby leakage per bit | 2.0 nA max | 2.17 nA (ff) | open, extracted column |
-| Supply current, tt, 100 MHz | 0.6 mA max | 0.203 mA | met |
-| Model access against transistors | 15 % max | 2.34 % (fs) | met, model against the extracted column |
+| Hold SNM, mean minus 3 sigma | 150 mV min | 375 mV (ff) | met (schematic cell) |
+| RBL above sense trip at strobe | 200 mV min | 534 mV (ff) | met, extracted column |
+| Failing resistance, margin/normal | 0.5 max | 0.451 (sf) | met; the planned 0.45 is missed by 0.001 |
+| Standby leakage per bit | 2.0 nA max | 1.82 nA (ff) | met, extracted column |
+| Supply current, tt, 100 MHz | 0.6 mA max | 0.202 mA | met |
+| Model access against transistors | 15 % max | 0.79 % (ss) | met, model against the extracted column |
 | March C bench around the model | 0 failed checks | 0 | met |
 | March C reset test in Icarus | 0 unknowns | 0 | met |
 | Routed engine: violations | 0 | 0 | met |
-| Routed engine: setup slack, slow, 5 % derate | 0 ns min | 5.343 ns | met |
-| Routed engine: hold slack, fast, 5 % derate | 0 ns min | 0.185 ns | met |
-| Access, stretch | 2.0 ns max | 3.63 ns (ss) | missed, gates nothing |
-| Leakage, stretch | 0.5 nA max | 2.17 nA | missed, gates nothing |
+| Routed engine: setup slack, slow, 5 % derate | 0 ns min | 6.114 ns | met |
+| Routed engine: hold slack, fast, 5 % derate | 0 ns min | 0.187 ns | met |
+| Access, stretch | 2.0 ns max | 2.87 ns (ss) | missed, gates nothing |
+| Leakage, stretch | 0.5 nA max | 1.82 nA | missed, gates nothing |
+
+The project's own rows: rho_m's mean minus 3 sigma 1.338 at sf (1.33 min),
+the far-cell write margin 601 ps at ss (100 ps min), the read bitline above
+the trip at sf 424 mV (200 mV min), all met, and the model's
+failing-resistance ratio against its transistor reference, 0.058 at fs
+against 0.05, open.
 
 The drawn core (signoff/core.toml) passes the kit's DRC deck and LVS, its
-two rows and the project's own LU.b and wide-metal spacing rows.
+two rows and the project's own LU.b and wide-metal spacing rows. The cell
+tile is 4.81 um by 2.25 um (10.82 um2), the column 277.7 um2 and the
+replica 451.3 um2.
 
 ## Status
 
 The whole register file runs as transistors, with its column and replica
-drawn and extracted, and the timed model, the March C engine and its flow
-are built, with all four planted faults caught. Access at ss and standby
-leakage are missed on the extracted core after three recorded attempts
-each and stand in signoff/pending with their figures.
+drawn compactly and extracted, and the timed model, the March C engine and
+its flow are built, with all four planted faults caught. Every row of the
+specification is met at every corner. signoff/pending holds what is still
+open: the model's failing-resistance ratio at fs, the replica's area
+against the column's, the plan's wire budgets of the compact core, and the
+margin ratio's 0.001 over the planned 0.45.
