@@ -794,42 +794,42 @@ same process, because the access row sets the temperature itself.
 ================================================================================
 
 Every figure of sections 4 to 11, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that runs rho_mc at a
-20 ps step, with an empty HOME, which ran the tests and `signoff run` on
-signoff/core.toml and signoff/regfile.toml. The verdicts were SIGNOFF PASS
-for core.toml and SIGNOFF OPEN for regfile.toml, with only access and
-leakage missed, both on the pending list, and every planted fault caught.
-The transistor figures of that run equal those of the run before it, on the
-commit that gives the model the sense stage's switching trip, except the
-supply current (0.213 mA before the macro bench was shortened) and rho_m
-(within 0.6 %, before rho_mc's step changed). signoff labels a figure
-"schematic" whenever any block of its bench is simulated from its
-schematic, as rf_control, rf_decoder and rf_write_driver always are, so
-its tables call the extracted column's figures schematic too. The table
-gives each bench's runs and ngspice's elapsed time, the longest run and all
-runs together, from ngspice's own accounting in that run. The model's time
-is that of its eight decks at each corner.
+one run of .ci/run on a clean clone of the commit that tightens the model
+bench's weak-port reference and times the engine's DOUT input from the
+compact core's access, with an empty HOME, which ran the tests (306
+passed, 0 failed) and `signoff run` on signoff/core.toml and
+signoff/regfile.toml. The verdicts were SIGNOFF PASS for core.toml and
+SIGNOFF OPEN for regfile.toml, where only model_ratio failed (0.058 at fs),
+on the pending list, and every planted fault was caught. The transistor
+figures of that run equal those of a `signoff run` of regfile.toml outside
+CI on the commit before it, and the model bench's figures those of its
+`signoff sim` runs at each corner. signoff labels a figure "schematic"
+whenever any block of its bench is simulated from its schematic, as
+rf_control, rf_decoder and rf_write_driver always are, so its tables call
+the extracted column's figures schematic too. The table gives each bench's
+runs and ngspice's elapsed time, the longest run and all runs together,
+from ngspice's own accounting in that run. The model's time is that of its
+block decks at each corner.
 
 ======== ===== ================ ==============
 Bench    Runs  Longest run (s)  All runs (s)
 ======== ===== ================ ==============
-checker  10    685              6489
-rho_mc   90    20               1172
-access   10    138              1157
-macro    1     659              659
-rfail    5     128              582
-rbl      2     170              324
-model    5     56               261
-write_mc 60    7                183
-leakage  1     10               10
+checker  10    490              4658
+access   10    102              939
+rho_mc   90    10               661
+rfail    5     114              510
+macro    1     471              471
+rbl      3     160              438
+model    40    35               314
+write_mc 60    2                111
+leakage  1     2                2
 snm      150   under 1          not printed
 ======== ===== ================ ==============
 
-The whole .ci/run took 27.5 minutes of wall time and 192.2 CPU minutes
-(user time) on 8 cores, within the plan's 30 minutes and 195 CPU minutes.
-The planted faults took 153 s of wall time in regfile.toml, where the
-decoder fault reruns the model bench at all five corners, and 26 s in
-core.toml. The flow run takes about 2 CPU minutes, and the logic benches a
-few seconds. The run before it, with the macro at 34 cycles and rho_mc at
-a 10 ps step, took 36.6 minutes and 213.6 CPU minutes (doc/failures.rst,
-entry 48).
+The whole .ci/run took 22.9 minutes of wall time and 141.5 CPU minutes of
+user time (0.9 of system time) on 8 cores, within the plan's 30 minutes
+and 195 CPU minutes, against 27.5 minutes and 192.2 CPU minutes on the
+first drawn core. The planted faults took 192 s of wall time in
+regfile.toml, where the decoder fault reruns the model bench at all five
+corners, and 8 s in core.toml. The flow run takes about 1 CPU minute, and
+the logic benches a few seconds.
