@@ -794,16 +794,15 @@ same process, because the access row sets the temperature itself.
 ================================================================================
 
 Every figure of sections 4 to 11, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that tightens the model
-bench's weak-port reference and times the engine's DOUT input from the
-compact core's access, with an empty HOME, which ran the tests (306
+one run of .ci/run on a clean clone of the commit that times the engine's
+DOUT input from the compact core's access, with an empty HOME, which ran the tests (306
 passed, 0 failed) and `signoff run` on signoff/core.toml and
 signoff/regfile.toml. The verdicts were SIGNOFF PASS for core.toml and
 SIGNOFF OPEN for regfile.toml, where only model_ratio failed (0.058 at fs),
 on the pending list, and every planted fault was caught. The transistor
 figures of that run equal those of a `signoff run` of regfile.toml outside
-CI on the commit before it, and the model bench's figures those of its
-`signoff sim` runs at each corner. signoff labels a figure "schematic"
+CI on an earlier commit with the same circuits and benches, and the model
+bench's figures those of its `signoff sim` runs at each corner. signoff labels a figure "schematic"
 whenever any block of its bench is simulated from its schematic, as
 rf_control, rf_decoder and rf_write_driver always are, so its tables call
 the extracted column's figures schematic too. The table gives each bench's

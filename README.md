@@ -133,7 +133,8 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that tightens the model bench's weak-port reference. The
+of the commit that times the engine's DOUT input from the compact core's
+access. The
 column and the replica are simulated from the extraction of their drawn
 layout, and every other block from its schematic. doc/datasheet.rst has the
 figures per corner and names the runs.
