@@ -1,5 +1,5 @@
 # ============================================================================
-# bench_parts.tcl    Read state and lumped column loads for the decks
+# bench_parts.tcl    Read state, lumped column loads and cell states for the decks
 # ============================================================================
 
 source [file join [file dirname [info script]] wire_estimates.tcl]
@@ -135,4 +135,17 @@ proc read_state_nodeset {} {
         ".nodeset v(read)=0 v(rd_en)=0 v(pch_b)=0 v(strobe_det)=0 v(detb)={vddl}\n" \
         ".nodeset v(strobe)={vdd} v(xrep.rblr)={vdd}\n" \
         ".nodeset v(xrep.state_b)=0\n"]
+}
+
+# .ic lines of a column whose row 15 stores 0 and every other row 1. node
+# is a command prefix that names a cell's storage node, called with the row
+# and q or qb, so one list serves the schematic and the extraction.
+proc far_zero_states {node} {
+    set text ""
+    for {set row 0} {$row < 16} {incr row} {
+        set q [expr {$row == 15 ? "0" : "{vdd}"}]
+        set qb [expr {$row == 15 ? "{vdd}" : "0"}]
+        append text ".ic v([{*}$node $row q])=$q v([{*}$node $row qb])=$qb\n"
+    }
+    return $text
 }

@@ -43,6 +43,11 @@ proc drawn_node {column row node} {
     return "$column.xcell${row}_$node"
 }
 
+# The same node in a column simulated from its schematic
+proc schematic_node {column row node} {
+    return "$column.xcell$row.$node"
+}
+
 # Initial conditions of every real cell of the slice (row 15 of the lumped
 # columns, all of column 15), 0 unless its col,row is listed. A cell left to
 # the operating point can settle at its balance point and resolve later in
@@ -577,11 +582,7 @@ lappend words wbl wblb pch_b strobe dout vdd_pch vdd 0 rf_bitcol_wired rweak=\{r
 append text "[wrap $words]\n"
 append text "VPCH vdd vdd_pch 0\nXCD dout 0 cparasitic c=10f\n"
 append text "\n* Cell states\n"
-for {set row 0} {$row < 16} {incr row} {
-    set q [expr {$row == 15 ? "0" : "{vdd}"}]
-    set qb [expr {$row == 15 ? "{vdd}" : "0"}]
-    append text ".ic v(xcol.xcell$row.q)=$q v(xcol.xcell$row.qb)=$qb\n"
-}
+append text [far_zero_states {schematic_node xcol}]
 append text "\n.tran 100p ${stop}n\n.save v(dout) v(vdd) v(xcol.rbl) v(xcol.so) v(rwl15) v(strobe) v(pch_b) i(VPCH)\n"
 append text "\n.control\n"
 append text "* Search state lives in shell variables, which outlast each run's plot\n"
@@ -678,11 +679,7 @@ for {set row 0} {$row < 16} {incr row} { lappend words wwl }
 for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
 lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
 append text "[wrap $words]\nXCD dout 0 cparasitic c=10f\n"
-for {set row 0} {$row < 16} {incr row} {
-    set q [expr {$row == 15 ? "0" : "{vdd}"}]
-    set qb [expr {$row == 15 ? "{vdd}" : "0"}]
-    append text ".ic v([drawn_node xcol $row q])=$q v([drawn_node xcol $row qb])=$qb\n"
-}
+append text [far_zero_states {drawn_node xcol}]
 # A 20 ps step read mean minus 3 sigma of rho_m at ss 0.2 % above 10 ps
 # (30 samples each) in half the time. A 100 ps step read rho_m up to 8 %
 # high.

@@ -62,11 +62,7 @@ proc reference_deck {} {
     for {set row 0} {$row < 16} {incr row} { lappend nodes rwl$row }
     append text [column_instance $nodes]
     append text "XCD dout 0 cparasitic c=10f\n"
-    for {set row 0} {$row < 16} {incr row} {
-        set q [expr {$row == 15 ? "0" : "{vdd}"}]
-        set qb [expr {$row == 15 ? "{vdd}" : "0"}]
-        append text ".ic v([cell_node $row q])=$q v([cell_node $row qb])=$qb\n"
-    }
+    append text [far_zero_states cell_node]
     append text [read_state_nodeset]
     append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
     append text ".options sparse\n.tran 20p 27n\n"
@@ -342,11 +338,7 @@ proc weak_column_deck {reads v_switch wordline_rise strobe_rise enable_rise dout
     lappend nodes rwl15
     append text [string map {" rf_bitcol\n" " rf_bitcol_weak rweak={rweak}\n"} [column_instance $nodes]]
     append text "XCD dout 0 cparasitic c=10f\n"
-    for {set row 0} {$row < 16} {incr row} {
-        set q [expr {$row == 15 ? "0" : "{vdd}"}]
-        set qb [expr {$row == 15 ? "{vdd}" : "0"}]
-        append text ".ic v([cell_node $row q])=$q v([cell_node $row qb])=$qb\n"
-    }
+    append text [far_zero_states cell_node]
     append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0\n"
     append text ".tran 20p {stop}\n.save v(vdd) v(rwl15) v(xcol.rbl) v(xcol.so) v(strobe) v(dout)\n"
     append text ".control\n* Search state lives in shell variables, which outlast each run's plot\n"
