@@ -4,7 +4,6 @@
 # ============================================================================
 #
 # Usage: tclsh scripts/model_bench.tcl   (from the project root, under signoff)
-# tclsh scripts/model_bench.tcl -figures DIR re-reads the logs of a finished run.
 
 set root [file normalize [file dirname [info script]]/..]
 source [file join $root scripts model_lib.tcl]
@@ -538,14 +537,8 @@ proc main {argv} {
     dict set figures decoder [run_deck $dir decoder [decoder_deck $enable_rise]]
     dict set figures replica_normal [run_deck $dir replica_normal [replica_deck 0 $enable_rise]]
     dict set figures replica_margin [run_deck $dir replica_margin [replica_deck 1 $enable_rise]]
-    # The strobe path is the replica's, and the parameters read it under
-    # the control's strobe figures
-    set handle [open [file join $dir replica_normal.log]]
-    dict set figures control_strobe [parse_figures [read $handle] \
-        {t_strobe_ns strobe_rise_ns vdd_v} replica_normal.log]
-    close $handle
     dict set figures column [run_deck $dir column [column_deck \
-        [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns]]]
+        [dict get $figures decoder rwl_rise_ns] [dict get $figures replica_normal strobe_rise_ns]]]
     dict set figures stack [run_deck $dir stack [stack_deck]]
     dict set figures sense [run_deck $dir sense [sense_deck]]
     set v_switch [dict get $figures sense v_switch_v]
@@ -558,7 +551,7 @@ proc main {argv} {
         lappend reads [list $resistance [dict get $windows $mode]]
     }
     dict set figures weak_column [run_deck $dir weak_column [weak_column_deck $reads $v_switch \
-        [dict get $figures decoder rwl_rise_ns] [dict get $figures control_strobe strobe_rise_ns] \
+        [dict get $figures decoder rwl_rise_ns] [dict get $figures replica_normal strobe_rise_ns] \
         [dict get $figures control_read rd_en_rise_ns] [dict get $figures column t_dout_fall_ns]]]
     set reference_text [reference_deck]
     dict set figures reference [run_deck $dir reference $reference_text]

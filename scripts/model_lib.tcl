@@ -7,11 +7,12 @@ set deck_figures {
     reference      {access_read0_ns access_read1_ns rd_en_ns rwl_ns replica_wl_ns
                     strobe_det_ns strobe_ns so_ns dout_low_v dout_high_v vdd_v}
     control_read   {t_rd_en_ns rd_en_rise_ns vdd_v}
-    control_strobe {t_strobe_ns strobe_rise_ns vdd_v}
     decoder        {t_decode_ns rwl_rise_ns vdd_v}
     column         {c_rbl_ff t_sense_ns t_dout_fall_ns t_dout_rise_ns vdd_v}
-    replica_normal {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns vdd_v}
-    replica_margin {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns t_strobe_ns vdd_v}
+    replica_normal {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns
+                    t_strobe_ns strobe_rise_ns vdd_v}
+    replica_margin {c_replica_ff v_detect_v t_window_ns t_replica_wl_ns detect_rise_ns
+                    t_strobe_ns strobe_rise_ns vdd_v}
     stack          {i_full_ua i_high_ua i_low_ua vdd_v v_boost_v}
     sense          {v_switch_v vdd_v}
     keeper         {i_keep_ua vdd_v}
@@ -322,16 +323,15 @@ proc weak_column {netlist} {
 }
 
 # Read window in each mode, far RWL to STROBE, ns. Each mode has its own
-# replica wordline lag and STROBE_DET to STROBE delay: the margin mode's
-# steeper detect edge passes the strobe path sooner.
+# replica wordline lag and detector to STROBE delay, both shorter in margin
+# mode.
 proc windows {figures} {
     set decode [dict get $figures decoder t_decode_ns]
-    set strobe [dict create normal [dict get $figures control_strobe t_strobe_ns] \
-        margin [dict get $figures replica_margin t_strobe_ns]]
     set result [dict create]
     foreach mode {normal margin} {
-        dict set result $mode [expr {[dict get $figures replica_$mode t_replica_wl_ns] - $decode
-            + [dict get $figures replica_$mode t_window_ns] + [dict get $strobe $mode]}]
+        set replica [dict get $figures replica_$mode]
+        dict set result $mode [expr {[dict get $replica t_replica_wl_ns] - $decode
+            + [dict get $replica t_window_ns] + [dict get $replica t_strobe_ns]}]
     }
     return $result
 }
@@ -359,7 +359,7 @@ proc port_resistances {figures vdd} {
 
 # Model parameters from the block figures, in the model's units
 proc model_parameters {figures vdd} {
-    foreach block {control_read control_strobe decoder column replica_normal replica_margin
+    foreach block {control_read decoder column replica_normal replica_margin
             stack sense keeper weak_column} {
         set seen [dict get $figures $block vdd_v]
         if {abs($seen - $vdd) > 0.005} {
@@ -398,7 +398,7 @@ proc model_parameters {figures vdd} {
     # margin window, which holds that mode's shorter lag and delay
     set windows [windows $figures]
     set margin_detect [expr {[dict get $windows margin] - [dict get $normal t_replica_wl_ns]
-        + [dict get $figures decoder t_decode_ns] - [dict get $figures control_strobe t_strobe_ns]}]
+        + [dict get $figures decoder t_decode_ns] - [dict get $normal t_strobe_ns]}]
     if {$margin_detect <= 0} {
         error "the margin-mode window of [dict get $windows margin] ns leaves no time to detect"
     }
@@ -429,7 +429,7 @@ proc model_parameters {figures vdd} {
         V_DETECT     $v_detect \
         I_NORMAL     [expr {$c_replica * ($vdd - $v_detect) / ([dict get $normal t_window_ns] * 1e-9)}] \
         I_MARGIN     [expr {$c_replica * ($vdd - $v_detect) / ($margin_detect * 1e-9)}] \
-        T_STROBE     [dict get $figures control_strobe t_strobe_ns] \
+        T_STROBE     [dict get $normal t_strobe_ns] \
         T_DOUT_FALL  [dict get $column t_dout_fall_ns] \
         T_DOUT_RISE  [dict get $column t_dout_rise_ns] \
         V_T          $v_t \

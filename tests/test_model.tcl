@@ -189,14 +189,15 @@ set column_port [dict create V_SW 0.6 I_STACK 50e-6 C_TRIP 12e-15 R_ON 10e3 G_KE
 proc block_figures {vdd} {
     set figures [dict create \
         control_read   [dict create t_rd_en_ns 0.30 rd_en_rise_ns 0.09 vdd_v $vdd] \
-        control_strobe [dict create t_strobe_ns 0.13 strobe_rise_ns 0.12 vdd_v $vdd] \
         decoder        [dict create t_decode_ns 0.24 rwl_rise_ns 0.13 vdd_v $vdd] \
         column         [dict create c_rbl_ff 20.0 t_sense_ns 0.40 \
                             t_dout_fall_ns 0.37 t_dout_rise_ns 0.44 vdd_v $vdd] \
         replica_normal [dict create c_replica_ff 40.0 v_detect_v 0.20 t_window_ns 0.80 \
-                            t_replica_wl_ns 0.35 detect_rise_ns 0.07 vdd_v $vdd] \
+                            t_replica_wl_ns 0.35 detect_rise_ns 0.07 t_strobe_ns 0.13 \
+                            strobe_rise_ns 0.12 vdd_v $vdd] \
         replica_margin [dict create c_replica_ff 40.0 v_detect_v 0.10 t_window_ns 0.40 \
-                            t_replica_wl_ns 0.35 detect_rise_ns 0.06 t_strobe_ns 0.13 vdd_v $vdd] \
+                            t_replica_wl_ns 0.35 detect_rise_ns 0.06 t_strobe_ns 0.13 \
+                            strobe_rise_ns 0.12 vdd_v $vdd] \
         stack          [dict create i_full_ua 50.0 i_high_ua [{*}$::law 0.9] \
                             i_low_ua [{*}$::law 0.6] vdd_v $vdd v_boost_v 0.1] \
         sense          [dict create v_switch_v 0.60 vdd_v $vdd] \
