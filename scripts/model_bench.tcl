@@ -23,14 +23,21 @@ proc deck_end {} {
     return "let vdd_v = v(vdd)\[0\]\necho \"vdd_v = \$&vdd_v\"\nrusage all\n.endc\n.end\n"
 }
 
+# The netlist that signoff lists for the corner, read once
+proc listed_netlist {} {
+    global env listed_text
+    if {![info exists listed_text]} {
+        set handle [open $env(SIGNOFF_NETLIST)]
+        set listed_text [read $handle]
+        close $handle
+    }
+    return $listed_text
+}
+
 # A net inside a cell of the listed column: a flat extraction names it
 # xcell15_q, the schematic xcell15.q
 proc cell_node {row node} {
-    global env
-    set handle [open $env(SIGNOFF_NETLIST)]
-    set netlist [read $handle]
-    close $handle
-    set separator [expr {[regexp -nocase -line {^XCELL0[ \t].*[ \t]rf_cell[ \t]*$} $netlist] ? "." : "_"}]
+    set separator [expr {[regexp -nocase -line {^XCELL0[ \t].*[ \t]rf_cell[ \t]*$} [listed_netlist]] ? "." : "_"}]
     return "xcol.xcell$row$separator$node"
 }
 
@@ -309,12 +316,8 @@ proc keeper_deck {v_switch} {
 # RWL15 at VDD/2 to STROBE at VDD/2; RWL15, STROBE and PCH_B have their
 # drivers' edges.
 proc weak_column_deck {reads v_switch wordline_rise strobe_rise enable_rise dout_fall} {
-    global env
-    set handle [open $env(SIGNOFF_NETLIST)]
-    set netlist [read $handle]
-    close $handle
     set text [deck_start "rf_model weak column block"]
-    append text [weak_column $netlist]
+    append text [weak_column [listed_netlist]]
     set rwl_start 0.6
     set rwl_full [expr {$wordline_rise / 0.8}]
     set strobe_full [expr {$strobe_rise / 0.8}]
@@ -480,10 +483,6 @@ proc weak_search {mode reference} {
 # modes. Each mode's search starts from reference {ohm ns ns/ohm} of
 # weak_search, and the transient holds the 34 reads that the searches can take.
 proc weak_reference_deck {reference normal margin} {
-    global env
-    set handle [open $env(SIGNOFF_NETLIST)]
-    set netlist [read $handle]
-    close $handle
     set lines [split $reference "\n"]
     set cut [lsearch -regexp $lines {^\.tran\s}]
     if {$cut < 0} {
@@ -507,7 +506,7 @@ proc weak_reference_deck {reference normal margin} {
     lset lines $index "[lindex $lines $index]_weak rweak=1e12"
 
     set text "rf_model transistor reference of the weak port\n[join $lines "\n"]\n"
-    append text [weak_column $netlist]
+    append text [weak_column [listed_netlist]]
     # At ff one trial's resume stopped with "timestep too small" on the
     # clock at the default 1 pA current tolerance; 0.1 pA takes it through
     append text ".options abstol=1e-13\n"
