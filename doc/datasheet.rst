@@ -312,8 +312,7 @@ read port, read through rf_control, rf_decoder and the extracted replica,
 with a bracket of up to seven trials a mode around the model's figure
 (section 10). The difference of the two ratios is the project's own row
 model_ratio, at most 0.05. The table gives the figures of the model bench
-at each corner, run with `signoff sim` on the commit of section 13; the
-transistors' figure is the geometric centre of the bracket, whose span in
+at each corner in the run of section 13; the transistors' figure is the geometric centre of the bracket, whose span in
 the ratio is 0.007 to 0.009.
 
 ====== =========== =========== ======= =========== =========== ======= ==========
@@ -365,7 +364,8 @@ that run are these.
 
 The model's RD gate open was run through the same sequences with tau = R x
 0.29 fF (`make gate_open`, model at its tt defaults of the compact core,
-run outside sign-off on the commit of section 13). The table compares the
+run outside sign-off on an earlier commit with the same rtl/rf_model.sv as
+that of section 13). The table compares the
 smallest failing resistance of each case with the first drawn core's
 transistors.
 
@@ -419,8 +419,9 @@ to 1.59 nA a cell), while the read stack at 0.30 um gives back 0.13 nA.
 `make leakage_split` runs benches/leakage_split.sp outside sign-off on the
 schematic of rf_cell, rf_precharge and rf_sense at ff, 1.32 V, 85 C and
 splits the standby current by device, from the PSP model's channel and
-gate currents over the last microsecond of a 10 us run. Its run on the
-commit of section 13 gave the figures below.
+gate currents over the last microsecond of a 10 us run. Its run on an
+earlier commit with the same cells as that of section 13 gave the figures
+below.
 
 =================================== ============ ============
 Device                              Storing 0    Storing 1
@@ -586,9 +587,9 @@ replica, with rf_control's read-state cells and the read decoder (row 14
 storing 1, row 15 storing 0, then row 14 again), in normal mode at the
 corner's own temperature. The model then reads the same words in Icarus,
 and the bench prints the error of the later read. The table gives the
-parameters and the comparison from the model bench at each corner, run
-with `signoff sim` on the commit of section 13. rtl/rf_model.sv carries
-the tt column as its defaults.
+parameters and the comparison from the model bench at each corner in the
+run of section 13. rtl/rf_model.sv carries the tt column as its
+defaults.
 
 ============ ===== ======= ======= ======= ======= =======
 Parameter    Unit  tt      ss      ff      sf      fs
@@ -695,7 +696,8 @@ the engine. The read-port defects sit on word 7, bit 15, where every read of
 March C- comes 15 cycles or more after the word's last write. The table
 gives the cases, with the model's failing resistances of 8.83 kohm (margin
 mode) and 29.4 kohm (normal mode) and its margin-mode failing gate voltage
-of 0.835 V, from the model's defaults. The testbench takes each gate open's
+of 0.835 V, from the model's defaults, as the bist bench printed them in
+the run of section 13. The testbench takes each gate open's
 time constant from a sweep of 1 ns to 1 us through the sequence at the
 cycle time, as the one with the widest gate margin on both sides of that
 voltage.
@@ -802,7 +804,8 @@ SIGNOFF OPEN for regfile.toml, where only model_ratio failed (0.058 at fs),
 on the pending list, and every planted fault was caught. The transistor
 figures of that run equal those of a `signoff run` of regfile.toml outside
 CI on an earlier commit with the same circuits and benches, and the model
-bench's figures those of its `signoff sim` runs at each corner. signoff labels a figure "schematic"
+bench's figures those of its `signoff sim` runs at each corner on the
+commit before it. signoff labels a figure "schematic"
 whenever any block of its bench is simulated from its schematic, as
 rf_control, rf_decoder and rf_write_driver always are, so its tables call
 the extracted column's figures schematic too. The table gives each bench's

@@ -558,3 +558,10 @@ named by bench and corner.
     0.31 ns at ss, -40 C against 0.30 ns (access bench, extracted). Fix:
     none yet; access and leakage are met without them, and they stay in
     the list of what is open.
+
+68. The engine's DOUT input delay left at the first drawn core's
+    flow/constraint.sdc still bounded DOUT's hold at 1.0 ns after the
+    edge, while the compact core first moves DOUT 0.86 ns after it at ff,
+    -40 C (access bench, extracted), so the hold check assumed more than
+    the macro gives. Fix: DOUT's input delay from 0.85 ns to 2.9 ns; the
+    routed engine's hold slack is 0.187 ns and its setup slack 6.114 ns.

@@ -33,12 +33,12 @@ module rf_model #(
 
     // Replica bitline and detector
     parameter real C_REPLICA    = 53.6e-15,  // F, with the detector's and keepers' own charge
-    parameter real V_DETECT     = 0.498,     // V, replica RBL where STROBE_DET crosses VDD/2
+    parameter real V_DETECT     = 0.498,     // V, replica RBL where the detector's first inverter crosses VDD/2
     parameter real I_NORMAL     = 55.1e-6,   // A, mean current of the normal-mode units
     parameter real I_MARGIN     = 104.2e-6,  // A, margin-mode units, taken over the margin window less the normal lag and strobe
 
     // Strobe path and output, ns
-    parameter real T_STROBE     = 0.180,     // STROBE_DET to STROBE
+    parameter real T_STROBE     = 0.180,     // detector to STROBE, through the strobe state and its driver
     parameter real T_DOUT_FALL  = 0.182,     // STROBE to DOUT falling
     parameter real T_DOUT_RISE  = 0.236,     // STROBE to DOUT rising
 
@@ -100,7 +100,7 @@ module rf_model #(
     // Equations of the read
     // ------------------------------------------------------------------------
 
-    // Replica wordline to STROBE_DET: C_REPLICA * (VDD - V_DETECT) / I_r
+    // Replica wordline to the detector's trip: C_REPLICA * (VDD - V_DETECT) / I_r
     function automatic real detect_ns(input logic margin);
         real current;
         current = margin ? I_MARGIN : I_NORMAL;

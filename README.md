@@ -165,10 +165,10 @@ the trip at sf 424 mV (200 mV min), all met, and the model's
 failing-resistance ratio against its transistor reference, 0.058 at fs
 against 0.05, open.
 
-The drawn core (signoff/core.toml) passes the kit's DRC deck and LVS, its
-two rows and the project's own LU.b and wide-metal spacing rows. The cell
-tile is 4.81 um by 2.25 um (10.82 um2), the column 277.7 um2 and the
-replica 451.3 um2.
+In the same run the drawn core (signoff/core.toml) passes the kit's DRC
+deck and LVS, its two rows and the project's own LU.b and wide-metal
+spacing rows. The cell tile is 4.81 um by 2.25 um (10.82 um2), and that
+run prints the column's area as 277.7 um2 and the replica's as 451.3 um2.
 
 ## Status
 
