@@ -796,42 +796,43 @@ same process, because the access row sets the temperature itself.
 ================================================================================
 
 Every figure of sections 4 to 11, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that times the engine's
-DOUT input from the compact core's access, with an empty HOME, which ran the tests (306
-passed, 0 failed) and `signoff run` on signoff/core.toml and
-signoff/regfile.toml. The verdicts were SIGNOFF PASS for core.toml and
-SIGNOFF OPEN for regfile.toml, where only model_ratio failed (0.058 at fs),
-on the pending list, and every planted fault was caught. The transistor
-figures of that run equal those of a `signoff run` of regfile.toml outside
-CI on an earlier commit with the same circuits and benches, and the model
-bench's figures those of its `signoff sim` runs at each corner on the
-commit before it. signoff labels a figure "schematic"
-whenever any block of its bench is simulated from its schematic, as
-rf_control, rf_decoder and rf_write_driver always are, so its tables call
-the extracted column's figures schematic too. The table gives each bench's
-runs and ngspice's elapsed time, the longest run and all runs together,
-from ngspice's own accounting in that run. The model's time is that of its
-block decks at each corner.
+one run of .ci/run on a clean clone of the commit that records the stale
+DOUT input delay as a design failure, with ../shared beside it and an
+empty HOME, which ran the tests (306 passed, 0 failed) and `signoff run` on
+signoff/core.toml and signoff/regfile.toml. The verdicts were SIGNOFF PASS
+for core.toml and SIGNOFF OPEN for regfile.toml, where only model_ratio
+failed (0.058 at fs), on the pending list, and every planted fault was
+caught. Its figures equal, value for value, those of the .ci/run before it
+on the commit that times the engine's DOUT input from the compact core's
+access, and its transistor figures those of a `signoff run` of
+regfile.toml outside CI on an earlier commit with the same circuits and
+benches. signoff labels a figure "schematic" whenever any block of its
+bench is simulated from its schematic, as rf_control, rf_decoder and
+rf_write_driver always are, so its tables call the extracted column's
+figures schematic too. The table gives each bench's runs and ngspice's
+elapsed time, the longest run and all runs together, from ngspice's own
+accounting in that run. The model's time is that of its block decks at
+each corner.
 
 ======== ===== ================ ==============
 Bench    Runs  Longest run (s)  All runs (s)
 ======== ===== ================ ==============
-checker  10    490              4658
-access   10    102              939
-rho_mc   90    10               661
-rfail    5     114              510
-macro    1     471              471
-rbl      3     160              438
-model    40    35               314
-write_mc 60    2                111
+checker  10    512              4753
+rho_mc   90    14               833
+access   10    92               824
+macro    1     505              505
+rfail    5     101              483
+rbl      3     148              424
+model    40    41               361
+write_mc 60    2                123
 leakage  1     2                2
 snm      150   under 1          not printed
 ======== ===== ================ ==============
 
-The whole .ci/run took 22.9 minutes of wall time and 141.5 CPU minutes of
+The whole .ci/run took 23.9 minutes of wall time and 147.2 CPU minutes of
 user time (0.9 of system time) on 8 cores, within the plan's 30 minutes
 and 195 CPU minutes, against 27.5 minutes and 192.2 CPU minutes on the
-first drawn core. The planted faults took 192 s of wall time in
-regfile.toml, where the decoder fault reruns the model bench at all five
-corners, and 8 s in core.toml. The flow run takes about 1 CPU minute, and
-the logic benches a few seconds.
+first drawn core; the run before it took 22.9 and 141.5. The planted
+faults took 216 s of wall time in regfile.toml, where the decoder fault
+reruns the model bench at all five corners, and 9 s in core.toml. The flow
+run takes about 1 CPU minute, and the logic benches a few seconds.
