@@ -7,16 +7,18 @@ rf_bitcol standby leakage bench
 .include ../cells/rf_cell.spice
 .include ../cells/rf_precharge.spice
 .include ../cells/rf_sense.spice
+.include ../cells/rf_replica.spice
 
 * Supplies
-* The column, the write driver, a reference cell and a reference sense stage
-* return to ground through their own sources, so each current is read apart
-* from the others.
+* The column, the write driver, a reference cell, a reference sense stage and
+* the replica return to ground through their own sources, so each current is
+* read apart from the others.
 VDD  vdd  0 {vdd}
 VSSC vssc 0 0
 VSSW vssw 0 0
 VSSR vssr 0 0
 VSSS vsss 0 0
+VSSP vssp 0 0
 VRBR rbl_ref 0 {vdd}
 
 * Write of 0 into every row, then standby
@@ -32,23 +34,30 @@ RRST rst_src wbl_rst_b 500
 VWD  wd_src 0 0
 RWD  wd_src wd 500
 
-* Strobe and read of row 15
-* A strobe on the precharged bitline sets every latch for DOUT high, and the
-* first window measures that state. A read-0 of row 15 at 5 us then sets
-* DOUT low for the second window. Stacked off devices need microseconds to
-* reach their standby bias, so each window closes 5 us after its last edge.
-VSTB stb_src 0 PWL(0 0 7n 0 7.1n {vdd} 5000n {vdd} 5000.1n 0 5003n 0 5003.1n {vdd})
-RSTB stb_src strobe 500
-VPCH pch_src 0 PWL(0 0 5000.2n 0 5000.3n {vdd} 5003.6n {vdd} 5003.7n 0)
+* Standby windows and the reads between them
+* The strobe state starts clear and DOUT low, as a part may power up and
+* stay unclocked, and the first window measures that state. A read-0 of
+* row 15 at 5 us then leaves the strobe state set with DOUT low for the
+* second window, and a read with no wordline at 10 us leaves DOUT high for
+* the third. Stacked off devices need microseconds to reach their standby
+* bias, so each window closes 5 us after its last edge.
+VPCH pch_src 0 PWL(0 0 5000n 0 5000.1n {vdd} 5003.6n {vdd} 5003.7n 0
++ 10000n 0 10000.1n {vdd} 10003.6n {vdd} 10003.7n 0)
 RPCH pch_src pch_b 500
-VRWL rwl_src 0 PWL(0 0 5000.4n 0 5000.5n {vdd} 5003.4n {vdd} 5003.5n 0)
+VREN ren_src 0 PWL(0 0 5000.1n 0 5000.2n {vdd} 5003.2n {vdd} 5003.3n 0
++ 10000.1n 0 10000.2n {vdd} 10003.2n {vdd} 10003.3n 0)
+RREN ren_src rd_en 500
+VRWL rwl_src 0 PWL(0 0 5000.3n 0 5000.4n {vdd} 5003.4n {vdd} 5003.5n 0)
 RRWL15 rwl_src rwl15 100
+VMS  ms_src 0 0
+RMS  ms_src ms 500
 
-* Column, write driver and reference cell
+* Column, write driver, replica and reference cell
 XCOL wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl15
 + wbl wblb pch_b strobe dout vdd vssc rf_bitcol
 XWD  wd wr_en wbl_rst_b wbl wblb vdd vssw rf_write_driver
+XREP rd_en ms pch_b strobe_det strobe vdd vssp rf_replica
 XREF wwl rwl wbl wblb rbl_ref vdd vssr rf_cell
 XCD  dout 0 cparasitic c=10f
 
@@ -60,50 +69,71 @@ XSPC rbl_sense pch_b so_sense vdd rf_precharge
 XSEN rbl_sense strobe dout_sense so_sense vdd vsss rf_sense
 XCDS dout_sense 0 cparasitic c=10f
 
-.tran 1n 10u 0 0.1u
+* Strobe state clear, both sense latches holding 0 and DOUT low
+.ic v(xrep.state_b)={vdd} v(xrep.state)=0
+.ic v(xcol.xsen_m)=0 v(xcol.xsen_mb)={vdd} v(dout)=0 v(xcol.xsen_db)={vdd}
+.ic v(xsen.m)=0 v(xsen.mb)={vdd} v(dout_sense)=0 v(xsen.db)={vdd}
+
+.tran 1n 15u 0 0.1u
 .save v(vdd) i(VSSC) i(VSSW) i(VSSR) i(VSSS) v(wbl) v(wblb) v(dout) v(dout_sense)
-.save v(xref.q) v(xref.qb)
+.save v(xref.q) v(xref.qb) v(strobe)
 
 .control
 run
 let supply = v(vdd)[0]
 let half = supply/2
 
-* Settled standby windows, DOUT high and then DOUT low
-meas tran i_column_high avg i(VSSC) from=4u to=5u
-meas tran i_column_low  avg i(VSSC) from=9u to=10u
-meas tran i_sense_high  avg i(VSSS) from=4u to=5u
-meas tran i_sense_low   avg i(VSSS) from=9u to=10u
-meas tran i_driver      avg i(VSSW) from=9u to=10u
-meas tran i_cell        avg i(VSSR) from=9u to=10u
-let i_column = i_column_high
-if i_column_low > i_column_high
+* Settled standby windows: after power-up, after a read-0, after a read-1
+meas tran i_column_powerup avg i(VSSC) from=4u  to=5u
+meas tran i_column_low     avg i(VSSC) from=9u  to=10u
+meas tran i_column_high    avg i(VSSC) from=14u to=15u
+meas tran i_sense_powerup  avg i(VSSS) from=4u  to=5u
+meas tran i_sense_low      avg i(VSSS) from=9u  to=10u
+meas tran i_sense_high     avg i(VSSS) from=14u to=15u
+meas tran i_driver         avg i(VSSW) from=14u to=15u
+meas tran i_cell           avg i(VSSR) from=14u to=15u
+let i_column = i_column_powerup
+if i_column_low > i_column
   let i_column = i_column_low
 end
-let i_sense = i_sense_high
-if i_sense_low > i_sense_high
+if i_column_high > i_column
+  let i_column = i_column_high
+end
+let i_sense = i_sense_powerup
+if i_sense_low > i_sense
   let i_sense = i_sense_low
 end
-let per_bit_na = i_column*1e9/16
-let sense_na   = i_sense*1e9
-let driver_na  = i_driver*1e9
-let cell_na    = i_cell*1e9
+if i_sense_high > i_sense
+  let i_sense = i_sense_high
+end
+let per_bit_na         = i_column*1e9/16
+let powerup_per_bit_na = i_column_powerup*1e9/16
+let sense_na           = i_sense*1e9
+let driver_na          = i_driver*1e9
+let cell_na            = i_cell*1e9
 
 * State at the end of each window
-meas tran dout_high   find v(dout)       at=4.99u
-meas tran dout_low    find v(dout)       at=10u
-meas tran sense_high  find v(dout_sense) at=4.99u
-meas tran sense_low   find v(dout_sense) at=10u
-meas tran qref        find v(xref.q)     at=10u
-meas tran wbl1        find v(wbl)        at=10u
-meas tran wblb1       find v(wblb)       at=10u
-let state_errors = (dout_high lt half) + (dout_low gt half) + (sense_high lt half) + (sense_low gt half)
+meas tran strobe_powerup find v(strobe)     at=4.99u
+meas tran dout_powerup   find v(dout)       at=4.99u
+meas tran dout_low       find v(dout)       at=9.99u
+meas tran dout_high      find v(dout)       at=15u
+meas tran sense_powerup  find v(dout_sense) at=4.99u
+meas tran sense_low      find v(dout_sense) at=9.99u
+meas tran sense_high     find v(dout_sense) at=15u
+meas tran qref           find v(xref.q)     at=15u
+meas tran wbl1           find v(wbl)        at=15u
+meas tran wblb1          find v(wblb)       at=15u
+let state_errors = (dout_powerup gt half) + (dout_low gt half) + (dout_high lt half)
+let state_errors = state_errors + (sense_powerup gt half) + (sense_low gt half) + (sense_high lt half)
 let state_errors = state_errors + (qref gt half) + (wbl1 lt 0.9*supply) + (wblb1 lt 0.9*supply)
+let strobe_powerup_mv = strobe_powerup*1e3
 
 echo "per_bit_na = $&per_bit_na"
+echo "powerup_per_bit_na = $&powerup_per_bit_na"
 echo "sense_na = $&sense_na"
 echo "driver_na = $&driver_na"
 echo "cell_na = $&cell_na"
+echo "strobe_powerup_mv = $&strobe_powerup_mv"
 echo "state_errors = $&state_errors"
 rusage all
 .endc

@@ -219,5 +219,44 @@ report "core replica, no detector edge gives no delay" \
     [expr {![dict exists $figures en_to_strobe_ps] || ![string is double -strict [dict get $figures en_to_strobe_ps]]}] \
     "en_to_strobe_ps = [expr {[dict exists $figures en_to_strobe_ps] ? [dict get $figures en_to_strobe_ps] : {}}]"
 
+# ---------------------------------------------------------------- leakage
+# The worst of the three standby windows counts, whichever it is. 48 nA in
+# a column is 3.0 nA a bit and 32 nA is 2.0. A DOUT that has left its
+# state in the first window counts as one error, and a deck that lacks the
+# replica stops ngspice and prints no figure.
+
+proc leakage_params {column sense {dout 0}} {
+    lassign $column a b c
+    lassign $sense d e f
+    return "col_powerup=$a col_low=$b col_high=$c sense_powerup=$d sense_low=$e sense_high=$f dout_powerup=$dout"
+}
+
+foreach {name column sense worst powerup sense_worst} {
+    "leakage, power-up worst" {48n 16n 32n} {5n 1n 2n} 3.0 3.0 5.0
+    "leakage, after read-0 worst" {16n 48n 32n} {1n 5n 2n} 3.0 1.0 5.0
+    "leakage, after read-1 worst" {32n 16n 48n} {2n 1n 5n} 3.0 2.0 5.0
+} {
+    lassign [run_deck [string map {" " _ , "" - _} $name] [build_deck benches/leakage.sp \
+        tests/cases/leakage_fake_column.spice [leakage_params $column $sense]]] status figures
+    check $name $figures per_bit_na $worst 0.03
+    check $name $figures powerup_per_bit_na $powerup 0.02
+    check $name $figures sense_na $sense_worst 0.05
+    check $name $figures state_errors 0 0
+}
+
+lassign [run_deck leakage_wrong_dout [build_deck benches/leakage.sp \
+    tests/cases/leakage_fake_column.spice [leakage_params {16n 16n 16n} {1n 1n 1n} 1.2]]] status figures
+check "leakage, DOUT high in the power-up window" $figures state_errors 2 0
+
+set standin [regsub {\.subckt rf_replica .*?\.ends rf_replica} [read_file tests/cases/leakage_fake_column.spice] ""]
+set handle [open $work/leakage_no_replica.spice w]
+puts $handle $standin
+close $handle
+lassign [run_deck leakage_no_replica [build_deck benches/leakage.sp $work/leakage_no_replica.spice \
+    [leakage_params {16n 16n 16n} {1n 1n 1n}]]] status figures
+report "leakage, a deck without the replica prints no figure" \
+    [expr {![dict exists $figures per_bit_na] || ![string is double -strict [dict get $figures per_bit_na]]}] \
+    "per_bit_na = [expr {[dict exists $figures per_bit_na] ? [dict get $figures per_bit_na] : {}}]"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

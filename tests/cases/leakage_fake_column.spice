@@ -1,0 +1,56 @@
+* ============================================================================
+* leakage_fake_column.spice    Stand-in column with known standby currents
+* ============================================================================
+*
+* Hand-written test input for tests/test_bench_measures.tcl. The column
+* draws col_powerup, col_low and col_high amperes from VDD to its VSS before
+* 5.5 us, from 5.5 to 10.5 us and after 10.5 us, over the bench's three
+* windows, and the sense stage sense_powerup, sense_low and sense_high.
+* DOUT of both stands at dout_powerup volts before 5 us, low to 10 us and at
+* VDD after it.
+
+.subckt rf_bitcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10
++ WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
++ RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL WBLB PCH_B STROBE DOUT VDD
++ VSS
+BCOL VDD  VSS I = time < 5.5u ? {col_powerup} : (time < 10.5u ? {col_low} : {col_high})
+XOUT DOUT VDD VSS rf_fake_dout
+* Sense latch nets as the drawn column's flat extraction names them
+RM   XSEN_M  VSS 1meg
+RMB  XSEN_MB VSS 1meg
+RDB  XSEN_DB VSS 1meg
+.ends rf_bitcol
+
+.subckt rf_sense RBL STROBE DOUT SO VDD VSS
+BSEN VDD  VSS I = time < 5.5u ? {sense_powerup} : (time < 10.5u ? {sense_low} : {sense_high})
+XOUT DOUT VDD VSS rf_fake_dout
+RM   M    VSS 1meg
+RMB  MB   VSS 1meg
+RDB  DB   VSS 1meg
+.ends rf_sense
+
+.subckt rf_fake_dout DOUT VDD VSS
+VOUT OUT  VSS PWL(0 {dout_powerup} 5u {dout_powerup} 5.001u 0 10u 0 10.001u {vdd})
+ROUT OUT  DOUT 1k
+.ends rf_fake_dout
+
+.subckt rf_write_driver WD WR_EN WBL_RST_B WBL WBLB VDD VSS
+RBL  WBL  VDD 1k
+RBLB WBLB VDD 1k
+.ends rf_write_driver
+
+.subckt rf_replica RD_EN MS PCH_B STROBE_DET STROBE VDD VSS
+RSTB STROBE VDD 1k
+RDET STROBE_DET VSS 1k
+RSA  STATE   VSS 1meg
+RSB  STATE_B VSS 1meg
+.ends rf_replica
+
+.subckt rf_cell WWL RWL WBL WBLB RBL VDD VSS
+RQ   Q    VSS 1k
+RQB  QB   VDD 1k
+.ends rf_cell
+
+.subckt rf_precharge RBL PCH_B SO VDD
+RPC  RBL  VDD 1k
+.ends rf_precharge
