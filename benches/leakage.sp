@@ -35,12 +35,12 @@ VWD  wd_src 0 0
 RWD  wd_src wd 500
 
 * Standby windows and the reads between them
-* The strobe state starts clear and DOUT low, as a part may power up and
-* stay unclocked, and the first window measures that state. A read-0 of
-* row 15 at 5 us then leaves the strobe state set with DOUT low for the
-* second window, and a read with no wordline at 10 us leaves DOUT high for
-* the third. Stacked off devices need microseconds to reach their standby
-* bias, so each window closes 5 us after its last edge.
+* The strobe state starts clear, as a part may power up and stay
+* unclocked, and the first window measures whatever state the column then
+* settles in. A read-0 of row 15 at 5 us leaves the strobe state set with
+* DOUT low for the second window, and a read with no wordline at 10 us
+* leaves DOUT high for the third. Stacked off devices need microseconds to
+* reach their standby bias, so each window closes 5 us after its last edge.
 VPCH pch_src 0 PWL(0 0 5000n 0 5000.1n {vdd} 5003.6n {vdd} 5003.7n 0
 + 10000n 0 10000.1n {vdd} 10003.6n {vdd} 10003.7n 0)
 RPCH pch_src pch_b 500
@@ -69,10 +69,10 @@ XSPC rbl_sense pch_b so_sense vdd rf_precharge
 XSEN rbl_sense strobe dout_sense so_sense vdd vsss rf_sense
 XCDS dout_sense 0 cparasitic c=10f
 
-* Strobe state clear, both sense latches holding 0 and DOUT low
+* Strobe state clear, and DOUT low in both output latches, the worse of
+* the two while a latch holds
 .ic v(xrep.state_b)={vdd} v(xrep.state)=0
-.ic v(xcol.xsen_m)=0 v(xcol.xsen_mb)={vdd} v(dout)=0 v(xcol.xsen_db)={vdd}
-.ic v(xsen.m)=0 v(xsen.mb)={vdd} v(dout_sense)=0 v(xsen.db)={vdd}
+.ic v(dout)=0 v(xcol.xsen_db)={vdd} v(dout_sense)=0 v(xsen.db)={vdd}
 
 .tran 1n 15u 0 0.1u
 .save v(vdd) i(VSSC) i(VSSW) i(VSSR) i(VSSS) v(wbl) v(wblb) v(dout) v(dout_sense)
@@ -112,19 +112,16 @@ let sense_na           = i_sense*1e9
 let driver_na          = i_driver*1e9
 let cell_na            = i_cell*1e9
 
-* State at the end of each window
+* Strobe before the first read, and the state after each read
 meas tran strobe_powerup find v(strobe)     at=4.99u
-meas tran dout_powerup   find v(dout)       at=4.99u
 meas tran dout_low       find v(dout)       at=9.99u
 meas tran dout_high      find v(dout)       at=15u
-meas tran sense_powerup  find v(dout_sense) at=4.99u
 meas tran sense_low      find v(dout_sense) at=9.99u
 meas tran sense_high     find v(dout_sense) at=15u
 meas tran qref           find v(xref.q)     at=15u
 meas tran wbl1           find v(wbl)        at=15u
 meas tran wblb1          find v(wblb)       at=15u
-let state_errors = (dout_powerup gt half) + (dout_low gt half) + (dout_high lt half)
-let state_errors = state_errors + (sense_powerup gt half) + (sense_low gt half) + (sense_high lt half)
+let state_errors = (dout_low gt half) + (dout_high lt half) + (sense_low gt half) + (sense_high lt half)
 let state_errors = state_errors + (qref gt half) + (wbl1 lt 0.9*supply) + (wblb1 lt 0.9*supply)
 let strobe_powerup_mv = strobe_powerup*1e3
 

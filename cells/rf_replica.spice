@@ -144,20 +144,19 @@ XB2P  STROBE_DET D2 VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
 XB2N  STROBE_DET D2 VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * Strobe state
-* Two NOR gates: STATE_B is D1 nor STATE, STATE is RD_EN nor STATE_B. D1
-* sets the state and RD_EN rising clears it at the next read's start, ahead
-* of the replica wordline. At the read's end RD_EN falls, and STATE rises
-* to hold STATE_B low, well before the replica precharge can drop D1, so
-* STROBE stays high until the next read. An idle state that powers up clear
-* is set by the first read.
+* STATE is RD_EN inverted and STATE_B is D1 nor STATE, so STROBE is high
+* whenever no read is in progress. RD_EN rising clears it at a read's start,
+* ahead of the replica wordline, and D1 sets it. RD_EN falls only once
+* STROBE_DET has cleared the read state, and STATE then rises to hold
+* STATE_B low, well before the replica precharge can drop D1, so STROBE
+* stays high until the next read. No node keeps a state of its own, so the
+* macro powers up with STROBE high and the sense header off.
 XSAN1 STATE_B D1      VSS    VSS  sg13_lv_nmos w=4.00u l=0.13u   ; the set, into the driver's gates
 XSAN2 STATE_B STATE   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u
 XSAP1 SA      D1      VDD    VDD  sg13_lv_pmos w=4.00u l=0.13u   ; the clear, STROBE falls ahead of RWL
 XSAP2 STATE_B STATE   SA     VDD  sg13_lv_pmos w=4.00u l=0.13u
 XSBN1 STATE   RD_EN   VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u   ; drives both 4 um clear devices
-XSBN2 STATE   STATE_B VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
-XSBP1 STATE   RD_EN   SB     VDD  sg13_lv_pmos w=0.60u l=0.13u
-XSBP2 SB      STATE_B VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
+XSBP1 STATE   RD_EN   VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * Strobe driver
 XSTP  STROBE STATE_B VDD   VDD  sg13_lv_pmos w=12.00u l=0.13u ng=4   ; sixteen sense stages and 16 fF of wire

@@ -18,16 +18,19 @@ bitline through its two stacked read devices, and a skewed inverter flips
 once the bitline falls below its trip. The strobe closes the sense latch and
 opens the output latch, so DOUT changes once per read and holds until the
 next read's strobe. The sense inverter's pull-up sits under a header that
-the strobe turns off, so it draws no standby current of its own.
+the strobe turns off, and STROBE is high whenever no read is in progress,
+so the stage draws no standby current of its own.
 
 The strobe comes from a replica read bitline drawn in the column's pitch and
 loaded like a real one. Two replica units, of a half and a quarter of a read
 stack, discharge it in normal mode, and a detector with a trip near 0.4 VDD
-sets a two-gate strobe state beside it, which raises STROBE and, through
-STROBE_DET, clears the read state. In margin mode (MS high) a copy of the
-two units discharges the replica as well, so the window shrinks and a read
-port weakened by a resistive open fails read-0. The next read's RD_EN
-clears the strobe state ahead of its wordline.
+raises STROBE through the strobe state beside it and, through STROBE_DET,
+clears the read state. In margin mode (MS high) a copy of the two units
+discharges the replica as well, so the window shrinks and a read port
+weakened by a resistive open fails read-0. The strobe state is a NOR gate
+of the detector and RD_EN inverted, so STROBE stays high from the strobe
+until the next read's RD_EN clears it ahead of its wordline. It holds no
+state of its own, and the macro powers up with STROBE high.
 
 A write starts at the falling edge of CLK. The write driver pulls one write
 bitline low through a stack whose data device is gated by the write pulse,
@@ -494,7 +497,7 @@ The capacitances other than the read bitline's charge are the sums of the
 extracted coupling capacitors on each net. The two replica wordlines run
 their Metal4 risers side by side over the replica's length, and 17.8 fF of
 their capacitance lies between them, so the normal-mode wordline carries
-the margin-mode one as a load. The replica holds 112 devices (the two
+the margin-mode one as a load. The replica holds 110 devices (the two
 wordline paths that copy the decoder's enable path, the strobe state and
 its 12 um and 6 um driver, the detector and the keepers) in thirteen
 periphery rows, which makes it 1.6 times the column (Design failures,

@@ -147,7 +147,7 @@ A further review of those changes found the five faults below.
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
 +====+===========================================+========+=========================================+==========================================+
-| 17 | A shorter cell sense time leaves the      | high   | The strobe state is two NOR gates in    | access prints stage_trip_ns,             |
+| 17 | A shorter cell sense time leaves the      | high   | The strobe state is a NOR gate in       | access prints stage_trip_ns,             |
 |    | strobe path's gate delay to set both      |        | rf_replica, set by the detector and     | stage_strobe_det_ns and                  |
 |    | windows, and the ratio rises to about     |        | cleared by RD_EN, with its own 12/6 um  | stage_strobe_ns at every corner and both |
 |    | 0.51.                                     |        | STROBE driver. Detector to STROBE takes | temperatures; rfail and rho_mc at every  |
@@ -174,4 +174,18 @@ A further review of those changes found the five faults below.
 |    |                                           |        | 0.6 VDD at every corner, highest at sf  | and the project's row rbl_margin_sf      |
 |    |                                           |        | in the rbl bench. The margin at sf,     | holds the margin at sf                   |
 |    |                                           |        | -40 C, 1.08 V is held by an own row.    |                                          |
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+
+5. Review of the standby states
+================================================================================
+
+The leakage row taken in the state that a part powers up in gave the case
+below.
+
++----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
+| No | Failing case                              | Sev.   | Fix                                     | Covered by                               |
++====+===========================================+========+=========================================+==========================================+
+| 22 | A part powered up unclocked can hold the  | high   | STATE is RD_EN inverted, so STROBE is   | leakage_powerup at ff, powerup_idle at   |
+|    | strobe state clear, with the sense header |        | high whenever no read runs.             | every corner                             |
+|    | on (2.62 nA per bit at ff).               |        |                                         |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+

@@ -565,3 +565,20 @@ named by bench and corner.
     -40 C (access bench, extracted), so the hold check assumed more than
     the macro gives. Fix: DOUT's input delay from 0.85 ns to 2.9 ns; the
     routed engine's hold slack is 0.187 ns and its setup slack 6.114 ns.
+
+69. Standby leakage 2.62 nA per bit with the strobe state clear
+    The strobe state in rf_replica was a latch of two NOR gates with no
+    reset, and only a read set it. A part that powers up with it clear and
+    stays unclocked holds STROBE low, so the sense header is on and the
+    2 um sense PMOS has VDD across it. The leakage bench, with STATE_B
+    started high, read 2.62 nA per bit at ff against the specification's
+    2.0 nA, where the state after a read gives 1.82 nA. The bench had
+    raised STROBE from a source before both of its windows. The power-up
+    bench, at every corner, -40, 25 and 85 C and 10 ns and 1 us ramps,
+    brought that latch up set in the 29 runs that finished (tt, -40 C,
+    10 ns stopped on its time step), so a ramp alone did not show the
+    fault, and no run can show which way a latch comes up on silicon.
+    Fix: STATE is RD_EN inverted instead of RD_EN nor STATE_B, so STROBE
+    is high whenever no read runs and the strobe path keeps no state; the
+    leakage bench starts the state clear and takes the worst of three
+    windows.

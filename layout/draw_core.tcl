@@ -738,9 +738,9 @@ set replica_rows {
         {{D1 t 0} {STATE u 0} {STATE_B n 0} {SA p 0}}
     }
     {
-        {{c VSS STATE} {g RD_EN RD_EN 2.0 0.13 0.6 0.13} {c STATE _SB} {g STATE_B STATE_B 0.15 0.13 0.6 0.13}
-         {c VSS VDD} {g D2 D2 0.3 0.13 0.6 0.13} {c STROBE_DET STROBE_DET}}
-        {{STATE p 0} {RD_EN t 0} {STATE_B n 0} {D2 p 0} {STROBE_DET n -0.41}}
+        {{c STATE STATE} {g RD_EN RD_EN 2.0 0.13 0.6 0.13} {c VSS VDD} {g D2 D2 0.3 0.13 0.6 0.13}
+         {c STROBE_DET STROBE_DET}}
+        {{STATE n 0} {RD_EN t 0} {D2 p 0} {STROBE_DET n -0.41}}
     }
     {
         {{c STROBE STROBE} {g STATE_B STATE_B 2.0 0.13 2.0 0.13} {c VSS VDD} {g STATE_B STATE_B 2.0 0.13 2.0 0.13}
@@ -810,7 +810,7 @@ port_label RD_EN      metal4 [dict get $replica_risers RD_EN] [lindex [lsort -re
 set all [dict get $replica all]
 port_label MS         metal3 3.8 [lindex [dict get $all MS] 0] [incr index]
 port_label PCH_B      metal3 0.2 [dict get $replica_global PCH_B] [incr index]
-port_label STROBE_DET metal3 3.3 [lindex [dict get $all STROBE_DET] 0] [incr index]
+port_label STROBE_DET metal3 2.5 [lindex [dict get $all STROBE_DET] 0] [incr index]
 port_label STROBE     metal3 0.2 [dict get $replica_global STROBE] [incr index]
 port_label VDD        metal4 [dict get $replica_risers VDD] [expr {$replica_bottom + 0.2}] [incr index]
 port_label VSS        metal4 [dict get $replica_risers VSS] [expr {$replica_bottom + 0.2}] [incr index]

@@ -25,20 +25,20 @@ module rf_model #(
     // RDaux still turning on while RWL completes its rise. SO holds the
     // keeper on until the trip, and the sense stage and its latch then need
     // T_CAPTURE plus a delay that falls with the bitline's slope.
-    parameter real C_TRIP       = 14.9e-15,  // F, read bitline between VDD and V_SW
+    parameter real C_TRIP       = 14.8e-15,  // F, read bitline between VDD and V_SW
     parameter real R_ON         = 15.6e3,    // ohm, read stack below its knee
     parameter real G_KEEP       = 5.3e-6,    // S, keeper current at V_SW over VDD - V_SW
-    parameter real T_CAPTURE    = 0.018,     // ns, capture after the trip, fixed part
-    parameter real S_CAPTURE    = 0.260,     // V ns, capture delay squared times the bitline's slope
+    parameter real T_CAPTURE    = 0.035,     // ns, capture after the trip, fixed part
+    parameter real S_CAPTURE    = 0.244,     // V ns, capture delay squared times the bitline's slope
 
     // Replica bitline and detector
-    parameter real C_REPLICA    = 53.6e-15,  // F, with the detector's and keepers' own charge
+    parameter real C_REPLICA    = 53.8e-15,  // F, with the detector's and keepers' own charge
     parameter real V_DETECT     = 0.498,     // V, replica RBL where the detector's first inverter crosses VDD/2
-    parameter real I_NORMAL     = 55.1e-6,   // A, mean current of the normal-mode units
-    parameter real I_MARGIN     = 104.2e-6,  // A, margin-mode units, taken over the margin window less the normal lag and strobe
+    parameter real I_NORMAL     = 55.2e-6,   // A, mean current of the normal-mode units
+    parameter real I_MARGIN     = 104.5e-6,  // A, margin-mode units, taken over the margin window less the normal lag and strobe
 
     // Strobe path and output, ns
-    parameter real T_STROBE     = 0.180,     // detector to STROBE, through the strobe state and its driver
+    parameter real T_STROBE     = 0.178,     // detector to STROBE, through the strobe state and its driver
     parameter real T_DOUT_FALL  = 0.182,     // STROBE to DOUT falling
     parameter real T_DOUT_RISE  = 0.236,     // STROBE to DOUT rising
 

@@ -7,7 +7,7 @@
 # -logs rebuilds the summary from the logs of an earlier run.
 
 set crossing_corners {ss_cold ff_hot_low ff_cold_high fs_cold_high ss_bcs ff_wcs}
-set crossing_benches {snm leakage rbl write_mc restore access}
+set crossing_benches {snm leakage rbl write_mc restore powerup access}
 
 # ---------------------------------------------------------------- parsing
 

@@ -700,6 +700,59 @@ foreach name {rho_m errors window_m_ps sense_m_ps} {
 append text "rusage all\n.endc\n.end\n"
 write_file $out/rho_mc.sp $text
 
+# ---------------------------------------------------------------- powerup
+# Critical column with replica, read state and read decoder, every node at
+# 0 V, then both supplies ramped to the corner's in the parameter ramp with
+# CLK held low. READ may come up set, which makes one read of row 15 on the
+# replica's own timing before STROBE_DET clears it. The bench passes when
+# the macro then sits idle: READ, RD_EN and PCH_B low, both bitlines
+# precharged and STROBE high, so the sense header is off before the first
+# clock.
+
+set text "rf_column power-up bench\n[banner powerup.sp {Read and strobe state after the supplies ramp up}]\n"
+foreach cell {rf_cell rf_precharge rf_sense rf_write_driver rf_decoder rf_replica} {
+    append text ".include ../cells/$cell.spice\n"
+}
+append text ".include ../netlists/rf_bitcol.spice\n"
+append text "\n.param ramp=10n\n"
+append text "\n* Supplies from 0 V, no initial condition\n"
+append text "VDD  vdd  0 PWL(0 0 {ramp} {vdd})\nVDDL vddl 0 PWL(0 0 {ramp} {vddl})\n"
+append text "\n* CLK and MS held low\nVCLK clk_src 0 0\nRCLK clk_src clk 100\nVMS ms_src 0 0\nRMS ms_src ms 500\n"
+append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
+append text "\n* Read decoder on row 15, replica and an idle write driver\n"
+set words {XRDEC high high high high rd_en}
+for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+lappend words vdd 0 rf_decoder
+append text "[wrap $words]\n"
+append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
+append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
+append text "RWWL wwl low 100\n"
+append text "\n[column_loads 15]"
+append text "\n* Column\n"
+set words {XCOL}
+for {set row 0} {$row < 16} {incr row} { lappend words wwl }
+for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
+append text "[wrap $words]\nXCD dout 0 cparasitic c=10f\n"
+append text "\n.tran 1n {ramp + 60n}\n"
+append text ".save v(vdd) v(vddl) v(read) v(rd_en) v(pch_b) v(strobe) v(xrep.rblr) v(xcol.rbl) v(dout)\n"
+append text "\n.control\nrun\nlet stop = time\[length(time) - 1\] - 0.5n\n"
+append text "\n* Idle state once the supplies have settled\n"
+foreach {name node} {supply vdd read read rd_en rd_en pch_b pch_b strobe strobe rblr xrep.rblr rbl xcol.rbl} {
+    append text [format "meas tran %-6s find v(%s) at=\$&stop\n" $name $node]
+}
+append text "let high = 0.9*supply\nlet low = 0.1*supply\n"
+append text "let errors = (read gt low) + (rd_en gt low) + (pch_b gt low)\n"
+append text "let errors = errors + (strobe lt high) + (rblr lt high) + (rbl lt high)\n"
+append text "\n* Whether READ came up set and made a read\nmeas tran read_peak max v(read)\n"
+append text "let strobe_mv = strobe*1e3\nlet read_peak_mv = read_peak*1e3\n"
+foreach name {errors strobe_mv read_peak_mv} {
+    set label [expr {$name eq "errors" ? "idle_errors" : $name}]
+    append text "echo \"$label = \$&$name\"\n"
+}
+append text "rusage all\n.endc\n.end\n"
+write_file $out/powerup.sp $text
+
 # ---------------------------------------------------------------- defect
 # The far cell of the rfail column carries an open in its read port. Each
 # run writes it three times on consecutive cycles from a stored 1 (W1-W1-W0

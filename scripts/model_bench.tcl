@@ -221,7 +221,7 @@ proc replica_deck {mode enable_rise} {
     append text "\nVDD  vdd  0 {vdd}\n"
     append text "VPCH pch_src 0 PWL(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0)\nRPCH pch_src pch_b 100\n"
     set full [expr {$enable_rise / 0.8}]
-    append text "* RD_EN starts high, which clears the strobe state whatever it powers up in\n"
+    append text "* RD_EN starts high and falls, as at the end of a read, before the read at 2.5 ns\n"
     append text "VEN en_src 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 2.5n 0 [format %.5g [expr {2.5 + $full}]]n {vdd} 4.9n {vdd} 4.95n 0)\nREN en_src rd_en 100\n"
     append text "VMS ms_src 0 [expr {$mode ? "{vdd}" : "0"}]\nRMS ms_src ms 100\n"
     append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"

@@ -221,14 +221,14 @@ report "core replica, no detector edge gives no delay" \
 
 # ---------------------------------------------------------------- leakage
 # The worst of the three standby windows counts, whichever it is. 48 nA in
-# a column is 3.0 nA a bit and 32 nA is 2.0. A DOUT that has left its
-# state in the first window counts as one error, and a deck that lacks the
-# replica stops ngspice and prints no figure.
+# a column is 3.0 nA a bit and 32 nA is 2.0. A DOUT left high after the
+# read-0 counts as an error in the column and in the reference stage, and a
+# deck that lacks the replica stops ngspice and prints no figure.
 
 proc leakage_params {column sense {dout 0}} {
     lassign $column a b c
     lassign $sense d e f
-    return "col_powerup=$a col_low=$b col_high=$c sense_powerup=$d sense_low=$e sense_high=$f dout_powerup=$dout"
+    return "col_powerup=$a col_low=$b col_high=$c sense_powerup=$d sense_low=$e sense_high=$f dout_low=$dout"
 }
 
 foreach {name column sense worst powerup sense_worst} {
@@ -246,7 +246,7 @@ foreach {name column sense worst powerup sense_worst} {
 
 lassign [run_deck leakage_wrong_dout [build_deck benches/leakage.sp \
     tests/cases/leakage_fake_column.spice [leakage_params {16n 16n 16n} {1n 1n 1n} 1.2]]] status figures
-check "leakage, DOUT high in the power-up window" $figures state_errors 2 0
+check "leakage, DOUT high after the read-0" $figures state_errors 2 0
 
 set standin [regsub {\.subckt rf_replica .*?\.ends rf_replica} [read_file tests/cases/leakage_fake_column.spice] ""]
 set handle [open $work/leakage_no_replica.spice w]

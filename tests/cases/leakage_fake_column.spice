@@ -6,8 +6,8 @@
 * draws col_powerup, col_low and col_high amperes from VDD to its VSS before
 * 5.5 us, from 5.5 to 10.5 us and after 10.5 us, over the bench's three
 * windows, and the sense stage sense_powerup, sense_low and sense_high.
-* DOUT of both stands at dout_powerup volts before 5 us, low to 10 us and at
-* VDD after it.
+* DOUT of both stands low to 5 us, at dout_low volts from 5 to 10 us, and
+* at VDD after it.
 
 .subckt rf_bitcol WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10
 + WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
@@ -30,7 +30,7 @@ RDB  DB   VSS 1meg
 .ends rf_sense
 
 .subckt rf_fake_dout DOUT VDD VSS
-VOUT OUT  VSS PWL(0 {dout_powerup} 5u {dout_powerup} 5.001u 0 10u 0 10.001u {vdd})
+VOUT OUT  VSS PWL(0 0 5u 0 5.001u {dout_low} 10u {dout_low} 10.001u {vdd})
 ROUT OUT  DOUT 1k
 .ends rf_fake_dout
 
