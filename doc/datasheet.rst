@@ -67,7 +67,8 @@ WA0-WA3    in     4      write address
 WD0-WD15   in     16     write data
 WE         in     1      write enable, active high
 MS         in     1      margin select, high shortens the read window
-DOUT0-15   out    16     read data, valid from one read's access time to the next
+DOUT0-15   out    16     read data, valid from one read's access time to the
+                         next, specified with 10 fF
 VDD        supply 1      array and periphery, 1.08 to 1.32 V
 VDDL       supply 1      control logic, same voltage as VDD
 VSS        supply 1      ground
@@ -125,17 +126,17 @@ fs     fs      1.32     85    typical
 4. Read timing
 ================================================================================
 
-Access time runs from CLK crossing VDD/2 to DOUT15 crossing VDD/2, for
-read-0 after read-1 and read-1 after read-0 of cell (15,15), and the later
-of the two is quoted. Hold is the earliest DOUT change after CLK of the four
-reads. The window ratios rho_n and rho_m are the time from the far-end read
-wordline to the strobe over the time from it to the sense output (a healthy
-bitline at the sense trip). The table gives the access bench on rf_slice,
-whose column 15 and replica are the extraction of the drawn blocks, in the
-run of section 13. The last five columns are stage crossings of the
-normal-mode read-0 after CLK: the far read wordline, the sense output SO,
-the replica's detector (its first inverter D1 at VDD/2), STROBE and
-STROBE_DET.
+Access time runs from CLK crossing VDD/2 to DOUT15 crossing VDD/2, with
+10 fF on each DOUT, for read-0 after read-1 and read-1 after read-0 of cell
+(15,15), and the later of the two is quoted. Hold is the earliest DOUT
+change after CLK of the four reads. The window ratios rho_n and rho_m are
+the time from the far-end read wordline to the strobe over the time from it
+to the sense output (a healthy bitline at the sense trip). The table gives
+the access bench on rf_slice, whose column 15 and replica are the extraction
+of the drawn blocks, in the run of section 13. The last five columns are
+stage crossings of the normal-mode read-0 after CLK: the far read wordline,
+the sense output SO, the replica's detector (its first inverter D1 at
+VDD/2), STROBE and STROBE_DET.
 
 ====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
 Corner T     Access Hold  rho_n rho_m RWL   SO    Detector STROBE STROBE_DET
@@ -280,13 +281,15 @@ replica extracted.
 7. Margin-mode screen
 ================================================================================
 
-The rfail bench finds the smallest series resistance in row 15's read stack
-that fails read-0 in each mode, by a bracket from its own healthy read and
-a bisection, on the critical column built from the leaf cells with wire
-estimates (rf_bitcol_wired) against the extracted replica. The table gives
-its figures from the run of section 13, and the plot below shows its
-ratios beside those of the model bench's transistor reference and of the
-model (the second table).
+The rfail bench finds the smallest series resistance at the drain of row
+15's RDaux that fails read-0 in each mode, by a bracket from its own healthy
+read and a bisection, on a wired copy of the critical column built from the
+leaf cells with wire estimates (rf_bitcol_wired) against the extracted
+replica. The table below is that wired copy's, from the run of section 13.
+Its failing resistances lie above those of the extracted column in the
+model bench's table further down, which are the drawn macro's. The plot
+below shows the rfail ratios beside those of the model bench's transistor
+reference and of the model.
 
 ====== ========== ========== =======
 Corner rfail      rfail      rfail
@@ -310,12 +313,13 @@ cannot shorten; a longer normal window would close it (Design failures,
 entry 64, and the list of what is open).
 
 The model bench compares the model's own failing resistances with a
-transistor reference: the extracted column with a resistance in row 15's
-read port, read through rf_control, rf_decoder and the extracted replica,
-with a bracket of up to seven trials a mode around the model's figure
-(section 10). The difference of the two ratios is the project's own row
-model_ratio, at most 0.05. The table gives the figures of the model bench
-at each corner in the run of section 13; the transistors' figure is the geometric centre of the bracket, whose span in
+transistor reference: the extracted column with the same resistance at
+row 15's RDaux drain, read through rf_control, rf_decoder and the
+extracted replica, with a bracket of up to seven trials a mode around the
+model's figure (section 10). The difference of the two ratios is the
+project's own row model_ratio, at most 0.05. The table gives the figures
+of the model bench at each corner in the run of section 13. The
+transistors' figure is the geometric centre of the bracket, whose span in
 the ratio is 0.007 to 0.009.
 
 ====== =========== =========== ======= =========== =========== ======= ==========
