@@ -526,6 +526,31 @@ append text "echo \"v_rbl_mv = \$&v_rbl_mv\"\necho \"margin_mv = \$&margin_mv\"\
 append text "rusage all\n.endc\n.end\n"
 write_file $out/rbl.sp $text
 
+# ---------------------------------------------------------------- column decks
+# The critical column's decks share the read decoder, the replica and an
+# idle write driver, and one column instance. address is the decoder's
+# lowest address bit.
+
+proc read_periphery {address} {
+    set text "* Read decoder, replica and an idle write driver with its restore on\n"
+    set words [list XRDEC $address high high high rd_en]
+    for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+    lappend words vdd 0 rf_decoder
+    append text "[wrap $words]\n"
+    append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
+    append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
+    append text "RWWL wwl low 100\n"
+    return $text
+}
+
+proc column_line {tail} {
+    set words {XCOL}
+    for {set row 0} {$row < 16} {incr row} { lappend words wwl }
+    for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
+    lappend words wbl wblb pch_b strobe dout {*}$tail
+    return "[wrap $words]\n"
+}
+
 # ---------------------------------------------------------------- rfail
 # Critical column with replica, read state and read decoder. Row 15 stores 0
 # behind a series resistance in its read stack, rows 0-14 store 1. Each
@@ -562,24 +587,13 @@ append text "\n* Row address, 14 and then 15, changed $setup ns before the secon
 append text "VRA0 ra0_src 0 PWL(0 0 ${change}n 0 [expr {$change + $input_edge}]n {vddl})\nRRA0 ra0_src ra0 500\n"
 append text "\n* Margin select, a level for the whole run\nVMS ms_src 0 {margin*vddl}\nRMS ms_src ms 500\n"
 append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
-append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
-set words {XRDEC ra0 high high high rd_en}
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words vdd 0 rf_decoder
-append text "[wrap $words]\n"
-append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
-append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
-append text "RWWL wwl low 100\n"
+append text "\n[read_periphery ra0]"
 append text "\n* Operating point guess, the idle read state\n[read_state_nodeset]"
 append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
 append text "\n[column_loads 16]"
 append text "\n* Column 15 with estimated wires, row 15 behind the resistance under test\n"
 append text "* The precharge has its own source, which gives the bitline's charge.\n"
-set words {XCOL}
-for {set row 0} {$row < 16} {incr row} { lappend words wwl }
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words wbl wblb pch_b strobe dout vdd_pch vdd 0 rf_bitcol_wired rweak=\{rweak\}
-append text "[wrap $words]\n"
+append text [column_line {vdd_pch vdd 0 rf_bitcol_wired rweak=\{rweak\}}]
 append text "VPCH vdd vdd_pch 0\nXCD dout 0 cparasitic c=10f\n"
 append text "\n* Cell states\n"
 append text [far_zero_states {schematic_node xcol}]
@@ -660,25 +674,14 @@ append text "VCLK clk_src 0 PULSE(0 {vddl} 2.0n ${clock_edge}n ${clock_edge}n [e
 append text "RCLK clk_src clk 100\n"
 append text "\n* Margin select\nVMS ms_src 0 {vddl}\nRMS ms_src ms 500\n"
 append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
-append text "\n* Read decoder, replica and an idle write driver with its restore on\n"
-set words {XRDEC high high high high rd_en}
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words vdd 0 rf_decoder
-append text "[wrap $words]\n"
-append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
-append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
-append text "RWWL wwl low 100\n"
+append text "\n[read_periphery high]"
 # Without the guess the operating point failed for about one sample in ten,
 # because the replica feeds STROBE_DET back to READ's reset.
 append text "\n* Operating point guess, the idle read state\n[read_state_nodeset]"
 append text ".nodeset v(xcol.rbl)={vdd} v(xcol.so)=0 v(wbl)={vdd} v(wblb)={vdd}\n"
 append text "\n[column_loads 15]"
 append text "\n* Column, row 15 holding 0\n"
-set words {XCOL}
-for {set row 0} {$row < 16} {incr row} { lappend words wwl }
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
-append text "[wrap $words]\nXCD dout 0 cparasitic c=10f\n"
+append text "[column_line {vdd 0 rf_bitcol}]XCD dout 0 cparasitic c=10f\n"
 append text [far_zero_states {drawn_node xcol}]
 # A 20 ps step read mean minus 3 sigma of rho_m at ss 0.2 % above 10 ps
 # (30 samples each) in half the time. A 100 ps step read rho_m up to 8 %
@@ -719,21 +722,10 @@ append text "\n* Supplies from 0 V, no initial condition\n"
 append text "VDD  vdd  0 PWL(0 0 {ramp} {vdd})\nVDDL vddl 0 PWL(0 0 {ramp} {vddl})\n"
 append text "\n* CLK and MS held low\nVCLK clk_src 0 0\nRCLK clk_src clk 100\nVMS ms_src 0 0\nRMS ms_src ms 500\n"
 append text "\n[read_state {{XTIEL  low  vddl 0 sg13g2_tielo}}]"
-append text "\n* Read decoder on row 15, replica and an idle write driver\n"
-set words {XRDEC high high high high rd_en}
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words vdd 0 rf_decoder
-append text "[wrap $words]\n"
-append text "XREP rd_en ms pch_b strobe_det strobe vdd 0 rf_replica\n"
-append text "XWD low low low wbl wblb vdd 0 rf_write_driver\n"
-append text "RWWL wwl low 100\n"
+append text "\n[read_periphery high]"
 append text "\n[column_loads 15]"
 append text "\n* Column\n"
-set words {XCOL}
-for {set row 0} {$row < 16} {incr row} { lappend words wwl }
-for {set row 0} {$row < 16} {incr row} { lappend words rwl$row }
-lappend words wbl wblb pch_b strobe dout vdd 0 rf_bitcol
-append text "[wrap $words]\nXCD dout 0 cparasitic c=10f\n"
+append text "[column_line {vdd 0 rf_bitcol}]XCD dout 0 cparasitic c=10f\n"
 append text "\n.tran 1n {ramp + 60n}\n"
 append text ".save v(vdd) v(vddl) v(read) v(rd_en) v(pch_b) v(strobe) v(xrep.rblr) v(xcol.rbl) v(dout)\n"
 append text "\n.control\nrun\nlet stop = time\[length(time) - 1\] - 0.5n\n"
