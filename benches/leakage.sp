@@ -69,6 +69,20 @@ XSPC rbl_sense pch_b so_sense vdd rf_precharge
 XSEN rbl_sense strobe dout_sense so_sense vdd vsss rf_sense
 XCDS dout_sense 0 cparasitic c=10f
 
+* Every cell starts at 0, the data that the write then drives. All rows
+* are written at once, and from a start at 1 the sixteen cells and both
+* reference cells held the write bitlines against the driver at ff, -40 C,
+* 1.32 V.
+.ic v(xcol.xcell0_q)=0 v(xcol.xcell0_qb)={vdd} v(xcol.xcell1_q)=0 v(xcol.xcell1_qb)={vdd}
+.ic v(xcol.xcell2_q)=0 v(xcol.xcell2_qb)={vdd} v(xcol.xcell3_q)=0 v(xcol.xcell3_qb)={vdd}
+.ic v(xcol.xcell4_q)=0 v(xcol.xcell4_qb)={vdd} v(xcol.xcell5_q)=0 v(xcol.xcell5_qb)={vdd}
+.ic v(xcol.xcell6_q)=0 v(xcol.xcell6_qb)={vdd} v(xcol.xcell7_q)=0 v(xcol.xcell7_qb)={vdd}
+.ic v(xcol.xcell8_q)=0 v(xcol.xcell8_qb)={vdd} v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdd}
+.ic v(xcol.xcell10_q)=0 v(xcol.xcell10_qb)={vdd} v(xcol.xcell11_q)=0 v(xcol.xcell11_qb)={vdd}
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell12_qb)={vdd} v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)={vdd}
+.ic v(xcol.xcell14_q)=0 v(xcol.xcell14_qb)={vdd} v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdd}
+.ic v(xref.q)=0 v(xref.qb)={vdd} v(xscl.q)=0 v(xscl.qb)={vdd}
+
 * Strobe state clear, and DOUT low in both output latches, the worse of
 * the two while a latch holds
 .ic v(xrep.state_b)={vdd} v(xrep.state)=0

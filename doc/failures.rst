@@ -569,16 +569,31 @@ named by bench and corner.
 69. Standby leakage 2.62 nA per bit with the strobe state clear
     The strobe state in rf_replica was a latch of two NOR gates with no
     reset, and only a read set it. A part that powers up with it clear and
-    stays unclocked holds STROBE low, so the sense header is on and the
-    2 um sense PMOS has VDD across it. The leakage bench, with STATE_B
-    started high, read 2.62 nA per bit at ff against the specification's
-    2.0 nA, where the state after a read gives 1.82 nA. The bench had
-    raised STROBE from a source before both of its windows. The power-up
-    bench, at every corner, -40, 25 and 85 C and 10 ns and 1 us ramps,
-    brought that latch up set in the 29 runs that finished (tt, -40 C,
-    10 ns stopped on its time step), so a ramp alone did not show the
-    fault, and no run can show which way a latch comes up on silicon.
-    Fix: STATE is RD_EN inverted instead of RD_EN nor STATE_B, so STROBE
-    is high whenever no read runs and the strobe path keeps no state; the
-    leakage bench starts the state clear and takes the worst of three
-    windows.
+    stays unclocked holds STROBE low, so the sense header is on and the 2 um
+    sense PMOS has VDD across it. The leakage bench, with STATE_B started
+    high, read 2.62 nA per bit at ff against the specification's 2.0 nA,
+    where the state after a read gives 1.82 nA. The bench had raised STROBE
+    from a source before both of its windows. The power-up bench, at every
+    corner, -40, 25 and 85 C and 10 ns and 1 us ramps, brought that latch up
+    set in the 29 runs that finished (tt, -40 C, 10 ns stopped on its time
+    step), so a ramp alone did not show the fault, and no run can show which
+    way a latch comes up on silicon. Fix: STATE is RD_EN inverted instead of
+    RD_EN nor STATE_B, so STROBE is high whenever no read runs and the
+    strobe path keeps no state; the leakage bench starts the state clear and
+    takes the worst of three windows. The strobe path came 2 to 3 ps faster,
+    with STATE_B's wire and two gates gone: margin_window's mean minus 3
+    sigma fell from 1.341 to 1.331 at ss (limit 1.33), and rfail's ratio at
+    sf rose from 0.451 to 0.461, within the 4.4 % resolution of its search.
+    The model bench's fits moved with it, and model_ratio came within 0.05
+    at every corner (0.049 at ff), though the capture offset of entry 65 was
+    not traced.
+
+70. Leakage bench's write of every row lost at ff, -40 C, 1.32 V
+    The leakage bench writes 0 into all sixteen rows and both reference
+    cells at once. At the ff_cold_high crossing the cells came out of the
+    operating point at 1, and eighteen cells through their access devices
+    held WBL at 0.54 V against the driver, so every cell kept its 1 and
+    the read-0 read 1 (make crossings, leakage_state 3). The macro writes
+    one row at a time, which the checker and write_mc cover. Fix: every
+    cell of the bench starts at 0 by .ic, and the write still runs; the
+    figures at ff are unchanged.

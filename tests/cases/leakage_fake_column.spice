@@ -15,7 +15,39 @@
 + VSS
 BCOL VDD  VSS I = time < 5.5u ? {col_powerup} : (time < 10.5u ? {col_low} : {col_high})
 XOUT DOUT VDD VSS rf_fake_dout
-* Sense latch nets as the drawn column's flat extraction names them
+* Cell and sense latch nets as the drawn column's flat extraction names them
+RQ0  XCELL0_Q  VSS 1meg
+RQB0 XCELL0_QB VSS 1meg
+RQ1  XCELL1_Q  VSS 1meg
+RQB1 XCELL1_QB VSS 1meg
+RQ2  XCELL2_Q  VSS 1meg
+RQB2 XCELL2_QB VSS 1meg
+RQ3  XCELL3_Q  VSS 1meg
+RQB3 XCELL3_QB VSS 1meg
+RQ4  XCELL4_Q  VSS 1meg
+RQB4 XCELL4_QB VSS 1meg
+RQ5  XCELL5_Q  VSS 1meg
+RQB5 XCELL5_QB VSS 1meg
+RQ6  XCELL6_Q  VSS 1meg
+RQB6 XCELL6_QB VSS 1meg
+RQ7  XCELL7_Q  VSS 1meg
+RQB7 XCELL7_QB VSS 1meg
+RQ8  XCELL8_Q  VSS 1meg
+RQB8 XCELL8_QB VSS 1meg
+RQ9  XCELL9_Q  VSS 1meg
+RQB9 XCELL9_QB VSS 1meg
+RQ10  XCELL10_Q  VSS 1meg
+RQB10 XCELL10_QB VSS 1meg
+RQ11  XCELL11_Q  VSS 1meg
+RQB11 XCELL11_QB VSS 1meg
+RQ12  XCELL12_Q  VSS 1meg
+RQB12 XCELL12_QB VSS 1meg
+RQ13  XCELL13_Q  VSS 1meg
+RQB13 XCELL13_QB VSS 1meg
+RQ14  XCELL14_Q  VSS 1meg
+RQB14 XCELL14_QB VSS 1meg
+RQ15  XCELL15_Q  VSS 1meg
+RQB15 XCELL15_QB VSS 1meg
 RM   XSEN_M  VSS 1meg
 RMB  XSEN_MB VSS 1meg
 RDB  XSEN_DB VSS 1meg
