@@ -142,16 +142,16 @@ VDD/2), STROBE and STROBE_DET.
 Corner T     Access Hold  rho_n rho_m RWL   SO    Detector STROBE STROBE_DET
        (C)   (ns)   (ns)              (ns)  (ns)  (ns)     (ns)   (ns)
 ====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
-tt     -40   1.649  1.317 2.38  1.59  0.510 0.891 1.240    1.416  1.438
-tt     85    1.697  1.362 2.34  1.54  0.525 0.918 1.269    1.445  1.467
-ss     -40   2.868  2.234 2.44  1.60  0.818 1.498 2.167    2.475  2.524
-ss     85    2.757  2.194 2.36  1.56  0.808 1.462 2.053    2.350  2.400
-ff     -40   1.077  0.863 2.36  1.59  0.340 0.589 0.816    0.927  0.938
-ff     85    1.169  0.935 2.34  1.53  0.361 0.633 0.888    0.999  1.012
-sf     -40   2.253  1.748 2.48  1.64  0.633 1.169 1.717    1.964  2.004
-sf     85    2.166  1.707 2.42  1.58  0.632 1.144 1.637    1.869  1.907
-fs     -40   1.304  1.063 2.33  1.57  0.418 0.717 0.973    1.113  1.121
-fs     85    1.416  1.152 2.30  1.52  0.449 0.774 1.051    1.196  1.211
+tt     -40   1.645  1.319 2.37  1.59  0.510 0.891 1.240    1.414  1.438
+tt     85    1.692  1.359 2.34  1.53  0.524 0.917 1.269    1.443  1.466
+ss     -40   2.866  2.231 2.43  1.60  0.817 1.498 2.167    2.472  2.526
+ss     85    2.754  2.191 2.36  1.55  0.808 1.461 2.053    2.347  2.403
+ff     -40   1.075  0.862 2.35  1.59  0.338 0.586 0.816    0.923  0.936
+ff     85    1.168  0.932 2.33  1.54  0.360 0.632 0.888    0.994  1.017
+sf     -40   2.250  1.746 2.48  1.63  0.633 1.169 1.717    1.961  2.006
+sf     85    2.163  1.704 2.41  1.58  0.631 1.143 1.637    1.866  1.909
+fs     -40   1.301  1.061 2.30  1.56  0.418 0.716 0.971    1.104  1.118
+fs     85    1.415  1.151 2.29  1.52  0.449 0.773 1.051    1.193  1.211
 ====== ===== ====== ===== ===== ===== ===== ===== ======== ====== ==========
 
 Every read returned the right data. The specification's 3.0 ns is met at
@@ -159,7 +159,7 @@ every corner and both temperatures on the extracted core, with 2.87 ns at
 ss, -40 C the worst. The 2.0 ns stretch is met at tt, ff and fs and
 missed at sf (2.25 ns) and ss. At ss, -40 C the read crosses its
 stages at RAQ 0.29 ns, RD_EN 0.45, far RWL 0.82, SO 1.50, detector 2.17,
-STROBE 2.48, STROBE_DET 2.52 and DOUT 2.81 (read 0) and 2.87 ns (read 1).
+STROBE 2.47, STROBE_DET 2.53 and DOUT 2.80 (read 0) and 2.87 ns (read 1).
 The table below sets these against the plan's budgets at ss.
 
 ====================================== ============= ==================
@@ -168,7 +168,7 @@ Stage at ss, -40 C                     This core     Plan's budget
 RD_EN after the registered address     0.16 ns       0.15 ns
 RD_EN to the far RWL                   0.37 ns       0.30 ns
 RWL to SO, the cell's sense time T_c   0.68 ns       0.50 ns
-SO to STROBE                           0.98 ns       0.65 ns
+SO to STROBE                           0.97 ns       0.65 ns
 Detector to STROBE                     0.31 ns       0.30 ns
 STROBE to DOUT, the later read         0.39 ns       0.40 ns
 Access                                 2.87 ns       2.29 ns
@@ -177,7 +177,7 @@ Access                                 2.87 ns       2.29 ns
 The cell's sense time is 0.68 ns against the 0.50 ns budget because the
 extracted read bitline carries 22.5 to 23.5 fF (section 9), not 18, and the
 strobe state beside the detector brings the detector to STROBE in 0.31 ns
-at -40 C and 0.30 ns at 85 C, against 0.24 ns of STROBE_DET to STROBE alone
+at -40 C and 0.29 ns at 85 C, against 0.24 ns of STROBE_DET to STROBE alone
 through kit cells on the first drawn core. STROBE_DET now follows STROBE,
 since it only clears the read state.
 
@@ -202,7 +202,7 @@ tt     1      0      32    1      1      2.96             2.3
 ss     0      0      32    1      1      1.81             2.0
 ss     1      0      32    1      1      1.81             2.0
 ff     0      0      32    1      1      3.30             3.5
-ff     1      0      32    1      1      3.31             3.5
+ff     1      0      32    1      1      3.31             3.6
 sf     0      0      32    1      1      2.73             2.3
 sf     1      0      32    1      1      2.73             2.3
 fs     0      0      32    1      1      3.05             2.7
@@ -227,14 +227,16 @@ Hold SNM, mean minus 3 sigma           ss         414 mV (30 samples)           
 Hold SNM, mean minus 3 sigma           ff (worst) 375 mV (30 samples)               150 mV min
 Hold SNM, mean minus 3 sigma           sf         441 mV (30 samples)               150 mV min
 Hold SNM, mean minus 3 sigma           fs         392 mV (30 samples)               150 mV min
-rho_m, mean minus 3 sigma              tt         1.381 (30 samples)                1.33 min, own row
-rho_m, mean minus 3 sigma              ss         1.341 (30 samples)                1.33 min, own row
-rho_m, mean minus 3 sigma              sf         1.338 (30 samples)                1.33 min, own row
+rho_m, mean minus 3 sigma              tt         1.366 (30 samples)                1.33 min, own row
+rho_m, mean minus 3 sigma              ss         1.331 (30 samples)                1.33 min, own row
+rho_m, mean minus 3 sigma              sf         1.345 (30 samples)                1.33 min, own row
 Write margin, mean minus 3 sigma       ss         601 ps (30 samples)               100 ps min, own row
 Write margin, mean minus 3 sigma       sf         728 ps (30 samples)               100 ps min, own row
 Standby leakage per bit                ff         1.82 nA (section 8)               2.0 nA max
+Standby leakage per bit, first window  ff         1.78 nA (section 8)               2.0 nA max, own row
+Power-up, states away from idle        all        0 in 20 runs (section 8)          0 max, own row
 Whole macro, wrong bits                tt         0 in 16 words                     0 max
-Supply current on VDD                  tt         0.202 mA (VDDL 0.121 mA)          0.6 mA max
+Supply current on VDD                  tt         0.201 mA (VDDL 0.121 mA)          0.6 mA max
 ====================================== ========== ================================= ==================
 
 The hold noise margin bench simulates rf_cell's schematic alone, and rfail
@@ -260,7 +262,7 @@ The rfail bench builds the critical column from the leaf cells with wire
 estimates taken from the extraction (rf_bitcol_wired, row 15 behind a
 series resistance), because the drawn column is simulated from its flat
 extraction and has no place for a resistance. Its bitline charge, taken
-from the precharge's own supply during the restore, gives 21.1 to 21.8 fF
+from the precharge's own supply during the restore, gives 21.0 to 21.7 fF
 over the corners. core.toml's core_column bench measures the extracted
 column's read bitline the same way, from the column's supply charge while
 its precharge restores the bitline after a read 0, and gives 23.5 fF at
@@ -296,21 +298,22 @@ Corner rfail      rfail      rfail
        normal     margin     ratio
        (kohm)     (kohm)
 ====== ========== ========== =======
-tt     41.3       18.0       0.435
-ss     67.1       29.7       0.442
-ff     35.1       14.9       0.424
-sf     58.9       26.6       0.451
-fs     35.1       15.6       0.443
+tt     41.5       18.2       0.439
+ss     67.8       29.3       0.432
+ff     33.7       14.9       0.442
+sf     59.2       27.3       0.461
+fs     34.9       15.4       0.441
 ====== ========== ========== =======
 
 .. image:: fail_ratio.png
    :width: 480px
 
 The specification's 0.5 is met at every corner. The 0.45 that the margin
-screen is planned to keep is missed at sf by 0.001, where margin_window's
-mean minus 3 sigma stands at 1.338 against its 1.33, so the margin window
-cannot shorten; a longer normal window would close it (Design failures,
-entry 64, and the list of what is open).
+screen is planned to keep is missed at sf by 0.011, within the 4.4 %
+resolution of the search, where margin_window's mean minus 3 sigma stands
+at 1.345 against its 1.33 (1.331 at ss), so the margin window cannot
+shorten; a longer normal window would close it (Design failures, entries
+64 and 69, and the list of what is open).
 
 The model bench compares the model's own failing resistances with a
 transistor reference: the extracted column with the same resistance at
@@ -320,26 +323,26 @@ model's figure (section 10). The difference of the two ratios is the
 project's own row model_ratio, at most 0.05. The table gives the figures
 of the model bench at each corner in the run of section 13. The
 transistors' figure is the geometric centre of the bracket, whose span in
-the ratio is 0.007 to 0.009.
+the ratio is 0.008 to 0.009.
 
 ====== =========== =========== ======= =========== =========== ======= ==========
 Corner Transistors Transistors Trans.  Model       Model       Model   Difference
        normal      margin      ratio   normal      margin      ratio
        (kohm)      (kohm)              (kohm)      (kohm)
 ====== =========== =========== ======= =========== =========== ======= ==========
-tt     31.3        9.90        0.316   29.6        8.96        0.302   0.014
-ss     53.2        17.3        0.325   50.3        17.3        0.344   0.019
-ff     25.9        8.64        0.333   24.5        6.96        0.284   0.050
-sf     45.6        15.8        0.347   42.2        14.6        0.347   0.000
-fs     26.6        8.80        0.331   25.2        6.86        0.273   0.058
+tt     31.9        10.2        0.320   29.5        8.52        0.288   0.032
+ss     53.0        17.2        0.324   50.2        17.2        0.342   0.018
+ff     25.8        8.53        0.331   24.4        6.87        0.281   0.049
+sf     45.3        15.7        0.346   42.0        14.5        0.346   0.001
+fs     27.1        8.41        0.310   25.1        6.77        0.270   0.040
 ====== =========== =========== ======= =========== =========== ======= ==========
 
 The model's normal-mode failing resistance is 5 to 8 % under the
-transistors' at every corner, and its margin-mode one within 10 % at tt,
-ss and sf but about 20 % under at ff and fs, so model_ratio is missed at
-fs (0.058) and stands in the list of what is open (Design failures,
-entries 63 and 65). The transistor reference's ratio, 0.32 to 0.35, lies
-under rfail's 0.42 to 0.45. The two read different netlists, the
+transistors' at every corner, and its margin-mode one within 17 % at tt,
+ss and sf but about 20 % under at ff and fs. model_ratio is met at every
+corner, with 0.001 to spare at ff (Design failures, entries 65 and 69).
+The transistor reference's ratio, 0.31 to 0.35, lies under rfail's 0.43
+to 0.46. The two read different netlists, the
 extracted column through the real read state and decoder against the
 wired schematic copy with its estimated wire, and the cause of the
 difference was not traced.
@@ -371,8 +374,8 @@ that run are these.
 
 The model's RD gate open was run through the same sequences with tau = R x
 0.29 fF (`make gate_open`, model at its tt defaults of the compact core,
-run outside sign-off on an earlier commit with the same rtl/rf_model.sv as
-that of section 13). The table compares the
+run outside sign-off with the rtl/rf_model.sv of section 13). The table
+compares the
 smallest failing resistance of each case with the first drawn core's
 transistors.
 
@@ -388,7 +391,7 @@ W0-W0-W0-R0  long  280           400           280           400
 
 The model fails each case at the same value of the sweep as the first
 drawn core's transistors, but for the normal mode after W1-W1-W0-R0 at the
-short gap, one value above. Its margin-mode failing gate voltage is 0.835 V
+short gap, one value above. Its margin-mode failing gate voltage is 0.842 V
 at tt, above the first drawn core's 0.79 V bound; the two come from
 different cores, and the compact core's transistors were not swept. Both
 show the same
@@ -400,28 +403,46 @@ open five to twenty times larger to fail.
 ================================================================================
 
 The leakage bench writes 0 into every cell of one column through the write
-port, sets the sense latches with a strobe, restores both write bitlines and
-measures the column's supply current over sixteen once it has settled, at
-ff, 1.32 V, 85 C. A cell storing 0 is the worst case, with VDD across one
-access device and its read stack's lower device on. The table gives the
-figures of the run of section 13 on the extracted column, with the plan's
-budgets.
+port, restores both write bitlines and measures the column's supply current
+over sixteen in three settled windows at ff, 1.32 V, 85 C, with STROBE
+driven by the extracted replica. The first window follows a start with the
+replica's strobe state clear, as a part may power up and stay unclocked,
+the second a read-0 of row 15 (DOUT low) and the third a read with no
+wordline (DOUT high). The worst window is the specification's figure, and
+the first has a row of its own. A cell storing 0 is the worst case, with
+VDD across one access device and its read stack's lower device on. The
+table gives the figures of the run of section 13 on the extracted column,
+with the plan's budgets.
 
 =================================== ========= ===============
 Figure                              Value     Plan's budget
 =================================== ========= ===============
-Per bit, whole column               1.82 nA   1.6 nA
+Per bit, whole column, worst window 1.82 nA   1.6 nA
+Per bit, first window               1.78 nA
 One cell storing 0                  1.59 nA   1.4 nA
 Sense stage and precharge, a column 3.78 nA   3.2 nA (0.2 a bit)
 Write driver, apart from the column 3.20 nA
 =================================== ========= ===============
 
-The specification's 2.0 nA per bit is met with 0.18 nA to spare, and the
-0.5 nA stretch and the plan's 1.6 nA are missed. The first drawn core's
+The worst window is the one after a read-0, with DOUT low. The strobe state
+holds no state of its own (section 1), so STROBE rises within the first
+nanoseconds of the first window, the sense header turns off and the column
+settles with DOUT high, as after a read-1. The specification's 2.0 nA per
+bit is met with 0.18 nA to spare in every window, and the 0.5 nA stretch
+and the plan's 1.6 nA are missed. The first drawn core's
 2.17 nA came down by the sense stage (7.4 to 3.8 nA a column), where every
 device that is off in standby with VDD across it is now a longer PMOS or
 a stacked NMOS at minimum length, and by the 0.18 um storage strip (1.71
 to 1.59 nA a cell), while the read stack at 0.30 um gives back 0.13 nA.
+
+The power-up bench ramps both supplies from 0 V in 10 ns and in 1 us with
+CLK held low, on the critical column with rf_control's read state, the read
+decoder and the extracted replica, at every corner and at -40 and 85 C. In
+each of its 20 runs in section 13 the macro came up idle, with READ, RD_EN
+and PCH_B low, both bitlines precharged and STROBE high, which is the
+project's own row powerup_idle. READ came up clear in every run, so no run
+shows the one read that a READ powering up set makes on the replica's
+timing before STROBE_DET clears it.
 
 `make leakage_split` runs benches/leakage_split.sp outside sign-off on the
 schematic of rf_cell, rf_precharge and rf_sense at ff, 1.32 V, 85 C and
@@ -492,7 +513,7 @@ Replica bitline, extracted coupling  18.5 fF
 Replica wordlines, normal and margin 30.3 and 33.8 fF  16 fF (missed)
 STROBE in one column                 6.8 fF
 Column RWL15 to SO, read 0           635.5 ps at ss    760 ps, own row
-Replica RD_EN to STROBE_DET          1940 ps at ss     2330 ps, own row
+Replica RD_EN to STROBE_DET          1943 ps at ss     2330 ps, own row
 Largest distance to a substrate tie  3.08 um           20 um
 Wide-metal spacing violations        0                 0
 ==================================== ================= =====================
@@ -606,16 +627,16 @@ T_DECODE     ns    0.215   0.345   0.151   0.271   0.189
 T_REPLICA_WL ns    0.251   0.403   0.177   0.314   0.221
 V_SW         V     0.736   0.691   0.824   0.702   0.779
 I_STACK      uA    61.0    32.5    89.0    37.3    82.3
-C_TRIP       fF    14.9    15.0    15.6    15.1    14.8
-R_ON         kohm  15.6    26.9    11.3    20.8    13.3
+C_TRIP       fF    14.8    14.9    15.6    15.1    14.8
+R_ON         kohm  15.7    27.1    11.3    21.0    13.3
 G_KEEP       uS    5.27    3.32    5.45    6.44    4.58
-T_CAPTURE    ns    0.018   -0.167  0.068   -0.119  0.075
-S_CAPTURE    V ns  0.260   0.678   0.111   0.557   0.147
-C_REPLICA    fF    53.6    53.3    58.4    53.4    55.4
+T_CAPTURE    ns    0.035   -0.170  0.066   -0.122  0.073
+S_CAPTURE    V ns  0.244   0.683   0.113   0.560   0.148
+C_REPLICA    fF    53.8    53.5    58.5    53.6    55.5
 V_DETECT     V     0.498   0.419   0.608   0.459   0.536
-I_NORMAL     uA    55.1    29.9    83.8    32.2    77.0
-I_MARGIN     uA    104.2   56.7    156.9   62.7    143.6
-T_STROBE     ns    0.180   0.304   0.118   0.252   0.148
+I_NORMAL     uA    55.2    30.0    84.0    32.3    77.3
+I_MARGIN     uA    104.5   56.8    157.2   62.9    143.9
+T_STROBE     ns    0.178   0.301   0.116   0.250   0.146
 T_DOUT_FALL  ns    0.182   0.290   0.123   0.258   0.148
 T_DOUT_RISE  ns    0.236   0.390   0.162   0.271   0.214
 V_T          V     0.553   0.495   0.607   0.504   0.607
@@ -630,11 +651,11 @@ against the later of the transistors' two reads at the same corner.
 Corner Transistors    Model      Error
        (ns)           (ns)       (%)
 ====== ============== ========== =========
-tt     1.636          1.624      0.73
-ss     2.718          2.696      0.79
-ff     1.159          1.150      0.76
-sf     2.216          2.201      0.69
-fs     1.396          1.386      0.69
+tt     1.633          1.622      0.72
+ss     2.715          2.693      0.78
+ff     1.157          1.148      0.77
+sf     2.213          2.198      0.68
+fs     1.394          1.384      0.68
 ====== ============== ========== =========
 
 The model meets the specification's 15 % at every corner, and the 5 % aim.
@@ -701,9 +722,9 @@ BIST_START pulse between them. Every cycle it compares the macro pins with
 the sequence above, and it reads the element of the first miscompare from
 the engine. The read-port defects sit on word 7, bit 15, where every read of
 March C- comes 15 cycles or more after the word's last write. The table
-gives the cases, with the model's failing resistances of 8.83 kohm (margin
-mode) and 29.4 kohm (normal mode) and its margin-mode failing gate voltage
-of 0.835 V, from the model's defaults, as the bist bench printed them in
+gives the cases, with the model's failing resistances of 8.44 kohm (margin
+mode) and 29.5 kohm (normal mode) and its margin-mode failing gate voltage
+of 0.842 V, from the model's defaults, as the bist bench printed them in
 the run of section 13. The testbench takes each gate open's
 time constant from a sweep of 1 ns to 1 us through the sequence at the
 cycle time, as the one with the widest gate margin on both sides of that
@@ -716,7 +737,7 @@ healthy            no defect; pins held during BIST_START, pins     pass
                    follow the sequence, returned at edge 212,
                    BIST_PASS low during the test and high after,
                    user write and read after the test
-weak read port     16.1 kohm in the read stack, the geometric mean  pass
+weak read port     15.8 kohm in the read stack, the geometric mean  pass
                    of the two failing resistances; normal-mode user
                    read correct, margin-mode user read fails bit
                    15, test fails in element 1
@@ -725,10 +746,10 @@ margin failure     test passes
 port over the      1.1 times the normal-mode failing resistance;    pass
 normal failure     normal-mode user read fails bit 15
 gate open, long 1  RD gate open, tau 91.8 ns; first miscompare in   pass
-                   element 8 (W0-W0-W0-R0), gate margin 138 mV
+                   element 8 (W0-W0-W0-R0), gate margin 131 mV
 gate open, short 1 RD gate open, tau 13.0 ns; first miscompare in   pass
                    element 6 (W1-W1-W0-R0), March C- passes, gate
-                   margin 252 mV
+                   margin 259 mV
 stuck cell         word 12, bit 4 stuck at 0; first miscompare in   pass
                    element 2
 ================== ================================================ ======
@@ -776,25 +797,27 @@ flow, fast Liberty, 0.95   worst hold slack      0 min        0.187 ns
 ================================================================================
 
 `make crossings` runs the short benches once at the crossings that the
-supply and temperature ranges allow, outside CI. The table gives its run on
-the compact core, on an earlier commit with the same circuits, layout and
-benches as that of section 13, with the column and replica extracted as in
-sign-off. It took 38 CPU minutes.
+supply and temperature ranges allow, outside CI. The table gives its run
+with the circuits, layout and benches of section 13, the column and replica
+extracted as in sign-off. The six leakage runs were made again once the
+bench's cells started at 0 (Design failures, entry 70). The run took 52
+CPU minutes while a CI run shared the machine.
 
 ============ ===== ========== ========== ============ =========== ===================
 Crossing     SNM   Leakage    RBL margin Write margin Restore gap Access -40 / 85 C
              (mV)  (nA/bit)   (mV)       (ps)         (ps)        (ns)
 ============ ===== ========== ========== ============ =========== ===================
-ss_cold      492   0.003      444        659          2403        2.87 / 2.76
+ss_cold      492   0.003      444        659          2403        2.87 / 2.75
 ff_hot_low   378   1.57       437        858          2861        1.70 / 1.68
-ff_cold_high 485   0.064      560        974          3685        1.08 / 1.17
-fs_cold_high 505   0.031      600        936          3482        1.30 / 1.42
+ff_cold_high 485   0.064      561        974          3685        1.08 / 1.17
+fs_cold_high 505   0.031      600        936          3482        1.30 / 1.41
 ss_bcs       451   0.027      435        647          2003        2.83 / 2.72
 ff_wcs       427   1.82       534        957          3356        1.09 / 1.19
 ============ ===== ========== ========== ============ =========== ===================
 
 Every block worked at every crossing, every read and write returned the
-right data, and every locked row was met; only the stretch rows of access
+right data, the macro came up idle in each of the power-up bench's 24 runs
+(two temperatures and two ramps a crossing), and every locked row was met; only the stretch rows of access
 (at ss_cold and ss_bcs) and leakage (at ff_hot_low and ff_wcs) are missed.
 The access figures at the -40 C crossings repeat the locked corners of the
 same process, because the access row sets the temperature itself.

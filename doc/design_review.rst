@@ -151,7 +151,7 @@ A further review of those changes found the five faults below.
 |    | strobe path's gate delay to set both      |        | rf_replica, set by the detector and     | stage_strobe_det_ns and                  |
 |    | windows, and the ratio rises to about     |        | cleared by RD_EN, with its own 12/6 um  | stage_strobe_ns at every corner and both |
 |    | 0.51.                                     |        | STROBE driver. Detector to STROBE takes | temperatures; rfail and rho_mc at every  |
-|    |                                           |        | 0.31 ns at ss, -40 C (0.30 ns at 85 C), | corner they run                          |
+|    |                                           |        | 0.31 ns at ss, -40 C (0.29 ns at 85 C), | corner they run                          |
 |    |                                           |        | and the replica was resized from it.    |                                          |
 +----+-------------------------------------------+--------+-----------------------------------------+------------------------------------------+
 | 18 | The cell's leakage budget needs the       | medium | Storage strip drawn at 0.18 um, every   | leakage at ff on the extracted column;   |

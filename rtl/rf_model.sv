@@ -26,7 +26,7 @@ module rf_model #(
     // keeper on until the trip, and the sense stage and its latch then need
     // T_CAPTURE plus a delay that falls with the bitline's slope.
     parameter real C_TRIP       = 14.8e-15,  // F, read bitline between VDD and V_SW
-    parameter real R_ON         = 15.6e3,    // ohm, read stack below its knee
+    parameter real R_ON         = 15.7e3,    // ohm, read stack below its knee
     parameter real G_KEEP       = 5.3e-6,    // S, keeper current at V_SW over VDD - V_SW
     parameter real T_CAPTURE    = 0.035,     // ns, capture after the trip, fixed part
     parameter real S_CAPTURE    = 0.244,     // V ns, capture delay squared times the bitline's slope

@@ -147,10 +147,10 @@ figures per corner and names the runs.
 | Whole macro, unique pattern, tt | 0 wrong bits | 0 | met |
 | Hold SNM, mean minus 3 sigma | 150 mV min | 375 mV (ff) | met (schematic cell) |
 | RBL above sense trip at strobe | 200 mV min | 534 mV (ff) | met, extracted column |
-| Failing resistance, margin/normal | 0.5 max | 0.451 (sf) | met; the planned 0.45 is missed by 0.001 |
-| Standby leakage per bit | 2.0 nA max | 1.82 nA (ff) | met, extracted column |
-| Supply current, tt, 100 MHz | 0.6 mA max | 0.202 mA | met |
-| Model access against transistors | 15 % max | 0.79 % (ss) | met, model against the extracted column |
+| Failing resistance, margin/normal | 0.5 max | 0.461 (sf) | met; the planned 0.45 is missed by 0.011 |
+| Standby leakage per bit | 2.0 nA max | 1.82 nA (ff) | met, extracted column, worst of the power-up state and the states after a read |
+| Supply current, tt, 100 MHz | 0.6 mA max | 0.201 mA | met |
+| Model access against transistors | 15 % max | 0.78 % (ss) | met, model against the extracted column |
 | March C bench around the model | 0 failed checks | 0 | met |
 | March C reset test in Icarus | 0 unknowns | 0 | met |
 | Routed engine: violations | 0 | 0 | met |
@@ -159,11 +159,12 @@ figures per corner and names the runs.
 | Access, stretch | 2.0 ns max | 2.87 ns (ss) | missed, gates nothing |
 | Leakage, stretch | 0.5 nA max | 1.82 nA | missed, gates nothing |
 
-The project's own rows: rho_m's mean minus 3 sigma 1.338 at sf (1.33 min),
+The project's own rows: rho_m's mean minus 3 sigma 1.331 at ss (1.33 min),
 the far-cell write margin 601 ps at ss (100 ps min), the read bitline above
-the trip at sf 424 mV (200 mV min), all met, and the model's
-failing-resistance ratio against its transistor reference, 0.058 at fs
-against 0.05, open.
+the trip at sf 424 mV (200 mV min), the model's failing-resistance ratio
+against its transistor reference 0.049 at ff (0.05 max), the leakage
+before the first read 1.78 nA per bit (2.0 nA max), and the power-up to
+idle at every corner, both temperatures and two supply ramps, all met.
 
 In the same run the drawn core (signoff/core.toml) passes the kit's DRC
 deck and LVS, its two rows and the project's own LU.b and wide-metal
@@ -175,7 +176,7 @@ run prints the column's area as 277.7 um2 and the replica's as 451.3 um2.
 The whole register file runs as transistors, with its column and replica
 drawn compactly and extracted, and the timed model, the March C engine and
 its flow are built, with all four planted faults caught. Every row of the
-specification is met at every corner. signoff/pending holds what is still
-open: the model's failing-resistance ratio at fs, the replica's area
-against the column's, the plan's wire budgets of the compact core, and the
-margin ratio's 0.001 over the planned 0.45.
+specification is met at every corner, and so is every row of the
+project's own. signoff/pending holds what is still open: the replica's
+area against the column's, the plan's wire budgets of the compact core,
+and the margin ratio's 0.011 over the planned 0.45.
