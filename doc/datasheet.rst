@@ -602,7 +602,7 @@ product with C_REPLICA times the strobe. V_DETECT is the replica bitline
 at which the detector's first inverter crosses VDD/2, and T_STROBE runs
 from there to STROBE. The model has one wordline lag and one strobe delay,
 the normal mode's; the margin mode's wordline comes 11 to 27 ps and its
-strobe 12 to 50 ps sooner, so I_MARGIN is taken over what is left of the
+strobe 11 to 50 ps sooner, so I_MARGIN is taken over what is left of the
 margin window, which holds both. C_TRIP, R_ON, T_CAPTURE and S_CAPTURE fit
 the two weak reads of the column exactly, near the two failing
 resistances, and are fitting constants rather than device figures; so are
@@ -826,18 +826,15 @@ same process, because the access row sets the temperature itself.
 ================================================================================
 
 Every figure of sections 4 to 11, unless a table says otherwise, comes from
-one run of .ci/run on a clean clone of the commit that records the stale
-DOUT input delay as a design failure, with ../shared beside it and an
-empty HOME, which ran the tests (306 passed, 0 failed) and `signoff run` on
-signoff/core.toml and signoff/regfile.toml. The verdicts were SIGNOFF PASS
-for core.toml and SIGNOFF OPEN for regfile.toml, where only model_ratio
-failed (0.058 at fs), on the pending list, and every planted fault was
-caught. Its figures equal, value for value, those of the .ci/run before it
-on the commit that times the engine's DOUT input from the compact core's
-access, and its transistor figures those of a `signoff run` of
-regfile.toml outside CI on an earlier commit with the same circuits and
-benches. signoff labels a figure "schematic" whenever any block of its
-bench is simulated from its schematic, as rf_control, rf_decoder and
+one run of .ci/run on a clean clone of the commit that takes the model's
+R_ON default from the tt run, with ../shared beside it and an empty HOME,
+which ran the tests (320 passed, 0 failed) and `signoff run` on
+signoff/core.toml and signoff/regfile.toml. Both verdicts were SIGNOFF
+PASS, and every planted fault was caught. Its transistor figures equal,
+value for value, those of the .ci/run before it on the commit that starts
+every cell of the leakage bench at 0, whose R_ON default was 15.6 kohm.
+signoff labels a figure "schematic" whenever any block of its bench is
+simulated from its schematic, as rf_control, rf_decoder and
 rf_write_driver always are, so its tables call the extracted column's
 figures schematic too. The table gives each bench's runs and ngspice's
 elapsed time, the longest run and all runs together, from ngspice's own
@@ -847,22 +844,29 @@ each corner.
 ======== ===== ================ ==============
 Bench    Runs  Longest run (s)  All runs (s)
 ======== ===== ================ ==============
-checker  10    512              4753
-rho_mc   90    14               833
-access   10    92               824
-macro    1     505              505
-rfail    5     101              483
-rbl      3     148              424
-model    40    41               361
-write_mc 60    2                123
-leakage  1     2                2
+checker  10    794              7450
+access   10    153              1383
+rho_mc   90    23               1266
+rfail    5     181              845
+macro    1     781              781
+rbl      3     221              632
+model    40    75               629
+write_mc 60    4                179
+powerup  20    16               162
+leakage  1     7                7
 snm      150   under 1          not printed
 ======== ===== ================ ==============
 
-The whole .ci/run took 23.9 minutes of wall time and 147.2 CPU minutes of
-user time (0.9 of system time) on 8 cores, within the plan's 30 minutes
-and 195 CPU minutes, against 27.5 minutes and 192.2 CPU minutes on the
-first drawn core; the run before it took 22.9 and 141.5. The planted
-faults took 216 s of wall time in regfile.toml, where the decoder fault
-reruns the model bench at all five corners, and 9 s in core.toml. The flow
-run takes about 1 CPU minute, and the logic benches a few seconds.
+The whole .ci/run took 37.9 minutes of wall time and 239.9 CPU minutes of
+user time (1.3 of system time) on 8 cores, over the plan's 30 minutes and
+195 CPU minutes, and about the 120 minutes at which CI stops a run on 2
+cores of this machine. The .ci/run before the strobe state lost its latch
+took 23.9 minutes and 147.2 CPU minutes on an earlier day. The strobe
+state's change adds the power-up bench (162 s) and 5 s of leakage bench,
+and the rest of the rise is the machine's: on it the earlier commit's
+benches run as slowly as this one's, access at tt taking 223 CPU seconds
+on the earlier commit and 219 on this one, and write_mc at sf 3.3 s a run
+on the earlier commit against 2.05 s a run in its own CI run. The planted
+faults took 356 s of wall time in regfile.toml, where the decoder fault
+reruns the model bench at all five corners, and 15 s in core.toml. The
+flow run takes about 1 CPU minute, and the logic benches a few seconds.

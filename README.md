@@ -133,11 +133,12 @@ The leaf blocks are listed in the table below.
 
 The table below gives each row of the specification with its worst figure
 over the corners, from the `signoff run` that .ci/run made on a clean clone
-of the commit that records the stale DOUT input delay as a design failure
-(23.9 minutes, 147.2 CPU minutes on 8 cores). The
-column and the replica are simulated from the extraction of their drawn
-layout, and every other block from its schematic. doc/datasheet.rst has the
-figures per corner and names the runs.
+of the commit that takes the model's R_ON default from the tt run
+(37.9 minutes, 239.9 CPU minutes on 8 cores, over the plan's 195 CPU minutes
+on a machine that ran the same benches of an earlier commit as slowly,
+datasheet section 13). The column and the replica are simulated from the
+extraction of their drawn layout, and every other block from its schematic.
+doc/datasheet.rst has the figures per corner and names the runs.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
